@@ -1,0 +1,73 @@
+"""Bench `conversion`: trim at 27 C at the corner's process, then convert at 1.62, 1.8 and
+1.98 V by 0, 27 and 70 C with the logic co-simulated from the RTL.
+
+Prints (rows trimmed_count, count_min, no_overflow, supply_error of the specification):
+  count_trimmed      count at 27 C, 1.8 V, trimmed codes
+  count, overflow    one each per supply and temperature point (nine each)
+  supply_error_c     ln-spread of the 27 C counts over 1.62..1.98 V, as temperature, divided by
+                     the local slope -d ln N/dT measured at 1.8 V from conversions at 22 and 32 C
+  cold_ratio         N(0 C, 1.62 V) / N(27 C, 1.8 V) (design review DR-4)
+A failed conversion ends the bench non-zero with no figure (design review DR-9).
+"""
+import math
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+from benches.convlib import Conversion, ConversionFailed, Env, convert_many  # noqa: E402
+from model import trim as trimmer  # noqa: E402
+
+SUPPLIES = (1.62, 1.8, 1.98)
+TEMPS = (0, 27, 70)
+T_SLOPE = (22, 32)      # local slope around the trim temperature
+
+
+def sim_measure(env: Env):
+    """The trim's measure(): simulated conversions at 27 C."""
+    def measure(points):
+        convs = convert_many(env, [Conversion(v, 27, w, s) for v, w, s in points])
+        return [(c.count, c.overflow) for c in convs]
+    return measure
+
+
+def main() -> int:
+    env = Env.from_signoff()
+    t = trimmer.trim(sim_measure(env))
+    print(f"trim: process {env.process} wcode {t.wcode} scode {t.scode} count {t.count} "
+          f"in_window {t.in_window}")
+    for s, sp in sorted(t.spread.items()):
+        print(f"trim: scode {s} spread_ln {sp:.4f}")
+    grid = [Conversion(v, T, t.wcode, t.scode) for T in TEMPS for v in SUPPLIES]
+    grid += [Conversion(1.8, T, t.wcode, t.scode) for T in T_SLOPE]
+    res = convert_many(env, grid)
+    pts = {(c.vdd, c.temp): c for c in res}
+    for T in TEMPS:
+        for v in SUPPLIES:
+            c = pts[(v, T)]
+            print(f"point: vdd {v} temp {T} status {c.status} count {c.count} "
+                  f"period_ns {c.period * 1e9:.1f}")
+    print(f"count_trimmed = {pts[(1.8, 27)].count}")
+    for T in TEMPS:
+        for v in SUPPLIES:
+            c = pts[(v, T)]
+            print(f"count = {c.count}")
+            print(f"overflow = {1 if c.overflow else 0}")
+    lo, hi = pts[(1.8, T_SLOPE[0])], pts[(1.8, T_SLOPE[1])]
+    if lo.overflow or hi.overflow or lo.count < 1 or hi.count < 1:
+        raise ConversionFailed("slope conversions overflowed or read zero")
+    b_local = math.log(lo.count / hi.count) / (T_SLOPE[1] - T_SLOPE[0])
+    n27 = [pts[(v, 27)].count for v in SUPPLIES]
+    if min(n27) < 1 or any(pts[(v, 27)].overflow for v in SUPPLIES):
+        raise ConversionFailed("27 C supply points overflowed or read zero")
+    print(f"b_local_per_k = {b_local:.5f}")
+    print(f"supply_error_c = {math.log(max(n27) / min(n27)) / b_local:.4f}")
+    print(f"cold_ratio = {pts[(1.62, 0)].count / pts[(1.8, 27)].count:.3f}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except ConversionFailed as e:
+        print(f"conversion failed: {e}", file=sys.stderr)
+        sys.exit(1)

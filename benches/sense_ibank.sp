@@ -1,0 +1,85 @@
+* sense_ibank: DC bank current of alsis_sense against u = VDD - VC, at 0, 27 and 70 C
+* VDD at the corner's vdd; VC is set through Vu* as VDD - u and u is swept.
+* Cells: code 0 (SEG all low), code 3 (SEG1..3 high), and a bare unit pfet beside them, so
+* that (cell at code 0) - (bare unit) is the parasitic current into VC: 7 idle segments'
+* switches, the reset stack and the MIM (the comparator gate adds none at DC).
+* Figures (currents in pA, at u = 0.8 V unless said):
+*   ib0_tT, ib3_tT   bank current at code 0 and code 3, T = 0, 27, 70 C
+*   ratio3_t27       I(code 3)/I(code 0) at 27 C (8 expected)
+*   vd_tT            V_D = 1/(d ln I/du) at u = 0.8 V (from u = 0.75 and 0.85), code 0
+*   vd6_t27          the same at u = 0.6 V, 27 C
+*   b_per_k          ln(I(70)/I(0))/70 at u = 0.8 V, code 0;  b3_per_k the same at code 3
+*   leak_pct_tT      parasitic into VC / unit current at u = 0.8 V, in %
+*   leakw_pct_tT     worst |parasitic| / unit current over u = 0.6 .. VDD-0.05, in %
+.option gmin=1e-18 abstol=1e-18 reltol=1e-6
+.csparam vddc = {vdd}
+
+Vdd vdd 0 {vdd}
+Vrst rst 0 0
+Vhi hi 0 {vdd}
+Vlo lo 0 0
+
+* one swept source sets u for all three; 0 V sources measure each current
+Vu vdd vcs 0.8
+* code 0
+Va0 vcs vc0 0
+Xs0 vdd 0 rst lo lo lo lo lo lo lo vc0 alsis_sense
+* code 3
+Va3 vcs vc3 0
+Xs3 vdd 0 rst hi hi hi lo lo lo lo vc3 alsis_sense
+* bare unit, sized as XU0 in the cell
+Vab vcs vcb 0
+Xub vcb vdd vdd vdd sky130_fd_pr__pfet_01v8 W=0.64 L=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
+
+.control
+set num_threads=1
+let umax = vddc - 0.05
+foreach t 0 27 70
+  reset
+  option temp=$t
+  dc Vu 0.05 $&umax 0.01
+  let u = v(vdd) - v(vcs)
+  let ib0 = -i(Va0)
+  let ib3 = -i(Va3)
+  let ibb = -i(Vab)
+  meas dc i0a find ib0 when u=0.8
+  meas dc i0l find ib0 when u=0.75
+  meas dc i0h find ib0 when u=0.85
+  meas dc i06l find ib0 when u=0.55
+  meas dc i06h find ib0 when u=0.65
+  meas dc i3a find ib3 when u=0.8
+  meas dc iba find ibb when u=0.8
+  wrdata sense_ibank_t{$t}.dat ib0 ib3 ibb
+  * parasitic over the ramp: cell at code 0 less the bare unit
+  let rel = abs(ib0 - ibb)/ibb
+  let sel = u ge 0.6
+  let relw = rel * sel
+  let leakw = 100*vecmax(relw)
+  let leak = 100*(i0a - iba)/iba
+  let ib0p = i0a*1e12
+  let ib3p = i3a*1e12
+  let vd = 0.1/ln(i0h/i0l)
+  let vd6 = 0.1/ln(i06h/i06l)
+  echo "ib0_t$t = $&ib0p"
+  echo "ib3_t$t = $&ib3p"
+  echo "vd_t$t = $&vd"
+  echo "leak_pct_t$t = $&leak"
+  echo "leakw_pct_t$t = $&leakw"
+  if $t = 0
+    set i0c = "$&i0a"
+    set i3c = "$&i3a"
+  end
+  if $t = 27
+    let r3 = i3a/i0a
+    echo "ratio3_t27 = $&r3"
+    echo "vd6_t27 = $&vd6"
+  end
+  if $t = 70
+    let b = ln(i0a/$i0c)/70
+    let b3 = ln(i3a/$i3c)/70
+    echo "b_per_k = $&b"
+    echo "b3_per_k = $&b3"
+  end
+end
+.endc
+.end

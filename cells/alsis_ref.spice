@@ -1,0 +1,68 @@
+* alsis_ref: trip-level reference of ALSIS (sky130A, 1.8 V devices)
+*
+* VREF = VDD - Vstack. A diode-connected nfet XD hangs from VDD; a sink pulls its current from
+* VREF. The sink is a mirror of a two-device supply divider (pfet diode XPC over nfet diode XNC):
+* that divider's current rises steeply with VDD (its overdrive is VDD - |Vtp| - Vtn, ~0.1 V at
+* 1.62 V and ~0.5 V at 1.98 V), so the diode's overdrive, and Vstack, rise with VDD.
+* The stack code picks the mirror ratio m/2 (SELi, one-hot): the diode overdrive scales as
+* sqrt(m), so its supply slope Vstack' = dVstack/dVDD rises with the code (tt, 27 C, first cut:
+* ~0.34 at code 0 to ~0.8 at code 7), while both mirror halves track each other over process.
+*
+* Ports
+*   VDD VSS     supply 1.62..1.98 V and ground
+*   EN          high (VDD): biased. Low: no current, VREF held at VDD, NB pulled to VSS
+*   SEL0..SEL7  one-hot stack code (high = selected); code i sets mirror ratio m_i/2 with
+*               m = 2, 3, 4, 5, 6, 8, 11, 14: Vstack' rises with i
+*   VREF        trip level, to the comparator's INN; settles from above after EN rises
+*   NB          gate-drain of a diode-connected nfet W=1 L=4 carrying I_NB (~100 nA, tt):
+*               bias for the comparator tail
+*
+* Layout note: XD sits in its own p-well over deep n-well (body tied to its source, VREF);
+* without that, body effect adds ~0.15 V to Vstack and VREF at ss, 0 C, 1.62 V drops below 0.85 V
+* for the upper codes.
+*
+.subckt alsis_ref VDD VSS EN SEL0 SEL1 SEL2 SEL3 SEL4 SEL5 SEL6 SEL7 VREF NB
+
+* ---- enable inverter
+XIP ENB EN VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ ENB driver; L=0.5 keeps idle leakage at pA
+XIN ENB EN VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ same
+
+* ---- supply divider: pfet diode over nfet diode, current rising steeply with VDD
+XPS PT ENB VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ enable switch, on while EN is high; wide/short: mV drop
+XPC N N PT VDD sky130_fd_pr__pfet_01v8 W=0.42 L=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long L: |Vtp| ~1 V puts the divider near threshold at 1.62 V and keeps its current ~0.1 uA
+XNC N N VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=2 mult=2 $ mirror input, two sink units; L=4 for matching and low gate load
+XNPD N ENB VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds N (sink gates) at VSS while EN is low, so VREF settles from above
+
+* ---- sinks: one per stack code, m units of the mirror input's unit, switched at the source
+XK0 VREF N S0 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=2 mult=2 $ code 0: ratio 1, lowest Vstack'
+XK1 VREF N S1 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=3 mult=3 $ code 1: ratio 1.5
+XK2 VREF N S2 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=4 mult=4 $ code 2: ratio 2
+XK3 VREF N S3 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=5 mult=5 $ code 3: ratio 2.5
+XK4 VREF N S4 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=6 mult=6 $ code 4: ratio 3
+XK5 VREF N S5 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=8 mult=8 $ code 5: ratio 4
+XK6 VREF N S6 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=11 mult=11 $ code 6: ratio 5.5
+XK7 VREF N S7 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=14 mult=14 $ code 7: ratio 7; 16 would put VREF at ss, 0 C, 1.62 V below 0.85 V
+XW0 S0 SEL0 CS VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ code switch: short and wide, mV at <1 uA
+XW1 S1 SEL1 CS VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ same
+XW2 S2 SEL2 CS VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ same
+XW3 S3 SEL3 CS VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ same
+XW4 S4 SEL4 CS VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ same
+XW5 S5 SEL5 CS VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ same
+XW6 S6 SEL6 CS VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ same
+XW7 S7 SEL7 CS VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ same
+XE CS EN VSS VSS sky130_fd_pr__nfet_01v8 W=1.68 L=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ common enable switch: no sink current while EN is low, whatever SEL holds
+
+* ---- the stack: one diode-connected nfet, VREF = VDD - Vgs
+XD VDD VDD VREF VREF sky130_fd_pr__nfet_01v8 W=0.42 L=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ narrow/long: moderate inversion at 0.1..1 uA so its overdrive follows the sink ratio; body at VREF (deep n-well)
+XPU VREF EN VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds VREF at VDD while EN is low
+
+* ---- NB: comparator tail bias, a branch whose current changes far less with VDD than the sink's
+XNS1 NS1 ENB VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ source on at full Vsg = VDD: current ~ (VDD - |Vtp|)^2; a 100 um stack sets ~0.1 uA (40 um gave 275 nA)
+XNS2 NS2 ENB NS1 VDD sky130_fd_pr__pfet_01v8 W=0.42 L=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 2nd of 5 in series
+XNS3 NS3 ENB NS2 VDD sky130_fd_pr__pfet_01v8 W=0.42 L=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 3rd of 5
+XNS4 NS4 ENB NS3 VDD sky130_fd_pr__pfet_01v8 W=0.42 L=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 4th of 5
+XNS5 NB ENB NS4 VDD sky130_fd_pr__pfet_01v8 W=0.42 L=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 5th of 5, drain on NB
+XNB NB NB VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ the interface device fixed for the comparator: W=1 L=4 diode
+XNBPD NB ENB VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ NB to VSS while EN is low
+
+.ends alsis_ref

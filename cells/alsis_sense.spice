@@ -1,0 +1,67 @@
+* alsis_sense: leakage sensing cell of ALSIS (sky130A, 1.8 V devices)
+*
+* A binary-weighted bank of off pfet_01v8 units (gate, source and n-well at VDD) charges the
+* MIM capacitor on VC upward from ground; a stacked nfet switch holds VC at VSS while RST is high.
+* The bank's drain-source voltage is u = VDD - VC, so its current depends on u and temperature only.
+*
+* Ports
+*   VDD VSS     supply 1.62..1.98 V and ground
+*   RST         high (VDD): VC held at VSS (idle, settle); falls to start the ramp
+*   SEG1..SEG7  high (VDD): segment i (2^(i-1) units) joins VC; width code k sets SEG1..SEGk,
+*               so the width is 2^k units (segment 0, one unit, is always on)
+*   VC          sensing node, to the comparator's INP
+*
+* Unit: pfet_01v8 W=0.64 L=0.15 (measured by build/sense_ref characterisation, u = 0.85 V):
+*   L = 0.15 is the only length whose activation keeps B <= 0.085 /K at ss (L = 0.16 gives 0.091);
+*   W = 0.64 is where DIBL is strong (V_D ~0.46 V tt, 0.55 ss, 0.42 ff) while B stays
+*   0.074 tt / 0.083 ss / 0.062 ff; W = 0.42 has weak DIBL (V_D ~0.9 V, no stack code can
+*   compensate it) and W >= 0.84 pushes B at ss to 0.085 and beyond.
+* Segment i units share one instance with m = mult = 2^(i-1): identical parallel units, and the
+*   kit scales their mismatch by 1/sqrt(mult).
+* Idle segment: its drain node Di is clamped to VDD (units at Vds = 0, no current) and cut from VC
+*   by an off nfet switch whose gate-source voltage goes negative as soon as VC rises.
+*
+.subckt alsis_sense VDD VSS RST SEG1 SEG2 SEG3 SEG4 SEG5 SEG6 SEG7 VC
+
+* ---- segment 0: one unit, always on, drain straight on VC
+XU0  VC VDD VDD VDD sky130_fd_pr__pfet_01v8 W=0.64 L=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 m=1 mult=1 $ unit: min L for low activation and strong DIBL, W=0.64 for V_D ~0.46 V with B(ss) < 0.085
+
+* ---- segments 1..7: 1,2,4,8,16,32,64 units on Di, Di to VC through an nfet switch
+XU1  D1 VDD VDD VDD sky130_fd_pr__pfet_01v8 W=0.64 L=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 m=1 mult=1 $ 1 unit
+XU2  D2 VDD VDD VDD sky130_fd_pr__pfet_01v8 W=0.64 L=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 m=2 mult=2 $ 2 units
+XU3  D3 VDD VDD VDD sky130_fd_pr__pfet_01v8 W=0.64 L=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 m=4 mult=4 $ 4 units
+XU4  D4 VDD VDD VDD sky130_fd_pr__pfet_01v8 W=0.64 L=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 m=8 mult=8 $ 8 units
+XU5  D5 VDD VDD VDD sky130_fd_pr__pfet_01v8 W=0.64 L=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 m=16 mult=16 $ 16 units
+XU6  D6 VDD VDD VDD sky130_fd_pr__pfet_01v8 W=0.64 L=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 m=32 mult=32 $ 32 units
+XU7  D7 VDD VDD VDD sky130_fd_pr__pfet_01v8 W=0.64 L=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 m=64 mult=64 $ 64 units
+
+* Segment switches: nfet, gate at SEGi. On: Vgs >= VDD - VREF > 0.6 V passes pA with no drop.
+* Off: its leakage matters only near VC ~ 0; once VC rises its Vgs = -VC.
+XS1 D1 SEG1 VC VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ min W, L=1: ~4 fF of channel on VC when on (L=4 gave ~14 fF), off leakage still < 0.5 % of a unit
+XS2 D2 SEG2 VC VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ same as XS1
+XS3 D3 SEG3 VC VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ same as XS1
+XS4 D4 SEG4 VC VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ same as XS1
+XS5 D5 SEG5 VC VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ same as XS1
+XS6 D6 SEG6 VC VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ same as XS1
+XS7 D7 SEG7 VC VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ same as XS1
+
+* Idle clamps: pfet Di to VDD, on while SEGi is low. When the segment is on, the clamp is an off
+* pfet in parallel with the units: L = 1 keeps its leakage ~1000x below one unit's.
+XC1 D1 SEG1 VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ min W, L=1: negligible leakage when off, strong enough to hold Di at VDD when on
+XC2 D2 SEG2 VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ same as XC1
+XC3 D3 SEG3 VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ same as XC1
+XC4 D4 SEG4 VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ same as XC1
+XC5 D5 SEG5 VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ same as XC1
+XC6 D6 SEG6 VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ same as XC1
+XC7 D7 SEG7 VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ same as XC1
+
+* ---- reset: two stacked nfets VC - RM - VSS, on while RST is high. At release the channel charge
+* of XR2 lands on the small node RM; the more there is, the further RM goes below VSS and the more
+* charge XR1 then pulls off VC, so both devices are kept short (L = 0.5).
+XR1 VC RST RM VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ VC side: L=0.5, 3x min, for leakage; small W*L for the charge it leaves on VC
+XR2 RM RST VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ VSS side: an L=4 device dumps enough charge to pull RM to -0.26 V and turn XR1 back on (-4.4 mV on VC); L=0.5 gives -1.1 mV
+
+* ---- capacitor: top plate (c0) on VC, bottom plate on VSS
+XCM VC VSS sky130_fd_pr__cap_mim_m3_1 W=32 L=32 mult=1 $ ~2.0 pF, the budget's top: the bank unit is ~18 pA at tt, so t_trip needs the largest C
+
+.ends alsis_sense

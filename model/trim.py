@@ -1,0 +1,93 @@
+"""ALSIS production trim at 27 C: one code path for the tester, the benches and the model.
+
+Steps (specification, trim; architecture, Trim and model):
+  1   width code: the code that puts the 1.8 V count in 256..512
+  2   stack code: the code that minimises ln(max/min) of the counts at 1.62, 1.8 and 1.98 V
+  1'  width code re-picked at that stack code
+  3   (B table: not built yet)
+
+The caller supplies `measure(points) -> readings`: points are (vdd, wcode, scode) tuples, all
+at 27 C; each reading is (count, overflow). The tester reads a die; a bench simulates. Points
+of one call are independent and may be measured side by side. An overflowed conversion reads
+as "count too high" (design review DR-9).
+"""
+from __future__ import annotations
+
+import math
+from dataclasses import dataclass, field
+from typing import Callable, Sequence
+
+N_LOW, N_HIGH = 256, 512            # trimmed count window at 27 C, 1.8 V
+VDD_NOM = 1.8
+SUPPLIES = (1.62, 1.8, 1.98)
+WCODES = range(8)                   # width 2^k units
+SCODES = range(8)                   # one-hot stack select
+W_START, S_START = 3, 3             # mid codes: the first measurement
+OVERFLOW_COUNT = 8192               # an overflowed reading stands for at least this
+
+Reading = tuple[int, bool]
+Measure = Callable[[Sequence[tuple[float, int, int]]], Sequence[Reading]]
+
+
+@dataclass
+class Trim:
+    wcode: int
+    scode: int
+    count: int                       # count at 27 C, 1.8 V at the trimmed codes
+    in_window: bool                  # False: no width code reached 256..512 (codes at an end)
+    spread: dict = field(default_factory=dict)   # stack code -> ln(max/min) over SUPPLIES
+    log: list = field(default_factory=list)      # every (vdd, wcode, scode, count, overflow)
+
+
+def effective(reading: Reading) -> int:
+    count, overflow = reading
+    return OVERFLOW_COUNT if overflow else count
+
+
+def pick_width(measure: Measure, scode: int, start: int, log: list) -> tuple[int, int, bool]:
+    """Step 1 (and 1'): walk the width code until the 1.8 V count is in 256..512.
+
+    Each code doubles the bank width and so halves the count; the next code is predicted
+    from log2 of the count's distance to the window, then measured. Ends in at most 8 steps.
+    """
+    k = start
+    seen: dict[int, int] = {}
+    for _ in range(len(WCODES)):
+        (reading,) = measure([(VDD_NOM, k, scode)])
+        log.append((VDD_NOM, k, scode, *reading))
+        n = max(effective(reading), 1)
+        seen[k] = n
+        if N_LOW <= n <= N_HIGH:
+            return k, n, True
+        step = math.floor(math.log2(n / N_LOW)) if n > N_HIGH else -math.ceil(math.log2(N_LOW / n))
+        nxt = min(max(k + step, WCODES[0]), WCODES[-1])
+        if nxt in seen:
+            break
+        k = nxt
+    # No code in the window: keep the one nearest it in ln
+    best = min(seen, key=lambda c: abs(math.log(seen[c] / math.sqrt(N_LOW * N_HIGH))))
+    return best, seen[best], False
+
+
+def pick_stack(measure: Measure, wcode: int, log: list) -> tuple[int, dict]:
+    """Step 2: the stack code that minimises ln(max/min) of the counts over the supplies."""
+    points = [(v, wcode, s) for s in SCODES for v in SUPPLIES]
+    readings = measure(points)
+    spread = {}
+    for s in SCODES:
+        counts = []
+        for (v, w, sc), r in zip(points, readings):
+            if sc == s:
+                log.append((v, w, sc, *r))
+                counts.append(max(effective(r), 1))
+        spread[s] = math.log(max(counts) / min(counts))
+    best = min(SCODES, key=lambda s: (spread[s], abs(s - S_START)))
+    return best, spread
+
+
+def trim(measure: Measure) -> Trim:
+    log: list = []
+    w1, _, _ = pick_width(measure, S_START, W_START, log)          # step 1
+    s, spread = pick_stack(measure, w1, log)                       # step 2
+    w, n, ok = pick_width(measure, s, w1, log)                     # step 1'
+    return Trim(wcode=w, scode=s, count=n, in_window=ok, spread=spread, log=log)

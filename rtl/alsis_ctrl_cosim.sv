@@ -1,0 +1,40 @@
+// alsis_ctrl_cosim: alsis_ctrl with one input vector and one output vector, the form that
+// ngspice's d_cosim (Icarus, simulation="ivlng") maps onto its digital ports.
+// The bit order matches benches/lib/ctrl_cosim.sp: the first node of the d_cosim input list
+// is the vector's most significant bit.
+`timescale 1ns / 1ps
+
+module alsis_ctrl_cosim (
+    input  logic [9:0]  din,    // clk rst_n start cmp wcode[0..2] scode[0..2], MSB first
+    output logic [32:0] dout    // rst_cap en en_ring seg[1..7] sel[0..7] done overflow count[0..12]
+);
+    logic [7:1]  seg;
+    logic [7:0]  sel;
+    logic [12:0] count;
+    logic        rst_cap, en, en_ring, done, overflow;
+
+    alsis_ctrl u (
+        .clk     (din[9]),
+        .rst_n   (din[8]),
+        .start   (din[7]),
+        .cmp     (din[6]),
+        .wcode   ({din[3], din[4], din[5]}),
+        .scode   ({din[0], din[1], din[2]}),
+        .rst_cap (rst_cap),
+        .en      (en),
+        .en_ring (en_ring),
+        .seg     (seg),
+        .sel     (sel),
+        .count   (count),
+        .done    (done),
+        .overflow(overflow)
+    );
+
+    // dout[32] is the first output node, dout[0] the last
+    assign dout = {rst_cap, en, en_ring,
+                   seg[1], seg[2], seg[3], seg[4], seg[5], seg[6], seg[7],
+                   sel[0], sel[1], sel[2], sel[3], sel[4], sel[5], sel[6], sel[7],
+                   done, overflow,
+                   count[0], count[1], count[2], count[3], count[4], count[5], count[6],
+                   count[7], count[8], count[9], count[10], count[11], count[12]};
+endmodule

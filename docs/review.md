@@ -1,0 +1,21 @@
+# ALSIS review table
+
+One line per finding of the plan's design review (design-review document, findings DR-0 to
+DR-11): the bench, test or run of this project that shows it handled, or plainly that none does
+yet. "Shows" means the named bench prints the figure below in the sign-off run named in the
+README's results table; nothing here was judged by reading alone unless it says so.
+
+| finding | what handles it | shown by | state |
+|---|---|---|---|
+| DR-0 fixed Vstack cancels nothing | reference whose sink current rises with VDD; stack code selects Vstack' | `ref_vstack` (Vstack' per code), `conversion` (supply_error_c) | see README results |
+| DR-1 error budget after trim | count rounds (reset released on a falling CLK edge) | `logic` (counting rule); B table and δ not built yet | open: model bench not built |
+| DR-2 synchroniser counts | counter enable delayed by the same two flops as cmp | `logic` (counting rule), `trip` (count_model against count_tran) | see README results |
+| DR-3 C of the MIM alone | model integrates C_VC(u)/I_bank(u), C_VC swept on the sensing cell loaded by the comparator | `trip` (error_pct at 0, 27, 70 C) | see README results |
+| DR-4 overflow margin at ss, 0 C, 1.62 V | cold ratio budget ≤ 14 | `conversion` (cold_ratio at every corner) | see README results |
+| DR-5 ring supply slope | nfet-limited ring, S_f measured before the reference was sized | `ring_f` (S_f at tt, ss, ff) | see README results |
+| DR-6 slow ring edges clocking cells | edge-restoring output stage in alsis_ring | `supply` (logic as kit cells), `edges` (ss, 0 C, 1.62 V) | see README results |
+| DR-7 ring and logic current | f 0.3..1 MHz, sized stages | `supply` (idd_ua), block currents of each block bench | see README results |
+| DR-8 asynchronous start | request latch, en_ring = request OR busy, 2-flop synchroniser, asynchronous re-arm | `logic` (short start, long start, start mid-conversion, start at reset release) | see README results |
+| DR-9 stop by count with nothing counting | runner stops at 1.2·(N_settle + 8192) measured periods, classifies done/overflow/failed | fault `dead_comparator` (a broken comparator fails the run) | see README results |
+| DR-10 B table on its own corners | leave-one-out judging | none yet: the model bench and B table are not built | open |
+| DR-11 simulation cost | conversions side by side, cores/3 workers, single-thread ngspice | CI's total time in the closing note | see README results |
