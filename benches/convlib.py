@@ -40,6 +40,10 @@ T_START = 2e-6         # start rises here ...
 W_START = 1e-6         # ... for this long (shorter than a ring period at tt)
 
 WORKERS = max(1, (os.cpu_count() or 3) // 3)
+# ngspice cuts trtol to 1 for decks with XSPICE devices; xtrtol = 7 (the analog default) gave
+# the same count (244 at tt, width 7, stack 3) in 31 s against 62 s. d_cosim cannot undo a
+# rejected step, so a log warning of an event "in the past" fails the run (run_ngspice).
+XTRTOL = 7
 
 
 class ConversionFailed(RuntimeError):
@@ -98,7 +102,8 @@ def run_ngspice(deck: str, folder: Path, name: str) -> str:
     if proc.returncode != 0:
         raise ConversionFailed(f"ngspice exit {proc.returncode} on {path}")
     bad = [ln for ln in log.splitlines()
-           if re.match(r"\s*(error|fatal)", ln, re.I) or "simulation(s) aborted" in ln]
+           if re.match(r"\s*(error|fatal)", ln, re.I) or "simulation(s) aborted" in ln
+           or "event is in the past" in ln or "output in the past" in ln]
     if bad:
         raise ConversionFailed(f"ngspice error in {path}: {bad[0].strip()}")
     return log
@@ -193,6 +198,7 @@ Xcore vdd 0 rstcap en enring {seg} {sel} clk cmp vc vref alsis_core
 Xctrl vdd 0 clk rstn start cmp wc0 wc1 wc2 sc0 sc1 sc2 rstcap en enring {seg} {sel} done ovf {cnt} {ctrl}
 .control
 set num_threads=1
+set xtrtol={XTRTOL}
 save {saves}
 stop when v(done) > {half}
 tran {tmax} {tstop} 0 {tmax}

@@ -11,29 +11,32 @@
 *               so the width is 2^k units (segment 0, one unit, is always on)
 *   VC          sensing node, to the comparator's INP
 *
-* Unit: pfet_01v8 W=0.64 L=0.15 (measured by build/sense_ref characterisation, u = 0.85 V):
+* Device: pfet_01v8 W=0.64 L=0.15 (figures from the sense_ibank bench, u = 0.8 V):
 *   L = 0.15 is the only length whose activation keeps B <= 0.085 /K at ss (L = 0.16 gives 0.091);
 *   W = 0.64 is where DIBL is strong (V_D ~0.46 V tt, 0.55 ss, 0.42 ff) while B stays
 *   0.074 tt / 0.083 ss / 0.062 ff; W = 0.42 has weak DIBL (V_D ~0.9 V, no stack code can
 *   compensate it) and W >= 0.84 pushes B at ss to 0.085 and beyond.
-* Segment i units share one instance with m = mult = 2^(i-1): identical parallel units, and the
-*   kit scales their mismatch by 1/sqrt(mult).
+* Unit: four such devices in parallel. With one device a unit (18 pA at tt, 27 C) the trimmed count
+*   at tt landed at width code 7, the top end; four devices and a 1 pF MIM put it near code 3..4.
+* Segment i units share one instance with m = mult = 4*2^(i-1): identical parallel devices, and the
+*   kit scales their mismatch by 1/sqrt(mult). They are not a matched pair: the trim measures the
+*   count at each picked code, so their mismatch never enters a reading.
 * Idle segment: its drain node Di is clamped to VDD (units at Vds = 0, no current) and cut from VC
 *   by an off nfet switch whose gate-source voltage goes negative as soon as VC rises.
 *
 .subckt alsis_sense VDD VSS RST SEG1 SEG2 SEG3 SEG4 SEG5 SEG6 SEG7 VC
 
 * ---- segment 0: one unit, always on, drain straight on VC
-XU0  VC VDD VDD VDD sky130_fd_pr__pfet_01v8 W=0.64 L=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 m=1 mult=1 $ unit: min L for low activation and strong DIBL, W=0.64 for V_D ~0.46 V with B(ss) < 0.085
+XU0  VC VDD VDD VDD sky130_fd_pr__pfet_01v8 W=0.64 L=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 m=4 mult=4 $ 1 unit of 4 devices: min L for low activation and strong DIBL, W=0.64 for V_D ~0.46 V with B(ss) < 0.085
 
 * ---- segments 1..7: 1,2,4,8,16,32,64 units on Di, Di to VC through an nfet switch
-XU1  D1 VDD VDD VDD sky130_fd_pr__pfet_01v8 W=0.64 L=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 m=1 mult=1 $ 1 unit
-XU2  D2 VDD VDD VDD sky130_fd_pr__pfet_01v8 W=0.64 L=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 m=2 mult=2 $ 2 units
-XU3  D3 VDD VDD VDD sky130_fd_pr__pfet_01v8 W=0.64 L=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 m=4 mult=4 $ 4 units
-XU4  D4 VDD VDD VDD sky130_fd_pr__pfet_01v8 W=0.64 L=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 m=8 mult=8 $ 8 units
-XU5  D5 VDD VDD VDD sky130_fd_pr__pfet_01v8 W=0.64 L=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 m=16 mult=16 $ 16 units
-XU6  D6 VDD VDD VDD sky130_fd_pr__pfet_01v8 W=0.64 L=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 m=32 mult=32 $ 32 units
-XU7  D7 VDD VDD VDD sky130_fd_pr__pfet_01v8 W=0.64 L=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 m=64 mult=64 $ 64 units
+XU1  D1 VDD VDD VDD sky130_fd_pr__pfet_01v8 W=0.64 L=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 m=4 mult=4 $ 1 unit
+XU2  D2 VDD VDD VDD sky130_fd_pr__pfet_01v8 W=0.64 L=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 m=8 mult=8 $ 2 units
+XU3  D3 VDD VDD VDD sky130_fd_pr__pfet_01v8 W=0.64 L=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 m=16 mult=16 $ 4 units
+XU4  D4 VDD VDD VDD sky130_fd_pr__pfet_01v8 W=0.64 L=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 m=32 mult=32 $ 8 units
+XU5  D5 VDD VDD VDD sky130_fd_pr__pfet_01v8 W=0.64 L=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 m=64 mult=64 $ 16 units
+XU6  D6 VDD VDD VDD sky130_fd_pr__pfet_01v8 W=0.64 L=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 m=128 mult=128 $ 32 units
+XU7  D7 VDD VDD VDD sky130_fd_pr__pfet_01v8 W=0.64 L=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 m=256 mult=256 $ 64 units
 
 * Segment switches: nfet, gate at SEGi. On: Vgs >= VDD - VREF > 0.6 V passes pA with no drop.
 * Off: its leakage matters only near VC ~ 0; once VC rises its Vgs = -VC.
@@ -62,6 +65,6 @@ XR1 VC RST RM VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.
 XR2 RM RST VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ VSS side: an L=4 device dumps enough charge to pull RM to -0.26 V and turn XR1 back on (-4.4 mV on VC); L=0.5 gives -1.1 mV
 
 * ---- capacitor: top plate (c0) on VC, bottom plate on VSS
-XCM VC VSS sky130_fd_pr__cap_mim_m3_1 W=32 L=32 mult=1 $ ~2.0 pF, the budget's top: the bank unit is ~18 pA at tt, so t_trip needs the largest C
+XCM VC VSS sky130_fd_pr__cap_mim_m3_1 W=22.6 L=22.6 mult=1 $ ~1.0 pF, mid-budget: with the 4-device unit (~66 pA at tt) the count at tt lands near code 3..4
 
 .ends alsis_sense

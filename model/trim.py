@@ -70,18 +70,41 @@ def pick_width(measure: Measure, scode: int, start: int, log: list) -> tuple[int
 
 
 def pick_stack(measure: Measure, wcode: int, log: list) -> tuple[int, dict]:
-    """Step 2: the stack code that minimises ln(max/min) of the counts over the supplies."""
-    points = [(v, wcode, s) for s in SCODES for v in SUPPLIES]
-    readings = measure(points)
-    spread = {}
-    for s in SCODES:
-        counts = []
-        for (v, w, sc), r in zip(points, readings):
-            if sc == s:
-                log.append((v, w, sc, *r))
-                counts.append(max(effective(r), 1))
-        spread[s] = math.log(max(counts) / min(counts))
-    best = min(SCODES, key=lambda s: (spread[s], abs(s - S_START)))
+    """Step 2: the stack code that minimises ln(max/min) of the counts over the supplies.
+
+    The reference's supply slope Vstack' rises with the stack code (its mirror ratio), so the
+    count's supply slope g(s) = ln N(1.98 V) - ln N(1.62 V) is monotonic in the code and the
+    least spread lies at its sign change. The search measures both end codes, then bisects
+    on the sign of g, and picks the code of least spread among those measured: 4 or 5 codes
+    of 8 instead of all 8. If both ends have one sign, the span does not straddle zero and
+    the end of least spread is kept.
+    """
+    counts: dict[int, dict[float, int]] = {}
+
+    def probe(codes):
+        codes = [c for c in codes if c not in counts]
+        points = [(v, wcode, c) for c in codes for v in SUPPLIES]
+        for (v, w, c), r in zip(points, measure(points)):
+            log.append((v, w, c, *r))
+            counts.setdefault(c, {})[v] = max(effective(r), 1)
+
+    def g(c):
+        return math.log(counts[c][SUPPLIES[-1]] / counts[c][SUPPLIES[0]])
+
+    lo, hi = SCODES[0], SCODES[-1]
+    probe([lo, hi])
+    if (g(lo) > 0) == (g(hi) > 0):
+        pass                                          # no sign change over the span
+    else:
+        while hi - lo > 1:                            # keep g(lo), g(hi) of opposite sign
+            mid = (lo + hi) // 2
+            probe([mid])
+            if (g(mid) > 0) == (g(lo) > 0):
+                lo = mid
+            else:
+                hi = mid
+    spread = {c: math.log(max(n.values()) / min(n.values())) for c, n in sorted(counts.items())}
+    best = min(spread, key=lambda c: (spread[c], abs(c - S_START)))
     return best, spread
 
 

@@ -1,12 +1,14 @@
-// alsis_ctrl_cosim: alsis_ctrl with one input vector and one output vector, the form that
-// ngspice's d_cosim (Icarus, simulation="ivlng") maps onto its digital ports.
-// The bit order matches benches/lib/ctrl_cosim.sp: the first node of the d_cosim input list
-// is the vector's most significant bit.
+// alsis_ctrl_cosim: alsis_ctrl with one input vector and two output vectors, the form that
+// ngspice's d_cosim (Icarus, simulation="ivlng") maps onto its digital ports. ivlng hangs at
+// time 0 on a vector wider than 32 bits, so the 33 outputs are split in two; d_cosim lists
+// the ports in declaration order, each most significant bit first. The node order matches
+// benches/lib/ctrl_cosim.sp.
 `timescale 1ns / 1ps
 
 module alsis_ctrl_cosim (
     input  logic [9:0]  din,    // clk rst_n start cmp wcode[0..2] scode[0..2], MSB first
-    output logic [32:0] dout    // rst_cap en en_ring seg[1..7] sel[0..7] done overflow count[0..12]
+    output logic [19:0] dctl,   // rst_cap en en_ring seg[1..7] sel[0..7] done overflow, MSB first
+    output logic [12:0] dcnt    // count[0..12], MSB first
 );
     logic [7:1]  seg;
     logic [7:0]  sel;
@@ -30,11 +32,11 @@ module alsis_ctrl_cosim (
         .overflow(overflow)
     );
 
-    // dout[32] is the first output node, dout[0] the last
-    assign dout = {rst_cap, en, en_ring,
+    // dctl[19] is the first output node, dcnt[0] the last
+    assign dctl = {rst_cap, en, en_ring,
                    seg[1], seg[2], seg[3], seg[4], seg[5], seg[6], seg[7],
                    sel[0], sel[1], sel[2], sel[3], sel[4], sel[5], sel[6], sel[7],
-                   done, overflow,
-                   count[0], count[1], count[2], count[3], count[4], count[5], count[6],
+                   done, overflow};
+    assign dcnt = {count[0], count[1], count[2], count[3], count[4], count[5], count[6],
                    count[7], count[8], count[9], count[10], count[11], count[12]};
 endmodule
