@@ -28,6 +28,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 CORE = ROOT / "top" / "alsis_core.spice"
 COSIM = ROOT / "benches" / "lib" / "ctrl_cosim.sp"
+COSIM_VVP = ROOT / "build" / "logic" / "alsis_ctrl_cosim.vvp"   # made by `make logic`
 GATES = ROOT / "build" / "logic" / "alsis_ctrl_gates.spice"
 HD_SPICE = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.ref" / \
     "sky130_fd_sc_hd" / "spice" / "sky130_fd_sc_hd.spice"
@@ -169,7 +170,11 @@ def conversion_deck(env: Env, c: Conversion, logic: str = "cosim", measure_idd: 
     codes = "".join(f"Vwc{i} wc{i} 0 {v * b}\n" for i, b in enumerate(_bits(c.wcode, 3)))
     codes += "".join(f"Vsc{i} sc{i} 0 {v * b}\n" for i, b in enumerate(_bits(c.scode, 3)))
     if logic == "cosim":
-        inc = f".include {COSIM}\n"
+        if not COSIM_VVP.is_file():
+            raise ConversionFailed(f"missing {COSIM_VVP}: build the logic first (make logic)")
+        inc = (f".include {COSIM}\n"
+               f'.model alsis_ctrl_vvp d_cosim simulation="ivlng" sim_args=["{COSIM_VVP}"] '
+               f"delay=1e-10\n")
         ctrl = "alsis_ctrl_cosim"
     elif logic == "gates":
         if not GATES.is_file():

@@ -26,7 +26,7 @@ Xs7 vdd 0 rst hi hi hi hi hi hi hi vc7 alsis_sense
 
 * the MIM alone, sized as XCM in the cell
 Vam vcs vcm 0
-Xcm vcm 0 sky130_fd_pr__cap_mim_m3_1 W=32 L=32 mult=1
+Xcm vcm 0 sky130_fd_pr__cap_mim_m3_1 W=22.6 L=22.6 mult=1
 
 * injection: its own cell, RST falls in 1 ns at 1 us, code 0
 Vrt rt 0 pwl(0 {vdd} 1u {vdd} 1.001u 0)

@@ -27,9 +27,9 @@ Xs0 vdd 0 rst lo lo lo lo lo lo lo vc0 alsis_sense
 * code 3
 Va3 vcs vc3 0
 Xs3 vdd 0 rst hi hi hi lo lo lo lo vc3 alsis_sense
-* bare unit, sized as XU0 in the cell
+* bare unit, sized as XU0 in the cell (four devices)
 Vab vcs vcb 0
-Xub vcb vdd vdd vdd sky130_fd_pr__pfet_01v8 W=0.64 L=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
+Xub vcb vdd vdd vdd sky130_fd_pr__pfet_01v8 W=0.64 L=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 m=4 mult=4
 
 .control
 set num_threads=1

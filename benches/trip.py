@@ -1,17 +1,34 @@
-"""Bench `trip`: the first-order model's trip time against a transistor transient, at the
-corner's temperature and supply, fixed mid codes (row trip_agreement; design review DR-3).
+"""Bench `trip`: the model's trip time against a transistor transient, and the model's count
+against one co-simulated conversion, at the corner's supply and temperature, fixed mid codes
+width 3, stack 3 (rows trip_agreement and trip_count_match; design review DR-2, DR-3).
 
-Block simulations for the model (sense + reference + comparator, VC forced by a source):
-  I_bank(u)   DC sweep of VC, u = VDD - VC
-  C_VC(u)     small-signal capacitance on VC at each DC point (MIM, bank drains, comparator)
-  Vstack      VDD - VREF at the operating point
-  t_comp      comparator delay on a ramp of the trip's own slope I_bank/C_VC at u = Vstack
-The transistor run: the same three blocks, reset released after the reference settled, the
-time from reset release to the comparator output at VDD/2.
+Block simulations for the model (model/alsis_model.py), all of the listed cells through
+$SIGNOFF_HEADER and $SIGNOFF_NETLIST, EN high, RST low unless said:
+  sweep    alsis_sense loaded by alsis_comp, alsis_ref biasing the comparator; VC forced from
+           VDD by a source Vu (u = VDD - VC), DC sweep of u for I_bank(u) = the net current into
+           VC, and at each DC point an ac run for C_VC(u) = dQ/dV on VC; Vstack = VDD - VREF at
+           the operating point
+  release  the same blocks, RST falling in 10 ns: VC at T_REL after the release, VC_rel
+  tcomp    alsis_ref and alsis_comp, INP on an ideal ramp of the trip's slope
+           I_bank(Vstack)/C_VC(Vstack) from VREF - 0.1 V: delay from the ramp crossing VREF to
+           OUT at VDD/2
+The transistor run: alsis_sense + alsis_ref + alsis_comp (no logic, no ring), RST falling in
+10 ns, from RST at VDD/2 to CMP at VDD/2.
+The conversion: convlib.convert at the same codes, logic co-simulated; its count against the
+model count floor(f * t_model + 1/2), f from convlib.ring_period of that conversion.
 
-Prints error_pct = 100 |t_model - t_tran| / t_tran, and the model's count against one
-co-simulated conversion's count at the same codes (design review DR-2: within one).
+Tolerances: the bank current is pA, so every deck of this bench runs at gmin = 1e-18 (the
+kit's junctions carry gmin: at the default 1e-12 S it adds about 1 pA per volt per device
+to the pA of the bank) and abstol = 1e-18. The sweep uses reltol = 1e-6 (as sense_ibank); the
+transients reltol = 1e-5 and chgtol = 1e-20 (the ramp charges about 1 pC).
+
+Prints t_model_us, t_tran_us, error_pct = 100 |t_model - t_tran| / t_tran, t_comp_us,
+vstack_v, the terms of the model (c_vc_trip_ff, vc_rel_mv, grid_err_pct: the model's 10 mV
+trapezoids against the 2.5 mV grid), count_model, count_conversion and count_diff.
+A failed simulation exits non-zero with no figure.
 """
+import concurrent.futures as cf
+import math
 import os
 import re
 import sys
@@ -23,45 +40,68 @@ from benches.convlib import (Conversion, ConversionFailed, Env, convert,  # noqa
 from model import alsis_model as model  # noqa: E402
 
 WCODE, SCODE = 3, 3          # fixed mid codes
-T_SETTLE = 100e-6            # reference and comparator settled before reset release
-F_AC = 1e5                   # small-signal frequency for C_VC: far above I_bank/(C*V_D)
-DU = 0.02                    # VC sweep step
+DU_FINE = 0.0025             # sweep grid in u, V
+MODEL_STEP = 4               # the model integrates on every 4th point: 10 mV
+U_OVER = 0.02                # the sweep runs to u = VDD + 0.02: VC below 0 after the release
+F_AC = 1e4                   # small-signal frequency for C_VC: dQ/dV (the comparator's inner
+                             # poles are near 1 MHz; 1 kHz and 100 kHz give the same C)
+T_REL = 2e-6                 # reset release (RST at VDD/2) in the release and transient runs
+T_EDGE = 10e-9               # RST fall time
+T_VCREL = 1e-6               # VC_rel is read this long after the release
+TOL_DC = ".option gmin=1e-18 abstol=1e-18 reltol=1e-6\n"
+TOL_TRAN = ".option gmin=1e-18 abstol=1e-15 reltol=1e-5 chgtol=1e-20\n"
 
 
-def fixture(vdd: float, temp: float, env: Env) -> str:
-    seg = " ".join(f"{vdd if i <= WCODE else 0}" for i in range(1, 8))
-    sel = " ".join(f"{vdd if i == SCODE else 0}" for i in range(8))
-    sources = "".join(f"Vseg{i} seg{i} 0 {v}\n" for i, v in enumerate(seg.split(), 1))
-    sources += "".join(f"Vsel{i} sel{i} 0 {v}\n" for i, v in enumerate(sel.split()))
+def fixture(env: Env, vdd: float, temp: float, sense: bool = True) -> str:
+    """Supply, codes and the three blocks; VC, RST and EN are left to the deck."""
+    seg = "".join(f"Vseg{i} seg{i} 0 {vdd if i <= WCODE else 0}\n" for i in range(1, 8))
+    sel = "".join(f"Vsel{i} sel{i} 0 {vdd if i == SCODE else 0}\n" for i in range(8))
     segn = " ".join(f"seg{i}" for i in range(1, 8))
     seln = " ".join(f"sel{i}" for i in range(8))
-    return (f".include {env.header}\n.temp {temp}\n.include {env.netlist}\n"
-            f"Vdd vdd 0 {vdd}\nVen en 0 {vdd}\n" + sources +
-            f"Xsense vdd 0 rst {segn} vc alsis_sense\n"
+    deck = (f".include {env.header}\n.temp {temp}\n.include {env.netlist}\n"
+            f"Vdd vdd 0 {vdd}\nVen en 0 {vdd}\n" + seg + sel +
             f"Xref vdd 0 en {seln} vref nb alsis_ref\n"
-            f"Xcomp vdd 0 en vc vref nb cmp alsis_comp\n")
+            f"Xcomp vdd 0 en vc vref nb cmp alsis_comp\n"
+            "Ccmp cmp 0 5f\n")                    # one synchroniser flop input and its wire
+    if sense:
+        deck += f"Xsense vdd 0 rst {segn} vc alsis_sense\n"
+    return deck
 
 
-def sweep(env: Env, vdd: float, temp: float) -> tuple[list, list, list, float]:
-    n = round(vdd / DU)
-    deck = f"* ALSIS trip model sweeps\n" + fixture(vdd, temp, env) + f"""\
+def _table(log: str, tag: str) -> list[tuple[float, float]]:
+    return [(float(a), float(b)) for a, b in re.findall(rf"^{tag} (\S+) (\S+)$", log, re.M)]
+
+
+def sweep(env: Env, vdd: float, temp: float) -> tuple[model.VcTables, float]:
+    """I_bank(u), C_VC(u) on the fine grid, and Vstack."""
+    n = math.ceil((vdd + U_OVER) / DU_FINE)
+    umax = n * DU_FINE
+    deck = "* ALSIS trip: I_bank(u), C_VC(u), Vstack\n" + TOL_DC + fixture(env, vdd, temp) + f"""\
 Vrst rst 0 0
-Vvc vc 0 dc 0 ac 1
+Vu vdd vc dc 0.8 ac 1
 .control
 set num_threads=1
 op
 let vs = v(vdd) - v(vref)
 echo "RESULT vstack=$&vs"
+dc Vu 0 {umax} {DU_FINE}
+setplot const
+let ib = -dc1.i(vu)
+let uu = dc1.v(vdd) - dc1.v(vc)
 let k = 0
-while k <= {n}
-  let vx = {vdd} - k * {DU}
-  alter vvc dc = $&vx
+while k < length(ib)
+  let x = uu[k]
+  let y = ib[k]
+  echo "IB $&x $&y"
+  let k = k + 1
+end
+let k = 0
+while k < length(ib)
+  let x = uu[k]
+  alter vu dc = $&x
   ac lin 1 {F_AC} {F_AC}
-  let cc = imag(i(vvc)) / (2 * pi * {F_AC})
-  echo "SWEEP $&vx $&cc"
-  op
-  let idc = i(vvc)
-  echo "IDC $&vx $&idc"
+  let c = -imag(i(vu)) / (2 * pi * {F_AC})
+  echo "CV $&x $&c"
   let k = k + 1
 end
 .endc
@@ -69,36 +109,51 @@ end
 """
     log = run_ngspice(deck, env.rundir / "model", "sweep")
     vstack = results(log, "vstack")["vstack"]
-    cap = {round(float(a), 6): float(b) for a, b in re.findall(r"^SWEEP (\S+) (\S+)", log, re.M)}
-    cur = {round(float(a), 6): float(b) for a, b in re.findall(r"^IDC (\S+) (\S+)", log, re.M)}
-    if len(cap) != n + 1 or len(cur) != n + 1:
-        raise ConversionFailed(f"sweep read {len(cap)}/{len(cur)} of {n + 1} points")
-    # u = VDD - VC increasing; the source takes the bank current (flowing into VC): I = i(vvc)
-    vcs = sorted(cap, reverse=True)
-    u = [vdd - x for x in vcs]
-    c_vc = [abs(cap[x]) for x in vcs]
-    i_bank = [cur[x] for x in vcs]
-    if min(i for x, i in zip(u, i_bank) if x >= vstack - DU) <= 0:
-        raise ConversionFailed("bank current not positive over the ramp")
-    return u, c_vc, i_bank, vstack
+    ib, cv = _table(log, "IB"), _table(log, "CV")
+    if len(ib) != n + 1 or len(cv) != n + 1:
+        raise ConversionFailed(f"sweep read {len(ib)}/{len(cv)} of {n + 1} points")
+    for (u1, _), (u2, _) in zip(ib, cv):
+        if abs(u1 - u2) > 1e-9:
+            raise ConversionFailed(f"sweep grids differ at u = {u1}/{u2}")
+    tab = model.VcTables([u for u, _ in ib], [c for _, c in cv], [i for _, i in ib])
+    return tab, vstack
+
+
+def release(env: Env, vdd: float, temp: float) -> float:
+    """VC at T_VCREL after RST crosses VDD/2 falling."""
+    tstop = T_REL + T_VCREL + 0.2e-6
+    deck = "* ALSIS trip: reset release\n" + TOL_TRAN + fixture(env, vdd, temp) + f"""\
+Vrst rst 0 PWL(0 {vdd} {T_REL - T_EDGE / 2} {vdd} {T_REL + T_EDGE / 2} 0)
+.control
+set num_threads=1
+save v(rst) v(vc)
+tran 1n {tstop} 0 2n
+meas tran trel when v(rst)={vdd / 2} fall=1
+let t1 = trel + {T_VCREL}
+meas tran vcrel find v(vc) at=$&t1
+echo "RESULT vcrel=$&vcrel"
+.endc
+.end
+"""
+    log = run_ngspice(deck, env.rundir / "model", "release")
+    return results(log, "vcrel")["vcrel"]
 
 
 def comp_delay(env: Env, vdd: float, temp: float, vref: float, slope: float) -> float:
-    """Comparator delay on a ramp of the trip's slope, starting 50 mV below VREF."""
-    v0 = vref - 0.05
-    tend = T_SETTLE + 0.3 / slope
-    deck = f"* ALSIS trip comparator delay\n" + fixture(vdd, temp, env) + f"""\
-Vrst rst 0 {vdd}
-.param vsup={vdd}
-Xcd vdd 0 en vcr vref nb cmpd alsis_comp
-Vramp vcr 0 PWL(0 {v0} {T_SETTLE} {v0} {tend} {v0 + slope * (tend - T_SETTLE)})
+    """Comparator delay on a ramp of the trip's slope from VREF - 0.1 V to VREF + 0.1 V."""
+    t0 = 20e-6                           # settled at VREF - 0.1 V, then the ramp
+    tx = t0 + 0.1 / slope                # the ramp meets the operating point's VREF here
+    tend = t0 + 0.2 / slope
+    deck = "* ALSIS trip: comparator delay\n" + TOL_TRAN + \
+        fixture(env, vdd, temp, sense=False) + f"""\
+Vramp vc 0 PWL(0 {vref - 0.1} {t0} {vref - 0.1} {tend} {vref + 0.1})
 .control
 set num_threads=1
-save v(cmpd) v(vcr) v(vref)
-tran {(tend) / 4000} {tend} 0 {(tend - T_SETTLE) / 2000}
-meas tran tx when v(vcr)=v(vref) rise=1
-meas tran to when v(cmpd)={vdd / 2} rise=1
-let td = to - tx
+save v(cmp)
+stop when v(cmp) > {vdd / 2}
+tran {(tend - t0) / 20000} {tend} 0 {(tend - t0) / 20000}
+meas tran to when v(cmp)={vdd / 2} rise=1
+let td = to - {tx}
 echo "RESULT tcomp=$&td"
 .endc
 .end
@@ -108,13 +163,16 @@ echo "RESULT tcomp=$&td"
 
 
 def transient(env: Env, vdd: float, temp: float, t_bound: float) -> float:
-    tstop = T_SETTLE + t_bound
-    deck = f"* ALSIS trip transistor transient\n" + fixture(vdd, temp, env) + f"""\
-Vrst rst 0 PWL(0 {vdd} {T_SETTLE} {vdd} {T_SETTLE + 10e-9} 0)
+    """Transistor trip time: RST at VDD/2 falling to CMP at VDD/2 rising."""
+    tstop = T_REL + t_bound
+    tmax = t_bound / 20000
+    deck = "* ALSIS trip: transistor transient\n" + TOL_TRAN + fixture(env, vdd, temp) + f"""\
+Vrst rst 0 PWL(0 {vdd} {T_REL - T_EDGE / 2} {vdd} {T_REL + T_EDGE / 2} 0)
 .control
 set num_threads=1
 save v(rst) v(cmp) v(vc)
-tran {t_bound / 5000} {tstop} 0 {t_bound / 2000}
+stop when v(cmp) > {vdd / 2}
+tran {tmax} {tstop} 0 {tmax}
 meas tran trel when v(rst)={vdd / 2} fall=1
 meas tran ttrip when v(cmp)={vdd / 2} rise=1
 let tt = ttrip - trel
@@ -130,24 +188,35 @@ def main() -> int:
     env = Env.from_signoff()
     vdd = float(os.environ["SIGNOFF_VDD"])
     temp = float(os.environ["SIGNOFF_TEMP"])
-    u, c_vc, i_bank, vstack = sweep(env, vdd, temp)
-    slope = model.interp(vstack, u, i_bank) / model.interp(vstack, u, c_vc)
-    t_comp = comp_delay(env, vdd, temp, vdd - vstack, slope)
-    t_model = model.trip_time(u, c_vc, i_bank, vstack, vdd, t_comp)
-    t_tran = transient(env, vdd, temp, 3 * t_model)
-    err = 100 * abs(t_model - t_tran) / t_tran
-    conv = convert(env, Conversion(vdd, temp, WCODE, SCODE, tag="conversion"))
+    with cf.ThreadPoolExecutor(max_workers=1) as pool:
+        # the conversion is the long run: it goes beside the model and the transient
+        fut = pool.submit(convert, env, Conversion(vdd, temp, WCODE, SCODE, tag="conversion"))
+        fine, vstack = sweep(env, vdd, temp)
+        tab = fine.every(MODEL_STEP)
+        vc_rel = release(env, vdd, temp)
+        u0 = vdd - vc_rel
+        t_comp = comp_delay(env, vdd, temp, vdd - vstack, tab.slope_at(vstack))
+        t_model = model.trip_time(tab, vstack, vdd, vc_rel, T_VCREL, t_comp)
+        grid_err = 100 * abs(model.ramp_time(tab, vstack, u0) -
+                             model.ramp_time(fine, vstack, u0)) / model.ramp_time(fine, vstack, u0)
+        t_tran = transient(env, vdd, temp, 2 * t_model)
+        conv = fut.result()
     if conv.status != "done":
         raise ConversionFailed(f"conversion ended {conv.status}")
+    err = 100 * abs(t_model - t_tran) / t_tran
     n_model = model.count(1 / conv.period, t_model)
-    print(f"vstack_v = {vstack:.4f}")
+    print(f"vstack_v = {vstack:.5f}")
+    print(f"c_vc_trip_ff = {tab.c_at(vstack) * 1e15:.2f}")
+    print(f"i_bank_trip_pa = {tab.i_at(vstack) * 1e12:.3f}")
+    print(f"vc_rel_mv = {vc_rel * 1e3:.4f}")
     print(f"t_comp_us = {t_comp * 1e6:.4f}")
-    print(f"c_vc_trip_ff = {model.interp(vstack, u, c_vc) * 1e15:.2f}")
-    print(f"t_model_us = {t_model * 1e6:.3f}")
-    print(f"t_tran_us = {t_tran * 1e6:.3f}")
-    print(f"error_pct = {err:.3f}")
+    print(f"grid_err_pct = {grid_err:.5f}")
+    print(f"t_model_us = {t_model * 1e6:.4f}")
+    print(f"t_tran_us = {t_tran * 1e6:.4f}")
+    print(f"error_pct = {err:.4f}")
+    print(f"ring_period_us = {conv.period * 1e6:.5f}")
     print(f"count_model = {n_model}")
-    print(f"count_tran = {conv.count}")
+    print(f"count_conversion = {conv.count}")
     print(f"count_diff = {abs(n_model - conv.count)}")
     return 0
 

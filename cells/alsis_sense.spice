@@ -61,7 +61,7 @@ XC7 D7 SEG7 VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.
 * ---- reset: two stacked nfets VC - RM - VSS, on while RST is high. At release the channel charge
 * of XR2 lands on the small node RM; the more there is, the further RM goes below VSS and the more
 * charge XR1 then pulls off VC, so both devices are kept short (L = 0.5).
-XR1 VC RST RM VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ VC side: L=0.5, 3x min, for leakage; small W*L for the charge it leaves on VC
+XR1 VC RST RM VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ VC side: L=0.35: with the 1 pF MIM, L=0.5 left -2.1 mV (0.21 %, over budget); the stack keeps its leakage low
 XR2 RM RST VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ VSS side: an L=4 device dumps enough charge to pull RM to -0.26 V and turn XR1 back on (-4.4 mV on VC); L=0.5 gives -1.1 mV
 
 * ---- capacitor: top plate (c0) on VC, bottom plate on VSS

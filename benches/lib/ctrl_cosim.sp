@@ -1,9 +1,9 @@
 * alsis_ctrl_cosim: the conversion logic (rtl/alsis_ctrl.sv) co-simulated by ngspice's d_cosim
 * running Icarus Verilog, with its analog interface.
 *
-* Build first:  make -f rtl/logic.mk cosim   (writes build/logic/alsis_ctrl_cosim.vvp and
-* build/logic/ctrl_cosim_model.sp, the d_cosim .model naming that file by its absolute path;
-* the include below is relative to this file, so a bench may run in any folder).
+* Build first:  make logic   (writes build/logic/alsis_ctrl_cosim.vvp). The bench adds the
+* d_cosim card naming that file by its absolute path in the bench's own project copy:
+*   .model alsis_ctrl_vvp d_cosim simulation="ivlng" sim_args=["<root>/build/logic/alsis_ctrl_cosim.vvp"] delay=1e-10
 *
 * The bench sets `.param vsup=<its supply>` at top level. Inputs are read by adc_bridges at
 * vsup/2 (0 V reference: VSS must be the bench's ground); outputs are dac_bridges swinging
@@ -11,7 +11,6 @@
 * order as the gate-level netlist alsis_ctrl_gates. Bridge and model delays are 100 ps.
 * Polarity: RSTN low resets; START rising requests a conversion; CMP high = tripped;
 * WC2..0 / SC2..0 the codes (WC0 the LSB); CNT0 the count's LSB.
-.include ../../build/logic/ctrl_cosim_model.sp
 
 .subckt alsis_ctrl_cosim VDD VSS CLK RSTN START CMP WC0 WC1 WC2 SC0 SC1 SC2 RSTCAP EN ENRING
 + SEG1 SEG2 SEG3 SEG4 SEG5 SEG6 SEG7 SEL0 SEL1 SEL2 SEL3 SEL4 SEL5 SEL6 SEL7 DONE OVF

@@ -1,0 +1,66 @@
+# ALSIS design failures
+
+Each failure met while building the first cut: what was seen, its cause, and the fix. Figures
+name the bench that printed them (`signoff sim signoff/alsis.toml BENCH --corner C`, or the
+block's own development configuration, which includes the same bench file).
+
+## Sensing cell
+
+**Bank unit of one device put the typical trim at the last width code.** With one pfet_01v8
+W=0.64 L=0.15 a unit (18 pA at tt, 27 C, u = 0.8 V, bench `sense_ibank`) and a 2 pF MIM, one
+co-simulated conversion at tt, 27 C, 1.8 V, width 7, stack 3 read 244 counts: the count window
+256..512 lay beyond code 7, against the architecture's budget of code 3..4 at tt (a budget the
+block bench showed wrong by ×16). Cause: the bank current per unit width is fixed by the device
+the activation allows (L = 0.15 for B ≤ 0.085 /K at ss, W = 0.64 for a DIBL voltage that the stack
+code can cancel). Fix: a unit of four devices in parallel and a 1 pF MIM; the same conversion at
+width 3 then read 494 (width 4: 250).
+
+**Reset injection over budget after the MIM shrank.** With the 1 pF MIM the reset stack
+(two nfets W=0.42 L=0.5) left −2.07 mV on VC, 0.207 % of C·(VDD − 0.8 V) against the 0.2 % budget
+(bench `sense_cvc`, tt). Cause: the channel charge of the VC-side switch is fixed while C halved.
+Fix: the VC-side switch at L = 0.35: −1.79 mV, 0.179 %; its parasitic current stays 0.14 % of the
+code-0 bank current (bench `sense_ibank`, tt, 27 C).
+
+**Earlier sizes of the cell rejected by its benches** (the cell's comments give the figures):
+a W = 0.42 unit has weak DIBL (V_D ≈ 0.9 V, which no stack code compensates); L = 0.16 gives
+B = 0.091 /K at ss, over the 0.085 limit of the architecture; an L = 4 reset switch on the VSS side
+dumps enough charge to pull the middle node to −0.26 V and turn the VC-side switch back on
+(−4.4 mV on VC).
+
+**Load on VC beyond the budget at the high width codes.** Selected segments' drains add 65 % of
+the MIM at width 7 (bench `sense_cvc`, tt, `cload_c7_pct`), against "≤ 10 % of it, or idle
+segments cut from VC" in the architecture's budgets. Cause: the drain capacitance per device over
+its leakage is fixed by the device; more current per unit brings proportionally more drain. The
+budget's second branch holds (idle segments are cut from VC: 0.38 % at code 0), and the model
+integrates the measured C_VC(u), so the width step at high codes is less than ×2 and the trim
+measures it. Left as measured.
+
+## Comparator
+
+Failures met by the comparator's benches are in the cell's comments: a pull-down of X to VSS
+while disabled closed a path VDD–M3–M1–M2(reversed)–X that drew 18 µA (bench `comp_current`);
+a W=2 L=0.5 second-stage pfet flipped 100 mV above the first stage's balance.
+
+## Reference
+
+Without its own p-well (body tied to VREF, deep n-well) the diode's body effect added ≈ 0.15 V to
+Vstack and VREF at ss, 0 C, 1.62 V fell below the 0.85 V floor for the upper stack codes (bench
+`ref_vstack`); the cell's layout note keeps the body at VREF.
+
+## Logic and co-simulation
+
+**ngspice's d_cosim hung at time 0.** The first co-simulation wrapper had one 33-bit output
+vector; ngspice (Icarus interface ivlng) never advanced past the operating point, even with
+constant inputs, while a 32-bit vector ran in 0.02 s. Cause: ivlng does not handle a vector wider
+than 32 bits. Fix: the wrapper's outputs split in two vectors (20 + 13 bits); d_cosim lists ports
+in declaration order, so the nodes keep their order.
+
+**Co-simulated conversions ran at half speed.** ngspice cuts trtol to 1 in a deck with XSPICE
+devices, which took 22,647 time points for 200 µs against 7,040 with `set xtrtol=7`. Cause: the
+default guards code models that cannot undo a rejected step. Fix: xtrtol = 7 in the runner; the
+same conversion (tt, width 7, stack 3) read 244 counts either way (62 s against 31 s), and the
+runner fails any run whose log shows d_cosim meeting an event in the past.
+
+**Gate-level netlist: an output port was an input port.** Yosys drove `seg[4]` straight from
+`wcode[2]`, so the SPICE writer had one net for two ports. Fix: `insbuf` places a buffer cell on
+such connections.
