@@ -35,10 +35,20 @@ from benches.convlib import (GATES, HD_SPICE, N_SETTLE, T_RSTN, T_START, W_START
 
 VDD = 1.62             # DR-6: slow, 0 C, 1.62 V
 TEMP = 0
-N_RAMP = 40            # ring periods of the ramp: some tens, a short run (~80 periods in all)
+N_RAMP = 20            # ring periods of the ramp: some tens; the run is ~60 periods in all
 BOUND = 1.2            # stop bound, in units of (N_SETTLE + N_RAMP + 16) ring periods
 V_TRIP = 1.0           # the ideal ramp's trip level (V); any level works, the slope follows it
 C_RAMP = 1e-9          # the ideal ramp's capacitor
+# Time-step control. The kit's cell netlists carry no junction or wiring capacitance, so the
+# flops' inner nodes hold well under 1e-14 C (ngspice's default chgtol) and switch in tens of
+# ps, and the ring's edge stage turns n2's 400 ns slope into a sub-ns CLK edge. With default
+# tolerances ngspice steps over a whole CLK edge in one 10..100 ns step; the master and slave
+# latches then resolve in the wrong order and flops toggle on falling edges or not at all
+# (seen: busy set and cleared with no trip; req_s1 and req_s2 changing on one edge). With
+# chgtol 1e-17 and trtol 1 the charge of every node counts, each CLK edge gets ~200 steps,
+# and the flops changed on rising edges only, 0.4 ns after CLK (compared over the first 25 us
+# against gear with chgtol 1e-18). chgtol 3e-17 or trtol 2 still failed that comparison.
+OPTIONS = ".options chgtol=1e-17 trtol=1 klu"
 
 
 def prelude(env: Env, title: str) -> str:
@@ -90,6 +100,7 @@ def edges_deck(env: Env, per: float, tfr: float) -> str:
     reads = "".join(f"let b{i} = v(cnt{i})[n-1]\necho \"RESULT cnt{i}=$&b{i}\"\n" for i in range(13))
     return prelude(env, f"ALSIS edges: ring clocking the gate-level logic, {env.process} "
                         f"{v} V {TEMP} C") + f"""\
+{OPTIONS}
 .include {HD_SPICE}
 .include {GATES}
 Vrstn rstn 0 PWL(0 0 {T_RSTN} 0 {T_RSTN + 10e-9} {v})

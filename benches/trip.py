@@ -5,27 +5,37 @@ width 3, stack 3 (rows trip_agreement and trip_count_match; design review DR-2, 
 Block simulations for the model (model/alsis_model.py), all of the listed cells through
 $SIGNOFF_HEADER and $SIGNOFF_NETLIST, EN high, RST low unless said:
   sweep    alsis_sense loaded by alsis_comp, alsis_ref biasing the comparator; VC forced from
-           VDD by a source Vu (u = VDD - VC), DC sweep of u for I_bank(u) = the net current into
-           VC, and at each DC point an ac run for C_VC(u) = dQ/dV on VC; Vstack = VDD - VREF at
-           the operating point
-  release  the same blocks, RST falling in 10 ns: VC at T_REL after the release, VC_rel
-  tcomp    alsis_ref and alsis_comp, INP on an ideal ramp of the trip's slope
-           I_bank(Vstack)/C_VC(Vstack) from VREF - 0.1 V: delay from the ramp crossing VREF to
-           OUT at VDD/2
+           VDD by a source Vu (u = VDD - VC): a DC sweep of u gives I_bank(u), the net current
+           into VC; an ac run at each DC point gives C_VC(u) = dQ/dV of everything on VC;
+           Vstack = VDD - VREF at the operating point
+  release  the same blocks, RST falling in 10 ns: VC_rel, VC a time T_VCREL after the release
+           (the reset's injected charge plus the bank's first microsecond)
+  tcomp    alsis_ref and alsis_comp, INP on an ideal ramp of the trip's own slope
+           I_bank(Vstack)/C_VC(Vstack) from VREF - 0.1 V: the delay from the ramp crossing the
+           operating point's VREF to OUT at VDD/2
 The transistor run: alsis_sense + alsis_ref + alsis_comp (no logic, no ring), RST falling in
 10 ns, from RST at VDD/2 to CMP at VDD/2.
 The conversion: convlib.convert at the same codes, logic co-simulated; its count against the
-model count floor(f * t_model + 1/2), f from convlib.ring_period of that conversion.
+model count floor(f * t_model + 1/2), f = 1/convlib.ring_period of that conversion.
 
-Tolerances: the bank current is pA, so every deck of this bench runs at gmin = 1e-18 (the
-kit's junctions carry gmin: at the default 1e-12 S it adds about 1 pA per volt per device
-to the pA of the bank) and abstol = 1e-18. The sweep uses reltol = 1e-6 (as sense_ibank); the
-transients reltol = 1e-5 and chgtol = 1e-20 (the ramp charges about 1 pC).
+Tolerances: the bank current is tens of pA at 0 C, so every deck here runs at gmin = 1e-18
+(the kit's junctions carry gmin: at the default 1e-12 S each pfet of the bank adds about
+1 pA per volt of u; this transient ran 2.8 % short at 27 C with it) and gshunt = 1e-15
+(1 fA per volt on a node, 2e-5 of the ramp time at 27 C). The DC runs use abstol = 1e-18 and
+reltol = 1e-5: at reltol = 1e-6, as sense_ibank, the operating points with the reference and the
+comparator fail at 0 C and fall back to a pseudo-transient whose end point is not converged
+(13 nA left in Vu), and at 27 C 1e-5 and 1e-6 give the same I_bank to 6 digits. A fallback to a
+pseudo-transient fails the run. The transients use abstol = 1e-15 (1e-18 stops the time step
+at the release), reltol = 1e-5, chgtol = 1e-20. The trip transient's largest step is
+t_model/40000: at 0 C a step of t_model/10000 read 2.1 us (0.023 %) short, while /40000,
+/100000 and /200000 agreed within 0.01 us; at 27 C reltol 1e-4 or 1e-6 or gear moved t_tran by
+2 ppm. The comparator delay run gave the same t_comp at steps of 250, 50 and 10 ns (0 C).
 
 Prints t_model_us, t_tran_us, error_pct = 100 |t_model - t_tran| / t_tran, t_comp_us,
-vstack_v, the terms of the model (c_vc_trip_ff, vc_rel_mv, grid_err_pct: the model's 10 mV
-trapezoids against the 2.5 mV grid), count_model, count_conversion and count_diff.
-A failed simulation exits non-zero with no figure.
+vstack_v; the model's terms c_vc_trip_ff, i_bank_trip_pa, vc_rel_mv, vc_inj_mv (VC just after
+the release, VC_rel traced back over T_VCREL on the tables) and grid_err_pct (the model's 10 mV
+trapezoids against the 2.5 mV sweep grid); ring_period_us, count_model, count_conversion and
+count_diff. A failed simulation exits non-zero with no figure.
 """
 import concurrent.futures as cf
 import math
@@ -43,13 +53,14 @@ WCODE, SCODE = 3, 3          # fixed mid codes
 DU_FINE = 0.0025             # sweep grid in u, V
 MODEL_STEP = 4               # the model integrates on every 4th point: 10 mV
 U_OVER = 0.02                # the sweep runs to u = VDD + 0.02: VC below 0 after the release
-F_AC = 1e4                   # small-signal frequency for C_VC: dQ/dV (the comparator's inner
-                             # poles are near 1 MHz; 1 kHz and 100 kHz give the same C)
+F_AC = 1e4                   # small-signal frequency for C_VC = dQ/dV: at 27 C, 1 kHz gives
+                             # the same C within 0.1 % over the ramp, 100 kHz departs by 0.4 %
+                             # near the trip (the comparator's inner poles)
 T_REL = 2e-6                 # reset release (RST at VDD/2) in the release and transient runs
 T_EDGE = 10e-9               # RST fall time
 T_VCREL = 1e-6               # VC_rel is read this long after the release
-TOL_DC = ".option gmin=1e-18 abstol=1e-18 reltol=1e-6\n"
-TOL_TRAN = ".option gmin=1e-18 abstol=1e-15 reltol=1e-5 chgtol=1e-20\n"
+TOL_DC = ".option gmin=1e-18 abstol=1e-18 reltol=1e-5 gshunt=1e-15\n"
+TOL_TRAN = ".option gmin=1e-18 abstol=1e-15 reltol=1e-5 chgtol=1e-20 gshunt=1e-15\n"
 
 
 def fixture(env: Env, vdd: float, temp: float, sense: bool = True) -> str:
@@ -66,6 +77,15 @@ def fixture(env: Env, vdd: float, temp: float, sense: bool = True) -> str:
     if sense:
         deck += f"Xsense vdd 0 rst {segn} vc alsis_sense\n"
     return deck
+
+
+def spice(deck: str, folder: Path, name: str) -> str:
+    """run_ngspice, and a failed operating point is a failed run: ngspice then falls back to a
+    pseudo-transient whose end point is not converged (at 0 C it left 13 nA in the VC source)."""
+    log = run_ngspice(deck, folder, name)
+    if "Transient op started" in log:
+        raise ConversionFailed(f"{name}: an operating point did not converge (transient op)")
+    return log
 
 
 def _table(log: str, tag: str) -> list[tuple[float, float]]:
@@ -107,7 +127,7 @@ end
 .endc
 .end
 """
-    log = run_ngspice(deck, env.rundir / "model", "sweep")
+    log = spice(deck, env.rundir / "model", "sweep")
     vstack = results(log, "vstack")["vstack"]
     ib, cv = _table(log, "IB"), _table(log, "CV")
     if len(ib) != n + 1 or len(cv) != n + 1:
@@ -135,7 +155,7 @@ echo "RESULT vcrel=$&vcrel"
 .endc
 .end
 """
-    log = run_ngspice(deck, env.rundir / "model", "release")
+    log = spice(deck, env.rundir / "model", "release")
     return results(log, "vcrel")["vcrel"]
 
 
@@ -158,19 +178,19 @@ echo "RESULT tcomp=$&td"
 .endc
 .end
 """
-    log = run_ngspice(deck, env.rundir / "model", "tcomp")
+    log = spice(deck, env.rundir / "model", "tcomp")
     return results(log, "tcomp")["tcomp"]
 
 
 def transient(env: Env, vdd: float, temp: float, t_bound: float) -> float:
     """Transistor trip time: RST at VDD/2 falling to CMP at VDD/2 rising."""
     tstop = T_REL + t_bound
-    tmax = t_bound / 20000
+    tmax = t_bound / 80000
     deck = "* ALSIS trip: transistor transient\n" + TOL_TRAN + fixture(env, vdd, temp) + f"""\
 Vrst rst 0 PWL(0 {vdd} {T_REL - T_EDGE / 2} {vdd} {T_REL + T_EDGE / 2} 0)
 .control
 set num_threads=1
-save v(rst) v(cmp) v(vc)
+save v(rst) v(cmp)
 stop when v(cmp) > {vdd / 2}
 tran {tmax} {tstop} 0 {tmax}
 meas tran trel when v(rst)={vdd / 2} fall=1
@@ -180,8 +200,20 @@ echo "RESULT ttran=$&tt"
 .endc
 .end
 """
-    log = run_ngspice(deck, env.rundir / "tran", "trip")
+    log = spice(deck, env.rundir / "tran", "trip")
     return results(log, "ttran")["ttran"]
+
+
+def vc_injected(tab: model.VcTables, vdd: float, vc_rel: float) -> float:
+    """VC just after the release: the VC from which the ramp reaches VC_rel in T_VCREL."""
+    u_rel = vdd - vc_rel
+    lo, hi = u_rel, tab.u[-1]
+    if model.ramp_time(tab, u_rel, hi) < T_VCREL:
+        raise ConversionFailed(f"VC_rel = {vc_rel} V not traced back within the sweep")
+    for _ in range(60):
+        mid = (lo + hi) / 2
+        lo, hi = (mid, hi) if model.ramp_time(tab, u_rel, mid) < T_VCREL else (lo, mid)
+    return vdd - (lo + hi) / 2
 
 
 def main() -> int:
@@ -197,9 +229,10 @@ def main() -> int:
         u0 = vdd - vc_rel
         t_comp = comp_delay(env, vdd, temp, vdd - vstack, tab.slope_at(vstack))
         t_model = model.trip_time(tab, vstack, vdd, vc_rel, T_VCREL, t_comp)
+        vc_inj = vc_injected(fine, vdd, vc_rel)
         grid_err = 100 * abs(model.ramp_time(tab, vstack, u0) -
                              model.ramp_time(fine, vstack, u0)) / model.ramp_time(fine, vstack, u0)
-        t_tran = transient(env, vdd, temp, 2 * t_model)
+        t_tran = transient(env, vdd, temp, 2 * t_model)     # bound: twice the model's time
         conv = fut.result()
     if conv.status != "done":
         raise ConversionFailed(f"conversion ended {conv.status}")
@@ -209,6 +242,7 @@ def main() -> int:
     print(f"c_vc_trip_ff = {tab.c_at(vstack) * 1e15:.2f}")
     print(f"i_bank_trip_pa = {tab.i_at(vstack) * 1e12:.3f}")
     print(f"vc_rel_mv = {vc_rel * 1e3:.4f}")
+    print(f"vc_inj_mv = {vc_inj * 1e3:.4f}")
     print(f"t_comp_us = {t_comp * 1e6:.4f}")
     print(f"grid_err_pct = {grid_err:.5f}")
     print(f"t_model_us = {t_model * 1e6:.4f}")
