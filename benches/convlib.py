@@ -22,6 +22,7 @@ import concurrent.futures as cf
 import os
 import re
 import subprocess
+import threading
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -45,10 +46,41 @@ WORKERS = max(1, (os.cpu_count() or 3) // 3)
 # the same count (244 at tt, width 7, stack 3) in 31 s against 62 s. d_cosim cannot undo a
 # rejected step, so a log warning of an event "in the past" fails the run (run_ngspice).
 XTRTOL = 7
+# Time-step control with the logic as kit cells. The kit's cell netlists carry no junction or
+# wiring capacitance, so the flops' inner nodes hold far less charge than ngspice's default
+# chgtol (1e-14 C). Clocked by an ideal source, whose edges are breakpoints, the default
+# trapezoidal run is right: busy set on the third rising edge after start, reset released on a
+# falling edge, 40 edges counted of 40 (tt, 1.8 V, 27 C, 75 periods in 108 s with KLU).
+# Clocked by the ring, whose edges are no breakpoints, every setting tried went wrong within
+# 60 us at ss, 0 C, 1.62 V (flops toggling with no edge, or at the time step's rate): default,
+# tmax 10 ns, gear (also maxord 2, tmax 20 ns, trtol 1); docs/failures.md, "Gate-level logic".
+GATES_OPTIONS = ".options klu"
+# Tolerances of every conversion. The bank current is pA (about 0.5 nA at 27 C, tens of pA at
+# 0 C), and the kit's junctions carry gmin: at ngspice's default 1e-12 S each pfet of the bank
+# leaks about 1 pA per volt of VC into VC. The conversion at tt, 27 C, 1.8 V, width 3, stack 3
+# counted 494 with the default against 508 with gmin 1e-18 or 1e-15 (same run time, 39 s) and
+# 507 from the trip bench's model. gshunt 1e-15 (1 fA per volt on a node) eases the operating
+# point, as in the trip bench.
+CONV_OPTIONS = ".options gmin=1e-18 abstol=1e-15 gshunt=1e-15"
 
 
 class ConversionFailed(RuntimeError):
     """A simulation that did not end in done or overflow, or whose values could not be read."""
+
+
+# Runs in flight, so that a bench whose run has failed ends its other runs at once instead of
+# waiting for each to reach its bound (a never-tripping conversion runs ~10^4 ring periods).
+_LIVE: set[subprocess.Popen] = set()
+_LOCK = threading.Lock()
+_ABORT = threading.Event()
+
+
+def abort_all() -> None:
+    """Kills every ngspice run of this bench in flight; runs not yet started fail at once."""
+    _ABORT.set()
+    with _LOCK:
+        for proc in list(_LIVE):
+            proc.kill()
 
 
 @dataclass
@@ -96,9 +128,20 @@ def run_ngspice(deck: str, folder: Path, name: str) -> str:
     folder.mkdir(parents=True, exist_ok=True)
     path = folder / f"{name}.sp"
     path.write_text(deck)
-    proc = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True,
-                          text=True)
-    log = proc.stdout + proc.stderr
+    with _LOCK:
+        if _ABORT.is_set():
+            raise ConversionFailed(f"{path}: not run, another run of this bench failed")
+        proc = subprocess.Popen(["ngspice", "-b", path.name], cwd=folder, text=True,
+                                stdout=subprocess.PIPE, stderr=subprocess.PIPE)
+        _LIVE.add(proc)
+    try:
+        out, err = proc.communicate()
+    finally:
+        with _LOCK:
+            _LIVE.discard(proc)
+    if _ABORT.is_set():
+        raise ConversionFailed(f"{path}: ended, another run of this bench failed")
+    log = out + err
     (folder / f"{name}.log").write_text(log)
     if proc.returncode != 0:
         raise ConversionFailed(f"ngspice exit {proc.returncode} on {path}")
@@ -179,7 +222,7 @@ def conversion_deck(env: Env, c: Conversion, logic: str = "cosim", measure_idd: 
     elif logic == "gates":
         if not GATES.is_file():
             raise ConversionFailed(f"missing {GATES}: build the logic netlist first (make logic)")
-        inc = f".include {HD_SPICE}\n.include {GATES}\n"
+        inc = f"{GATES_OPTIONS}\n.include {HD_SPICE}\n.include {GATES}\n"
         ctrl = "alsis_ctrl_gates"
     else:
         raise ValueError(logic)
@@ -195,7 +238,7 @@ echo "RESULT idd_ua=$&idd"
 """
     half = v / 2
     return _prelude(env, f"ALSIS conversion vdd={v} temp={c.temp} wcode={c.wcode} "
-                         f"scode={c.scode} logic={logic}", v, c.temp) + inc + \
+                         f"scode={c.scode} logic={logic}", v, c.temp) + CONV_OPTIONS + "\n" + inc + \
         f".include {CORE}\n" + codes + f"""\
 Vrstn rstn 0 PWL(0 0 {T_RSTN} 0 {T_RSTN + 10e-9} {v})
 Vstart start 0 PWL(0 0 {T_START} 0 {T_START + 10e-9} {v} {T_START + W_START} {v} {T_START + W_START + 10e-9} 0)
@@ -246,15 +289,92 @@ def convert(env: Env, c: Conversion, logic: str = "cosim", measure_idd: bool = F
 
 def convert_many(env: Env, convs: list[Conversion], logic: str = "cosim",
                  measure_idd: bool = False) -> list[Conversion]:
-    """Independent conversions side by side; the first failure is raised after all finish."""
+    """Independent conversions side by side; the first failure ends the others and is raised."""
     with cf.ThreadPoolExecutor(max_workers=WORKERS) as pool:
         futs = [pool.submit(convert, env, c, logic, measure_idd) for c in convs]
-        out, err = [], None
-        for f in futs:
-            try:
-                out.append(f.result())
-            except ConversionFailed as e:
-                err = err or e
-    if err:
-        raise err
-    return out
+        try:
+            cf.wait(futs, return_when=cf.FIRST_EXCEPTION)
+            failed = [f for f in futs if f.done() and f.exception()]
+            if failed:
+                raise failed[0].exception()
+            return [f.result() for f in futs]
+        except BaseException:
+            abort_all()
+            raise
+
+
+def logic_deck(env: Env, vdd: float, temp: float, period: float, wcode: int, scode: int,
+               n_ramp: int) -> str:
+    """The logic alone as kit cells, clocked by an ideal source of the ring's period through a
+    kit clock buffer fed from VDD (standing in for the ring's edge stage, which charges the
+    clock net from VDD in the core), CMP rising n_ramp periods after RSTCAP falls (halfway
+    between two rising edges: the count must be n_ramp). Stops at DONE; prints the count and
+    the logic's supply current averaged from RSTCAP's fall to DONE."""
+    v, half = vdd, vdd / 2
+    tstop = T_START + BOUND * (N_SETTLE + N_FULL) * period
+    tmax = period / 10
+    seg = " ".join(f"seg{i}" for i in range(1, 8))
+    sel = " ".join(f"sel{i}" for i in range(8))
+    cnt = " ".join(f"cnt{i}" for i in range(13))
+    codes = "".join(f"Vwc{i} wc{i} 0 {v * b}\n" for i, b in enumerate(_bits(wcode, 3)))
+    codes += "".join(f"Vsc{i} sc{i} 0 {v * b}\n" for i, b in enumerate(_bits(scode, 3)))
+    t_ramp = n_ramp * period
+    saves = "v(done) v(ovf) v(rstcap) v(cmp) i(vdd) " + " ".join(f"v(cnt{i})" for i in range(13))
+    return _prelude(env, f"ALSIS logic as kit cells, ideal clock T={period:.6g} s, vdd={v} "
+                         f"temp={temp}", v, temp) + f"""{GATES_OPTIONS}
+.include {HD_SPICE}
+.include {GATES}
+{codes}Vrstn rstn 0 PWL(0 0 {T_RSTN} 0 {T_RSTN + 10e-9} {v})
+Vstart start 0 PWL(0 0 {T_START} 0 {T_START + 10e-9} {v} {T_START + W_START} {v} {T_START + W_START + 10e-9} 0)
+Vck ck 0 PULSE(0 {v} {T_START + W_START} 0.5n 0.5n {period / 2 - 0.5e-9:.6g} {period:.6g})
+Xckbuf ck 0 0 vdd vdd clk sky130_fd_sc_hd__clkbuf_4
+* CMP: an ideal ramp from RSTCAP's fall, crossing its level {t_ramp * 1e6:.4f} us later
+Iramp 0 vr DC {1e-9 / t_ramp:.6g}
+Cramp vr 0 1e-9
+Sramp vr 0 rstcap 0 sramp
+.model sramp sw vt={half} vh=0.05 ron=10 roff=1e12
+Bcmp cmp 0 V = {v} * (0.5 + 0.5 * tanh((v(vr) - 1.0) / 20u))
+Xctrl vdd 0 clk rstn start cmp wc0 wc1 wc2 sc0 sc1 sc2 rstcap en enring {seg} {sel} done ovf {cnt} alsis_ctrl_gates
+.control
+set num_threads=1
+save {saves}
+stop when v(done) > {half}
+tran {tmax:.6g} {tstop:.6g} 0 {tmax:.6g}
+let n = length(time)
+let tdone = time[n-1]
+let dn = v(done)[n-1]
+echo "RESULT tdone=$&tdone"
+echo "RESULT done_v=$&dn"
+meas tran trel when v(rstcap)={half} fall=1
+meas tran iavg avg i(vdd) from=$&trel to=$&tdone
+let idd = -iavg * 1e6
+echo "RESULT idd_ua=$&idd"
+let t1 = tdone + 200n
+delete all
+stop when time > $&t1
+resume
+let n = length(time)
+let dn = v(done)[n-1]
+let ov = v(ovf)[n-1]
+echo "RESULT done_end=$&dn"
+echo "RESULT ovf_end=$&ov"
+""" + "".join(f"let b{i} = v(cnt{i})[n-1]\necho \"RESULT cnt{i}=$&b{i}\"\n" for i in range(13)) + \
+        ".endc\n.end\n"
+
+
+def convert_logic_alone(env: Env, vdd: float, temp: float, period: float, wcode: int,
+                        scode: int, n_ramp: int) -> Conversion:
+    """Runs logic_deck; the Conversion carries the count and the logic's idd_ua."""
+    c = Conversion(vdd, temp, wcode, scode, period=period, tag="logic_gates")
+    log = run_ngspice(logic_deck(env, vdd, temp, period, wcode, scode, n_ramp),
+                      env.rundir / c.tag, "logic")
+    keys = ["tdone", "done_v", "done_end", "ovf_end", "idd_ua"] + [f"cnt{i}" for i in range(13)]
+    r = results(log, *keys)
+    half = vdd / 2
+    if r["done_v"] < half or r["done_end"] < half:
+        raise ConversionFailed(f"{c.tag}: no done within {BOUND}*(N_settle+8192) periods")
+    c.t_done = r["tdone"]
+    c.count = sum((1 << i) for i in range(13) if r[f"cnt{i}"] > half)
+    c.status = "overflow" if r["ovf_end"] > half else "done"
+    c.idd_ua = r["idd_ua"]
+    return c

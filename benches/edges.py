@@ -30,7 +30,7 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-from benches.convlib import (GATES, HD_SPICE, N_SETTLE, T_RSTN, T_START, W_START,  # noqa: E402
+from benches.convlib import (GATES, GATES_OPTIONS, HD_SPICE, N_SETTLE, T_RSTN, T_START, W_START,  # noqa: E402
                              ConversionFailed, Env, results, run_ngspice)
 
 VDD = 1.62             # DR-6: slow, 0 C, 1.62 V
@@ -39,16 +39,7 @@ N_RAMP = 20            # ring periods of the ramp: some tens; the run is ~60 per
 BOUND = 1.2            # stop bound, in units of (N_SETTLE + N_RAMP + 16) ring periods
 V_TRIP = 1.0           # the ideal ramp's trip level (V); any level works, the slope follows it
 C_RAMP = 1e-9          # the ideal ramp's capacitor
-# Time-step control. The kit's cell netlists carry no junction or wiring capacitance, so the
-# flops' inner nodes hold well under 1e-14 C (ngspice's default chgtol) and switch in tens of
-# ps, and the ring's edge stage turns n2's 400 ns slope into a sub-ns CLK edge. With default
-# tolerances ngspice steps over a whole CLK edge in one 10..100 ns step; the master and slave
-# latches then resolve in the wrong order and flops toggle on falling edges or not at all
-# (seen: busy set and cleared with no trip; req_s1 and req_s2 changing on one edge). With
-# chgtol 1e-17 and trtol 1 the charge of every node counts, each CLK edge gets ~200 steps,
-# and the flops changed on rising edges only, 0.4 ns after CLK (compared over the first 25 us
-# against gear with chgtol 1e-18). chgtol 3e-17 or trtol 2 still failed that comparison.
-OPTIONS = ".options chgtol=1e-17 trtol=1 klu"
+OPTIONS = GATES_OPTIONS   # gear integration: see convlib
 
 
 def prelude(env: Env, title: str) -> str:

@@ -45,7 +45,7 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-from benches.convlib import (Conversion, ConversionFailed, Env, convert,  # noqa: E402
+from benches.convlib import (Conversion, ConversionFailed, Env, abort_all, convert,  # noqa: E402
                              results, run_ngspice)
 from model import alsis_model as model  # noqa: E402
 
@@ -79,10 +79,20 @@ def fixture(env: Env, vdd: float, temp: float, sense: bool = True) -> str:
     return deck
 
 
-def spice(deck: str, folder: Path, name: str) -> str:
+def spice(deck: str, folder: Path, name: str, trip: str | None = None) -> str:
     """run_ngspice, and a failed operating point is a failed run: ngspice then falls back to a
-    pseudo-transient whose end point is not converged (at 0 C it left 13 nA in the VC source)."""
-    log = run_ngspice(deck, folder, name)
+    pseudo-transient whose end point is not converged (at 0 C it left 13 nA in the VC source).
+    `trip` names the measure of CMP's rise: when it found no crossing, the run fails as a run
+    with no trip within its bound (design review DR-9)."""
+    try:
+        log = run_ngspice(deck, folder, name)
+    except ConversionFailed:
+        logfile = folder / f"{name}.log"
+        text = logfile.read_text() if logfile.is_file() else ""
+        if trip and re.search(rf"measure\s+{trip}\s.*out of interval", text):
+            raise ConversionFailed(f"{name}: no trip, CMP never rose past VDD/2 within the "
+                                   f"run's bound") from None
+        raise
     if "Transient op started" in log:
         raise ConversionFailed(f"{name}: an operating point did not converge (transient op)")
     return log
@@ -178,7 +188,7 @@ echo "RESULT tcomp=$&td"
 .endc
 .end
 """
-    log = spice(deck, env.rundir / "model", "tcomp")
+    log = spice(deck, env.rundir / "model", "tcomp", trip="to")
     return results(log, "tcomp")["tcomp"]
 
 
@@ -200,7 +210,7 @@ echo "RESULT ttran=$&tt"
 .endc
 .end
 """
-    log = spice(deck, env.rundir / "tran", "trip")
+    log = spice(deck, env.rundir / "tran", "trip", trip="ttrip")
     return results(log, "ttran")["ttran"]
 
 
@@ -221,19 +231,29 @@ def main() -> int:
     vdd = float(os.environ["SIGNOFF_VDD"])
     temp = float(os.environ["SIGNOFF_TEMP"])
     with cf.ThreadPoolExecutor(max_workers=1) as pool:
-        # the conversion is the long run: it goes beside the model and the transient
+        # the conversion is the long run: it goes beside the model and the transient, and a
+        # failure of either ends the other at once (abort_all)
         fut = pool.submit(convert, env, Conversion(vdd, temp, WCODE, SCODE, tag="conversion"))
-        fine, vstack = sweep(env, vdd, temp)
-        tab = fine.every(MODEL_STEP)
-        vc_rel = release(env, vdd, temp)
-        u0 = vdd - vc_rel
-        t_comp = comp_delay(env, vdd, temp, vdd - vstack, tab.slope_at(vstack))
-        t_model = model.trip_time(tab, vstack, vdd, vc_rel, T_VCREL, t_comp)
-        vc_inj = vc_injected(fine, vdd, vc_rel)
-        grid_err = 100 * abs(model.ramp_time(tab, vstack, u0) -
-                             model.ramp_time(fine, vstack, u0)) / model.ramp_time(fine, vstack, u0)
-        t_tran = transient(env, vdd, temp, 2 * t_model)     # bound: twice the model's time
-        conv = fut.result()
+        try:
+            return _model_and_transient(env, vdd, temp, fut)
+        except BaseException:
+            abort_all()
+            raise
+
+
+def _model_and_transient(env: Env, vdd: float, temp: float, fut: cf.Future) -> int:
+    """Model terms, transistor trip transient, then the conversion's count; prints figures."""
+    fine, vstack = sweep(env, vdd, temp)
+    tab = fine.every(MODEL_STEP)
+    vc_rel = release(env, vdd, temp)
+    u0 = vdd - vc_rel
+    t_comp = comp_delay(env, vdd, temp, vdd - vstack, tab.slope_at(vstack))
+    t_model = model.trip_time(tab, vstack, vdd, vc_rel, T_VCREL, t_comp)
+    vc_inj = vc_injected(fine, vdd, vc_rel)
+    grid_err = 100 * abs(model.ramp_time(tab, vstack, u0) -
+                         model.ramp_time(fine, vstack, u0)) / model.ramp_time(fine, vstack, u0)
+    t_tran = transient(env, vdd, temp, 2 * t_model)     # bound: twice the model's time
+    conv = fut.result()
     if conv.status != "done":
         raise ConversionFailed(f"conversion ended {conv.status}")
     err = 100 * abs(t_model - t_tran) / t_tran

@@ -1,0 +1,36 @@
+// alsis_ctrl_gates_wrap: the synthesised netlist (alsis_ctrl_gates, written by flow/gates.tcl
+// with its vector ports split bit by bit) under the RTL's name and ports, so that the logic
+// bench runs the same test bench on the gates (benches/logic.py, with the kit's functional
+// cell models). The netlist is synthesised for N_SETTLE = 32 only.
+`timescale 1ns / 1ps
+
+module alsis_ctrl #(
+    parameter int N_SETTLE = 32
+) (
+    input  logic        clk, rst_n, start, cmp,
+    input  logic [2:0]  wcode, scode,
+    output logic        rst_cap, en, en_ring,
+    output logic [7:1]  seg,
+    output logic [7:0]  sel,
+    output logic [12:0] count,
+    output logic        done, overflow
+);
+    initial if (N_SETTLE != 32) $fatal(1, "alsis_ctrl_gates is synthesised for N_SETTLE = 32");
+
+    alsis_ctrl_gates g (
+        .clk(clk), .rst_n(rst_n), .start(start), .cmp(cmp),
+        .\wcode[0] (wcode[0]), .\wcode[1] (wcode[1]), .\wcode[2] (wcode[2]),
+        .\scode[0] (scode[0]), .\scode[1] (scode[1]), .\scode[2] (scode[2]),
+        .rst_cap(rst_cap), .en(en), .en_ring(en_ring),
+        .\seg[1] (seg[1]), .\seg[2] (seg[2]), .\seg[3] (seg[3]), .\seg[4] (seg[4]),
+        .\seg[5] (seg[5]), .\seg[6] (seg[6]), .\seg[7] (seg[7]),
+        .\sel[0] (sel[0]), .\sel[1] (sel[1]), .\sel[2] (sel[2]), .\sel[3] (sel[3]),
+        .\sel[4] (sel[4]), .\sel[5] (sel[5]), .\sel[6] (sel[6]), .\sel[7] (sel[7]),
+        .\count[0] (count[0]), .\count[1] (count[1]), .\count[2] (count[2]),
+        .\count[3] (count[3]), .\count[4] (count[4]), .\count[5] (count[5]),
+        .\count[6] (count[6]), .\count[7] (count[7]), .\count[8] (count[8]),
+        .\count[9] (count[9]), .\count[10] (count[10]), .\count[11] (count[11]),
+        .\count[12] (count[12]),
+        .done(done), .overflow(overflow)
+    );
+endmodule

@@ -64,3 +64,24 @@ runner fails any run whose log shows d_cosim meeting an event in the past.
 **Gate-level netlist: an output port was an input port.** Yosys drove `seg[4]` straight from
 `wcode[2]`, so the SPICE writer had one net for two ports. Fix: `insbuf` places a buffer cell on
 such connections.
+
+**Gate-level logic did not convert in SPICE.** With the logic as sky130_fd_sc_hd cells clocked
+by the ring, busy was never set, or was set on the first rising CLK edge after start instead of
+the third and cleared with no trip (edges deck, ss, 0 C, 1.62 V). The synthesised netlist was
+not at fault: written back to Verilog and run against the logic bench with the kit's functional
+cell models and no delays, it passed all 505 checks. Cause: the kit's cell netlists carry no
+junction or wiring capacitance, so the flops' inner nodes hold far less charge than ngspice's
+default chgtol, and the trapezoidal run stepped over whole CLK edges; master and slave latches
+then resolved in the wrong order. Fix: the gate-level decks integrate by gear
+(`GATES_OPTIONS` in the conversion runner), which set busy on the third edge as the logic does,
+at a fifth of the run time of the other cure found (chgtol 1e-17 with trtol 1).
+
+## Simulation accuracy
+
+**Conversions counted short from gmin.** The trip bench's model (block simulations at gmin
+1e-18) read 507 counts at tt, 27 C, 1.8 V, width 3, stack 3, and the co-simulated conversion 494.
+Cause: ngspice's default gmin of 1e-12 S sits across every junction of the kit's devices, so
+each pfet of the bank leaked about 1 pA per volt of VC into VC, on top of a bank current of
+0.5 nA at 27 C and tens of pA at 0 C. Fix: every conversion runs at gmin 1e-18 (`CONV_OPTIONS`
+in the runner); the same conversion then read 508. Every conversion figure earlier than this
+fix (counts, trim codes, cold ratio, supply error) was read too low at cold and is void.
