@@ -1,37 +1,39 @@
-"""Bench `edges`: does the logic, as sky130_fd_sc_hd cells in SPICE clocked by the ring, count
-every ring edge? (design review DR-6; architecture, Benches and Logic)
+"""Bench `edges`: does the logic, as sky130_fd_sc_hd cells, count every edge of the ring's clock?
+(design review DR-6; architecture, Benches and Logic)
 
-Run by signoff at the ss corner only; the deck sets 1.62 V and 0 C itself (`.temp 0`), the
-slowest clock edges and the least gate drive the product sees. The ring (alsis_ring from
-$SIGNOFF_NETLIST) clocks alsis_ctrl_gates through its own edge stage, and EN of the ring is
-ENRING of the logic, as in the core. There is no sensing cell: CMP comes from an ideal
-comparator on an ideal ramp that starts when RSTCAP falls and trips N_RAMP - 0.5 ring periods
-after the first rising CLK edge that follows, i.e. half a period clear of any rising edge, so
-the synchronisers' sampling instant cannot decide the count and a difference is a lost or a
-doubled edge.
+Run by signoff at the ss corner only; the decks set 1.62 V and 0 C themselves (`.temp 0`), the
+slowest clock edges and the least gate drive the product sees.
 
-Steps
-  1. A ring-only transient at 1.62 V, 0 C: period T and the delay t_fr from a falling CLK edge
-     to the next rising one (RSTCAP falls just after a falling edge).
-  2. One conversion, stopped when DONE rises (bounded at 1.2 (N_settle + N_RAMP + 16) periods):
-     the control language counts the rising CLK crossings of VDD/2 strictly after RSTCAP falls
-     and before CMP rises, and reads CNT0..12 200 ns after DONE.
+ngspice integrated no run of the ring clocking the gate-level logic correctly (flops toggling
+with no edge or at the time step's rate, under every time-step setting tried; docs/failures.md,
+"Gate-level logic"), so the bench takes the question in two steps:
+  1. The ring (alsis_ring from $SIGNOFF_NETLIST), EN high, its CLK loaded by the logic as kit
+     cells held in reset (every flop's clock pin, as in the core), at a 1 ns largest step for
+     RING_PERIODS periods: the period, the falling-to-rising delay t_fr, the 10..90 % rise and
+     fall of CLK at the flops' pins, and that every edge crosses 10 %, 50 % and 90 % of VDD once
+     (no runt, no double edge). One period of that CLK, cut in its low phase, is kept.
+  2. The logic alone, clocked by that period repeated (a PWL source: its points are time-step
+     breakpoints, so ngspice resolves every edge), runs one conversion: CMP from an ideal ramp
+     that starts when RSTCAP falls and trips N_RAMP - 0.5 periods after the first rising CLK
+     edge that follows, half a period clear of any edge. The control language counts the rising
+     CLK crossings after RSTCAP's fall and before CMP's rise; the count is read 200 ns after DONE.
 
 Prints
   edges_ring    rising CLK edges between RSTCAP's fall and CMP's rise, counted in SPICE
   count_gates   the count read from CNT0..CNT12 after DONE
   edges_missed  |edges_ring - count_gates|; the rule is exactly 0
-  clk_rise_ns   10..90 % rise of CLK at the flops' clock pins, first rising edge of the ramp
-  clk_fall_ns   90..10 % fall of CLK there, first falling edge of the ramp
-A failed run (no DONE, overflow, an ngspice error, an unread or mid-rail value, CMP or RSTCAP
-within T/8 of a rising edge) exits non-zero and prints no figure.
+  clk_rise_ns   largest 10..90 % rise of CLK at the flops' clock pins (step 1)
+  clk_fall_ns   largest 90..10 % fall there (step 1)
+A failed run (no DONE, overflow, an ngspice error, an unread or mid-rail value, a runt or double
+CLK edge, CMP or RSTCAP within T/8 of a rising edge) exits non-zero and prints no figure.
 """
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-from benches.convlib import (GATES, GATES_OPTIONS, HD_SPICE, N_SETTLE, T_RSTN, T_START, W_START,  # noqa: E402
-                             ConversionFailed, Env, results, run_ngspice)
+from benches.convlib import (GATES, GATES_OPTIONS, HD_SPICE, N_SETTLE,  # noqa: E402
+                             T_RSTN, T_START, W_START, ConversionFailed, Env, results,
+                             run_ngspice)
 
 VDD = 1.62             # DR-6: slow, 0 C, 1.62 V
 TEMP = 0
@@ -39,7 +41,11 @@ N_RAMP = 20            # ring periods of the ramp: some tens; the run is ~60 per
 BOUND = 1.2            # stop bound, in units of (N_SETTLE + N_RAMP + 16) ring periods
 V_TRIP = 1.0           # the ideal ramp's trip level (V); any level works, the slope follows it
 C_RAMP = 1e-9          # the ideal ramp's capacitor
-OPTIONS = GATES_OPTIONS   # gear integration: see convlib
+RING_PERIODS = 8       # step 1 runs this many periods; periods 3..8 are measured
+T_STEP1 = 1e-9         # step 1's largest time step: about 2 points per ns of CLK edge
+SEG = " ".join(f"seg{i}" for i in range(1, 8))
+SEL = " ".join(f"sel{i}" for i in range(8))
+CNT = " ".join(f"cnt{i}" for i in range(13))
 
 
 def prelude(env: Env, title: str) -> str:
@@ -50,57 +56,105 @@ def prelude(env: Env, title: str) -> str:
             f"Vdd vdd 0 {VDD}\n")
 
 
-def ring_timing(env: Env, folder: Path) -> tuple[float, float]:
-    """Ring period and falling-to-rising CLK delay, from periods 3..8 after EN rises."""
-    half = VDD / 2
-    deck = prelude(env, f"ALSIS edges: ring timing, {env.process} {VDD} V {TEMP} C") + f"""\
+def crossings(t: list[float], v: list[float], level: float) -> tuple[list[float], list[float]]:
+    """Times of rising and falling crossings of a level, interpolated."""
+    up, down = [], []
+    for i in range(1, len(t)):
+        a, b = v[i - 1] - level, v[i] - level
+        if (a < 0) != (b < 0):
+            tx = t[i - 1] + (t[i] - t[i - 1]) * a / (a - b)
+            (up if b >= 0 else down).append(tx)
+    return up, down
+
+
+def ring_clock(env: Env, folder: Path) -> dict:
+    """Step 1: the ring loaded by the logic's clock pins; CLK's timing and one period of it."""
+    est = 4e-6                                   # generous period bound at ss, 0 C, 1.62 V
+    tstop = RING_PERIODS * est
+    data = folder / "clk.txt"
+    deck = prelude(env, f"ALSIS edges: ring with the logic's clock pins, {env.process} "
+                        f"{VDD} V {TEMP} C") + f"""\
+{GATES_OPTIONS}
+.include {HD_SPICE}
+.include {GATES}
 Ven en 0 PWL(0 0 100n 0 110n {VDD})
 Xring vdd 0 en clk alsis_ring
+* the logic held in reset: its flops' clock pins load CLK as in the core
+Xctrl vdd 0 clk 0 0 0 0 0 0 0 0 0 rstcap xen enring {SEG} {SEL} done ovf {CNT} alsis_ctrl_gates
 .control
 set num_threads=1
 save v(clk)
-tran 20n 60u 0 20n
-meas tran t2 when v(clk)={half} rise=3
-meas tran t7 when v(clk)={half} rise=8
-meas tran tf when v(clk)={half} fall=5
-meas tran tr when v(clk)={half} rise=6
-let per = (t7 - t2) / 5
-let tfr = tr - tf
-echo "RESULT period=$&per"
-echo "RESULT tfr=$&tfr"
+tran {T_STEP1} {tstop} 0 {T_STEP1}
+wrdata {data.name} v(clk)
 .endc
 .end
 """
-    r = results(run_ngspice(deck, folder, "ring_timing"), "period", "tfr")
-    per, tfr = r["period"], r["tfr"]
-    if not 1e-8 < per < 1e-4 or not 0 < tfr < per:
-        raise ConversionFailed(f"ring timing out of any sense: T {per} s, t_fr {tfr} s")
-    return per, tfr
+    run_ngspice(deck, folder, "ring_clock")
+    rows = [ln.split() for ln in data.read_text().splitlines() if ln.strip()]
+    try:
+        t = [float(r[0]) for r in rows]
+        v = [float(r[1]) for r in rows]
+    except (IndexError, ValueError):
+        raise ConversionFailed(f"unreadable {data}") from None
+    cross = {lv: crossings(t, v, lv * VDD) for lv in (0.1, 0.5, 0.9)}
+    up, down = cross[0.5]
+    if len(up) < RING_PERIODS - 1 or len(down) < RING_PERIODS - 1:
+        raise ConversionFailed(f"ring gave {len(up)} rising CLK edges in {tstop * 1e6:.1f} us")
+    for lv in (0.1, 0.9):
+        if [len(x) for x in cross[lv]] != [len(up), len(down)]:
+            raise ConversionFailed(f"CLK crosses {lv:.0%} of VDD {len(cross[lv][0])}/"
+                                   f"{len(cross[lv][1])} times against {len(up)}/{len(down)} "
+                                   f"at 50 %: a runt or double edge")
+    per = (up[-1] - up[2]) / (len(up) - 3)
+    if not 1e-7 < per < est:
+        raise ConversionFailed(f"ring period {per} s out of range")
+    rise = max(b - a for a, b in zip(cross[0.1][0][2:], cross[0.9][0][2:]))
+    fall = max(b - a for a, b in zip(cross[0.9][1][2:], cross[0.1][1][2:]))
+    # t_fr: from the falling crossing to the next rising one, in the last whole period
+    f_last = max(x for x in down if x < up[-1])
+    tfr = up[-1] - f_last
+    # one period, cut halfway through a low phase: from f_prev + t_fr/2 to one period later
+    f_prev = max(x for x in down if x < up[-2])
+    t0 = f_prev + (up[-2] - f_prev) / 2
+    t1 = t0 + (up[-1] - up[-2])
+    pts = [(0.0, v[0])]
+    last_v = None
+    for ti, vi in zip(t, v):
+        if t0 <= ti < t1 and (last_v is None or abs(vi - last_v) > 1e-3 or
+                              ti - pts[-1][0] - t0 > per / 50):
+            pts.append((ti - t0, vi))
+            last_v = vi
+    pts[0] = (0.0, pts[1][1] if len(pts) > 1 else 0.0)
+    pts = [pts[0]] + [p for p in pts[1:] if p[0] > 0]
+    pts.append((t1 - t0, pts[0][1]))
+    return {"per": up[-1] - up[-2], "per_mean": per, "tfr": tfr, "rise": rise, "fall": fall,
+            "pwl": pts, "d_rise": up[-2] - t0}
 
 
-def edges_deck(env: Env, per: float, tfr: float) -> str:
-    v, half = VDD, VDD / 2
-    t_ramp = tfr + (N_RAMP - 0.5) * per      # RSTCAP fall to CMP rise
+def edges_deck(env: Env, clk: dict) -> str:
+    """Step 2: the logic alone, clocked by the ring's CLK period repeated, one conversion."""
+    v, half, per = VDD, VDD / 2, clk["per"]
+    t_clk0 = T_START + W_START                # the replayed clock starts after the start pulse
+    t_ramp = clk["tfr"] + (N_RAMP - 0.5) * per     # RSTCAP fall to CMP rise
     i_ramp = C_RAMP * V_TRIP / t_ramp
-    tstop = T_START + BOUND * (N_SETTLE + N_RAMP + 16) * per
+    tstop = t_clk0 + BOUND * (N_SETTLE + N_RAMP + 16) * per
     tmax = per / 10
-    seg = " ".join(f"seg{i}" for i in range(1, 8))
-    sel = " ".join(f"sel{i}" for i in range(8))
-    cnt = " ".join(f"cnt{i}" for i in range(13))
+    pwl = " ".join(f"{t:.6e} {x:.5f}" for t, x in clk["pwl"])
     saves = "v(clk) v(rstcap) v(cmp) v(done) v(ovf) " + " ".join(f"v(cnt{i})" for i in range(13))
     reads = "".join(f"let b{i} = v(cnt{i})[n-1]\necho \"RESULT cnt{i}=$&b{i}\"\n" for i in range(13))
-    return prelude(env, f"ALSIS edges: ring clocking the gate-level logic, {env.process} "
+    return prelude(env, f"ALSIS edges: the logic clocked by the ring's CLK, {env.process} "
                         f"{v} V {TEMP} C") + f"""\
-{OPTIONS}
+{GATES_OPTIONS}
 .include {HD_SPICE}
 .include {GATES}
 Vrstn rstn 0 PWL(0 0 {T_RSTN} 0 {T_RSTN + 10e-9} {v})
 Vstart start 0 PWL(0 0 {T_START} 0 {T_START + 10e-9} {v} {T_START + W_START} {v} {T_START + W_START + 10e-9} 0)
-Xring vdd 0 enring clk alsis_ring
-Xctrl vdd 0 clk rstn start cmp 0 0 0 0 0 0 rstcap en enring {seg} {sel} done ovf {cnt} alsis_ctrl_gates
+* one period of the ring's CLK at the flops' pins (step 1), repeated from t = {t_clk0:g} s
+Vclk clk 0 PWL({pwl}) r=0 td={t_clk0:g}
+Xctrl vdd 0 clk rstn start cmp 0 0 0 0 0 0 rstcap en enring {SEG} {SEL} done ovf {CNT} alsis_ctrl_gates
 * ideal stand-in for the sensing cell and comparator: vr is held at 0 while RSTCAP is high,
 * ramps at {i_ramp:.4g} A / {C_RAMP:g} F once it falls, and CMP rises {t_ramp * 1e6:.4f} us later
-* (t_fr + {N_RAMP - 0.5} T, T = {per * 1e9:.2f} ns, t_fr = {tfr * 1e9:.2f} ns) with a ~10 ns edge
+* (t_fr + {N_RAMP - 0.5} T, T = {per * 1e9:.2f} ns, t_fr = {clk["tfr"] * 1e9:.2f} ns) with a ~10 ns edge
 Iramp 0 vr DC {i_ramp:.6g}
 Cramp vr 0 {C_RAMP:g}
 Sramp vr 0 rstcap 0 sramp
@@ -132,14 +186,6 @@ let drel = vecmin(abs(tt - trel) + {2 * tstop} * (1 - rise))
 let dcmp = vecmin(abs(tt - tcmp) + {2 * tstop} * (1 - rise))
 echo "RESULT drel=$&drel"
 echo "RESULT dcmp=$&dcmp"
-meas tran r10 when v(clk)={0.1 * v} rise=1 td=$&trel
-meas tran r90 when v(clk)={0.9 * v} rise=1 td=$&trel
-meas tran f90 when v(clk)={0.9 * v} fall=1 td=$&trel
-meas tran f10 when v(clk)={0.1 * v} fall=1 td=$&trel
-let trise = (r90 - r10) * 1e9
-let tfall = (f10 - f90) * 1e9
-echo "RESULT clk_rise_ns=$&trise"
-echo "RESULT clk_fall_ns=$&tfall"
 let t1 = tdone + 200n
 delete all
 stop when time > $&t1
@@ -157,12 +203,14 @@ def main() -> int:
     if not GATES.is_file():
         raise ConversionFailed(f"missing {GATES}: build the logic netlist first (make logic)")
     folder = env.rundir / "edges"
-    per, tfr = ring_timing(env, folder)
-    print(f"ring at {env.process}, {VDD} V, {TEMP} C: T {per * 1e6:.4f} us, "
-          f"falling to rising CLK {tfr * 1e6:.4f} us")
-    log = run_ngspice(edges_deck(env, per, tfr), folder, "edges")
-    keys = ["tdone", "done_v", "trel", "tcmp", "edges_ring", "drel", "dcmp", "clk_rise_ns",
-            "clk_fall_ns", "done_end", "ovf_end"] + [f"cnt{i}" for i in range(13)]
+    clk = ring_clock(env, folder)
+    per = clk["per"]
+    print(f"ring at {env.process}, {VDD} V, {TEMP} C, loaded by the logic's clock pins: "
+          f"T {per * 1e6:.4f} us (mean {clk['per_mean'] * 1e6:.4f}), falling to rising CLK "
+          f"{clk['tfr'] * 1e6:.4f} us, {len(clk['pwl'])} points in the replayed period")
+    log = run_ngspice(edges_deck(env, clk), folder, "edges")
+    keys = ["tdone", "done_v", "trel", "tcmp", "edges_ring", "drel", "dcmp",
+            "done_end", "ovf_end"] + [f"cnt{i}" for i in range(13)]
     r = results(log, *keys)
     half = VDD / 2
     if r["done_v"] < half or r["done_end"] < half:
@@ -188,8 +236,8 @@ def main() -> int:
     print(f"edges_ring = {edges}")
     print(f"count_gates = {count}")
     print(f"edges_missed = {abs(edges - count)}")
-    print(f"clk_rise_ns = {r['clk_rise_ns']:.4f}")
-    print(f"clk_fall_ns = {r['clk_fall_ns']:.4f}")
+    print(f"clk_rise_ns = {clk['rise'] * 1e9:.4f}")
+    print(f"clk_fall_ns = {clk['fall'] * 1e9:.4f}")
     return 0
 
 

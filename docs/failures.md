@@ -66,15 +66,22 @@ runner fails any run whose log shows d_cosim meeting an event in the past.
 such connections.
 
 **Gate-level logic did not convert in SPICE.** With the logic as sky130_fd_sc_hd cells clocked
-by the ring, busy was never set, or was set on the first rising CLK edge after start instead of
-the third and cleared with no trip (edges deck, ss, 0 C, 1.62 V). The synthesised netlist was
-not at fault: written back to Verilog and run against the logic bench with the kit's functional
-cell models and no delays, it passed all 505 checks. Cause: the kit's cell netlists carry no
-junction or wiring capacitance, so the flops' inner nodes hold far less charge than ngspice's
-default chgtol, and the trapezoidal run stepped over whole CLK edges; master and slave latches
-then resolved in the wrong order. Fix: the gate-level decks integrate by gear
-(`GATES_OPTIONS` in the conversion runner), which set busy on the third edge as the logic does,
-at a fifth of the run time of the other cure found (chgtol 1e-17 with trtol 1).
+by the ring, busy was never set, or set on the first rising CLK edge after start instead of the
+third, and cleared with no trip; flops toggled with CLK low, or at the rate of the time step
+(ring-clocked runs at ss, 0 C, 1.62 V, 2026-12-23). The synthesised netlist was not at fault:
+written back to Verilog and run against the logic bench with the kit's functional cell models
+and no delays, it passed all 505 checks (now part of the logic bench). Cause: the kit's cell
+netlists carry no junction or wiring capacitance, so the flops' inner nodes hold far less charge
+than ngspice's default chgtol, and CLK's edges, made by the ring and not by a source, are no
+time-step breakpoints: the run steps across an edge and master and slave resolve wrongly. Tried
+on the ring-clocked run and wrong within 60 µs: default options, largest step 10 ns, gear (also
+maxord 2, largest step 20 ns, trtol 1); chgtol 1e-17 with trtol 1 looked right for 30 µs but
+reached no DONE in 82 periods (17.7 min). Clocked by an ideal source, whose edges are
+breakpoints, the default trapezoidal run is right (busy on the third edge, 40 edges counted of
+40); gear is not (reset released 9 periods late). Fix: no bench clocks the gate-level logic from
+the ring in one run. The supply bench measures the logic alone at the ring's period, clocked
+through a kit buffer from VDD; the edges bench records the ring's CLK with the flops' clock
+pins as its load and replays that period, repeated, as a PWL source into the logic.
 
 ## Simulation accuracy
 
