@@ -14,7 +14,8 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-from benches.convlib import Conversion, ConversionFailed, Env, convert_many  # noqa: E402
+from benches.convlib import (Conversion, ConversionFailed, Env, bench_main,  # noqa: E402
+                             convert_many)
 from model import trim as trimmer  # noqa: E402
 
 SUPPLIES = (1.62, 1.8, 1.98)
@@ -66,8 +67,4 @@ def main() -> int:
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except ConversionFailed as e:
-        print(f"conversion failed: {e}", file=sys.stderr)
-        sys.exit(1)
+    bench_main(main, "conversion")

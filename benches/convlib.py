@@ -22,6 +22,7 @@ import concurrent.futures as cf
 import os
 import re
 import subprocess
+import sys
 import threading
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -123,6 +124,15 @@ class Conversion:
         return self.status == "overflow"
 
 
+def bench_main(main, what: str, also: tuple = ()) -> None:
+    """Runs a command bench's main(): a failed run prints why and exits 1, with no figure."""
+    try:
+        sys.exit(main())
+    except (ConversionFailed, *also) as e:
+        print(f"{what} failed: {e}", file=sys.stderr)
+        sys.exit(1)
+
+
 def run_ngspice(deck: str, folder: Path, name: str) -> str:
     """Runs one deck in batch mode in its own folder; returns the log or raises."""
     folder.mkdir(parents=True, exist_ok=True)
@@ -203,6 +213,58 @@ def _bits(value: int, n: int) -> list[int]:
     return [(value >> i) & 1 for i in range(n)]
 
 
+def run_to_done(saves: str, half: float, tmax: str, tstop: str) -> str:
+    """Control lines: a transient stopped when DONE rises, printing its time and DONE's level."""
+    return f"""save {saves}
+stop when v(done) > {half}
+tran {tmax} {tstop} 0 {tmax}
+let n = length(time)
+let tdone = time[n-1]
+let dn = v(done)[n-1]
+echo "RESULT tdone=$&tdone"
+echo "RESULT done_v=$&dn"
+"""
+
+
+def read_after_done() -> str:
+    """Control lines: 200 ns more after DONE, then DONE, OVF and the count bits."""
+    return """let t1 = tdone + 200n
+delete all
+stop when time > $&t1
+resume
+let n = length(time)
+let dn = v(done)[n-1]
+let ov = v(ovf)[n-1]
+echo "RESULT done_end=$&dn"
+echo "RESULT ovf_end=$&ov"
+""" + "".join(f"let b{i} = v(cnt{i})[n-1]\necho \"RESULT cnt{i}=$&b{i}\"\n" for i in range(13))
+
+
+def ideal_comparator(vdd: float, i_ramp: str, c_ramp: str, v_trip: float) -> str:
+    """Ideal stand-in for the sensing cell and comparator: vr is held at 0 while RSTCAP is high
+    and ramps at i_ramp into c_ramp once it falls; CMP rises (~10 ns edge) as vr passes v_trip."""
+    return f"""Iramp 0 vr DC {i_ramp}
+Cramp vr 0 {c_ramp}
+Sramp vr 0 rstcap 0 sramp
+.model sramp sw vt={vdd / 2} vh=0.05 ron=10 roff=1e12
+Bcmp cmp 0 V = {vdd} * (0.5 + 0.5 * tanh((v(vr) - {v_trip}) / 20u))
+"""
+
+
+KEYS_DONE = ["tdone", "done_v", "done_end", "ovf_end"] + [f"cnt{i}" for i in range(13)]
+
+
+def classify(c: "Conversion", r: dict, what: str) -> "Conversion":
+    """Sets status and count from the RESULT values of KEYS_DONE; no DONE is a failed run."""
+    half = c.vdd / 2
+    if r["done_v"] < half or r["done_end"] < half:
+        raise ConversionFailed(f"{what}: no done within {BOUND}*(N_settle+8192) ring periods")
+    c.t_done = r["tdone"]
+    c.count = sum((1 << i) for i in range(13) if r[f"cnt{i}"] > half)
+    c.status = "overflow" if r["ovf_end"] > half else "done"
+    return c
+
+
 def conversion_deck(env: Env, c: Conversion, logic: str = "cosim", measure_idd: bool = False) -> str:
     v = c.vdd
     tstop = T_START + BOUND * (N_SETTLE + N_FULL) * c.period
@@ -247,25 +309,7 @@ Xctrl vdd 0 clk rstn start cmp wc0 wc1 wc2 sc0 sc1 sc2 rstcap en enring {seg} {s
 .control
 set num_threads=1
 set xtrtol={XTRTOL}
-save {saves}
-stop when v(done) > {half}
-tran {tmax} {tstop} 0 {tmax}
-let n = length(time)
-let tdone = time[n-1]
-let dn = v(done)[n-1]
-echo "RESULT tdone=$&tdone"
-echo "RESULT done_v=$&dn"
-let t1 = tdone + 200n
-delete all
-stop when time > $&t1
-resume
-let n = length(time)
-let dn = v(done)[n-1]
-let ov = v(ovf)[n-1]
-echo "RESULT done_end=$&dn"
-echo "RESULT ovf_end=$&ov"
-""" + "".join(f"let b{i} = v(cnt{i})[n-1]\necho \"RESULT cnt{i}=$&b{i}\"\n" for i in range(13)) + \
-        idd + ".endc\n.end\n"
+""" + run_to_done(saves, half, str(tmax), str(tstop)) + read_after_done() + idd + ".endc\n.end\n"
 
 
 def convert(env: Env, c: Conversion, logic: str = "cosim", measure_idd: bool = False) -> Conversion:
@@ -274,14 +318,7 @@ def convert(env: Env, c: Conversion, logic: str = "cosim", measure_idd: bool = F
     folder = env.rundir / tag
     c.period = ring_period(env, c.vdd, c.temp, folder)
     log = run_ngspice(conversion_deck(env, c, logic, measure_idd), folder, "conversion")
-    keys = ["tdone", "done_v", "done_end", "ovf_end"] + [f"cnt{i}" for i in range(13)]
-    r = results(log, *keys)
-    half = c.vdd / 2
-    if r["done_v"] < half or r["done_end"] < half:
-        raise ConversionFailed(f"{tag}: no done within {BOUND}*(N_settle+8192) ring periods")
-    c.t_done = r["tdone"]
-    c.count = sum((1 << i) for i in range(13) if r[f"cnt{i}"] > half)
-    c.status = "overflow" if r["ovf_end"] > half else "done"
+    classify(c, results(log, *KEYS_DONE), tag)
     if measure_idd:
         c.idd_ua = results(log, "idd_ua")["idd_ua"]
     return c
@@ -329,37 +366,15 @@ Vstart start 0 PWL(0 0 {T_START} 0 {T_START + 10e-9} {v} {T_START + W_START} {v}
 Vck ck 0 PULSE(0 {v} {T_START + W_START} 0.5n 0.5n {period / 2 - 0.5e-9:.6g} {period:.6g})
 Xckbuf ck 0 0 vdd vdd clk sky130_fd_sc_hd__clkbuf_4
 * CMP: an ideal ramp from RSTCAP's fall, crossing its level {t_ramp * 1e6:.4f} us later
-Iramp 0 vr DC {1e-9 / t_ramp:.6g}
-Cramp vr 0 1e-9
-Sramp vr 0 rstcap 0 sramp
-.model sramp sw vt={half} vh=0.05 ron=10 roff=1e12
-Bcmp cmp 0 V = {v} * (0.5 + 0.5 * tanh((v(vr) - 1.0) / 20u))
-Xctrl vdd 0 clk rstn start cmp wc0 wc1 wc2 sc0 sc1 sc2 rstcap en enring {seg} {sel} done ovf {cnt} alsis_ctrl_gates
+{ideal_comparator(v, f"{1e-9 / t_ramp:.6g}", "1e-9", 1.0)}Xctrl vdd 0 clk rstn start cmp wc0 wc1 wc2 sc0 sc1 sc2 rstcap en enring {seg} {sel} done ovf {cnt} alsis_ctrl_gates
 .control
 set num_threads=1
-save {saves}
-stop when v(done) > {half}
-tran {tmax:.6g} {tstop:.6g} 0 {tmax:.6g}
-let n = length(time)
-let tdone = time[n-1]
-let dn = v(done)[n-1]
-echo "RESULT tdone=$&tdone"
-echo "RESULT done_v=$&dn"
+""" + run_to_done(saves, half, f"{tmax:.6g}", f"{tstop:.6g}") + f"""\
 meas tran trel when v(rstcap)={half} fall=1
 meas tran iavg avg i(vdd) from=$&trel to=$&tdone
 let idd = -iavg * 1e6
 echo "RESULT idd_ua=$&idd"
-let t1 = tdone + 200n
-delete all
-stop when time > $&t1
-resume
-let n = length(time)
-let dn = v(done)[n-1]
-let ov = v(ovf)[n-1]
-echo "RESULT done_end=$&dn"
-echo "RESULT ovf_end=$&ov"
-""" + "".join(f"let b{i} = v(cnt{i})[n-1]\necho \"RESULT cnt{i}=$&b{i}\"\n" for i in range(13)) + \
-        ".endc\n.end\n"
+""" + read_after_done() + ".endc\n.end\n"
 
 
 def convert_logic_alone(env: Env, vdd: float, temp: float, period: float, wcode: int,
@@ -368,13 +383,7 @@ def convert_logic_alone(env: Env, vdd: float, temp: float, period: float, wcode:
     c = Conversion(vdd, temp, wcode, scode, period=period, tag="logic_gates")
     log = run_ngspice(logic_deck(env, vdd, temp, period, wcode, scode, n_ramp),
                       env.rundir / c.tag, "logic")
-    keys = ["tdone", "done_v", "done_end", "ovf_end", "idd_ua"] + [f"cnt{i}" for i in range(13)]
-    r = results(log, *keys)
-    half = vdd / 2
-    if r["done_v"] < half or r["done_end"] < half:
-        raise ConversionFailed(f"{c.tag}: no done within {BOUND}*(N_settle+8192) periods")
-    c.t_done = r["tdone"]
-    c.count = sum((1 << i) for i in range(13) if r[f"cnt{i}"] > half)
-    c.status = "overflow" if r["ovf_end"] > half else "done"
+    r = results(log, *KEYS_DONE, "idd_ua")
+    classify(c, r, c.tag)
     c.idd_ua = r["idd_ua"]
     return c

@@ -31,9 +31,10 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-from benches.convlib import (GATES, GATES_OPTIONS, HD_SPICE, N_SETTLE,  # noqa: E402
-                             T_RSTN, T_START, W_START, ConversionFailed, Env, results,
-                             run_ngspice)
+from benches.convlib import (GATES, GATES_OPTIONS, HD_SPICE, KEYS_DONE,  # noqa: E402
+                             N_SETTLE, T_RSTN, T_START, W_START, ConversionFailed, Env,
+                             bench_main, ideal_comparator, read_after_done, results, run_ngspice,
+                             run_to_done)
 
 VDD = 1.62             # DR-6: slow, 0 C, 1.62 V
 TEMP = 0
@@ -141,7 +142,6 @@ def edges_deck(env: Env, clk: dict) -> str:
     tmax = per / 10
     pwl = " ".join(f"{t:.6e} {x:.5f}" for t, x in clk["pwl"])
     saves = "v(clk) v(rstcap) v(cmp) v(done) v(ovf) " + " ".join(f"v(cnt{i})" for i in range(13))
-    reads = "".join(f"let b{i} = v(cnt{i})[n-1]\necho \"RESULT cnt{i}=$&b{i}\"\n" for i in range(13))
     return prelude(env, f"ALSIS edges: the logic clocked by the ring's CLK, {env.process} "
                         f"{v} V {TEMP} C") + f"""\
 {GATES_OPTIONS}
@@ -155,21 +155,9 @@ Xctrl vdd 0 clk rstn start cmp 0 0 0 0 0 0 rstcap en enring {SEG} {SEL} done ovf
 * ideal stand-in for the sensing cell and comparator: vr is held at 0 while RSTCAP is high,
 * ramps at {i_ramp:.4g} A / {C_RAMP:g} F once it falls, and CMP rises {t_ramp * 1e6:.4f} us later
 * (t_fr + {N_RAMP - 0.5} T, T = {per * 1e9:.2f} ns, t_fr = {clk["tfr"] * 1e9:.2f} ns) with a ~10 ns edge
-Iramp 0 vr DC {i_ramp:.6g}
-Cramp vr 0 {C_RAMP:g}
-Sramp vr 0 rstcap 0 sramp
-.model sramp sw vt={half} vh=0.05 ron=10 roff=1e12
-Bcmp cmp 0 V = {v} * (0.5 + 0.5 * tanh((v(vr) - {V_TRIP}) / 20u))
-.control
+{ideal_comparator(v, f"{i_ramp:.6g}", f"{C_RAMP:g}", V_TRIP)}.control
 set num_threads=1
-save {saves}
-stop when v(done) > {half}
-tran {tmax:.4g} {tstop:.6g} 0 {tmax:.4g}
-let n = length(time)
-let tdone = time[n-1]
-let dn = v(done)[n-1]
-echo "RESULT tdone=$&tdone"
-echo "RESULT done_v=$&dn"
+""" + run_to_done(saves, half, f"{tmax:.4g}", f"{tstop:.6g}") + f"""\
 meas tran trel when v(rstcap)={half} fall=1
 meas tran tcmp when v(cmp)={half} rise=1
 echo "RESULT trel=$&trel"
@@ -186,16 +174,7 @@ let drel = vecmin(abs(tt - trel) + {2 * tstop} * (1 - rise))
 let dcmp = vecmin(abs(tt - tcmp) + {2 * tstop} * (1 - rise))
 echo "RESULT drel=$&drel"
 echo "RESULT dcmp=$&dcmp"
-let t1 = tdone + 200n
-delete all
-stop when time > $&t1
-resume
-let n = length(time)
-let dn = v(done)[n-1]
-let ov = v(ovf)[n-1]
-echo "RESULT done_end=$&dn"
-echo "RESULT ovf_end=$&ov"
-""" + reads + ".endc\n.end\n"
+""" + read_after_done() + ".endc\n.end\n"
 
 
 def main() -> int:
@@ -209,9 +188,7 @@ def main() -> int:
           f"T {per * 1e6:.4f} us (mean {clk['per_mean'] * 1e6:.4f}), falling to rising CLK "
           f"{clk['tfr'] * 1e6:.4f} us, {len(clk['pwl'])} points in the replayed period")
     log = run_ngspice(edges_deck(env, clk), folder, "edges")
-    keys = ["tdone", "done_v", "trel", "tcmp", "edges_ring", "drel", "dcmp",
-            "done_end", "ovf_end"] + [f"cnt{i}" for i in range(13)]
-    r = results(log, *keys)
+    r = results(log, *KEYS_DONE, "trel", "tcmp", "edges_ring", "drel", "dcmp")
     half = VDD / 2
     if r["done_v"] < half or r["done_end"] < half:
         raise ConversionFailed("no DONE within the bound")
@@ -242,8 +219,4 @@ def main() -> int:
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except ConversionFailed as e:
-        print(f"edges failed: {e}", file=sys.stderr)
-        sys.exit(1)
+    bench_main(main, "edges")

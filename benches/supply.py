@@ -26,8 +26,8 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from benches.conversion import sim_measure  # noqa: E402
-from benches.convlib import (Conversion, ConversionFailed, Env, convert,  # noqa: E402
-                             convert_logic_alone)
+from benches.convlib import (Conversion, ConversionFailed, Env, bench_main,  # noqa: E402
+                             convert, convert_logic_alone)
 from model import trim as trimmer  # noqa: E402
 
 VDD, TEMP = 1.8, 27
@@ -54,8 +54,4 @@ def main() -> int:
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except ConversionFailed as e:
-        print(f"supply bench failed: {e}", file=sys.stderr)
-        sys.exit(1)
+    bench_main(main, "supply bench")

@@ -45,8 +45,8 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-from benches.convlib import (Conversion, ConversionFailed, Env, abort_all, convert,  # noqa: E402
-                             results, run_ngspice)
+from benches.convlib import (Conversion, ConversionFailed, Env, abort_all,  # noqa: E402
+                             bench_main, convert, results, run_ngspice)
 from model import alsis_model as model  # noqa: E402
 
 WCODE, SCODE = 3, 3          # fixed mid codes
@@ -276,8 +276,4 @@ def _model_and_transient(env: Env, vdd: float, temp: float, fut: cf.Future) -> i
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except (ConversionFailed, ValueError) as e:
-        print(f"trip bench failed: {e}", file=sys.stderr)
-        sys.exit(1)
+    bench_main(main, "trip bench", (ValueError,))

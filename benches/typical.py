@@ -10,7 +10,7 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-from benches.convlib import Conversion, ConversionFailed, Env, convert  # noqa: E402
+from benches.convlib import Conversion, Env, bench_main, convert  # noqa: E402
 
 
 def main() -> int:
@@ -26,8 +26,4 @@ def main() -> int:
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except ConversionFailed as e:
-        print(f"conversion failed: {e}", file=sys.stderr)
-        sys.exit(1)
+    bench_main(main, "conversion")
