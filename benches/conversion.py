@@ -37,7 +37,8 @@ def main() -> int:
     print(f"trim: process {env.process} wcode {t.wcode} scode {t.scode} count {t.count} "
           f"in_window {t.in_window}")
     for s, sp in sorted(t.spread.items()):
-        print(f"trim: scode {s} spread_ln {sp:.4f}")
+        slope = t.supply_ln[s] / (SUPPLIES[-1] - SUPPLIES[0])
+        print(f"trim: scode {s} spread_ln {sp:.4f} net_supply_slope_pct_per_v {100 * slope:+.2f}")
     grid = [Conversion(v, T, t.wcode, t.scode) for T in TEMPS for v in SUPPLIES]
     grid += [Conversion(1.8, T, t.wcode, t.scode) for T in T_SLOPE]
     res = convert_many(env, grid)

@@ -54,7 +54,8 @@ XTRTOL = 7
 # falling edge, 40 edges counted of 40 (tt, 1.8 V, 27 C, 75 periods in 108 s with KLU).
 # Clocked by the ring, whose edges are no breakpoints, every setting tried went wrong within
 # 60 us at ss, 0 C, 1.62 V (flops toggling with no edge, or at the time step's rate): default,
-# tmax 10 ns, gear (also maxord 2, tmax 20 ns, trtol 1); docs/failures.md, "Gate-level logic".
+# tmax 10 ns, gear (also maxord 2, tmax 20 ns, trtol 1); see ALSIS design failures, "Gate-level
+# logic did not convert in SPICE".
 GATES_OPTIONS = ".options klu"
 # Tolerances of every conversion. The bank current is pA (about 0.5 nA at 27 C, tens of pA at
 # 0 C), and the kit's junctions carry gmin: at ngspice's default 1e-12 S each pfet of the bank

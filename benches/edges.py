@@ -5,8 +5,8 @@ Run by signoff at the ss corner only; the decks set 1.62 V and 0 C themselves (`
 slowest clock edges and the least gate drive the product sees.
 
 ngspice integrated no run of the ring clocking the gate-level logic correctly (flops toggling
-with no edge or at the time step's rate, under every time-step setting tried; docs/failures.md,
-"Gate-level logic"), so the bench takes the question in two steps:
+with no edge or at the time step's rate, under every time-step setting tried; ALSIS design failures,
+"Gate-level logic did not convert in SPICE"), so the bench takes the question in two steps:
   1. The ring (alsis_ring from $SIGNOFF_NETLIST), EN high, its CLK loaded by the logic as kit
      cells held in reset (every flop's clock pin, as in the core), at a 1 ns largest step for
      RING_PERIODS periods: the period, the falling-to-rising delay t_fr, the 10..90 % rise and

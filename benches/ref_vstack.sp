@@ -48,9 +48,11 @@ Xs7 vdd 0 en lo lo lo lo lo lo lo hi vrs7 nbs7 alsis_ref
 
 .control
 set num_threads=1
-* DC: sweep the offset source so VDD = vdd + Vsw covers 1.62..1.98 V
-let lo = 1.595 - vddc
-let hi = 2.005 - vddc
+* DC: sweep the offset source so VDD = vdd + Vsw covers 1.55..2.05 V: the point slope at vdd
+* reads VDD at vdd +- 20 mV, which at ss (1.62 V) must lie inside the sweep with room (a
+* sweep from 1.595 V left 1.60 V "out of interval" for the measure at ss)
+let lo = 1.55 - vddc
+let hi = 2.05 - vddc
 let vm = vddc - 0.02
 let vp = vddc + 0.02
 dc Vsw $&lo $&hi 0.005

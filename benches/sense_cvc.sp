@@ -68,11 +68,16 @@ echo "cmim_ff = $&fm"
 echo "cload_c7_pct = $&cl"
 echo "idle_load_pct = $&il"
 * injection
-tran 1n 1.3u 0.5u
+tran 1n 1.35u 0.5u
+* VC 200 ns after the release holds the injected charge and the bank's own charging since;
+* the slope from 1.2 to 1.3 us, taken back to the release, removes the latter (at ff, 70 C,
+* 1.98 V the bank alone lifts VC by several mV in 200 ns at VC near 0)
 meas tran vbefore find v(vci) at=0.99u
 meas tran vafter find v(vci) at=1.2u
-let inj = 100*abs(vafter - vbefore)/(vddc - 0.8)
-let injmv = 1000*(vafter - vbefore)
+meas tran vlate find v(vci) at=1.3u
+let vrel = vafter - (vlate - vafter)*2
+let inj = 100*abs(vrel - vbefore)/(vddc - 0.8)
+let injmv = 1000*(vrel - vbefore)
 echo "inj_mv = $&injmv"
 echo "inj_pct = $&inj"
 .endc

@@ -10,7 +10,8 @@ The current is taken in two runs, both averaged from RSTCAP's fall (reset releas
          current is counted in both runs), CMP rising as many periods after RSTCAP's fall as
          the co-simulated conversion counted
 The logic is not clocked by the ring in this bench: ngspice integrated no ring-clocked
-gate-level run correctly (docs/failures.md, "Gate-level logic"); the edges bench keeps trying.
+gate-level run correctly (ALSIS design failures, "Gate-level logic did not convert in SPICE"); the
+edges bench replays the loaded ring's clock into the logic instead.
 
 Prints (row supply_current of the specification):
   idd_core_ua     analog core

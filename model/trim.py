@@ -36,6 +36,7 @@ class Trim:
     count: int                       # count at 27 C, 1.8 V at the trimmed codes
     in_window: bool                  # False: no width code reached 256..512 (codes at an end)
     spread: dict = field(default_factory=dict)   # stack code -> ln(max/min) over SUPPLIES
+    supply_ln: dict = field(default_factory=dict)  # stack code -> ln N(1.98 V)/N(1.62 V)
     log: list = field(default_factory=list)      # every (vdd, wcode, scode, count, overflow)
 
 
@@ -69,7 +70,7 @@ def pick_width(measure: Measure, scode: int, start: int, log: list) -> tuple[int
     return best, seen[best], False
 
 
-def pick_stack(measure: Measure, wcode: int, log: list) -> tuple[int, dict]:
+def pick_stack(measure: Measure, wcode: int, log: list) -> tuple[int, dict, dict]:
     """Step 2: the stack code that minimises ln(max/min) of the counts over the supplies.
 
     The reference's supply slope Vstack' rises with the stack code (its mirror ratio), so the
@@ -105,12 +106,13 @@ def pick_stack(measure: Measure, wcode: int, log: list) -> tuple[int, dict]:
                 hi = mid
     spread = {c: math.log(max(n.values()) / min(n.values())) for c, n in sorted(counts.items())}
     best = min(spread, key=lambda c: (spread[c], abs(c - S_START)))
-    return best, spread
+    return best, spread, {c: g(c) for c in sorted(counts)}
 
 
 def trim(measure: Measure) -> Trim:
     log: list = []
     w1, _, _ = pick_width(measure, S_START, W_START, log)          # step 1
-    s, spread = pick_stack(measure, w1, log)                       # step 2
+    s, spread, supply_ln = pick_stack(measure, w1, log)            # step 2
     w, n, ok = pick_width(measure, s, w1, log)                     # step 1'
-    return Trim(wcode=w, scode=s, count=n, in_window=ok, spread=spread, log=log)
+    return Trim(wcode=w, scode=s, count=n, in_window=ok, spread=spread, supply_ln=supply_ln,
+                log=log)

@@ -1,0 +1,77 @@
+"""Writes the README's results table from a sign-off run's values (spec/values.csv) and the
+configuration's rows (signoff/alsis.toml and the files it includes).
+
+    python3 docs/results_table.py build/signoff/alsis/spec/values.csv > table.md
+
+One line per row of the configuration that the run measured, in the configuration's order:
+limit, unit, and the value at each corner (a range where a corner has several points; the trip
+rows by temperature). Rows the run did not measure are listed after the table by name.
+"""
+from __future__ import annotations
+
+import csv
+import re
+import sys
+import tomllib
+from collections import defaultdict
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+CORNERS = ("tt", "ss", "ff")
+
+
+def rows() -> list[dict]:
+    top = tomllib.loads((ROOT / "signoff" / "alsis.toml").read_text())
+    out = []
+    for inc in top.get("include", []):
+        out += tomllib.loads((ROOT / inc).read_text()).get("spec", [])
+    return out + top.get("spec", [])
+
+
+def fmt(x: float) -> str:
+    return f"{x:.4g}"
+
+
+def cell(points: list[tuple[str, float]]) -> str:
+    if not points:
+        return ""
+    if len(points) == 1:
+        w, v = points[0]
+        return fmt(v) + (f" ({w.split(', ', 1)[1]})" if ", " in w else "")
+    if all("temp=" in w for w, _ in points):
+        by_t = sorted((float(w.split("temp=")[1].split()[0]), v) for w, v in points)
+        return "; ".join(f"{t:g} °C: {fmt(v)}" for t, v in by_t)
+    vals = [v for _, v in points]
+    return f"{fmt(min(vals))} .. {fmt(max(vals))} ({len(vals)} points)"
+
+
+def main() -> int:
+    if len(sys.argv) != 2:
+        print(__doc__, file=sys.stderr)
+        return 2
+    values: dict[str, dict[str, list]] = defaultdict(lambda: defaultdict(list))
+    with open(sys.argv[1], newline="") as f:
+        for r in csv.DictReader(f):
+            corner = re.match(r"[a-z]+", r["where"]).group(0)
+            values[r["row"]][corner].append((r["where"], float(r["value"])))
+    print("| row | limit | unit | tt | ss | ff |")
+    print("|---|---|---|---|---|---|")
+    missing = []
+    for spec in rows():
+        name = spec["name"]
+        if name not in values:
+            missing.append(name)
+            continue
+        lim = " and ".join(p for p in (f"≥ {spec['min']:g}" if "min" in spec else "",
+                                       f"≤ {spec['max']:g}" if "max" in spec else "") if p)
+        tag = " (stretch)" if spec.get("stretch") else ""
+        cells = " | ".join(cell(values[name].get(c, [])) for c in CORNERS)
+        print(f"| {name}{tag} | {lim or 'printed'} | {spec.get('unit', '')} | {cells} |")
+    if missing:
+        print()
+        print("Not measured by this run: " + ", ".join(missing) + ".")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

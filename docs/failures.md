@@ -92,3 +92,24 @@ each pfet of the bank leaked about 1 pA per volt of VC into VC, on top of a bank
 0.5 nA at 27 C and tens of pA at 0 C. Fix: every conversion runs at gmin 1e-18 (`CONV_OPTIONS`
 in the runner); the same conversion then read 508. Every conversion figure earlier than this
 fix (counts, trim codes, cold ratio, supply error) was read too low at cold and is void.
+
+**Model and conversion counts differ by 16 at 0 C (stretch row trip_count_match, open).** The
+trip bench at tt, 0 C, 1.8 V, width 3, stack 3 read a model count of 5210 and a conversion count
+of 5226 (clean-clone CI run of 2026-12-24), while the model's trip time and the transistor
+transient's agree within 0.013 %. The conversion's own times agree too: DONE came 9374 µs after
+the reset release, the trip about 2.5 periods earlier, so 5226 counts in about 9369 µs mean a
+ring period of 1.7928 µs in the conversion, against the 1.7981 µs of the ring-period run that
+the model uses. Cause: the ring's period is integrated to about 0.3 % only. The same conversion
+deck, stopped at 400 µs, gave a period over ring periods 60..160 of 1.7944 µs at its largest step
+of T/10 (17 s), 1.7869 µs at 60 ns, 1.7986 µs at 20 ns (22 s), 1.7967 µs at 10 ns (36 s) and
+1.7963 µs at 5 ns (57 s); the ring alone at 20 ns gives 1.8000 µs over periods 10..60. VC just
+after the release differs by only 0.16 mV between the conversion and the trip transient (about 2
+counts). Not fixed: a count within one of 5000 asks the ring's period to 0.02 %, which no step
+tried reached at an affordable cost; the count error is common to every point of a conversion
+bench and cancels in its ratios (supply error, cold ratio).
+
+**The injection figure read the bank's own charging at ff.** `sense_cvc` read VC 200 ns after
+the reset release as the injected step: 0.52 % of C·(VDD − 0.8 V) at ff, 70 C, 1.98 V, where the
+bank alone (about 50 nA at VC near 0) lifts VC by several mV in 200 ns. Fix: the bench takes
+the slope from 1.2 to 1.3 µs back to the release; ff then reads 0.21 % (2.5 mV, still over the
+0.2 % budget, pending) and tt 0.19 %.

@@ -13,9 +13,9 @@ README's results table; nothing here was judged by reading alone unless it says 
 | DR-3 C of the MIM alone | model integrates C_VC(u)/I_bank(u), C_VC swept on the sensing cell loaded by the comparator | `trip` (error_pct at 0, 27, 70 C) | see README results |
 | DR-4 overflow margin at ss, 0 C, 1.62 V | cold ratio budget ≤ 14 | `conversion` (cold_ratio at every corner) | see README results |
 | DR-5 ring supply slope | nfet-limited ring, S_f measured before the reference was sized | `ring_f` (S_f at tt, ss, ff) | see README results |
-| DR-6 slow ring edges clocking cells | edge-restoring output stage in alsis_ring | `supply` (logic as kit cells), `edges` (ss, 0 C, 1.62 V) | see README results |
-| DR-7 ring and logic current | f 0.3..1 MHz, sized stages | `supply` (idd_ua), block currents of each block bench | see README results |
-| DR-8 asynchronous start | request latch, en_ring = request OR busy, 2-flop synchroniser, asynchronous re-arm | `logic` (short start, long start, start mid-conversion, start at reset release) | see README results |
-| DR-9 stop by count with nothing counting | runner stops at 1.2·(N_settle + 8192) measured periods, classifies done/overflow/failed | fault `dead_comparator` (a broken comparator fails the run) | see README results |
+| DR-6 slow ring edges clocking cells | edge-restoring output stage in alsis_ring | `edges` (ss, 0 C, 1.62 V: CLK rise and fall at the flops' clock pins, and every edge of the loaded ring's CLK, replayed into the logic as kit cells, counted); `ring_f` (rise and fall at 50 fF, every corner) | see README results |
+| DR-7 ring and logic current | f 0.3..1 MHz, sized stages | `supply` (idd_ua = analog core in a conversion + logic as kit cells at the ring's period), block currents of each block bench | see README results |
+| DR-8 asynchronous start | request flop clocked by start and held clear while busy, en_ring = request OR busy, 2-flop synchroniser, done and overflow gated by NOT request | `logic` (short start, start held past done twice in a row, start mid-conversion, start at reset release, done falling with start), on the RTL and on the synthesised netlist;; the second review's cases in "ALSIS design review: cases from the second review of the plan" | see README results |
+| DR-9 stop by count with nothing counting | runner stops at 1.2·(N_settle + 8192) measured periods, classifies done/overflow/failed; the trip bench bounds its transient at twice the model's time | fault `comparator_never_trips` (a comparator that never trips ends the trip bench as a failed run: "no trip") | see README results |
 | DR-10 B table on its own corners | leave-one-out judging | none yet: the model bench and B table are not built | open |
 | DR-11 simulation cost | conversions side by side, cores/3 workers, single-thread ngspice | CI's total time in the closing note | see README results |
