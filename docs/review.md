@@ -2,20 +2,21 @@
 
 One line per finding of the plan's design review (design-review document, findings DR-0 to
 DR-11): the bench, test or run of this project that shows it handled, or plainly that none does
-yet. "Shows" means the named bench prints the figure below in the sign-off run named in the
-README's results table; nothing here was judged by reading alone unless it says so.
+yet. "Shows" means the named bench printed the figure in the state column in the clean-clone CI
+run of commit b28afb1 on 2026-12-24, the run of the README's results table; nothing here was
+judged by reading alone unless it says so.
 
 | finding | what handles it | shown by | state |
 |---|---|---|---|
-| DR-0 fixed Vstack cancels nothing | reference whose sink current rises with VDD; stack code selects Vstack' | `ref_vstack` (Vstack' per code), `conversion` (supply_error_c) | see README results |
+| DR-0 fixed Vstack cancels nothing | reference whose sink current rises with VDD; stack code selects Vstack' | `ref_vstack` (Vstack' per code), `conversion` (supply_error_c) | met: the stack code moves the count's net supply slope through zero at tt, ss and ff; supply_error 0.47 / 0.56 / 0.54 °C (≤ 2.5) |
 | DR-1 error budget after trim | count rounds (reset released on a falling CLK edge) | `logic` (counting rule); B table and δ not built yet | open: model bench not built |
-| DR-2 synchroniser counts | counter enable delayed by the same two flops as cmp | `logic` (counting rule), `trip` (count_model against count_tran) | see README results |
-| DR-3 C of the MIM alone | model integrates C_VC(u)/I_bank(u), C_VC swept on the sensing cell loaded by the comparator | `trip` (error_pct at 0, 27, 70 C) | see README results |
-| DR-4 overflow margin at ss, 0 C, 1.62 V | cold ratio budget ≤ 14 | `conversion` (cold_ratio at every corner) | see README results |
-| DR-5 ring supply slope | nfet-limited ring, S_f measured before the reference was sized | `ring_f` (S_f at tt, ss, ff) | see README results |
-| DR-6 slow ring edges clocking cells | edge-restoring output stage in alsis_ring | `edges` (ss, 0 C, 1.62 V: CLK rise and fall at the flops' clock pins, and every edge of the loaded ring's CLK, replayed into the logic as kit cells, counted); `ring_f` (rise and fall at 50 fF, every corner) | see README results |
-| DR-7 ring and logic current | f 0.3..1 MHz, sized stages | `supply` (idd_ua = analog core in a conversion + logic as kit cells at the ring's period), block currents of each block bench | see README results |
-| DR-8 asynchronous start | request flop clocked by start and held clear while busy, en_ring = request OR busy, 2-flop synchroniser, done and overflow gated by NOT request | `logic` (short start, start held past done twice in a row, start mid-conversion, start at reset release, done falling with start), on the RTL and on the synthesised netlist;; the second review's cases in "ALSIS design review: cases from the second review of the plan" | see README results |
-| DR-9 stop by count with nothing counting | runner stops at 1.2·(N_settle + 8192) measured periods, classifies done/overflow/failed; the trip bench bounds its transient at twice the model's time | fault `comparator_never_trips` (a comparator that never trips ends the trip bench as a failed run: "no trip") | see README results |
+| DR-2 synchroniser counts | counter enable delayed by the same two flops as cmp | `logic` (counting rule), `trip` (count_model against count_tran) | counting rule met in `logic` (0 failures, RTL and gates); trip_count_match 0 / 1 / 16 counts at 70 / 27 / 0 °C (stretch, ≤ 1: open at 0 °C, pending) |
+| DR-3 C of the MIM alone | model integrates C_VC(u)/I_bank(u), C_VC swept on the sensing cell loaded by the comparator | `trip` (error_pct at 0, 27, 70 C) | met: trip_agreement 0.013 / 0.011 / 0.024 % at 0 / 27 / 70 °C (≤ 3) |
+| DR-4 overflow margin at ss, 0 C, 1.62 V | cold ratio budget ≤ 14 | `conversion` (cold_ratio at every corner) | met: cold_ratio 10.2 / 12.8 / 7.3 at tt / ss / ff (≤ 14); no overflow at any point |
+| DR-5 ring supply slope | nfet-limited ring, S_f measured before the reference was sized | `ring_f` (S_f at tt, ss, ff) | S_f 1.15 / 1.56 / 0.92 per V at tt / ss / ff, measured and compensated by the stack code (see DR-0) |
+| DR-6 slow ring edges clocking cells | edge-restoring output stage in alsis_ring | `edges` (ss, 0 C, 1.62 V: CLK rise and fall at the flops' clock pins, and every edge of the loaded ring's CLK, replayed into the logic as kit cells, counted); `ring_f` (rise and fall at 50 fF, every corner) | met: CLK 10..90 % rise 1.70 ns, fall 1.61 ns at the flops' pins (ss, 0 °C, 1.62 V; ≤ 2 ns); 20 edges counted of 20 |
+| DR-7 ring and logic current | f 0.3..1 MHz, sized stages | `supply` (idd_ua = analog core in a conversion + logic as kit cells at the ring's period), block currents of each block bench | met: supply_current 2.73 µA at tt (core 2.54, logic 0.20; ≤ 6.7); ring 1.74 µA |
+| DR-8 asynchronous start | request flop clocked by start and held clear while busy, en_ring = request OR busy, 2-flop synchroniser, done and overflow gated by NOT request | `logic` (short start, start held past done twice in a row, start mid-conversion, start at reset release, done falling with start), on the RTL and on the synthesised netlist;; the second review's cases in "ALSIS design review: cases from the second review of the plan" | met: logic_failures 0 and logic_gates_failures 0 |
+| DR-9 stop by count with nothing counting | runner stops at 1.2·(N_settle + 8192) measured periods, classifies done/overflow/failed; the trip bench bounds its transient at twice the model's time | fault `comparator_never_trips` (a comparator that never trips ends the trip bench as a failed run: "no trip") | met: the fault run fails with "no trip" (faults check passed) |
 | DR-10 B table on its own corners | leave-one-out judging | none yet: the model bench and B table are not built | open |
-| DR-11 simulation cost | conversions side by side, cores/3 workers, single-thread ngspice | CI's total time in the closing note | see README results |
+| DR-11 simulation cost | conversions side by side, cores/3 workers, single-thread ngspice | CI's total time in the closing note | the clean-clone CI run took 28 min on 8 cores |
