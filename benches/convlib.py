@@ -1,8 +1,9 @@
 """Shared conversion runner of the ALSIS command benches.
 
 One conversion is one ngspice transient of the analog core (top/alsis_core.spice, the listed
-cells through $SIGNOFF_HEADER and $SIGNOFF_NETLIST) driven by the conversion logic, either
-co-simulated from the RTL (d_cosim) or as sky130_fd_sc_hd cells in SPICE.
+cells through $SIGNOFF_HEADER and $SIGNOFF_NETLIST) driven by the conversion logic co-simulated
+from the RTL (d_cosim); logic_deck runs the logic alone as sky130_fd_sc_hd cells at a given
+clock period.
 
 Each conversion first measures the ring period at its own supply and temperature, then runs
 until DONE rises, bounded at 1.2 * (N_SETTLE + 8192) ring periods after start (design review
@@ -214,6 +215,25 @@ def _bits(value: int, n: int) -> list[int]:
     return [(value >> i) & 1 for i in range(n)]
 
 
+# the logic's bus nets, in its port order
+SEG = " ".join(f"seg{i}" for i in range(1, 8))
+SEL = " ".join(f"sel{i}" for i in range(8))
+CNT = " ".join(f"cnt{i}" for i in range(13))
+
+
+def code_sources(vdd: float, wcode: int, scode: int) -> str:
+    """Static sources on the logic's width and stack code pins wc0..2, sc0..2."""
+    return ("".join(f"Vwc{i} wc{i} 0 {vdd * b}\n" for i, b in enumerate(_bits(wcode, 3))) +
+            "".join(f"Vsc{i} sc{i} 0 {vdd * b}\n" for i, b in enumerate(_bits(scode, 3))))
+
+
+def start_sources(vdd: float) -> str:
+    """rst_n released at T_RSTN, then one start pulse of W_START at T_START."""
+    return (f"Vrstn rstn 0 PWL(0 0 {T_RSTN} 0 {T_RSTN + 10e-9} {vdd})\n"
+            f"Vstart start 0 PWL(0 0 {T_START} 0 {T_START + 10e-9} {vdd} {T_START + W_START} "
+            f"{vdd} {T_START + W_START + 10e-9} 0)\n")
+
+
 def run_to_done(saves: str, half: float, tmax: str, tstop: str) -> str:
     """Control lines: a transient stopped when DONE rises, printing its time and DONE's level."""
     return f"""save {saves}
@@ -266,29 +286,17 @@ def classify(c: "Conversion", r: dict, what: str) -> "Conversion":
     return c
 
 
-def conversion_deck(env: Env, c: Conversion, logic: str = "cosim", measure_idd: bool = False) -> str:
+def conversion_deck(env: Env, c: Conversion, measure_idd: bool = False) -> str:
+    """One conversion of the analog core with the logic co-simulated from the RTL (d_cosim).
+    The logic as kit cells is not clocked by the ring here: see GATES_OPTIONS."""
     v = c.vdd
     tstop = T_START + BOUND * (N_SETTLE + N_FULL) * c.period
     tmax = c.period / 10
-    seg = " ".join(f"seg{i}" for i in range(1, 8))
-    sel = " ".join(f"sel{i}" for i in range(8))
-    cnt = " ".join(f"cnt{i}" for i in range(13))
-    codes = "".join(f"Vwc{i} wc{i} 0 {v * b}\n" for i, b in enumerate(_bits(c.wcode, 3)))
-    codes += "".join(f"Vsc{i} sc{i} 0 {v * b}\n" for i, b in enumerate(_bits(c.scode, 3)))
-    if logic == "cosim":
-        if not COSIM_VVP.is_file():
-            raise ConversionFailed(f"missing {COSIM_VVP}: build the logic first (make logic)")
-        inc = (f".include {COSIM}\n"
-               f'.model alsis_ctrl_vvp d_cosim simulation="ivlng" sim_args=["{COSIM_VVP}"] '
-               f"delay=1e-10\n")
-        ctrl = "alsis_ctrl_cosim"
-    elif logic == "gates":
-        if not GATES.is_file():
-            raise ConversionFailed(f"missing {GATES}: build the logic netlist first (make logic)")
-        inc = f"{GATES_OPTIONS}\n.include {HD_SPICE}\n.include {GATES}\n"
-        ctrl = "alsis_ctrl_gates"
-    else:
-        raise ValueError(logic)
+    if not COSIM_VVP.is_file():
+        raise ConversionFailed(f"missing {COSIM_VVP}: build the logic first (make logic)")
+    inc = (f".include {COSIM}\n"
+           f'.model alsis_ctrl_vvp d_cosim simulation="ivlng" sim_args=["{COSIM_VVP}"] '
+           f"delay=1e-10\n")
     saves = "v(done) v(ovf) v(rstcap) " + " ".join(f"v(cnt{i})" for i in range(13))
     if measure_idd:
         saves += " i(vdd)"
@@ -301,35 +309,32 @@ echo "RESULT idd_ua=$&idd"
 """
     half = v / 2
     return _prelude(env, f"ALSIS conversion vdd={v} temp={c.temp} wcode={c.wcode} "
-                         f"scode={c.scode} logic={logic}", v, c.temp) + CONV_OPTIONS + "\n" + inc + \
-        f".include {CORE}\n" + codes + f"""\
-Vrstn rstn 0 PWL(0 0 {T_RSTN} 0 {T_RSTN + 10e-9} {v})
-Vstart start 0 PWL(0 0 {T_START} 0 {T_START + 10e-9} {v} {T_START + W_START} {v} {T_START + W_START + 10e-9} 0)
-Xcore vdd 0 rstcap en enring {seg} {sel} clk cmp vc vref alsis_core
-Xctrl vdd 0 clk rstn start cmp wc0 wc1 wc2 sc0 sc1 sc2 rstcap en enring {seg} {sel} done ovf {cnt} {ctrl}
+                         f"scode={c.scode} logic=cosim", v, c.temp) + CONV_OPTIONS + "\n" + inc + \
+        f".include {CORE}\n" + code_sources(v, c.wcode, c.scode) + start_sources(v) + f"""\
+Xcore vdd 0 rstcap en enring {SEG} {SEL} clk cmp vc vref alsis_core
+Xctrl vdd 0 clk rstn start cmp wc0 wc1 wc2 sc0 sc1 sc2 rstcap en enring {SEG} {SEL} done ovf {CNT} alsis_ctrl_cosim
 .control
 set num_threads=1
 set xtrtol={XTRTOL}
 """ + run_to_done(saves, half, str(tmax), str(tstop)) + read_after_done() + idd + ".endc\n.end\n"
 
 
-def convert(env: Env, c: Conversion, logic: str = "cosim", measure_idd: bool = False) -> Conversion:
+def convert(env: Env, c: Conversion, measure_idd: bool = False) -> Conversion:
     """Runs one conversion and classifies it; raises ConversionFailed on a failed run."""
-    tag = c.tag or f"v{c.vdd:.2f}_t{c.temp:g}_w{c.wcode}_s{c.scode}_{logic}"
+    tag = c.tag or f"v{c.vdd:.2f}_t{c.temp:g}_w{c.wcode}_s{c.scode}_cosim"
     folder = env.rundir / tag
     c.period = ring_period(env, c.vdd, c.temp, folder)
-    log = run_ngspice(conversion_deck(env, c, logic, measure_idd), folder, "conversion")
+    log = run_ngspice(conversion_deck(env, c, measure_idd), folder, "conversion")
     classify(c, results(log, *KEYS_DONE), tag)
     if measure_idd:
         c.idd_ua = results(log, "idd_ua")["idd_ua"]
     return c
 
 
-def convert_many(env: Env, convs: list[Conversion], logic: str = "cosim",
-                 measure_idd: bool = False) -> list[Conversion]:
+def convert_many(env: Env, convs: list[Conversion]) -> list[Conversion]:
     """Independent conversions side by side; the first failure ends the others and is raised."""
     with cf.ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        futs = [pool.submit(convert, env, c, logic, measure_idd) for c in convs]
+        futs = [pool.submit(convert, env, c) for c in convs]
         try:
             cf.wait(futs, return_when=cf.FIRST_EXCEPTION)
             failed = [f for f in futs if f.done() and f.exception()]
@@ -348,26 +353,21 @@ def logic_deck(env: Env, vdd: float, temp: float, period: float, wcode: int, sco
     clock net from VDD in the core), CMP rising n_ramp periods after RSTCAP falls (halfway
     between two rising edges: the count must be n_ramp). Stops at DONE; prints the count and
     the logic's supply current averaged from RSTCAP's fall to DONE."""
+    if not GATES.is_file():
+        raise ConversionFailed(f"missing {GATES}: build the logic netlist first (make logic)")
     v, half = vdd, vdd / 2
     tstop = T_START + BOUND * (N_SETTLE + N_FULL) * period
     tmax = period / 10
-    seg = " ".join(f"seg{i}" for i in range(1, 8))
-    sel = " ".join(f"sel{i}" for i in range(8))
-    cnt = " ".join(f"cnt{i}" for i in range(13))
-    codes = "".join(f"Vwc{i} wc{i} 0 {v * b}\n" for i, b in enumerate(_bits(wcode, 3)))
-    codes += "".join(f"Vsc{i} sc{i} 0 {v * b}\n" for i, b in enumerate(_bits(scode, 3)))
     t_ramp = n_ramp * period
     saves = "v(done) v(ovf) v(rstcap) v(cmp) i(vdd) " + " ".join(f"v(cnt{i})" for i in range(13))
     return _prelude(env, f"ALSIS logic as kit cells, ideal clock T={period:.6g} s, vdd={v} "
                          f"temp={temp}", v, temp) + f"""{GATES_OPTIONS}
 .include {HD_SPICE}
 .include {GATES}
-{codes}Vrstn rstn 0 PWL(0 0 {T_RSTN} 0 {T_RSTN + 10e-9} {v})
-Vstart start 0 PWL(0 0 {T_START} 0 {T_START + 10e-9} {v} {T_START + W_START} {v} {T_START + W_START + 10e-9} 0)
-Vck ck 0 PULSE(0 {v} {T_START + W_START} 0.5n 0.5n {period / 2 - 0.5e-9:.6g} {period:.6g})
+{code_sources(v, wcode, scode)}{start_sources(v)}Vck ck 0 PULSE(0 {v} {T_START + W_START} 0.5n 0.5n {period / 2 - 0.5e-9:.6g} {period:.6g})
 Xckbuf ck 0 0 vdd vdd clk sky130_fd_sc_hd__clkbuf_4
 * CMP: an ideal ramp from RSTCAP's fall, crossing its level {t_ramp * 1e6:.4f} us later
-{ideal_comparator(v, f"{1e-9 / t_ramp:.6g}", "1e-9", 1.0)}Xctrl vdd 0 clk rstn start cmp wc0 wc1 wc2 sc0 sc1 sc2 rstcap en enring {seg} {sel} done ovf {cnt} alsis_ctrl_gates
+{ideal_comparator(v, f"{1e-9 / t_ramp:.6g}", "1e-9", 1.0)}Xctrl vdd 0 clk rstn start cmp wc0 wc1 wc2 sc0 sc1 sc2 rstcap en enring {SEG} {SEL} done ovf {CNT} alsis_ctrl_gates
 .control
 set num_threads=1
 """ + run_to_done(saves, half, f"{tmax:.6g}", f"{tstop:.6g}") + f"""\

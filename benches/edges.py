@@ -31,10 +31,10 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-from benches.convlib import (GATES, GATES_OPTIONS, HD_SPICE, KEYS_DONE,  # noqa: E402
-                             N_SETTLE, T_RSTN, T_START, W_START, ConversionFailed, Env,
+from benches.convlib import (CNT, GATES, GATES_OPTIONS, HD_SPICE, KEYS_DONE,  # noqa: E402
+                             N_SETTLE, SEG, SEL, T_START, W_START, ConversionFailed, Env,
                              bench_main, ideal_comparator, read_after_done, results, run_ngspice,
-                             run_to_done)
+                             run_to_done, start_sources)
 
 VDD = 1.62             # DR-6: slow, 0 C, 1.62 V
 TEMP = 0
@@ -44,9 +44,6 @@ V_TRIP = 1.0           # the ideal ramp's trip level (V); any level works, the s
 C_RAMP = 1e-9          # the ideal ramp's capacitor
 RING_PERIODS = 8       # step 1 runs this many periods; periods 3..8 are measured
 T_STEP1 = 1e-9         # step 1's largest time step: about 2 points per ns of CLK edge
-SEG = " ".join(f"seg{i}" for i in range(1, 8))
-SEL = " ".join(f"sel{i}" for i in range(8))
-CNT = " ".join(f"cnt{i}" for i in range(13))
 
 
 def prelude(env: Env, title: str) -> str:
@@ -147,9 +144,7 @@ def edges_deck(env: Env, clk: dict) -> str:
 {GATES_OPTIONS}
 .include {HD_SPICE}
 .include {GATES}
-Vrstn rstn 0 PWL(0 0 {T_RSTN} 0 {T_RSTN + 10e-9} {v})
-Vstart start 0 PWL(0 0 {T_START} 0 {T_START + 10e-9} {v} {T_START + W_START} {v} {T_START + W_START + 10e-9} 0)
-* one period of the ring's CLK at the flops' pins (step 1), repeated from t = {t_clk0:g} s
+{start_sources(v)}* one period of the ring's CLK at the flops' pins (step 1), repeated from t = {t_clk0:g} s
 Vclk clk 0 PWL({pwl}) r=0 td={t_clk0:g}
 Xctrl vdd 0 clk rstn start cmp 0 0 0 0 0 0 rstcap en enring {SEG} {SEL} done ovf {CNT} alsis_ctrl_gates
 * ideal stand-in for the sensing cell and comparator: vr is held at 0 while RSTCAP is high,
