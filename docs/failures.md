@@ -78,7 +78,7 @@ on the ring-clocked run and wrong within 60 µs: default options, largest step 1
 maxord 2, largest step 20 ns, trtol 1); chgtol 1e-17 with trtol 1 looked right for 30 µs but
 reached no DONE in 82 periods (17.7 min). Clocked by an ideal source, whose edges are
 breakpoints, the default trapezoidal run is right (busy on the third edge, 40 edges counted of
-40); gear is not (reset released 9 periods late). Fix: no bench clocks the gate-level logic from
+40: a 75-period deck of the logic alone at tt, 27 C, 1.8 V, 2026-12-23); gear is not (reset released 9 periods late). Fix: no bench clocks the gate-level logic from
 the ring in one run. The supply bench measures the logic alone at the ring's period, clocked
 through a kit buffer from VDD; the edges bench records the ring's CLK with the flops' clock
 pins as its load and replays that period, repeated, as a PWL source into the logic.
@@ -86,11 +86,13 @@ pins as its load and replays that period, repeated, as a PWL source into the log
 ## Simulation accuracy
 
 **Conversions counted short from gmin.** The trip bench's model (block simulations at gmin
-1e-18) read 507 counts at tt, 27 C, 1.8 V, width 3, stack 3, and the co-simulated conversion 494.
+1e-18) read 507 counts at tt, 27 C, 1.8 V, width 3, stack 3, and the co-simulated conversion 494
+(`signoff sim signoff/alsis.toml trip --corner tt --at temp=27`, 2026-12-23).
 Cause: ngspice's default gmin of 1e-12 S sits across every junction of the kit's devices, so
 each pfet of the bank leaked about 1 pA per volt of VC into VC, on top of a bank current of
 0.5 nA at 27 C and tens of pA at 0 C. Fix: every conversion runs at gmin 1e-18 (`CONV_OPTIONS`
-in the runner); the same conversion then read 508. Every conversion figure earlier than this
+in the runner); that run's conversion deck, rerun with gmin 1e-18 and with 1e-15, read 508 both
+times, as the trip bench's conversion has since (clean-clone CI run of 2026-12-24). Every conversion figure earlier than this
 fix (counts, trim codes, cold ratio, supply error) was read too low at cold and is void.
 
 **Model and conversion counts differ by 16 at 0 C (stretch row trip_count_match, open).** The
