@@ -78,7 +78,7 @@ def ring_clock(env: Env, folder: Path) -> dict:
 Ven en 0 PWL(0 0 100n 0 110n {VDD})
 Xring vdd 0 en clk alsis_ring
 * the logic held in reset: its flops' clock pins load CLK as in the core
-Xctrl vdd 0 clk 0 0 0 0 0 0 0 0 0 rstcap xen enring {SEG} {SEL} done ovf {CNT} alsis_ctrl_gates
+Xctrl vdd 0 clk 0 0 0 0 0 0 0 0 0 0 rstcap xen enring {SEG} {SEL} done ovf {CNT} alsis_ctrl_gates
 .control
 set num_threads=1
 save v(clk)
@@ -146,7 +146,7 @@ def edges_deck(env: Env, clk: dict) -> str:
 .include {GATES}
 {start_sources(v)}* one period of the ring's CLK at the flops' pins (step 1), repeated from t = {t_clk0:g} s
 Vclk clk 0 PWL({pwl}) r=0 td={t_clk0:g}
-Xctrl vdd 0 clk rstn start cmp 0 0 0 0 0 0 rstcap en enring {SEG} {SEL} done ovf {CNT} alsis_ctrl_gates
+Xctrl vdd 0 clk rstn start cmp 0 0 0 0 0 0 0 rstcap en enring {SEG} {SEL} done ovf {CNT} alsis_ctrl_gates
 * ideal stand-in for the sensing cell and comparator: vr is held at 0 while RSTCAP is high,
 * ramps at {i_ramp:.4g} A / {C_RAMP:g} F once it falls, and CMP rises {t_ramp * 1e6:.4f} us later
 * (t_fr + {N_RAMP - 0.5} T, T = {per * 1e9:.2f} ns, t_fr = {clk["tfr"] * 1e9:.2f} ns) with a ~10 ns edge

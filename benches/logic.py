@@ -16,6 +16,7 @@ from __future__ import annotations
 import os
 import re
 import subprocess
+import tempfile
 import sys
 from pathlib import Path
 
@@ -68,10 +69,13 @@ def main() -> int:
         failures += 1
         failed.append("verilator_lint")
 
-    # the gate-level netlist, synthesised here from the RTL under test
-    run(["yosys", "-q", "-l", str(out / "yosys.log"), "-c", str(ROOT / "flow" / "gates.tcl")],
-        out / "yosys_run.log", "yosys", cwd=ROOT,
-        env={**os.environ, "LIB": str(HD_LIB), "OUT": str(out), "TMPDIR": str(out)})
+    # the gate-level netlist, synthesised here from the RTL under test. Yosys's abc hangs under
+    # a long TMPDIR when TERM is unset or dumb (design review FC-1): it gets a short one of its
+    # own under /tmp, removed after the run.
+    with tempfile.TemporaryDirectory(prefix="alsis-yosys-", dir="/tmp") as tmp:
+        run(["yosys", "-q", "-l", str(out / "yosys.log"), "-c", str(ROOT / "flow" / "gates.tcl")],
+            out / "yosys_run.log", "yosys", cwd=ROOT,
+            env={**os.environ, "LIB": str(HD_LIB), "OUT": str(out), "TMPDIR": tmp})
     gates_v = out / "alsis_ctrl_gates.v"
     if not gates_v.is_file():
         raise BenchError(f"yosys wrote no {gates_v}")

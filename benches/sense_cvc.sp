@@ -1,12 +1,12 @@
 * sense_cvc: capacitance on VC of alsis_sense against u = VDD - VC, and reset-release injection
 * C_VC(u) = I/(du/dt) while u = VDD - VC ramps at ~1.7 V/us (the ramp current, ~uA, dwarfs the
-* pA of the bank), at the corner's vdd and temperature, width codes 0, 3 and 7.
-* Table sense_cvc_c037.dat (u, C for codes 0, 3, 7 in F) goes to the run folder for the model.
+* pA of the bank), at the corner's vdd and temperature, width codes 0, 3 and 10.
+* Table sense_cvc_c0310.dat (u, C for codes 0, 3, 10 in F) goes to the run folder for the model.
 * Figures:
-*   cvc_c{0,3,7}_ff     C_VC at u = 0.8 V, in fF (MIM plus drains and switches of the code)
-*   cvc_c{0,3,7}_avg_ff C_VC averaged over the ramp from 40 % to 98 % of its time (upper u)
+*   cvc_c{0,3,10}_ff     C_VC at u = 0.8 V, in fF (MIM plus drains and switches of the code)
+*   cvc_c{0,3,10}_avg_ff C_VC averaged over the ramp from 40 % to 98 % of its time (upper u)
 *   cmim_ff             the MIM alone at u = 0.8 V
-*   cload_c7_pct        (C_VC(code 7) - C_VC(code 0))/C_VC(code 0) at u = 0.8 V, in % (enabled drains)
+*   cload_c10_pct        (C_VC(code 10) - C_VC(code 0))/C_VC(code 0) at u = 0.8 V, in % (enabled drains)
 *   idle_load_pct       (C_VC(code 0) - C_MIM)/C_MIM at u = 0.8 V, in %: idle segments, reset, unit 0
 *   inj_pct             charge injected at RST release, as % of C*(VDD - 0.8 V) (budget 0.2 %)
 .option gmin=1e-18 abstol=1e-18
@@ -18,19 +18,19 @@ Vlo lo 0 0
 Vrst rst 0 0
 Vu vdd vcs pwl(0 0.1 1u {vdd-0.05})
 Va0 vcs vc0 0
-Xs0 vdd 0 rst lo lo lo lo lo lo lo vc0 alsis_sense
+Xs0 vdd 0 rst lo lo lo lo lo lo lo lo lo lo vc0 alsis_sense
 Va3 vcs vc3 0
-Xs3 vdd 0 rst hi hi hi lo lo lo lo vc3 alsis_sense
-Va7 vcs vc7 0
-Xs7 vdd 0 rst hi hi hi hi hi hi hi vc7 alsis_sense
+Xs3 vdd 0 rst hi hi hi lo lo lo lo lo lo lo vc3 alsis_sense
+Va10 vcs vc10 0
+Xs10 vdd 0 rst hi hi hi hi hi hi hi hi hi hi vc10 alsis_sense
 
 * the MIM alone, sized as XCM in the cell
 Vam vcs vcm 0
-Xcm vcm 0 sky130_fd_pr__cap_mim_m3_1 W=22.6 L=22.6 mult=1
+Xcm vcm 0 sky130_fd_pr__cap_mim_m3_1 W=20 L=20 mult=1
 
 * injection: its own cell, RST falls in 1 ns at 1 us, code 0
 Vrt rt 0 pwl(0 {vdd} 1u {vdd} 1.001u 0)
-Xsi vdd 0 rt lo lo lo lo lo lo lo vci alsis_sense
+Xsi vdd 0 rt lo lo lo lo lo lo lo lo lo lo vci alsis_sense
 
 .control
 set num_threads=1
@@ -39,33 +39,33 @@ tran 2n 1u 0 2n
 let u = v(vdd) - v(vcs)
 let c0 = abs(i(Va0))/rate
 let c3 = abs(i(Va3))/rate
-let c7 = abs(i(Va7))/rate
+let c10 = abs(i(Va10))/rate
 let cm = abs(i(Vam))/rate
-wrdata sense_cvc_c037.dat u c0 c3 c7
+wrdata sense_cvc_c0310.dat u c0 c3 c10
 meas tran f0 find c0 when u=0.8
 meas tran f3 find c3 when u=0.8
-meas tran f7 find c7 when u=0.8
+meas tran f10 find c10 when u=0.8
 meas tran fm find cm when u=0.8
 let f0 = f0*1e15
 let f3 = f3*1e15
-let f7 = f7*1e15
+let f10 = f10*1e15
 let fm = fm*1e15
-let cl = 100*(f7 - f0)/f0
+let cl = 100*(f10 - f0)/f0
 let il = 100*(f0 - fm)/fm
 meas tran a0 avg c0 from=0.4u to=0.98u
 meas tran a3 avg c3 from=0.4u to=0.98u
-meas tran a7 avg c7 from=0.4u to=0.98u
+meas tran a10 avg c10 from=0.4u to=0.98u
 let a0 = a0*1e15
 let a3 = a3*1e15
-let a7 = a7*1e15
+let a10 = a10*1e15
 echo "cvc_c0_ff = $&f0"
 echo "cvc_c3_ff = $&f3"
-echo "cvc_c7_ff = $&f7"
+echo "cvc_c10_ff = $&f10"
 echo "cvc_c0_avg_ff = $&a0"
 echo "cvc_c3_avg_ff = $&a3"
-echo "cvc_c7_avg_ff = $&a7"
+echo "cvc_c10_avg_ff = $&a10"
 echo "cmim_ff = $&fm"
-echo "cload_c7_pct = $&cl"
+echo "cload_c10_pct = $&cl"
 echo "idle_load_pct = $&il"
 * injection
 tran 1n 1.35u 0.5u

@@ -1,7 +1,7 @@
 * sense_ibank: DC bank current of alsis_sense against u = VDD - VC, at 0, 27 and 70 C
 * VDD at the corner's vdd; VC is set through Vu* as VDD - u and u is swept.
 * Cells: code 0 (SEG all low), code 3 (SEG1..3 high), and a bare unit pfet beside them, so
-* that (cell at code 0) - (bare unit) is the parasitic current into VC: 7 idle segments'
+* that (cell at code 0) - (bare unit) is the parasitic current into VC: 10 idle segments'
 * switches, the reset stack and the MIM (the comparator gate adds none at DC).
 * Figures (currents in pA, at u = 0.8 V unless said):
 *   ib0_tT, ib3_tT   bank current at code 0 and code 3, T = 0, 27, 70 C
@@ -23,13 +23,13 @@ Vlo lo 0 0
 Vu vdd vcs 0.8
 * code 0
 Va0 vcs vc0 0
-Xs0 vdd 0 rst lo lo lo lo lo lo lo vc0 alsis_sense
+Xs0 vdd 0 rst lo lo lo lo lo lo lo lo lo lo vc0 alsis_sense
 * code 3
 Va3 vcs vc3 0
-Xs3 vdd 0 rst hi hi hi lo lo lo lo vc3 alsis_sense
-* bare unit, sized as XU0 in the cell (four devices)
+Xs3 vdd 0 rst hi hi hi lo lo lo lo lo lo lo vc3 alsis_sense
+* bare unit, sized as XU0 in the cell (two devices)
 Vab vcs vcb 0
-Xub vcb vdd vdd vdd sky130_fd_pr__pfet_01v8 W=0.64 L=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 m=4 mult=4
+Xub vcb vdd vdd vdd sky130_fd_pr__pfet_01v8 W=0.64 L=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 m=2 mult=2
 
 .control
 set num_threads=1

@@ -49,7 +49,7 @@ from benches.convlib import (Conversion, ConversionFailed, Env, abort_all,  # no
                              bench_main, convert, results, run_ngspice)
 from model import alsis_model as model  # noqa: E402
 
-WCODE, SCODE = 3, 3          # fixed mid codes
+WCODE, SCODE = 4, 3          # fixed mid codes (width 32 devices, as code 3 of the first cut)
 DU_FINE = 0.0025             # sweep grid in u, V
 MODEL_STEP = 4               # the model integrates on every 4th point: 10 mV
 U_OVER = 0.02                # the sweep runs to u = VDD + 0.02: VC below 0 after the release
@@ -65,9 +65,9 @@ TOL_TRAN = ".option gmin=1e-18 abstol=1e-15 reltol=1e-5 chgtol=1e-20 gshunt=1e-1
 
 def fixture(env: Env, vdd: float, temp: float, sense: bool = True) -> str:
     """Supply, codes and the three blocks; VC, RST and EN are left to the deck."""
-    seg = "".join(f"Vseg{i} seg{i} 0 {vdd if i <= WCODE else 0}\n" for i in range(1, 8))
+    seg = "".join(f"Vseg{i} seg{i} 0 {vdd if i <= WCODE else 0}\n" for i in range(1, 11))
     sel = "".join(f"Vsel{i} sel{i} 0 {vdd if i == SCODE else 0}\n" for i in range(8))
-    segn = " ".join(f"seg{i}" for i in range(1, 8))
+    segn = " ".join(f"seg{i}" for i in range(1, 11))
     seln = " ".join(f"sel{i}" for i in range(8))
     deck = (f".include {env.header}\n.temp {temp}\n.include {env.netlist}\n"
             f"Vdd vdd 0 {vdd}\nVen en 0 {vdd}\n" + seg + sel +

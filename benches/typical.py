@@ -1,5 +1,5 @@
 """Bench `typical`, the README's main job: one conversion at the corner's supply and
-temperature with the mid codes (width 3, stack 3), logic co-simulated from the RTL.
+temperature with the mid codes (width 4, stack 3), logic co-simulated from the RTL.
 
 Prints the ring period, how the conversion ended and its count. The reading in degrees needs
 the B table of the trim's step 3, which is not built yet (signoff/pending), so the reading
@@ -16,8 +16,8 @@ from benches.convlib import Conversion, Env, bench_main, convert  # noqa: E402
 def main() -> int:
     env = Env.from_signoff()
     vdd, temp = float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_TEMP"])
-    c = convert(env, Conversion(vdd, temp, 3, 3, tag="typical"))
-    print(f"typical: process {env.process} vdd {vdd} temp {temp} wcode 3 scode 3 "
+    c = convert(env, Conversion(vdd, temp, 4, 3, tag="typical"))
+    print(f"typical: process {env.process} vdd {vdd} temp {temp} wcode 4 scode 3 "
           f"status {c.status} done at {c.t_done * 1e3:.4f} ms")
     print(f"ring_period_us = {c.period * 1e6:.4f}")
     print(f"count = {c.count}")

@@ -20,9 +20,9 @@ from typing import Callable, Sequence
 N_LOW, N_HIGH = 256, 512            # trimmed count window at 27 C, 1.8 V
 VDD_NOM = 1.8
 SUPPLIES = (1.62, 1.8, 1.98)
-WCODES = range(8)                   # width 2^k units
+WCODES = range(11)                  # width 2^k units, k = 0..10 (design review FC-6)
 SCODES = range(8)                   # one-hot stack select
-W_START, S_START = 3, 3             # mid codes: the first measurement
+W_START, S_START = 4, 3             # mid codes: the first measurement
 OVERFLOW_COUNT = 8192               # an overflowed reading stands for at least this
 
 Reading = tuple[int, bool]
@@ -49,7 +49,7 @@ def pick_width(measure: Measure, scode: int, start: int, log: list) -> tuple[int
     """Step 1 (and 1'): walk the width code until the 1.8 V count is in 256..512.
 
     Each code doubles the bank width and so halves the count; the next code is predicted
-    from log2 of the count's distance to the window, then measured. Ends in at most 8 steps.
+    from log2 of the count's distance to the window, then measured. Ends in at most 11 steps.
     """
     k = start
     seen: dict[int, int] = {}

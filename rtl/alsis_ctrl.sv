@@ -30,12 +30,12 @@ module alsis_ctrl #(
     input  logic        rst_n,           // asynchronous reset, active low
     input  logic        start,           // rising edge requests a conversion
     input  logic        cmp,             // comparator: high once VC > VREF (asynchronous)
-    input  logic [2:0]  wcode,           // bank width code (static trim)
+    input  logic [3:0]  wcode,           // bank width code 0..10 (static trim; 11..15 act as 10)
     input  logic [2:0]  scode,           // reference stack code (static trim)
     output logic        rst_cap,         // high: VC held at VSS
     output logic        en,              // high: reference and comparator biased
     output logic        en_ring,         // high: ring oscillator runs
-    output logic [7:1]  seg,             // bank segments: seg[i] = (wcode >= i)
+    output logic [10:1] seg,             // bank segments: seg[i] = (wcode >= i)
     output logic [7:0]  sel,             // stack code, one-hot: sel[i] = (scode == i)
     output logic [12:0] count,           // rising clk edges from reset release to trip
     output logic        done,            // conversion ended (trip or overflow)
@@ -128,7 +128,7 @@ module alsis_ctrl #(
 
     // Trim decoders (static pins).
     always_comb begin
-        for (int i = 1; i <= 7; i++) seg[i] = (wcode >= 3'(i));
+        for (int i = 1; i <= 10; i++) seg[i] = (wcode >= 4'(i));
         for (int i = 0; i <= 7; i++) sel[i] = (scode == 3'(i));
     end
 endmodule

@@ -8,9 +8,10 @@ module alsis_ctrl #(
     parameter int N_SETTLE = 32
 ) (
     input  logic        clk, rst_n, start, cmp,
-    input  logic [2:0]  wcode, scode,
+    input  logic [3:0]  wcode,
+    input  logic [2:0]  scode,
     output logic        rst_cap, en, en_ring,
-    output logic [7:1]  seg,
+    output logic [10:1] seg,
     output logic [7:0]  sel,
     output logic [12:0] count,
     output logic        done, overflow
@@ -19,11 +20,12 @@ module alsis_ctrl #(
 
     alsis_ctrl_gates g (
         .clk(clk), .rst_n(rst_n), .start(start), .cmp(cmp),
-        .\wcode[0] (wcode[0]), .\wcode[1] (wcode[1]), .\wcode[2] (wcode[2]),
+        .\wcode[0] (wcode[0]), .\wcode[1] (wcode[1]), .\wcode[2] (wcode[2]), .\wcode[3] (wcode[3]),
         .\scode[0] (scode[0]), .\scode[1] (scode[1]), .\scode[2] (scode[2]),
         .rst_cap(rst_cap), .en(en), .en_ring(en_ring),
         .\seg[1] (seg[1]), .\seg[2] (seg[2]), .\seg[3] (seg[3]), .\seg[4] (seg[4]),
-        .\seg[5] (seg[5]), .\seg[6] (seg[6]), .\seg[7] (seg[7]),
+        .\seg[5] (seg[5]), .\seg[6] (seg[6]), .\seg[7] (seg[7]), .\seg[8] (seg[8]),
+        .\seg[9] (seg[9]), .\seg[10] (seg[10]),
         .\sel[0] (sel[0]), .\sel[1] (sel[1]), .\sel[2] (sel[2]), .\sel[3] (sel[3]),
         .\sel[4] (sel[4]), .\sel[5] (sel[5]), .\sel[6] (sel[6]), .\sel[7] (sel[7]),
         .\count[0] (count[0]), .\count[1] (count[1]), .\count[2] (count[2]),

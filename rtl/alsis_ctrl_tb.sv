@@ -15,9 +15,10 @@ module alsis_ctrl_tb;
     localparam int N_SETTLE = 32;
 
     logic clk = 1'b0, rst_n = 1'b1, start = 1'b0, cmp = 1'b0;   // rst_n falls at 1 ns: an edge
-    logic [2:0] wcode = 3'd0, scode = 3'd0;
+    logic [3:0] wcode = 4'd0;
+    logic [2:0] scode = 3'd0;
     logic rst_cap, en, en_ring, done, overflow;
-    logic [7:1] seg;
+    logic [10:1] seg;
     logic [7:0] sel;
     logic [12:0] count;
 
@@ -163,17 +164,17 @@ module alsis_ctrl_tb;
         idle_ok("after_reset");
 
         // decoders
-        for (int w = 0; w < 8; w++) begin
-            wcode = 3'(w);
+        for (int w = 0; w < 16; w++) begin       // 11..15 act as 10: every segment on
+            wcode = 4'(w);
             #1;
-            for (int i = 1; i <= 7; i++) check(seg[i] === (w >= i), $sformatf("seg_w%0d_%0d", w, i));
+            for (int i = 1; i <= 10; i++) check(seg[i] === (w >= i), $sformatf("seg_w%0d_%0d", w, i));
         end
         for (int s = 0; s < 8; s++) begin
             scode = 3'(s);
             #1;
             check(sel == (8'd1 << s), $sformatf("sel_s%0d", s));
         end
-        wcode = 3'd3;
+        wcode = 4'd3;
         scode = 3'd2;
 
         // the counting rule over many trip phases and periods (some with wander)

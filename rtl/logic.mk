@@ -21,7 +21,9 @@ $(LOGIC_DIR)/alsis_ctrl_cosim.vvp: $(RTL_SRC) rtl/alsis_ctrl_cosim.sv
 
 $(LOGIC_DIR)/alsis_ctrl_gates.json: $(RTL_SRC) flow/gates.tcl
 	@mkdir -p $(LOGIC_DIR)
-	LIB=$(HD_LIB) OUT=$(LOGIC_DIR) TMPDIR=/tmp yosys -q -l $(LOGIC_DIR)/yosys.log -c flow/gates.tcl
+	tmp=$$(mktemp -d /tmp/alsis-yosys-XXXXXX) && \
+	LIB=$(HD_LIB) OUT=$(LOGIC_DIR) TMPDIR=$$tmp yosys -q -l $(LOGIC_DIR)/yosys.log -c flow/gates.tcl; \
+	status=$$?; rm -rf $$tmp; exit $$status
 
 $(LOGIC_DIR)/alsis_ctrl_gates.spice: $(LOGIC_DIR)/alsis_ctrl_gates.json flow/json2spice.py
 	python3 flow/json2spice.py $< $(HD_SPICE) $@
