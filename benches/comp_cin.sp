@@ -2,7 +2,7 @@
 * INN at the typical VREF, VDD - 0.8 V; INP stepped from 0 to VDD in 50 mV steps; at each step an AC
 * run at 100 kHz gives C_in = -Im(I(Vinp)) / (2 pi f). 100 kHz sits between the slow ramps
 * (t_trip 25 us .. 5 ms) and the comparator's internal poles. The table goes to cin.csv in the run
-* folder for the lead's C_VC(u). Printed: C_in at INP = 0 (reset), its mean and largest values
+* folder for the model's C_VC(u). Printed: C_in at INP = 0 (reset), its mean and largest values
 * over 0..INN (the ramp before the trip), and the largest over 0..VDD; the DC input current at INN.
 * NB: an ideal 100 nA sink into the reference's diode nfet W=1 L=4, from its own supply.
 

@@ -24,10 +24,13 @@ T_SLOPE = (22, 32)      # local slope around the trim temperature
 
 
 def sim_measure(env: Env):
-    """The trim's measure(): simulated conversions at 27 C."""
+    """The trim's measure(): simulated conversions at 27 C, each stopped once its count reaches
+    trimmer.STOP_COUNT (a reading the trim takes as "too high", as it takes an overflow): the
+    first width step at sf reads ~26000 counts, which would otherwise run to 8192."""
     def measure(points):
-        convs = convert_many(env, [Conversion(v, 27, w, s) for v, w, s in points])
-        return [(c.count, c.overflow) for c in convs]
+        convs = convert_many(env, [Conversion(v, 27, w, s, stop_count=trimmer.STOP_COUNT)
+                                   for v, w, s in points])
+        return [(c.count, c.over) for c in convs]
     return measure
 
 

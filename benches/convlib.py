@@ -119,11 +119,17 @@ class Conversion:
     idd_ua: float | None = None
     t_done: float | None = None
     tag: str = ""
+    stop_count: int | None = None   # a power of two: stop once the count reaches it (trim steps)
     extra: dict = field(default_factory=dict)
 
     @property
     def overflow(self) -> bool:
         return self.status == "overflow"
+
+    @property
+    def over(self) -> bool:
+        """The count only bounds the conversion's from below: overflow, or stopped at stop_count."""
+        return self.status in ("overflow", "stopped")
 
 
 def bench_main(main, what: str, also: tuple = ()) -> None:
@@ -234,11 +240,13 @@ def start_sources(vdd: float) -> str:
             f"{vdd} {T_START + W_START + 10e-9} 0)\n")
 
 
-def run_to_done(saves: str, half: float, tmax: str, tstop: str) -> str:
-    """Control lines: a transient stopped when DONE rises, printing its time and DONE's level."""
+def run_to_done(saves: str, half: float, tmax: str, tstop: str, stop_bit: int | None = None) -> str:
+    """Control lines: a transient stopped when DONE rises (or when count bit stop_bit rises),
+    printing its time and DONE's level."""
+    extra = f"stop when v(cnt{stop_bit}) > {half}\n" if stop_bit is not None else ""
     return f"""save {saves}
 stop when v(done) > {half}
-tran {tmax} {tstop} 0 {tmax}
+{extra}tran {tmax} {tstop} 0 {tmax}
 let n = length(time)
 let tdone = time[n-1]
 let dn = v(done)[n-1]
@@ -276,12 +284,16 @@ KEYS_DONE = ["tdone", "done_v", "done_end", "ovf_end"] + [f"cnt{i}" for i in ran
 
 
 def classify(c: "Conversion", r: dict, what: str) -> "Conversion":
-    """Sets status and count from the RESULT values of KEYS_DONE; no DONE is a failed run."""
+    """Sets status and count from the RESULT values of KEYS_DONE; no DONE is a failed run,
+    unless the run was stopped where its count reached c.stop_count (status "stopped")."""
     half = c.vdd / 2
-    if r["done_v"] < half or r["done_end"] < half:
-        raise ConversionFailed(f"{what}: no done within {BOUND}*(N_settle+8192) ring periods")
     c.t_done = r["tdone"]
     c.count = sum((1 << i) for i in range(13) if r[f"cnt{i}"] > half)
+    if r["done_v"] < half or r["done_end"] < half:
+        if c.stop_count is not None and c.count >= c.stop_count:
+            c.status = "stopped"
+            return c
+        raise ConversionFailed(f"{what}: no done within {BOUND}*(N_settle+8192) ring periods")
     c.status = "overflow" if r["ovf_end"] > half else "done"
     return c
 
@@ -308,6 +320,11 @@ let idd = -iavg * 1e6
 echo "RESULT idd_ua=$&idd"
 """
     half = v / 2
+    stop_bit = None
+    if c.stop_count is not None:
+        stop_bit = c.stop_count.bit_length() - 1
+        if c.stop_count != 1 << stop_bit or not 0 < stop_bit < 13:
+            raise ConversionFailed(f"stop_count {c.stop_count} is no power of two under 8192")
     return _prelude(env, f"ALSIS conversion vdd={v} temp={c.temp} wcode={c.wcode} "
                          f"scode={c.scode} logic=cosim", v, c.temp) + CONV_OPTIONS + "\n" + inc + \
         f".include {CORE}\n" + code_sources(v, c.wcode, c.scode) + start_sources(v) + f"""\
@@ -316,7 +333,7 @@ Xctrl vdd 0 clk rstn start cmp wc0 wc1 wc2 wc3 sc0 sc1 sc2 rstcap en enring {SEG
 .control
 set num_threads=1
 set xtrtol={XTRTOL}
-""" + run_to_done(saves, half, str(tmax), str(tstop)) + read_after_done() + idd + ".endc\n.end\n"
+""" + run_to_done(saves, half, str(tmax), str(tstop), stop_bit) + read_after_done() + idd + ".endc\n.end\n"
 
 
 def convert(env: Env, c: Conversion, measure_idd: bool = False) -> Conversion:

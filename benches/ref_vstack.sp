@@ -2,6 +2,9 @@
 * Eight cells, one per code (SELi high, EN high), each on its own supply source so each code's
 * block current is read alone. The corner's temperature; VDD swept by one common offset source.
 * I_NB is read through a bench copy of the comparator tail (nfet W=1 L=4, gate NB, drain 0.9 V).
+* Stack codes 0..7 are sink ratios 1.5, 2, 2.5, 3, 4, 5.5, 7, 8.5 (3..17 units over XNC's 2;
+* design review FC-6 moved the span up one step). Cross corners: signoff sim signoff/alsis_cross.toml
+* ref_vstack --corner fs (or sf).
 * Figures:
 *   vstack_cI        Vstack = VDD - VREF at the corner's vdd, code I (V)
 *   vsp_cI           local slope dVstack/dVDD from vdd-20 mV to vdd+20 mV

@@ -68,7 +68,9 @@ echo "cmim_ff = $&fm"
 echo "cload_c10_pct = $&cl"
 echo "idle_load_pct = $&il"
 * injection
-tran 1n 1.35u 0.5u
+* (ends at 1.4 us, past the last measure at 1.3 us: the extracted cell's run stopped on a too
+* small time step right at a 1.35 us end, at ss)
+tran 1n 1.4u 0.5u
 * VC 200 ns after the release holds the injected charge and the bank's own charging since;
 * the slope from 1.2 to 1.3 us, taken back to the release, removes the latter (at ff, 70 C,
 * 1.98 V the bank alone lifts VC by several mV in 200 ns at VC near 0)

@@ -29,7 +29,7 @@ Va3 vcs vc3 0
 Xs3 vdd 0 rst hi hi hi lo lo lo lo lo lo lo vc3 alsis_sense
 * bare unit, sized as XU0 in the cell (two devices)
 Vab vcs vcb 0
-Xub vcb vdd vdd vdd sky130_fd_pr__pfet_01v8 W=0.64 L=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 m=2 mult=2
+Xub vcb vdd vdd vdd sky130_fd_pr__pfet_01v8 W=0.64 L=0.15 ad=0.1056 as=0.1056 pd=0.97 ps=0.97 m=2 mult=2
 
 .control
 set num_threads=1

@@ -32,19 +32,19 @@
 .subckt alsis_sense VDD VSS RST SEG1 SEG2 SEG3 SEG4 SEG5 SEG6 SEG7 SEG8 SEG9 SEG10 VC
 
 * ---- segment 0: one unit, always on, drain straight on VC
-XU0  VC VDD VDD VDD sky130_fd_pr__pfet_01v8 W=0.64 L=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 m=2 mult=2 $ 1 unit of 2 devices: min L for low activation and strong DIBL, W=0.64 for V_D ~0.46 V with B(ss) < 0.085
+XU0  VC VDD VDD VDD sky130_fd_pr__pfet_01v8 W=0.64 L=0.15 ad=0.1056 as=0.1056 pd=0.97 ps=0.97 m=2 mult=2 $ 1 unit of 2 devices: min L for low activation and strong DIBL, W=0.64 for V_D ~0.46 V with B(ss) < 0.085
 
 * ---- segments 1..10: 1, 2, 4 .. 512 units on Di, Di to VC through an nfet switch
-XU1  D1 VDD VDD VDD sky130_fd_pr__pfet_01v8 W=0.64 L=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 m=2 mult=2 $ 1 unit
-XU2  D2 VDD VDD VDD sky130_fd_pr__pfet_01v8 W=0.64 L=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 m=4 mult=4 $ 2 units
-XU3  D3 VDD VDD VDD sky130_fd_pr__pfet_01v8 W=0.64 L=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 m=8 mult=8 $ 4 units
-XU4  D4 VDD VDD VDD sky130_fd_pr__pfet_01v8 W=0.64 L=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 m=16 mult=16 $ 8 units
-XU5  D5 VDD VDD VDD sky130_fd_pr__pfet_01v8 W=0.64 L=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 m=32 mult=32 $ 16 units
-XU6  D6 VDD VDD VDD sky130_fd_pr__pfet_01v8 W=0.64 L=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 m=64 mult=64 $ 32 units
-XU7  D7 VDD VDD VDD sky130_fd_pr__pfet_01v8 W=0.64 L=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 m=128 mult=128 $ 64 units
-XU8  D8 VDD VDD VDD sky130_fd_pr__pfet_01v8 W=0.64 L=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 m=256 mult=256 $ 128 units
-XU9  D9 VDD VDD VDD sky130_fd_pr__pfet_01v8 W=0.64 L=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 m=512 mult=512 $ 256 units
-XU10 D10 VDD VDD VDD sky130_fd_pr__pfet_01v8 W=0.64 L=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 m=1024 mult=1024 $ 512 units
+XU1  D1 VDD VDD VDD sky130_fd_pr__pfet_01v8 W=0.64 L=0.15 ad=0.1056 as=0.1056 pd=0.97 ps=0.97 m=2 mult=2 $ 1 unit
+XU2  D2 VDD VDD VDD sky130_fd_pr__pfet_01v8 W=0.64 L=0.15 ad=0.1056 as=0.1056 pd=0.97 ps=0.97 m=4 mult=4 $ 2 units
+XU3  D3 VDD VDD VDD sky130_fd_pr__pfet_01v8 W=0.64 L=0.15 ad=0.1056 as=0.1056 pd=0.97 ps=0.97 m=8 mult=8 $ 4 units
+XU4  D4 VDD VDD VDD sky130_fd_pr__pfet_01v8 W=0.64 L=0.15 ad=0.1056 as=0.1056 pd=0.97 ps=0.97 m=16 mult=16 $ 8 units
+XU5  D5 VDD VDD VDD sky130_fd_pr__pfet_01v8 W=0.64 L=0.15 ad=0.1056 as=0.1056 pd=0.97 ps=0.97 m=32 mult=32 $ 16 units
+XU6  D6 VDD VDD VDD sky130_fd_pr__pfet_01v8 W=0.64 L=0.15 ad=0.1056 as=0.1056 pd=0.97 ps=0.97 m=64 mult=64 $ 32 units
+XU7  D7 VDD VDD VDD sky130_fd_pr__pfet_01v8 W=0.64 L=0.15 ad=0.1056 as=0.1056 pd=0.97 ps=0.97 m=128 mult=128 $ 64 units
+XU8  D8 VDD VDD VDD sky130_fd_pr__pfet_01v8 W=0.64 L=0.15 ad=0.1056 as=0.1056 pd=0.97 ps=0.97 m=256 mult=256 $ 128 units
+XU9  D9 VDD VDD VDD sky130_fd_pr__pfet_01v8 W=0.64 L=0.15 ad=0.1056 as=0.1056 pd=0.97 ps=0.97 m=512 mult=512 $ 256 units
+XU10 D10 VDD VDD VDD sky130_fd_pr__pfet_01v8 W=0.64 L=0.15 ad=0.1056 as=0.1056 pd=0.97 ps=0.97 m=1024 mult=1024 $ 512 units
 
 * Segment switches: nfet, gate at SEGi. On: Vgs >= VDD - VREF > 0.6 V passes pA with no drop.
 * Off: its leakage matters only near VC ~ 0; once VC rises its Vgs = -VC.

@@ -7,8 +7,10 @@ Steps (specification, trim; architecture, Trim and model):
   3   (B table: not built yet)
 
 The caller supplies `measure(points) -> readings`: points are (vdd, wcode, scode) tuples, all
-at 27 C; each reading is (count, overflow). The tester reads a die; a bench simulates. Points
-of one call are independent and may be measured side by side. An overflowed conversion reads
+at 27 C; each reading is (count, over). The tester reads a die; a bench simulates. Points
+of one call are independent and may be measured side by side. `over` marks a reading that only
+bounds the count from below: the counter overflowed (count 8191), or the measurement stopped the
+conversion once its count passed a ceiling (STOP_COUNT); either reads
 as "count too high" (design review DR-9).
 """
 from __future__ import annotations
@@ -23,7 +25,7 @@ SUPPLIES = (1.62, 1.8, 1.98)
 WCODES = range(11)                  # width 2^k units, k = 0..10 (design review FC-6)
 SCODES = range(8)                   # one-hot stack select
 W_START, S_START = 4, 3             # mid codes: the first measurement
-OVERFLOW_COUNT = 8192               # an overflowed reading stands for at least this
+STOP_COUNT = 2048                   # a width-step conversion may stop here: 4x the window's top
 
 Reading = tuple[int, bool]
 Measure = Callable[[Sequence[tuple[float, int, int]]], Sequence[Reading]]
@@ -41,8 +43,9 @@ class Trim:
 
 
 def effective(reading: Reading) -> int:
-    count, overflow = reading
-    return OVERFLOW_COUNT if overflow else count
+    """The count a reading stands for; one marked `over` stands for more than it holds."""
+    count, over = reading
+    return count + 1 if over else count
 
 
 def pick_width(measure: Measure, scode: int, start: int, log: list) -> tuple[int, int, bool]:

@@ -1,0 +1,42 @@
+"""Generates the layout pictures of the datasheet: docs/CELL_layout.png from build/layout/CELL.gds.
+
+Generator of the committed PNGs docs/alsis_sense_layout.png, docs/alsis_comp_layout.png and
+docs/alsis_ref_layout.png (run after `make layout`; `make plots` calls it). Draws the GDS that the
+block's drawing script writes, with the kit's KLayout layer colours, at a width of 800 pixels.
+Usage: $PYTHON_EXE docs/layout_png.py CELL [CELL ...]
+"""
+import os
+import sys
+from pathlib import Path
+
+import klayout.lay as lay
+
+ROOT = Path(__file__).resolve().parents[1]
+LYP = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/klayout/tech/sky130A.lyp"
+
+
+def draw(cell: str) -> Path:
+    gds = ROOT / "build" / "layout" / f"{cell}.gds"
+    if not gds.is_file():
+        raise SystemExit(f"layout_png: missing {gds} (run make layout first)")
+    view = lay.LayoutView()
+    view.set_config("background-color", "#ffffff")
+    view.set_config("grid-visible", "false")
+    view.set_config("text-visible", "true")
+    view.load_layout(str(gds), True)
+    view.load_layer_props(str(LYP))
+    view.max_hier()
+    view.zoom_fit()
+    box = view.box()
+    width = 800
+    height = max(200, int(width * box.height() / max(box.width(), 1e-9)))
+    out = ROOT / "docs" / f"{cell}_layout.png"
+    view.save_image(str(out), width, min(height, 1600))
+    return out
+
+
+if __name__ == "__main__":
+    if len(sys.argv) < 2:
+        raise SystemExit(__doc__)
+    for c in sys.argv[1:]:
+        print(draw(c))

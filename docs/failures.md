@@ -35,17 +35,90 @@ budget's second branch holds (idle segments are cut from VC: 0.38 % at code 0), 
 integrates the measured C_VC(u), so the width step at high codes is less than ×2 and the trim
 measures it. Left as measured.
 
+**The width range did not reach the kit's cross corners (design review FC-6).** Each die of the
+first cut trimmed by the project's trim at 27 C: at sf the widest code read 927 counts at 1.8 V,
+out of 256..512, and at fs the narrowest read 228. Cause: sf and fs move the bank's pfet leakage
+far more than ss and ff do (sense_ibank, 27 C, u = 0.8 V, one 4-device unit: 2.5 pA at sf and
+914 pA at fs against 66 pA at tt, 9.2 at ss and 519 at ff), while the nfet-limited ring's
+frequency stays within 1 % (ring_f: 0.523 / 0.513 MHz at sf / fs against 0.519 at tt). The count
+is f·(C_MIM + n·c_d)·swing/(n·i_d) for n devices, so at sf the drains' own capacitance sets a floor
+near 250 counts, approached only where C_MIM/n is small, and fs needs less width than one unit.
+Fix: a unit of two devices, a 0.8 pF MIM, and width codes 0..10 (2..2048 devices; the logic's
+wcode is four bits, codes 11..15 act as 10). Result (conversion bench at sf and fs, schematic,
+session runs of 2026-12-24): fs trims at width 0, stack 7, 361 counts; sf's width step reads
+2048+ at code 4 (stopped), 1301 at code 7 and 391 at code 9.
+
+**Reset injection over budget again after the MIM went to 0.8 pF.** The reset stack (XR1 L = 0.35,
+XR2 L = 0.5) left 0.237 % of C·(VDD − 0.8 V) at tt and 0.274 % at ff against the 0.2 % budget
+(bench sense_cvc), as the first cut had 0.212 % at ff with the 1 pF MIM (pending
+sense-injection-ff). Cause: the switches' channel charge is fixed while C shrank. Fix: XR1 L = 0.15
+and XR2 L = 0.25: 0.150 / 0.127 / 0.123 % at tt / ss / ff, the stack's off current 0.26 / 0.75 /
+0.08 % of the code-0 unit (sense_leak, 27 C).
+
+**The trim's first width step ran a sf die to overflow for nine minutes.** At sf the first
+step (code 4) reads about 26,000 counts, so the conversion ran to the counter's 8191 before it
+told the trim "too high"; at about 8 simulated ring periods per second of run time that cost
+more than nine minutes of one core before the trim could move. Fix: the trim's conversions stop
+once their count reaches 2048 (model/trim.py STOP_COUNT, four times the window's top), a reading
+the trim takes as "too high" and bounds from below as it does an overflow; the conversions of the
+sign-off grid are never stopped. Checked on a test conversion at fs, width 1, stopped at 64
+counts: status stopped, count 64.
+
 ## Comparator
 
 Failures met by the comparator's benches are in the cell's comments: a pull-down of X to VSS
 while disabled closed a path VDD–M3–M1–M2(reversed)–X that drew 18 µA (bench `comp_current`);
 a W=2 L=0.5 second-stage pfet flipped 100 mV above the first stage's balance.
 
+**The comparator woke with a full-swing glitch on CMP (design review FC-2).** The first cut tied X to
+the tail node TL while disabled. TL floats: while VC is high and the comparator is disabled (at
+power-up, where a conversion run's operating point has rst_cap low and VC at VDD, and after a trip),
+M1 pulls it up to about VC − Vgs. X parked there (1.43 V at tt in a conversion deck of the first
+cut), so M5 (Vsg ≈ 0.4 V) was off at wake and M8 pulled Y low once NB came up: CMP reached VDD
+about 1.1 µs after EN rose (bench `comp_wake`, which starts from that operating point: 100.5 /
+100.9 / 99.7 % of VDD at tt / ss / ff).
+Fix: X held at VSS while disabled (M13 to VSS), so M5 is fully on at wake; the path this opens,
+VDD–M3–XD–M1–TL–M2–X–M13, is broken by an nfet switch M16 between M1's drain and XD (gate EN), and
+the sink M8 got its own enable switch M9. `comp_wake` then read 0.0009 / 0.0014 / 0.0023 % on the
+schematic and 0.11 / 0.09 / 0.17 % extracted. An 80 µs run of the conversion runner's co-simulated
+deck (tt, width 3, stack 3; run by hand, not a bench) kept CMP below 0.1 mV from EN rise to reset
+release, where the first cut reached 1.80 V.
+
+**A pfet header on the mirror's sources (the first try at that fix) let CMP glitch at ff.** With
+the header cutting M3 and M4 from VDD (gate ENB) in place of M16, M1 pulled XD to VSS while
+disabled with INP high, the header's node floating down with it (0.68 V). At wake M4 mirrored the
+diode's recharge of XD into X, X rose to 1.95 V for about 150 ns, and with NB biased M8 pulled Y
+low: CMP reached 1.98 V (bench `comp_current`, ff, `out_wake_max_v`; `comp_wake` passed, since there
+NB rises about 1 µs after EN). Fix: the series switch M16, which leaves XD at the diode's level
+near VDD while disabled (`comp_current` ff: 4e-5 V).
+
+**The first drawn comparator was slower than its schematic by 2.5 to 6 times.** With every bus
+track of the layout running the block's full width (80 µm) and X, Y and OUT on adjacent tracks,
+the extracted slow-ramp delay was 3.19 µs at tt against 0.55 µs on the schematic, and C_in on VC
+rose from 40 to 63 fF (benches `comp_delay`, `comp_cin`, extracted, tt). Fix: each track runs only
+from its net's first riser to its last; X and Y each between quiet nets; M13, M16 and M15 drawn
+beside the pair and the mirror drawn over the pair. Extracted: 2.10 µs (0.042 % of the slowest
+t_trip, budget 0.5 %) and 46 fF, wiring on X 11 fF and on Y 10 fF (Magic, "c").
+
 ## Reference
 
 Without its own p-well (body tied to VREF, deep n-well) the diode's body effect added ≈ 0.15 V to
 Vstack and VREF at ss, 0 C, 1.62 V fell below the 0.85 V floor for the upper stack codes (bench
 `ref_vstack`); the cell's layout note keeps the body at VREF.
+
+**VREF floor missed by 0.08 mV after the stack span moved up (design review FC-6).** With the sink
+ratios at 3..17 units over XNC's 2 and XD at W=0.42 L=8, the lowest VREF at ss, 0 C, 1.62 V read
+0.84992 V against the 0.85 V floor (bench `ref_vstack`, ss, code 7). Cause: code 7's larger sink
+current adds overdrive to XD. Tried: XD W=0.5 (0.869 V, but the code-7 slope at ss fell from 0.816
+to 0.738: W=0.42..0.5 moves XD's threshold, not only its W/L); code 7 at 16 units (0.856 V, slope
+0.793). Fix: XD W=0.44 with 17 units kept: 0.855 V, code-7 slope 0.794 at ss.
+
+**First drawing of the reference failed Magic DRC** (`layout/alsis_ref.tcl`, Magic's full rules):
+a solid m1 plate over each sink column joining the gates was wider than 3 um, so the generator's
+0.05 um gap between gate strip and source pad broke met1.3b (0.28 um for wide metal); fix: gate strips
+joined row to row with a 1 um spine. At a 1.3 um row pitch (abutting poly) the gate contacts of
+neighbouring rows broke licon.2 and mcon.2; fix: 1.55 um pitch. The turned code switches left their
+unused gate strip under the m1 minimum area; fix: grown to 0.32 x 0.32 um.
 
 ## Logic and co-simulation
 
