@@ -7,7 +7,7 @@ PDK_ROOT ?= /opt/pdk
 SIGNOFF ?= signoff
 CONFIG := signoff/alsis.toml
 
-.PHONY: all convert test logic layout clean
+.PHONY: all convert test logic layout plots clean
 
 all: logic layout
 
@@ -24,14 +24,35 @@ build/layout/%.gds: layout/%.tcl
 	@test -s $@ || { echo "layout: $< wrote no $@"; tail -20 build/layout/$*.magic.log; exit 1; }
 
 include rtl/logic.mk
+include layout/sense.mk
 
-convert: logic
+# The project's own extracted netlists (`signoff help drawn`, extracted = "path"): the sensing
+# cell's 2048 bank fingers merged into one instance per segment (layout/sense.mk).
+.PHONY: extracted
+extracted: build/extracted/alsis_sense_merged.spice
+
+convert: logic layout extracted
 	$(SIGNOFF) sim $(CONFIG) typical --corner tt
 
-test: logic layout
-	$(SIGNOFF) run $(CONFIG); status=$$?; \
+# The tests: the three drawn blocks' own configurations (drc, lvs, pex and one row each), then
+# the cross corners (signoff/alsis_cross.toml) beside the whole sensor (signoff/alsis.toml), each
+# run's report printed whole, the sensor's last; then the pending list.
+BLOCKS := alsis_comp alsis_ref alsis_sense
+test: logic layout extracted
+	@mkdir -p build; status=0; \
+	for b in $(BLOCKS); do echo "==== signoff run signoff/$$b.toml"; $(SIGNOFF) run signoff/$$b.toml || status=1; done; \
+	$(SIGNOFF) run -j 3 signoff/alsis_cross.toml > build/alsis_cross.run.log 2>&1 & cross=$$!; \
+	$(SIGNOFF) run -j 6 $(CONFIG) > build/alsis.run.log 2>&1 & main=$$!; \
+	wait $$cross || status=1; wait $$main || status=1; \
+	echo "==== signoff run signoff/alsis_cross.toml"; cat build/alsis_cross.run.log; \
+	echo "==== signoff run $(CONFIG)"; cat build/alsis.run.log; \
 	echo "==== signoff/pending: what is not met or not built yet"; cat signoff/pending; \
 	exit $$status
+
+# The committed layout pictures (docs/CELL_layout.png), drawn from the GDS by docs/layout_png.py.
+PYTHON_EXE ?= python3
+plots: layout
+	$(PYTHON_EXE) docs/layout_png.py $(DRAWN)
 
 clean:
 	rm -rf build

@@ -26,6 +26,13 @@
 * Segment i units share one instance with m = mult = 2*2^(i-1): identical parallel devices, and the
 *   kit scales their mismatch by 1/sqrt(mult). They are not a matched pair: the trim measures the
 *   count at each picked code, so their mismatch never enters a reading.
+* Junction sizes: ad/as/pd/ps of the bank devices are those of the drawing (layout/alsis_sense.tcl):
+*   each drain and source column, 0.33 x 0.64 um, is shared by two fingers, so Magic gives every
+*   finger ad = as = 0.1056 um2 and pd = ps = 0.97 um (a lone device would have 0.1856 / 1.86).
+* Drawn (layout/alsis_sense.tcl, signoff/alsis_sense.toml): the drains' wiring adds about 0.17 fF
+*   per device (d10: 185 fF, mostly to the VDD source columns beside each drain), so the extracted
+*   C_VC at code 10 is 1856 fF against 1674 fF here at u = 0.8 V (sense_cvc, tt), and about
+*   1800 fF against 1340 fF once the switches are on (u > 1.2 V).
 * Idle segment: its drain node Di is clamped to VDD (units at Vds = 0, no current) and cut from VC
 *   by an off nfet switch whose gate-source voltage goes negative as soon as VC rises.
 *

@@ -26,12 +26,13 @@ def draw(cell: str) -> Path:
     view.load_layout(str(gds), True)
     view.load_layer_props(str(LYP))
     view.max_hier()
-    view.zoom_fit()
-    box = view.box()
-    width = 800
-    height = max(200, int(width * box.height() / max(box.width(), 1e-9)))
+    box = view.cellview(0).layout().top_cell().dbbox().enlarged(1.0, 1.0)
+    view.zoom_box(box)
+    # the picture takes the cell's own aspect, its longer side 800 pixels
+    scale = 800 / max(box.width(), box.height())
+    width, height = max(200, int(box.width() * scale)), max(200, int(box.height() * scale))
     out = ROOT / "docs" / f"{cell}_layout.png"
-    view.save_image(str(out), width, min(height, 1600))
+    view.save_image(str(out), width, height)
     return out
 
 

@@ -1,11 +1,13 @@
 """Writes the README's results table from a sign-off run's values (spec/values.csv) and the
 configuration's rows (signoff/alsis.toml and the files it includes).
 
-    python3 docs/results_table.py build/signoff/alsis/spec/values.csv > table.md
+    python3 docs/results_table.py build/signoff/alsis/spec/values.csv [SCHEMATIC.csv] > table.md
 
 One line per row of the configuration that the run measured, in the configuration's order:
 limit, unit, and the value at each corner (a range where a corner has several points; the trip
-rows by temperature). Rows the run did not measure are listed after the table by name.
+rows by temperature; mismatch rows as the range over their samples). With a second values file,
+from a run of the same benches on the schematics (`signoff sim ... --schematic`), each cell
+shows that run's figure after "sch.". Rows the run did not measure are listed after the table.
 """
 from __future__ import annotations
 
@@ -45,15 +47,28 @@ def cell(points: list[tuple[str, float]]) -> str:
     return f"{fmt(min(vals))} .. {fmt(max(vals))} ({len(vals)} points)"
 
 
-def main() -> int:
-    if len(sys.argv) != 2:
-        print(__doc__, file=sys.stderr)
-        return 2
+def read(path: str) -> dict[str, dict[str, list]]:
     values: dict[str, dict[str, list]] = defaultdict(lambda: defaultdict(list))
-    with open(sys.argv[1], newline="") as f:
+    with open(path, newline="") as f:
         for r in csv.DictReader(f):
             corner = re.match(r"[a-z]+", r["where"]).group(0)
             values[r["row"]][corner].append((r["where"], float(r["value"])))
+    return values
+
+
+def main() -> int:
+    if len(sys.argv) not in (2, 3):
+        print(__doc__, file=sys.stderr)
+        return 2
+    values = read(sys.argv[1])
+    sch = read(sys.argv[2]) if len(sys.argv) == 3 else None
+
+    def both(name: str, c: str) -> str:
+        v = cell(values[name].get(c, []))
+        if sch is None or not v:
+            return v
+        s = cell(sch.get(name, {}).get(c, []))
+        return f"{v} (sch. {s})" if s else v
     print("| row | limit | unit | tt | ss | ff |")
     print("|---|---|---|---|---|---|")
     missing = []
@@ -65,7 +80,7 @@ def main() -> int:
         lim = " and ".join(p for p in (f"≥ {spec['min']:g}" if "min" in spec else "",
                                        f"≤ {spec['max']:g}" if "max" in spec else "") if p)
         tag = " (stretch)" if spec.get("stretch") else ""
-        cells = " | ".join(cell(values[name].get(c, [])) for c in CORNERS)
+        cells = " | ".join(both(name, c) for c in CORNERS)
         print(f"| {name}{tag} | {lim or 'printed'} | {spec.get('unit', '')} | {cells} |")
     if missing:
         print()

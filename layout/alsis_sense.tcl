@@ -3,19 +3,21 @@
 # Run from the project root:
 #   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/alsis_sense.tcl
 #
-# Floorplan (um, block origin at the lower-left corner, p-tap ring on VSS all round):
-#   bank   34 mirrored rows of one 66-finger pfet (W 0.64, L 0.15) in one n-well, n-tap ring on VDD.
-#          Finger pitch 0.48, row pitch 1.28: adjacent rows are mirrored so that they share one
-#          row of gate contacts. Every drain column serves two fingers (one unit of the cell);
-#          rows hold 32 units between one dummy finger at each end; rows 0 and 33 are dummies.
-#          Rows 1-16 segment 10, 17-24 segment 9, 25-28 segment 8, 29-30 segment 7, 31 segment 6,
-#          32 segments 5, 2, 4, 1, 3, 0 side by side. Sources, gates, dummies: m1 columns to the
-#          ring (VDD). Drains: one m2 track a row, to a vertical m2 line per segment at the left.
-#   MIM    cap_mim_m3_1 20 x 20 over the bank's upper rows (bank wiring stays on m1/m2 under its
-#          VSS bottom plate); its top plate reaches the VC bus through one m4 strap.
-#   top    channel of m2 jogs (segments 6-10), then the nfet row (XR1, XR2, XS10..XS6, XS5,2,4,1,3)
-#          under the VC bus on m3, then the pfet clamps (XC*) in an n-well with a VDD n-tap strip.
-#          SEGi and RST leave on m2 at the top edge.
+# Floorplan (um, origin at the lower-left corner; 37.1 x 52.6 um, p-tap ring on VSS all round):
+#   bank   34 mirrored rows of pfet_01v8 W 0.64 L 0.15 in one n-well with an n-tap ring (VDD).
+#          Finger pitch 0.48, row pitch 1.28: adjacent rows are mirrored and share one row of gate
+#          contacts. A row is two 34-finger halves either side of an n-tap column (LU.3: no
+#          p-diffusion more than 15 um from an n-tap); each drain column serves two fingers (one
+#          unit of the cell), 16 units a half between one dummy finger at each end; rows 0 and
+#          33 are dummies. Rows 1-16 segment 10, 17-24 segment 9, 25-28 segment 8, 29-30
+#          segment 7, 31 segment 6, 32 segments 5, 2, 4, 1, 3, 0 side by side. Sources, gates
+#          and dummies: m1 columns to the ring (VDD). Drains: one m2 track a row, to a vertical
+#          m2 line per segment at the left; the mixed row's groups go straight up on m2.
+#   MIM    cap_mim_m3_1 20 x 20 over the bank's upper rows (the bank is wired on m1/m2 only,
+#          under its VSS bottom plate); its top plate reaches the VC bus through one m4 strap.
+#   top    channel of m2 jogs (segments 6-10, a planar staircase), the nfet row (XR1, XR2,
+#          XS10..XS6, XS5, XS2, XS4, XS1, XS3) under the VC bus on m3, then the pfet clamps XCi
+#          in an n-well with a VDD n-tap strip. SEGi and RST leave on m2 at the top edge.
 
 set U 200.0 ;# internal units per um (5 nm grid)
 proc i {x} { global U; return [expr {int(round($x*$U))}] }

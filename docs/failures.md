@@ -188,3 +188,21 @@ the reset release as the injected step: 0.52 % of C·(VDD − 0.8 V) at ff, 70 C
 bank alone (about 50 nA at VC near 0) lifts VC by several mV in 200 ns. Fix: the bench takes
 the slope from 1.2 to 1.3 µs back to the release; ff then reads 0.21 % (2.5 mV, still over the
 0.2 % budget, pending) and tt 0.19 %.
+
+## Sensing cell layout
+
+**Latch-up rule LU.3 on the first bank.** The first drawing (layout/alsis_sense.tcl) put 32 units
+(66 fingers, 32 um) in one row inside an n-tap ring: signoff's drc (Magic) found 84 points of
+p-diffusion more than 15 um from an n-tap, in the middle of the rows. Fix: each row is two
+34-finger halves either side of an n-tap column on VDD (2 um wider, 1947 um2 in all);
+`signoff run signoff/alsis_sense.toml` then passed drc, lvs and pex.
+
+**The outer ring wiped the bank's n-well.** The kit's guard-ring generator paints the inside of
+a ring with its substrate type; drawn last around the block, the p-tap ring replaced the n-well
+that the script had painted (Magic reported 75 problems writing the GDS and 88 DRC errors).
+Fix: the outer ring is drawn first, the wells after it.
+
+**The injection run of the extracted cell stopped at ss.** sense_cvc on the extracted cell at
+ss stopped with "Timestep too small" at 1.34993 us, right at the end (1.35 us) of its injection
+transient, so sense_idle_load_block had no value there. Fix: that transient ends at 1.4 us, past
+its last measure at 1.3 us; the schematic's figures did not move (ss: inj_pct 0.0898 %).
