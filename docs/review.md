@@ -20,3 +20,17 @@ judged by reading alone unless it says so.
 | DR-9 stop by count with nothing counting | runner stops at 1.2·(N_settle + 8192) measured periods, classifies done/overflow/failed; the trip bench bounds its transient at twice the model's time | fault `comparator_never_trips` (a comparator that never trips ends the trip bench as a failed run: "no trip") | met: the fault run fails with "no trip" (faults check passed) |
 | DR-10 B table on its own corners | leave-one-out judging | none yet: the model bench and B table are not built | open |
 | DR-11 simulation cost | conversions side by side, cores/3 workers, single-thread ngspice | CI's total time in the closing note | the clean-clone CI run took 28 min on 8 cores |
+
+## Review of the first cut (findings FC-1 to FC-6)
+
+One line per finding of the design review's "Review of the first cut". Figures in the state column
+name the run that printed them; the runs are those named in the README's results section.
+
+| finding | what handles it | shown by | state |
+|---|---|---|---|
+| FC-1 logic bench hangs when TERM is unset or dumb | every Yosys call gets a short TMPDIR of its own under /tmp (benches/logic.py, rtl/logic.mk), removed after the run | `.ci/run` on a clean clone with TERM unset, dumb and xterm | FC1_STATE |
+| FC-2 comparator wakes with a full-swing glitch | X held at VSS while disabled (M5 fully on at wake), the INP branch cut by its own switch XM16, the second-stage sink switched apart (XM9) | `comp_wake` (CMP's highest level from EN rise to reset release, VC charged to VDD before, as at a conversion's start; every corner), `comp_current` | FC2_STATE |
+| FC-3 reference sink ratios as `m` copies | one instance per sink unit (70 units, XNC1/XNC2 and XKi_j), drawn as a common-centroid double column with dummies | `mismatch` (every sample trimmed by the trim at 27 C), `ref_vstack` | FC3_STATE |
+| FC-4 headline error unmeasured | the model bench and the B table (the next issue) | none yet | open: pending `model`, `btable`, `review-DR-1`, `review-DR-10` |
+| FC-5 "the lead" in configuration comments | comments say what each file is and what includes it | reading of signoff/*.toml and benches | met: no configuration or bench names a person's role |
+| FC-6 trim ranges short of the cross corners | width code 0..10 on a two-device unit with a 0.8 pF MIM; stack span moved up one ratio step (3..17 units over 2) | `conversion` in signoff/alsis_cross.toml at sf and fs | FC6_STATE |
