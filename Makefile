@@ -41,7 +41,7 @@ BLOCKS := alsis_comp alsis_ref alsis_sense
 test: logic layout extracted
 	@mkdir -p build; status=0; \
 	for b in $(BLOCKS); do echo "==== signoff run signoff/$$b.toml"; $(SIGNOFF) run signoff/$$b.toml || status=1; done; \
-	$(SIGNOFF) run -j 3 signoff/alsis_cross.toml > build/alsis_cross.run.log 2>&1 & cross=$$!; \
+	$(SIGNOFF) run -j 2 signoff/alsis_cross.toml > build/alsis_cross.run.log 2>&1 & cross=$$!; \
 	$(SIGNOFF) run -j 6 $(CONFIG) > build/alsis.run.log 2>&1 & main=$$!; \
 	wait $$cross || status=1; wait $$main || status=1; \
 	echo "==== signoff run signoff/alsis_cross.toml"; cat build/alsis_cross.run.log; \

@@ -15,7 +15,7 @@ A failed conversion raises ConversionFailed; the benches let it end the run non-
 figure is printed from it.
 
 Independent conversions run side by side, one run folder and one single-thread ngspice each,
-at most cores/3 workers (design review DR-11).
+at most cores/2 workers (design review DR-11).
 """
 from __future__ import annotations
 
@@ -43,7 +43,12 @@ T_RSTN = 1e-6          # logic reset released here
 T_START = 2e-6         # start rises here ...
 W_START = 1e-6         # ... for this long (shorter than a ring period at tt)
 
-WORKERS = max(1, (os.cpu_count() or 3) // 3)
+# Conversions of one bench side by side. The trims are chains of dependent batches (a width step
+# waits for the last; the stack search measures 3 supplies x 2 codes at once), so a bench's own
+# wall time is set by its batches, and the sign-off run's by the longest such chain (sf's trim and
+# cold conversion in signoff/alsis_cross.toml): cores/2 workers let a batch run at once, while the
+# sign-off run's job count (-j) bounds the total.
+WORKERS = max(1, (os.cpu_count() or 2) // 2)
 # ngspice cuts trtol to 1 for decks with XSPICE devices; xtrtol = 7 (the analog default) gave
 # the same count (244 at tt, width 7, stack 3) in 31 s against 62 s. d_cosim cannot undo a
 # rejected step, so a log warning of an event "in the past" fails the run (run_ngspice).

@@ -8,29 +8,32 @@ oscillator clocks a 13-bit counter for the charge time. Leakage rises with tempe
 count falls: count ≈ A·exp(−B·T). The supply dependence is cancelled by ratio: the stack code
 picks how fast Vstack rises with VDD, against the bank's DIBL and the ring's supply slope.
 
-This is the first cut (issue 2): every block in kit transistors, the logic in SystemVerilog,
-converting end to end, with a bench for every transistor row of the specification. Nothing is
-drawn yet; the model, the B table, the logic's flow and the datasheet are not built
-(`signoff/pending`).
+This is the second cut: the first cut's circuit repaired after its review (design review,
+"Review of the first cut", FC-1 to FC-6), its trim ranges widened to the kit's cross corners
+(width code 0..10 on a two-device bank unit and a 0.8 pF MIM; stack ratios 1.5..8.5), tried
+under mismatch on a population of trimmed dice, and its sensing cell, comparator and reference
+drawn (`layout/`, Magic with the kit's device generators) and simulated extracted in every bench.
+The ring oscillator is not drawn yet; the model, the B table, the logic's flow and the datasheet
+are not built (`signoff/pending`).
 
 ## Block diagram
 
 ```
                          VDD 1.62..1.98 V
-   wcode[2:0] ──┐                                        ┌── count[12:0]
+   wcode[3:0] ──┐                                        ┌── count[12:0]
    scode[2:0] ──┤   ┌──────────────────────────────────┐ ├── done
    start ───────┼──►│ alsis_ctrl  (rtl/alsis_ctrl.sv)  │─┴── overflow
    rst_n ───────┘   │ request latch, 2-flop syncs,     │
                     │ settle count, 13-bit counter,    │
                     │ width and stack decoders         │
                     └─┬──────┬──────┬────────┬─────▲──▲┘
-               RSTCAP,SEG1..7│   EN  SEL0..7 ENRING│  │CMP
+              RSTCAP,SEG1..10│   EN  SEL0..7 ENRING│  │CMP
                       │      │      │        │  CLK│  │
                 ┌─────▼──────┴┐ ┌───▼────────▼┐ ┌──┴──┴──────┐
                 │ alsis_sense │ │ alsis_ref   │ │ alsis_ring │
                 │ off-pfet    │ │ diode nfet  │ │ 5 stacked  │
                 │ bank 2^k,   │ │ over a sink │ │ stages +   │
-                │ 1 pF MIM,   │ │ rising with │ │ edge stage │
+                │ 0.8 pF MIM, │ │ rising with │ │ edge stage │
                 │ reset stack │ │ VDD; NB     │ └────────────┘
                 └──────┬──────┘ └──┬───────┬──┘
                        │VC     VREF│       │NB
