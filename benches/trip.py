@@ -59,7 +59,11 @@ F_AC = 1e4                   # small-signal frequency for C_VC = dQ/dV: at 27 C,
 T_REL = 2e-6                 # reset release (RST at VDD/2) in the release and transient runs
 T_EDGE = 10e-9               # RST fall time
 T_VCREL = 1e-6               # VC_rel is read this long after the release
-TOL_DC = ".option gmin=1e-18 abstol=1e-18 reltol=1e-5 gshunt=1e-15\n"
+# rshunt = 1e15 (1 fA per volt from every node to ground, as gshunt on the matrix): with the
+# second cut's comparator and reference, 17 of the 729 operating points of the small-signal loop
+# at tt, 0 C found no DC solution from scratch and fell back to a pseudo-transient (which fails
+# the run); with it all 729 converge, and I_bank moves by 0.06 % (median, largest 0.4 %).
+TOL_DC = ".option gmin=1e-18 abstol=1e-18 reltol=1e-5 gshunt=1e-15 rshunt=1e15\n"
 TOL_TRAN = ".option gmin=1e-18 abstol=1e-15 reltol=1e-5 chgtol=1e-20 gshunt=1e-15\n"
 
 
