@@ -24,7 +24,7 @@ VDD_NOM = 1.8
 SUPPLIES = (1.62, 1.8, 1.98)
 WCODES = range(11)                  # width 2^k units, k = 0..10 (design review FC-6)
 SCODES = range(8)                   # one-hot stack select
-W_START, S_START = 4, 3             # mid codes: the first measurement
+W_START, S_START = 4, 4             # mid codes: the first measurement (stack: S_START and S_START + 1)
 STOP_COUNT = 2048                   # a width-step conversion may stop here: 4x the window's top
 
 Reading = tuple[int, bool]
@@ -77,11 +77,14 @@ def pick_stack(measure: Measure, wcode: int, log: list) -> tuple[int, dict, dict
     """Step 2: the stack code that minimises ln(max/min) of the counts over the supplies.
 
     The reference's supply slope Vstack' rises with the stack code (its mirror ratio), so the
-    count's supply slope g(s) = ln N(1.98 V) - ln N(1.62 V) is monotonic in the code and the
-    least spread lies at its sign change. The search measures both end codes, then bisects
-    on the sign of g, and picks the code of least spread among those measured: 4 or 5 codes
-    of 8 instead of all 8. If both ends have one sign, the span does not straddle zero and
-    the end of least spread is kept.
+    count's supply slope g(s) = ln N(1.98 V) - ln N(1.62 V) falls monotonically with the code and
+    the least spread lies at its sign change. The search measures the two mid codes S_START and
+    S_START + 1, then walks one code at a time toward the sign change (up while g stays positive,
+    down while it stays negative) until a measured pair straddles it or the span ends, and picks
+    the code of least spread among those measured. The dice of the sign-off runs have their sign
+    change within two codes of mid-span, so a trim measures 2 to 4 codes of 8 (6 to 12
+    conversions) where measuring both ends and bisecting took 5. If the walk reaches an end with
+    no sign change, the span does not straddle zero there and that end is kept.
     """
     counts: dict[int, dict[float, int]] = {}
 
@@ -95,18 +98,18 @@ def pick_stack(measure: Measure, wcode: int, log: list) -> tuple[int, dict, dict
     def g(c):
         return math.log(counts[c][SUPPLIES[-1]] / counts[c][SUPPLIES[0]])
 
-    lo, hi = SCODES[0], SCODES[-1]
+    lo, hi = S_START, S_START + 1
     probe([lo, hi])
-    if (g(lo) > 0) == (g(hi) > 0):
-        pass                                          # no sign change over the span
-    else:
-        while hi - lo > 1:                            # keep g(lo), g(hi) of opposite sign
-            mid = (lo + hi) // 2
-            probe([mid])
-            if (g(mid) > 0) == (g(lo) > 0):
-                lo = mid
-            else:
-                hi = mid
+    while (g(lo) > 0) == (g(hi) > 0):                 # same sign: walk toward the change
+        if g(hi) > 0:                                 # count still rises with VDD: more Vstack'
+            if hi == SCODES[-1]:
+                break
+            lo, hi = hi, hi + 1
+        else:                                         # count falls with VDD: less Vstack'
+            if lo == SCODES[0]:
+                break
+            lo, hi = lo - 1, lo
+        probe([lo, hi])
     spread = {c: math.log(max(n.values()) / min(n.values())) for c, n in sorted(counts.items())}
     best = min(spread, key=lambda c: (spread[c], abs(c - S_START)))
     return best, spread, {c: g(c) for c in sorted(counts)}

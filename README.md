@@ -162,19 +162,21 @@ step.
 
 ## Commands
 
-The main job, one conversion at typical (tt, 27 °C, 1.8 V, width code 3, stack code 3) and its
-count (508 in the run above; the reading in degrees waits for the trim's B table, step 3):
+The main job, one conversion at typical (tt, 27 °C, 1.8 V, width code 4, stack code 3), with the
+drawn blocks extracted, and its count (the reading in degrees waits for the trim's B table, step 3):
 
     make convert
 
-The tests: the sign-off run of every row, then the pending list:
+The tests: the three drawn blocks' own sign-off (drc, lvs, pex and one row each), then the cross
+corners and the whole sensor side by side, each run's report, then the pending list:
 
     make test
 
 `make test` needs `signoff`, the project's sign-off command (on this machine's PATH), and
-ngspice, Icarus Verilog, Verilator and Yosys; `.ci/run` installs what else it uses and calls
-`make test`. The last line of `signoff run` decides: only SIGNOFF PASS is signed off; SIGNOFF OPEN
-means everything that failed stands in `signoff/pending` with its reason.
+ngspice, Icarus Verilog, Verilator, Yosys, Magic, netgen and KLayout; `.ci/run` installs what else
+it uses and calls `make test`. The last line of each `signoff run` decides: only SIGNOFF PASS is
+signed off; SIGNOFF OPEN means everything that failed stands in `signoff/pending` with its reason.
+`make plots` redraws the layout pictures in `docs/` from the GDS.
 
 ## Layout of the project
 
@@ -184,8 +186,9 @@ means everything that failed stands in `signoff/pending` with its reason.
 | `top/` | `alsis_core.spice`, the level above (included by benches, never listed as a cell) |
 | `rtl/` | `alsis_ctrl.sv` (conversion control and counter), its d_cosim wrapper, its test bench, the wrapper that runs that bench on the synthesised netlist; `logic.mk` |
 | `flow/` | Yosys synthesis to kit cells and the gate-level SPICE writer |
+| `layout/` | one Magic drawing script a drawn block (`alsis_sense.tcl`, `alsis_comp.tcl`, `alsis_ref.tcl`), the sensing cell's extraction rule (`sense.mk`) and the script that merges its parallel bank fingers (`merge_parallel.py`) |
 | `model/` | `trim.py` (the tester's trim, steps 1, 2, 1′), `alsis_model.py` (the first-order trip model) |
 | `benches/` | ngspice decks and command benches; `convlib.py` is the shared conversion runner |
-| `signoff/` | `alsis.toml` (the configuration), the locked limits, block parts, `pending` |
+| `signoff/` | `alsis.toml` (the sensor's configuration), `alsis_cross.toml` (the cross corners), `alsis_sense.toml`, `alsis_comp.toml`, `alsis_ref.toml` (each drawn block's own sign-off), the locked limits, block parts, `pending` |
 | `tests/faults/` | deliberate test bugs, applied by the sign-off run to a copy of the project |
-| `docs/` | `failures.md` (design failures, cause and fix), `review.md` (the design review's findings and what shows each handled), `design_review.rst` (cases of the second review that held), `results_table.py` (writes the results table from a run) |
+| `docs/` | `failures.md` (design failures, cause and fix), `review.md` (the design review's findings and what shows each handled), `design_review.rst` (cases of the second review that held), `results_table.py` (writes the results table from a run), `layout_png.py` and the layout pictures it generates |

@@ -183,6 +183,16 @@ counts). Not fixed: a count within one of 5000 asks the ring's period to 0.02 %,
 tried reached at an affordable cost; the count error is common to every point of a conversion
 bench and cancels in its ratios (supply error, cold ratio).
 
+**The trip bench's small-signal loop lost operating points at 0 C.** With the second cut's
+comparator (X held at VSS, the INP branch switch) and reference (70 sink units), 17 of the 729
+operating points that the trip bench's loop computes from scratch at tt, 0 C (one per u, for
+C_VC) found no DC solution and fell back to a pseudo-transient, which fails the run ("sweep: an
+operating point did not converge"; sign-off run of 2026-12-24 in this session). More iterations
+(itl1 = 300, 1000) converged but ran past ten minutes; gshunt 1e-14 converged but leaks 10 fA per
+volt on every node. Fix: rshunt = 1e15 in the bench's DC runs (1 fA per volt, the same size as
+the gshunt every run already has): all 729 points converge, and I_bank moves by 0.06 % (median;
+largest 0.4 %) against the run without it where both converged.
+
 **The injection figure read the bank's own charging at ff.** `sense_cvc` read VC 200 ns after
 the reset release as the injected step: 0.52 % of C·(VDD − 0.8 V) at ff, 70 C, 1.98 V, where the
 bank alone (about 50 nA at VC near 0) lifts VC by several mV in 200 ns. Fix: the bench takes
