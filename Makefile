@@ -36,13 +36,15 @@ convert: logic layout extracted
 
 # The tests: the three drawn blocks' own configurations (drc, lvs, pex and one row each), then
 # the cross corners (signoff/alsis_cross.toml) beside the whole sensor (signoff/alsis.toml), each
-# run's report printed whole, the sensor's last; then the pending list.
+# run's report printed whole, the sensor's last; then the pending list. The sensor's run is
+# niced: the cross corners' longest chain (sf's trim, then its cold conversion of ~8000 counts)
+# then keeps its cores and ends with the sensor's many shorter runs, not after them.
 BLOCKS := alsis_comp alsis_ref alsis_sense
 test: logic layout extracted
 	@mkdir -p build; status=0; \
 	for b in $(BLOCKS); do echo "==== signoff run signoff/$$b.toml"; $(SIGNOFF) run signoff/$$b.toml || status=1; done; \
 	$(SIGNOFF) run -j 2 signoff/alsis_cross.toml > build/alsis_cross.run.log 2>&1 & cross=$$!; \
-	$(SIGNOFF) run -j 6 $(CONFIG) > build/alsis.run.log 2>&1 & main=$$!; \
+	nice -n 5 $(SIGNOFF) run -j 6 $(CONFIG) > build/alsis.run.log 2>&1 & main=$$!; \
 	wait $$cross || status=1; wait $$main || status=1; \
 	echo "==== signoff run signoff/alsis_cross.toml"; cat build/alsis_cross.run.log; \
 	echo "==== signoff run $(CONFIG)"; cat build/alsis.run.log; \
