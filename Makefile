@@ -5,6 +5,8 @@
 SHELL := /bin/bash
 PDK_ROOT ?= /opt/pdk
 SIGNOFF ?= signoff
+# command benches print as they go, so a bench ended by a time-out leaves what it had measured
+export PYTHONUNBUFFERED := 1
 CONFIG := signoff/alsis.toml
 
 .PHONY: all convert test logic layout plots clean
