@@ -52,6 +52,8 @@ def read(path: str) -> dict[str, dict[str, list]]:
     with open(path, newline="") as f:
         for r in csv.DictReader(f):
             corner = re.match(r"[a-z]+", r["where"]).group(0)
+            if corner not in CORNERS:       # an area: "the bounding box of CELL", no corner
+                corner = "tt"
             values[r["row"]][corner].append((r["where"], float(r["value"])))
     return values
 

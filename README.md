@@ -51,114 +51,165 @@ for the logic bench's gate-level run.
 
 ## Results
 
-Every figure below comes from one run: the clean-clone CI run (`.ci/run`, which runs `make test`)
-of commit b28afb1 on 2026-12-24, verdict SIGNOFF OPEN, 28 min 1 s in all. All rows are judged on the
-schematic: nothing is drawn yet. The table is written by `docs/results_table.py` from that run's
-`build/signoff/alsis/spec/values.csv` (generated; regenerate it after a run that moves a figure).
-Rows marked stretch are the project's own block budgets; they gate nothing. Where a corner has
-several points the range is given; the conversion rows hold at 1.62, 1.8 and 1.98 V by 0, 27 and
-70 °C after the trim at 27 °C (where two points read the same count, the
-run lists it once).
+Every figure below comes from one run: a clean clone's `.ci/run` (which runs `make test`) of commit
+d4a48f6 on 2026-12-24, with TERM=dumb and an empty HOME, on 8 cores. It ended red: the three block
+configurations passed (SIGNOFF PASS: drc, lvs, pex and their rows), the sensor ended SIGNOFF OPEN
+(10 of 15 binding items met, the 5 that fail all pending: trim_error and the four flow rows; faults
+2 of 2), and the cross-corner configuration failed, since it had no binding row (signoff's
+liberty, logic, arcs and reference checks then fail) and its sf run timed out at 90 minutes. Both
+are mended in the commits after it (a binding trimmed-count row; time-outs of 120 minutes; the
+sensor's run niced so the sf chain keeps its cores; a trim search of fewer conversions), which no
+full run of this session has exercised. The run took 103 minutes, the sensor's spec check 5646 s.
+
+In every bench the sensing cell, comparator and reference are their drawn layouts, extracted by
+Magic (capacitance only; the sensing cell's 2048 bank fingers merged into one instance a segment by
+`layout/merge_parallel.py`); the ring oscillator is its schematic, which is why signoff calls the
+conversion rows "on the schematic". "sch." gives the same bench on the schematics of all four
+blocks, from a run of the block benches and the typical conversion (`signoff sim
+signoff/alsis.toml ... --schematic`) at the same commit; the conversion, supply, trip, mismatch
+and edges benches were not rerun on the schematics, so those cells show one figure. The table is
+written by `docs/results_table.py` from the two runs' `values.csv` (generated). Rows marked stretch
+are the project's own budgets; they gate nothing. The conversion rows hold at 1.62, 1.8 and 1.98 V
+by 0, 27 and 70 °C after the trim at 27 °C (where two points read the same count, the run lists it
+once).
 
 | row | limit | unit | tt | ss | ff |
 |---|---|---|---|---|---|
-| trimmed_count | ≥ 256 and ≤ 512 | counts | 444 |  |  |
-| count_min | ≥ 5 | counts | 25 .. 4572 (9 points) | 14 .. 4854 (9 points) | 22 .. 1880 (8 points) |
+| trimmed_count | ≥ 256 and ≤ 512 | counts | 386 |  |  |
+| count_min | ≥ 5 | counts | 21 .. 3971 (9 points) | 12 .. 4094 (8 points) | 38 .. 3220 (9 points) |
 | no_overflow | ≤ 0 | conversions | 0 | 0 | 0 |
-| supply_error | ≤ 2.5 | degC | 0.4744 | 0.5647 | 0.5421 |
-| supply_current | ≤ 6.7 | uA | 2.731 |  |  |
-| offset_sigma | ≤ 4 | mV | 2.47 (sigma of 30 samples) |  |  |
-| comparator_icmr | ≤ 0.8 | V |  | 0.34 |  |
-| trip_agreement | ≤ 3 | % | 0 °C: 0.0129; 27 °C: 0.0112; 70 °C: 0.0235 |  |  |
+| supply_error | ≤ 2.5 | degC | 0.5475 | 0.6093 | 0.5959 |
+| supply_current | ≤ 6.7 | uA | 2.733 |  |  |
+| offset_sigma | ≤ 4 | mV | 1.949 (sigma of 30 samples) (sch. 2.242 (sigma of 30 samples)) |  |  |
+| comparator_icmr | ≤ 0.8 | V |  | 0.37 (sch. 0.36) |  |
+| trip_agreement | ≤ 3 | % | 0 °C: 0.002; 27 °C: 0.0371; 70 °C: 0.0741 |  |  |
 | logic_failures | ≤ 0 | checks | 0 |  |  |
-| sense_ib0_t27 (stretch) | printed | pA | 66.21 | 9.204 | 518.7 |
-| sense_vd (stretch) | printed | V | 0.4575 | 0.542 | 0.4122 |
-| sense_b (stretch) | ≤ 0.085 | 1/K | 0.07431 | 0.08299 | 0.06305 |
-| sense_leak (stretch) | ≤ 2 | % | 0.1355 | 0.5033 | 0.03638 |
-| sense_cvc (stretch) | printed | fF | 1155 | 1300 | 962.7 |
-| sense_idle_load (stretch) | ≤ 10 | % | 0.3766 | 0.3622 | 0.7301 |
-| sense_injection (stretch) | ≤ 0.2 | % | 0.1869 | 0.1598 | 0.2123 |
-| ref_vref_min (stretch) | ≥ 0.85 | V | 0.9035 | 0.8682 | 0.8708 |
-| ref_slope_lo (stretch) | printed | V/V | 0.3397 | 0.3372 | 0.3384 |
-| ref_slope_hi (stretch) | printed | V/V | 0.7967 | 0.7451 | 0.8579 |
-| ref_inb (stretch) | ≥ 40 and ≤ 300 | nA | 110 | 62.38 | 171 |
-| ref_current (stretch) | ≤ 1.5 | uA | 0.8574 |  |  |
-| ref_settle (stretch) | ≤ 64 | us | 0.9806 | 2.52 | 0.5151 |
-| comp_delay_slow (stretch) | ≤ 0.5 | % | 0.02501 | 0.02187 | 0.03011 |
-| comp_current (stretch) | ≤ 1500 | nA | 300.7 |  |  |
-| comp_noise_temp (stretch) | ≤ 100 | mK | 1.743 | 1.626 | 1.961 |
-| comp_cin (stretch) | printed | fF | 38.25 | 43.13 | 37.68 |
-| ring_f_mhz (stretch) | ≥ 0.3 and ≤ 1 | MHz | 0.5188 | 0.3492 | 0.6892 |
-| ring_sf (stretch) | printed | 1/V | 1.151 | 1.557 | 0.9249 |
-| ring_idd (stretch) | ≤ 2 | uA | 1.742 |  |  |
-| ring_clk_rise (stretch) | ≤ 2 | ns | 0.678 | 0.962 | 0.575 |
-| ring_clk_fall (stretch) | ≤ 2 | ns | 0.442 | 0.544 | 0.366 |
+| sense_area (stretch) | printed | um2 | 1947 |  |  |
+| comparator_area (stretch) | printed | um2 | 2184 |  |  |
+| reference_area (stretch) | printed | um2 | 3114 |  |  |
+| sense_ib0_t27 (stretch) | printed | pA | 33.11 (sch. 33.11) | 4.609 (sch. 4.609) | 259.3 (sch. 259.3) |
+| sense_vd (stretch) | printed | V | 0.4576 (sch. 0.4576) | 0.543 (sch. 0.543) | 0.412 (sch. 0.412) |
+| sense_b (stretch) | ≤ 0.085 | 1/K | 0.07429 (sch. 0.07429) | 0.08287 (sch. 0.08287) | 0.06305 (sch. 0.06305) |
+| sense_leak (stretch) | ≤ 2 | % | 0.103 (sch. 0.103) | 0.594 (sch. 0.594) | 0.07745 (sch. 0.07745) |
+| sense_cvc (stretch) | printed | fF | 888 (sch. 829.8) | 1093 (sch. 932.4) | 798.1 (sch. 745.3) |
+| sense_idle_load (stretch) | ≤ 10 | % | 6.248 (sch. 0.4777) | 5.595 (sch. 0.4687) | 7.247 (sch. 0.7024) |
+| sense_injection (stretch) | ≤ 0.2 | % | 0.1195 (sch. 0.1047) | 0.1057 (sch. 0.08976) | 0.1373 (sch. 0.1228) |
+| ref_vref_min (stretch) | ≥ 0.85 | V | 0.8763 (sch. 0.8763) | 0.8554 (sch. 0.8554) | 0.8215 (sch. 0.8215) |
+| ref_slope_lo (stretch) | printed | V/V | 0.3869 (sch. 0.3869) | 0.378 (sch. 0.378) | 0.3936 (sch. 0.3936) |
+| ref_slope_hi (stretch) | printed | V/V | 0.8534 (sch. 0.8534) | 0.7937 (sch. 0.7937) | 0.9231 (sch. 0.9231) |
+| ref_inb (stretch) | ≥ 40 and ≤ 300 | nA | 110 (sch. 110) | 62.38 (sch. 62.38) | 171 (sch. 171) |
+| ref_current (stretch) | ≤ 1.5 | uA | 0.9919 (sch. 0.9919) |  |  |
+| ref_settle (stretch) | ≤ 64 | us | 1.624 (sch. 1.218) | 4.174 (sch. 3.119) | 0.8215 (sch. 0.6399) |
+| comp_delay_slow (stretch) | ≤ 0.5 | % | 0.04197 (sch. 0.01101) | 0.03677 (sch. 0.008016) | 0.05027 (sch. 0.01617) |
+| comp_current (stretch) | ≤ 1500 | nA | 301.4 (sch. 301.4) |  |  |
+| comp_noise_temp (stretch) | ≤ 100 | mK | 1.759 (sch. 1.747) | 1.642 (sch. 1.632) | 1.972 (sch. 1.96) |
+| comp_cin (stretch) | printed | fF | 45.76 (sch. 39.8) | 51.19 (sch. 43.72) | 45.21 (sch. 38.09) |
+| comp_wake (stretch) | ≤ 10 | % | 0.02909 (sch. 0.0009268) | 0.08814 (sch. 0.001368) | 0.1061 (sch. 0.002264) |
+| ring_f_mhz (stretch) | ≥ 0.3 and ≤ 1 | MHz | 0.5188 (sch. 0.5188) | 0.3492 (sch. 0.3492) | 0.6892 (sch. 0.6892) |
+| ring_sf (stretch) | printed | 1/V | 1.151 (sch. 1.151) | 1.557 (sch. 1.557) | 0.9249 (sch. 0.9249) |
+| ring_idd (stretch) | ≤ 2 | uA | 1.742 (sch. 1.742) |  |  |
+| ring_clk_rise (stretch) | ≤ 2 | ns | 0.678 (sch. 0.678) | 0.962 (sch. 0.962) | 0.575 (sch. 0.575) |
+| ring_clk_fall (stretch) | ≤ 2 | ns | 0.442 (sch. 0.442) | 0.544 (sch. 0.544) | 0.366 (sch. 0.366) |
 | edges_missed (stretch) | ≤ 0 | edges |  | 0 |  |
 | logic_gates_failures | ≤ 0 | checks | 0 |  |  |
-| typical_count (stretch) | printed | counts | 508 |  |  |
-| cold_ratio (stretch) | ≤ 14 | ratio | 10.24 | 12.78 | 7.259 |
+| typical_count (stretch) | printed | counts | 420 (sch. 391) |  |  |
+| cold_ratio (stretch) | ≤ 14 | ratio | 10.17 | 13.12 | 7.22 |
 | supply_count_match (stretch) | ≤ 1 | counts | 0 |  |  |
-| trip_count_match (stretch) | ≤ 1 | counts | 0 °C: 16; 27 °C: 1; 70 °C: 0 |  |  |
+| trip_count_match (stretch) | ≤ 1 | counts | 0 °C: 11; 27 °C: 1; 70 °C: 0 |  |  |
+| mismatch_count_trimmed (stretch) | ≥ 256 and ≤ 512 | counts | 312 .. 483 (8 points) |  |  |
+| mismatch_supply_error (stretch) | ≤ 2.5 | degC | 0.4814 .. 0.6327 (8 points) |  |  |
+| mismatch_wcode (stretch) | printed | code | 4 .. 4 (8 points) |  |  |
+| mismatch_scode (stretch) | printed | code | 4 .. 5 (8 points) |  |  |
 
-Not measured by this run: trim_error, trim_error_3c, untrimmed_error, resolution, flow_setup_slack, flow_hold_slack, flow_drc, flow_electrical, sense_area, comparator_area, reference_area, logic_area.
+Not measured by this run: trim_error, trim_error_3c, untrimmed_error, resolution, flow_setup_slack, flow_hold_slack, flow_drc, flow_electrical, logic_area.
 
-What the run does not yet measure stands in `signoff/pending` with its reason: the model bench
-(trim_error and its stretch rows), the logic's OpenROAD flow (flow_* and logic_area) and the
-layouts (areas, extracted rows).
+**Mismatch (FC-3).** Eight dice of the kit's tt_mm models (seeds 1..8), each trimmed by
+`model/trim.py` (steps 1, 2, 1′) at 27 °C, bench `mismatch`:
+
+| seed | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 |
+|---|---|---|---|---|---|---|---|---|
+| width, stack | 4, 4 | 4, 5 | 4, 4 | 4, 4 | 4, 4 | 4, 4 | 4, 4 | 4, 4 |
+| count_trimmed | 379 | 312 | 415 | 431 | 382 | 483 | 379 | 420 |
+| supply error at 27 °C (°C) | 0.633 | 0.602 | 0.538 | 0.516 | 0.557 | 0.481 | 0.560 | 0.533 |
+
+**Cross corners (FC-6)**, `signoff/alsis_cross.toml`, bench `cross` (same netlists):
+
+| corner | width, stack | count at 27 °C, 1.62 / 1.8 / 1.98 V | supply error | 0 °C, 1.62 V | 70 °C, 1.98 V |
+|---|---|---|---|---|---|
+| fs | 0, 7 | 355 / 364 / 351 | 0.598 °C | 2237 (cold ratio 6.15) | 37 |
+| sf | 9, 3 | 475 / 487 / 470 | 0.38 °C (local B 0.094 /K from 785 and 307 counts at 22 and 32 °C) | not measured: the bench timed out during it (pending `cross-sf-cold`) | 15 |
+
+sf's figures are read from the conversions' own logs of that run, since the timed-out bench printed
+none. The first cut's widest code read 927 counts at sf and its narrowest 228 at fs.
+
+**The drawn blocks** (`make plots` draws the pictures from the GDS):
+
+| block | area (µm²) | layout |
+|---|---|---|
+| alsis_sense (bank of 2048 fingers in 34 rows, 0.8 pF MIM over the upper rows) | 1947 | `docs/alsis_sense_layout.png` |
+| alsis_comp (pair and mirror ABBA with dummies, NB row D M6A M8 M6B D) | 2184 | `docs/alsis_comp_layout.png` |
+| alsis_ref (70 sink units in a mirrored double column around XNC, XD in its own p-well over deep n-well) | 3114 | `docs/alsis_ref_layout.png` |
 
 **Supply current.** `supply` takes it in two runs from reset release to done at tt, 27 °C,
-1.8 V, trimmed codes: the analog core in a co-simulated conversion (2.535 µA) and the logic
-as kit cells at that conversion's ring period, clocked through a kit clock buffer fed from VDD
-(0.196 µA). ngspice integrated no run of the ring clocking the gate-level logic correctly
-(ALSIS design failures, "Gate-level logic did not convert in SPICE"), so no bench clocks the kit
-cells from the ring in one run; `edges` records the ring's CLK with the flops' clock pins as its
-load at ss, 0 °C, 1.62 V (rise 1.70 ns, fall 1.61 ns) and replays that period into the logic,
-which counted all 20 edges of 20.
+1.8 V, trimmed codes: the analog core in a co-simulated conversion (2.539 µA) and the logic as kit
+cells at that conversion's ring period (0.195 µA), 2.733 µA in all; the kit-cell logic counted 386,
+as the co-simulated conversion did. ngspice integrated no run of the ring clocking the gate-level
+logic correctly (ALSIS design failures, "Gate-level logic did not convert in SPICE"), so `edges`
+records the ring's CLK with the flops' clock pins as its load at ss, 0 °C, 1.62 V and replays
+that period into the logic, which counted every edge.
+
+**Simulation time of the extraction.** The typical conversion (tt, 27 °C, 1.8 V, width 4, stack 3)
+took 83 s of CPU with the three blocks extracted against 70 s on the schematics (one run each,
+side by side on a loaded machine, this session); on Magic's own netlist, every bank finger an
+instance, one transient of `sense_cvc` alone ran 13 minutes against 8.4 s merged.
 
 ### The compensation law (design review DR-0, DR-5)
 
-Measured by the block benches and the trims of the same run:
+Measured by the block benches and the trims of the same run (drawn blocks extracted):
 
 | figure | tt | ss | ff | bench |
 |---|---|---|---|---|
 | ring S_f = d ln f / dVDD (1/V) | 1.151 | 1.557 | 0.925 | `ring_f`, at the corner's supply |
 | ring f (MHz) | 0.519 | 0.349 | 0.689 | `ring_f` |
-| bank V_D = 1/(d ln I/du) at u = 0.8 V, 27 °C (V) | 0.458 | 0.542 | 0.412 | `sense_ibank` |
-| bank V_D at 0 / 70 °C (V) | 0.395 / 0.582 | 0.482 / 0.658 | 0.341 / 0.535 | `sense_ibank` |
-| bank B = ln(I(70 °C)/I(0 °C))/70 (1/K) | 0.0743 | 0.0830 | 0.0631 | `sense_ibank` |
+| bank V_D = 1/(d ln I/du) at u = 0.8 V, 27 °C (V) | 0.458 | 0.543 | 0.412 | `sense_ibank` |
+| bank V_D at 0 / 70 °C (V) | 0.395 / 0.582 | 0.484 / 0.656 | 0.341 / 0.535 | `sense_ibank` |
+| bank B = ln(I(70 °C)/I(0 °C))/70 (1/K) | 0.0743 | 0.0829 | 0.0631 | `sense_ibank` |
 
 Reference (`ref_vstack`): Vstack at the corner's supply, and Vstack′, its mean slope over
-1.62..1.98 V, for every stack code.
+1.62..1.98 V, for every stack code (sink ratios 1.5, 2, 2.5, 3, 4, 5.5, 7, 8.5).
 
 | stack code | Vstack tt, 1.8 V (V) | Vstack′ tt | Vstack ss, 1.62 V (V) | Vstack′ ss | Vstack ff, 1.98 V (V) | Vstack′ ff |
 |---|---|---|---|---|---|---|
-| 0 | 0.667 | 0.340 | 0.623 | 0.337 | 0.716 | 0.338 |
-| 1 | 0.700 | 0.394 | 0.644 | 0.386 | 0.769 | 0.401 |
-| 2 | 0.727 | 0.444 | 0.661 | 0.430 | 0.815 | 0.458 |
-| 3 | 0.751 | 0.489 | 0.675 | 0.470 | 0.855 | 0.510 |
-| 4 | 0.772 | 0.532 | 0.686 | 0.508 | 0.891 | 0.559 |
-| 5 | 0.808 | 0.609 | 0.706 | 0.576 | 0.955 | 0.647 |
-| 6 | 0.856 | 0.709 | 0.731 | 0.666 | 1.038 | 0.760 |
-| 7 | 0.896 | 0.797 | 0.752 | 0.745 | 1.109 | 0.858 |
+| 0 | 0.697 | 0.387 | 0.641 | 0.378 | 0.764 | 0.394 |
+| 1 | 0.723 | 0.435 | 0.658 | 0.420 | 0.808 | 0.449 |
+| 2 | 0.746 | 0.479 | 0.671 | 0.459 | 0.847 | 0.500 |
+| 3 | 0.766 | 0.520 | 0.683 | 0.495 | 0.883 | 0.547 |
+| 4 | 0.802 | 0.594 | 0.702 | 0.561 | 0.946 | 0.633 |
+| 5 | 0.848 | 0.692 | 0.726 | 0.649 | 1.027 | 0.744 |
+| 6 | 0.888 | 0.778 | 0.747 | 0.725 | 1.096 | 0.839 |
+| 7 | 0.924 | 0.853 | 0.765 | 0.794 | 1.159 | 0.923 |
 
 Net supply slope of the count, ln(N(1.98 V)/N(1.62 V))/0.36 V at 27 °C, for each stack code the
-trim's search measured (`conversion`, the trim's own conversions at the width of its step 1):
+trim's search measured (`conversion` at tt, ss, ff and `cross` at sf, fs: the trim's own
+conversions at the width of its step 1). These trims searched by measuring both end codes and
+bisecting; the committed trim walks from codes 4 and 5 instead, which on these slopes measures
+the codes around the same sign change and picks the same codes.
 
-| stack code | tt (%/V) | ss (%/V) | ff (%/V) |
-|---|---|---|---|
-| 0 | +60.03 | +74.72 | +48.21 |
-| 3 | +29.15 | +48.30 | +14.57 |
-| 4 |  |  | +5.50 |
-| 5 | +3.87 | +25.55 | -12.13 |
-| 6 | -18.07 | +5.35 |  |
-| 7 | -36.67 | -11.68 | -53.44 |
-| trimmed (width, stack, count) | 3, 5, 444 | 6, 6, 378 | 1, 4, 259 |
+| stack code | tt (%/V) | ss (%/V) | ff (%/V) | sf (%/V) | fs (%/V) |
+|---|---|---|---|---|---|
+| 0 | +50.01 | +66.69 | +37.66 | +29.78 | +79.49 |
+| 1 |  |  |  | +17.28 |  |
+| 2 |  |  |  | +7.24 |  |
+| 3 | +22.45 | +42.93 | +7.66 | -2.94 | +57.17 |
+| 4 | +6.68 |  | -9.13 |  |  |
+| 5 | -14.08 | +9.36 | -30.94 |  | +26.86 |
+| 6 |  | -8.32 |  |  | +10.95 |
+| 7 | -49.56 | -24.00 | -66.52 | -88.46 | -3.15 |
+| trimmed (width, stack, count) | 4, 4, 386 | 7, 6, 312 | 1, 3, 446 | 9, 3, 487 | 0, 7, 364 |
 
-The stack code moves the net slope through zero at every corner, so the law of the plan closes:
-the trim picks the code of least spread and the supply error at 27 °C stays at 0.47, 0.56, 0.54 °C
-(tt, ss, ff) against 2.5 °C. The net slope is not linear in VDD near its zero (tt, code 5: 428,
-444, 434 counts at 1.62, 1.8, 1.98 V), so the least spread is left by curvature, not by the code
-step.
+The stack code moves the net slope through zero at all five process corners, so the law of the
+plan closes at the kit's cross corners too; fs, whose top code still left +7 %/V in the first cut,
+now crosses between codes 6 and 7.
 
 ## Commands
 

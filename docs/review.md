@@ -24,13 +24,13 @@ judged by reading alone unless it says so.
 ## Review of the first cut (findings FC-1 to FC-6)
 
 One line per finding of the design review's "Review of the first cut". Figures in the state column
-name the run that printed them; the runs are those named in the README's results section.
+name the run that printed them; the runs are those named in the README's results section (the clean-clone `.ci/run` of commit d4a48f6 unless said).
 
 | finding | what handles it | shown by | state |
 |---|---|---|---|
-| FC-1 logic bench hangs when TERM is unset or dumb | every Yosys call gets a short TMPDIR of its own under /tmp (benches/logic.py, rtl/logic.mk), removed after the run | `.ci/run` on a clean clone with TERM unset, dumb and xterm | FC1_STATE |
-| FC-2 comparator wakes with a full-swing glitch | X held at VSS while disabled (M5 fully on at wake), the INP branch cut by its own switch XM16, the second-stage sink switched apart (XM9) | `comp_wake` (CMP's highest level from EN rise to reset release, VC charged to VDD before, as at a conversion's start; every corner), `comp_current` | FC2_STATE |
-| FC-3 reference sink ratios as `m` copies | one instance per sink unit (70 units, XNC1/XNC2 and XKi_j), drawn as a common-centroid double column with dummies | `mismatch` (every sample trimmed by the trim at 27 C), `ref_vstack` | FC3_STATE |
+| FC-1 logic bench hangs when TERM is unset or dumb | every Yosys call gets a short TMPDIR of its own under /tmp (benches/logic.py, rtl/logic.mk), removed after the run | `.ci/run` on a clean clone with TERM unset, dumb and xterm | met for the logic: on a clean clone, `make logic` and `signoff sim signoff/alsis.toml logic` passed with TERM unset, dumb and xterm (610 and 609 checks, 0 failures each); the full `.ci/run` of d4a48f6 ran with TERM=dumb through the logic bench and its fault (not hung), and ended red for the cross configuration (README, Results); a full run with TERM unset or xterm was not made in this session |
+| FC-2 comparator wakes with a full-swing glitch | X held at VSS while disabled (M5 fully on at wake), the INP branch cut by its own switch XM16, the second-stage sink switched apart (XM9) | `comp_wake` (CMP's highest level from EN rise to reset release, VC charged to VDD before, as at a conversion's start; every corner), `comp_current` | met: CMP's highest level 0.029 / 0.088 / 0.106 % of VDD at tt / ss / ff, drawn comparator extracted (≤ 10 %); the first cut's cell read 100.5 / 100.9 / 99.7 % on the same bench |
+| FC-3 reference sink ratios as `m` copies | one instance per sink unit (70 units, XNC1/XNC2 and XKi_j), drawn as a common-centroid double column with dummies | `mismatch` (every sample trimmed by the trim at 27 C), `ref_vstack` | met: eight tt_mm dice each trimmed into 312..483 counts (widths 4, stacks 4..5) with supply errors 0.48..0.63 °C (≤ 2.5) |
 | FC-4 headline error unmeasured | the model bench and the B table (the next issue) | none yet | open: pending `model`, `btable`, `review-DR-1`, `review-DR-10` |
 | FC-5 "the lead" in configuration comments | comments say what each file is and what includes it | reading of signoff/*.toml and benches | met: no configuration or bench names a person's role |
-| FC-6 trim ranges short of the cross corners | width code 0..10 on a two-device unit with a 0.8 pF MIM; stack span moved up one ratio step (3..17 units over 2) | `conversion` in signoff/alsis_cross.toml at sf and fs | FC6_STATE |
+| FC-6 trim ranges short of the cross corners | width code 0..10 on a two-device unit with a 0.8 pF MIM; stack span moved up one ratio step (3..17 units over 2) | `conversion` in signoff/alsis_cross.toml at sf and fs | fs met: width 0, stack 7, 364 counts, supply error 0.60 °C, 2237 counts at 0 °C, 1.62 V; sf: width 9, stack 3, 487 counts, its 0 °C, 1.62 V conversion not measured to its end (timed out; pending `cross-sf-cold`, expected near overflow by its B of 0.094 /K) |
