@@ -216,3 +216,20 @@ Fix: the outer ring is drawn first, the wells after it.
 ss stopped with "Timestep too small" at 1.34993 us, right at the end (1.35 us) of its injection
 transient, so sense_idle_load_block had no value there. Fix: that transient ends at 1.4 us, past
 its last measure at 1.3 us; the schematic's figures did not move (ss: inj_pct 0.0898 %).
+
+## Sign-off runs
+
+**The second cut's first clean-clone CI run ended red after 103 minutes.** `.ci/run` of commit
+d4a48f6 (TERM=dumb, empty HOME, 8 cores): the three block configurations passed and the sensor's
+ended SIGNOFF OPEN, but `signoff/alsis_cross.toml` failed twice over. Causes: (1) a configuration
+of kind models with no binding row fails signoff's liberty, logic, arcs and reference checks ("no
+[[corner]] has a lib"); every row there was a stretch row. (2) The sf run of the cross bench is the
+run's longest chain (the trim's stopped width steps, then a cold conversion of about 8000 counts,
+one core for over 20 minutes), and it ran beside the sensor's 20-odd ngspice processes on 8 cores,
+so it was still in that conversion at its 90-minute time-out; the command bench's output, held in
+Python's buffer, was lost with it. Fix: the trimmed count's window is the cross configuration's
+binding row; the sensor's run is niced so the sf chain keeps its cores; bench time-outs of 90 to
+120 minutes; command benches run unbuffered; the trim's stack search walks from the mid codes
+(2 to 4 codes measured instead of 5, fewer conversions in every trim). No full run of these fixes
+was made in this session.
+
