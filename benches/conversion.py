@@ -34,14 +34,49 @@ def sim_measure(env: Env):
     return measure
 
 
-def main() -> int:
-    env = Env.from_signoff()
-    t = trimmer.trim(sim_measure(env))
+def print_trim(env: Env, t: trimmer.Trim) -> None:
+    """The trim's result and, per stack code it measured, its spread and net supply slope."""
     print(f"trim: process {env.process} wcode {t.wcode} scode {t.scode} count {t.count} "
           f"in_window {t.in_window}")
     for s, sp in sorted(t.spread.items()):
         slope = t.supply_ln[s] / (SUPPLIES[-1] - SUPPLIES[0])
         print(f"trim: scode {s} spread_ln {sp:.4f} net_supply_slope_pct_per_v {100 * slope:+.2f}")
+
+
+def local_slope(lo: Conversion, hi: Conversion) -> float:
+    """-d ln N/dT from the conversions at T_SLOPE[0] and T_SLOPE[1] (1/K)."""
+    if lo.overflow or hi.overflow or lo.count < 1 or hi.count < 1:
+        raise ConversionFailed("slope conversions overflowed or read zero")
+    return math.log(lo.count / hi.count) / (T_SLOPE[1] - T_SLOPE[0])
+
+
+def supply_error_c(n27: list[int], b_local: float) -> float:
+    """ln-spread of the 27 C counts over the supplies, as temperature."""
+    return math.log(max(n27) / min(n27)) / b_local
+
+
+def after_trim(env: Env, t: trimmer.Trim, more: list[Conversion]) -> tuple[dict, dict]:
+    """The trimmed die's 27 C counts at SUPPLIES, taken from the trim's log where it measured
+    them and converted otherwise, beside the conversions `more`. Returns ({vdd: count at 27 C},
+    {(vdd, temp): Conversion} of what was converted here); an overflowed or zero 27 C point fails."""
+    known = {(v, w, s): (n, over) for v, w, s, n, over in t.log}
+    todo = [Conversion(v, 27, t.wcode, t.scode) for v in SUPPLIES
+            if (v, t.wcode, t.scode) not in known]
+    pts = {(c.vdd, c.temp): c for c in convert_many(env, todo + more)}
+    n27 = {}
+    for v in SUPPLIES:
+        n, over = known.get((v, t.wcode, t.scode)) or (pts[(v, 27)].count, pts[(v, 27)].over)
+        if over or n < 1:
+            raise ConversionFailed(f"27 C point at {v} V overflowed or read zero")
+        n27[v] = n
+        print(f"point: vdd {v} temp 27 count {n}")
+    return n27, pts
+
+
+def main() -> int:
+    env = Env.from_signoff()
+    t = trimmer.trim(sim_measure(env))
+    print_trim(env, t)
     grid = [Conversion(v, T, t.wcode, t.scode) for T in TEMPS for v in SUPPLIES]
     grid += [Conversion(1.8, T, t.wcode, t.scode) for T in T_SLOPE]
     res = convert_many(env, grid)
@@ -57,15 +92,12 @@ def main() -> int:
             c = pts[(v, T)]
             print(f"count = {c.count}")
             print(f"overflow = {1 if c.overflow else 0}")
-    lo, hi = pts[(1.8, T_SLOPE[0])], pts[(1.8, T_SLOPE[1])]
-    if lo.overflow or hi.overflow or lo.count < 1 or hi.count < 1:
-        raise ConversionFailed("slope conversions overflowed or read zero")
-    b_local = math.log(lo.count / hi.count) / (T_SLOPE[1] - T_SLOPE[0])
+    b_local = local_slope(pts[(1.8, T_SLOPE[0])], pts[(1.8, T_SLOPE[1])])
     n27 = [pts[(v, 27)].count for v in SUPPLIES]
     if min(n27) < 1 or any(pts[(v, 27)].overflow for v in SUPPLIES):
         raise ConversionFailed("27 C supply points overflowed or read zero")
     print(f"b_local_per_k = {b_local:.5f}")
-    print(f"supply_error_c = {math.log(max(n27) / min(n27)) / b_local:.4f}")
+    print(f"supply_error_c = {supply_error_c(n27, b_local):.4f}")
     print(f"cold_ratio = {pts[(1.62, 0)].count / pts[(1.8, 27)].count:.3f}")
     return 0
 
