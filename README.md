@@ -142,7 +142,7 @@ Not measured by this run: trim_error, trim_error_3c, untrimmed_error, resolution
 sf's figures are read from the conversions' own logs of that run, since the timed-out bench printed
 none. The first cut's widest code read 927 counts at sf and its narrowest 228 at fs.
 
-**The drawn blocks** (`make plots` draws the pictures from the GDS):
+**The drawn blocks** (the pictures are generated from each block's GDS by `docs/layout_png.py`, `make plots`):
 
 | block | area (µm²) | layout |
 |---|---|---|
@@ -191,9 +191,11 @@ Reference (`ref_vstack`): Vstack at the corner's supply, and Vstack′, its mean
 
 Net supply slope of the count, ln(N(1.98 V)/N(1.62 V))/0.36 V at 27 °C, for each stack code the
 trim's search measured (`conversion` at tt, ss, ff and `cross` at sf, fs: the trim's own
-conversions at the width of its step 1). These trims searched by measuring both end codes and
-bisecting; the committed trim walks from codes 4 and 5 instead, which on these slopes measures
-the codes around the same sign change and picks the same codes.
+conversions at the width of its step 1). These trims ran step 1 at stack code 3 and searched by
+measuring both end codes and bisecting; the committed trim runs step 1 at stack code 4 and walks
+from codes 4 and 5 instead. On the slopes above the walk reaches the same sign change and so the
+same stack codes; whether step 1 at code 4 picks the same widths was not run (step 1′ re-picks
+the width at the chosen stack code in either case).
 
 | stack code | tt (%/V) | ss (%/V) | ff (%/V) | sf (%/V) | fs (%/V) |
 |---|---|---|---|---|---|
