@@ -233,3 +233,16 @@ binding row; the sensor's run is niced so the sf chain keeps its cores; bench ti
 (2 to 4 codes measured instead of 5, fewer conversions in every trim). No full run of these fixes
 was made in this session.
 
+
+## Cross corners
+
+**The sf die's cold ratio is past its budget.** The cross bench at sf (`signoff sim
+signoff/alsis_cross.toml cross --corner sf`, commit b3e7a60, run to its end beside one
+other four-worker bench on 8 cores: 54 minutes, 30 of them the cold conversion) trims the die to width 9, stack 3 and
+487 counts, and reads 7868 counts at 0 °C, 1.62 V: no overflow, but a cold ratio of 16.16
+against the budget of 14 (design review DR-4) and only 4 % under the counter's 8191. Cause: the
+sf bank's local B is 0.094 /K (785 and 307 counts at 22 and 32 °C) against the 0.085 /K at ss
+that the budget assumes; e^(27·0.094) alone is 12.6. With width steps of an octave and a 13-bit
+counter (both the specification's), an sf die that trims above 507 counts would overflow cold.
+Fix: none yet; the margin has to come from the bank's activation at sf (pending
+`cross-cold-ratio-sf`).

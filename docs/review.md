@@ -33,4 +33,4 @@ name the run that printed them; the runs are those named in the README's results
 | FC-3 reference sink ratios as `m` copies | one instance per sink unit (70 units, XNC1/XNC2 and XKi_j), drawn as a common-centroid double column with dummies | `mismatch` (every sample trimmed by the trim at 27 C), `ref_vstack` | met: eight tt_mm dice each trimmed into 312..483 counts (widths 4, stacks 4..5) with supply errors 0.48..0.63 °C (≤ 2.5) |
 | FC-4 headline error unmeasured | the model bench and the B table (the next issue) | none yet | open: pending `model`, `btable`, `review-DR-1`, `review-DR-10` |
 | FC-5 "the lead" in configuration comments | comments say what each file is and what includes it | reading of signoff/*.toml and benches | met: no configuration or bench names a person's role |
-| FC-6 trim ranges short of the cross corners | width code 0..10 on a two-device unit with a 0.8 pF MIM; stack span moved up one ratio step (3..17 units over 2) | `conversion` in signoff/alsis_cross.toml at sf and fs | fs met: width 0, stack 7, 364 counts, supply error 0.60 °C, 2237 counts at 0 °C, 1.62 V; sf: width 9, stack 3, 487 counts, its 0 °C, 1.62 V conversion not measured to its end (timed out; pending `cross-sf-cold`, expected near overflow by its B of 0.094 /K) |
+| FC-6 trim ranges short of the cross corners | width code 0..10 on a two-device unit with a 0.8 pF MIM; stack span moved up one ratio step (3..17 units over 2) | `conversion` in signoff/alsis_cross.toml at sf and fs | fs met: width 0, stack 7, 364 counts, supply error 0.60 °C, 2237 counts at 0 °C, 1.62 V; sf: width 9, stack 3, 487 counts, supply error 0.38 °C, 7868 counts at 0 °C, 1.62 V, no overflow (`signoff sim signoff/alsis_cross.toml cross --corner sf`, commit b3e7a60); its cold ratio 16.16 misses the DR-4 budget of 14 (B 0.094 /K), 4 % under the counter's 8191 (pending `cross-cold-ratio-sf`) |
