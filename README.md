@@ -51,38 +51,39 @@ for the logic bench's gate-level run.
 
 ## Results
 
-Every figure below comes from one run: a clean clone's `.ci/run` (which runs `make test`) of commit
-d4a48f6 on 2026-12-24, with TERM=dumb and an empty HOME, on 8 cores. It ended red: the three block
-configurations passed (SIGNOFF PASS: drc, lvs, pex and their rows), the sensor ended SIGNOFF OPEN
-(10 of 15 binding items met, the 5 that fail all pending: trim_error and the four flow rows; faults
-2 of 2), and the cross-corner configuration failed, since it had no binding row (signoff's
-liberty, logic, arcs and reference checks then fail) and its sf run timed out at 90 minutes. Both
-are mended in the commits after it (a binding trimmed-count row; time-outs of 120 minutes; the
-sensor's run niced so the sf chain keeps its cores; a trim search of fewer conversions), which no
-full run of this session has exercised. The run took 103 minutes, the sensor's spec check 5646 s.
+Every figure below comes from one run, unless it names another: a clean clone's `.ci/run` (which
+runs `make test`) of commit 0bd8bf5 on 2026-12-24, with TERM unset, an empty HOME and CI=true, on
+8 cores. It was green ("ci: total 4013 s", 67 minutes): the three block configurations SIGNOFF
+PASS (drc, lvs, pex and their rows), the cross corners SIGNOFF PASS (its binding trimmed-count
+row; spec check 2468 s), and the sensor SIGNOFF OPEN (10 of 15 binding items met, the 5 that fail
+all pending: trim_error and the four flow rows; faults 2 of 2; spec check 3553 s). Its extracted
+figures are the same as those of the earlier clean-clone run of d4a48f6 (TERM=dumb, red on the
+cross configuration), figure for figure.
 
 In every bench the sensing cell, comparator and reference are their drawn layouts, extracted by
 Magic (capacitance only; the sensing cell's 2048 bank fingers merged into one instance a segment by
 `layout/merge_parallel.py`); the ring oscillator is its schematic, which is why signoff calls the
 conversion rows "on the schematic". "sch." gives the same bench on the schematics of all four
-blocks, from a run of the block benches and the typical conversion (`signoff sim
-signoff/alsis.toml ... --schematic`) at the same commit; the conversion, supply, trip, mismatch
-and edges benches were not rerun on the schematics, so those cells show one figure. The table is
-written by `docs/results_table.py` from the two runs' `values.csv` (generated). Rows marked stretch
-are the project's own budgets; they gate nothing. The conversion rows hold at 1.62, 1.8 and 1.98 V
-by 0, 27 and 70 °C after the trim at 27 °C (where two points read the same count, the run lists it
-once).
+blocks (`signoff sim signoff/alsis.toml BENCH --corner C --schematic`): the conversion bench at
+tt, ss and ff, supply and trip at tt, run at commit b3e7a60 on 2026-12-24 (benches and cells as
+in 0bd8bf5); the block benches and the typical conversion, run at d4a48f6 (cells and block decks
+unchanged since, by `git diff`). The mismatch and edges benches were not rerun on the schematics,
+so those cells show one figure. The table is written by `docs/results_table.py` from the runs'
+`values.csv` (generated). Rows marked stretch are the project's own budgets; they gate nothing.
+The conversion rows hold at 1.62, 1.8 and 1.98 V by 0, 27 and 70 °C after the trim at 27 °C
+(where two points read the same count, the run lists it once). On the schematics the trim picks
+the same codes at every corner (tt 4, 4; ss 7, 6; ff 1, 3) and reads 359 / 280 / 415 counts.
 
 | row | limit | unit | tt | ss | ff |
 |---|---|---|---|---|---|
-| trimmed_count | ≥ 256 and ≤ 512 | counts | 386 |  |  |
-| count_min | ≥ 5 | counts | 21 .. 3971 (9 points) | 12 .. 4094 (8 points) | 38 .. 3220 (9 points) |
-| no_overflow | ≤ 0 | conversions | 0 | 0 | 0 |
-| supply_error | ≤ 2.5 | degC | 0.5475 | 0.6093 | 0.5959 |
-| supply_current | ≤ 6.7 | uA | 2.733 |  |  |
+| trimmed_count | ≥ 256 and ≤ 512 | counts | 386 (sch. 359) |  |  |
+| count_min | ≥ 5 | counts | 21 .. 3971 (9 points) (sch. 20 .. 3701 (9 points)) | 12 .. 4094 (8 points) (sch. 11 .. 3679 (7 points)) | 38 .. 3220 (9 points) (sch. 35 .. 3002 (9 points)) |
+| no_overflow | ≤ 0 | conversions | 0 (sch. 0) | 0 (sch. 0) | 0 (sch. 0) |
+| supply_error | ≤ 2.5 | degC | 0.5475 (sch. 0.552) | 0.6093 (sch. 0.5924) | 0.5959 (sch. 0.601) |
+| supply_current | ≤ 6.7 | uA | 2.733 (sch. 2.731) |  |  |
 | offset_sigma | ≤ 4 | mV | 1.949 (sigma of 30 samples) (sch. 2.242 (sigma of 30 samples)) |  |  |
 | comparator_icmr | ≤ 0.8 | V |  | 0.37 (sch. 0.36) |  |
-| trip_agreement | ≤ 3 | % | 0 °C: 0.002; 27 °C: 0.0371; 70 °C: 0.0741 |  |  |
+| trip_agreement | ≤ 3 | % | 0 °C: 0.002; 27 °C: 0.0371; 70 °C: 0.0741 (sch. 0 °C: 0.0243; 27 °C: 0.0095; 70 °C: 0.0297) |  |  |
 | logic_failures | ≤ 0 | checks | 0 |  |  |
 | sense_area (stretch) | printed | um2 | 1947 |  |  |
 | comparator_area (stretch) | printed | um2 | 2184 |  |  |
@@ -113,9 +114,9 @@ once).
 | edges_missed (stretch) | ≤ 0 | edges |  | 0 |  |
 | logic_gates_failures | ≤ 0 | checks | 0 |  |  |
 | typical_count (stretch) | printed | counts | 420 (sch. 391) |  |  |
-| cold_ratio (stretch) | ≤ 14 | ratio | 10.17 | 13.12 | 7.22 |
-| supply_count_match (stretch) | ≤ 1 | counts | 0 |  |  |
-| trip_count_match (stretch) | ≤ 1 | counts | 0 °C: 11; 27 °C: 1; 70 °C: 0 |  |  |
+| cold_ratio (stretch) | ≤ 14 | ratio | 10.17 (sch. 10.2) | 13.12 (sch. 13.14) | 7.22 (sch. 7.231) |
+| supply_count_match (stretch) | ≤ 1 | counts | 0 (sch. 0) |  |  |
+| trip_count_match (stretch) | ≤ 1 | counts | 0 °C: 11; 27 °C: 1; 70 °C: 0 (sch. 0 °C: 11; 27 °C: 1; 70 °C: 0) |  |  |
 | mismatch_count_trimmed (stretch) | ≥ 256 and ≤ 512 | counts | 312 .. 483 (8 points) |  |  |
 | mismatch_supply_error (stretch) | ≤ 2.5 | degC | 0.4814 .. 0.6327 (8 points) |  |  |
 | mismatch_wcode (stretch) | printed | code | 4 .. 4 (8 points) |  |  |
@@ -136,11 +137,14 @@ Not measured by this run: trim_error, trim_error_3c, untrimmed_error, resolution
 
 | corner | width, stack | count at 27 °C, 1.62 / 1.8 / 1.98 V | supply error | 0 °C, 1.62 V | 70 °C, 1.98 V |
 |---|---|---|---|---|---|
-| fs | 0, 7 | 355 / 364 / 351 | 0.598 °C | 2237 (cold ratio 6.15) | 37 |
-| sf | 9, 3 | 475 / 487 / 470 | 0.38 °C (local B 0.094 /K from 785 and 307 counts at 22 and 32 °C) | not measured: the bench timed out during it (pending `cross-sf-cold`) | 15 |
+| fs | 0, 7 | 355 / 364 / 351 | 0.598 °C (local B 0.061 /K) | 2237 (cold ratio 6.15) | 37 |
+| sf | 9, 3 | 475 / 487 / 470 | 0.379 °C (local B 0.094 /K from 785 and 307 counts at 22 and 32 °C) | 7868, no overflow (cold ratio 16.16) | 15 |
 
-sf's figures are read from the conversions' own logs of that run, since the timed-out bench printed
-none. The first cut's widest code read 927 counts at sf and its narrowest 228 at fs.
+Both trim into the window with no overflow cold. sf's cold ratio misses the design review's DR-4
+budget of 14: its bank's B of 0.094 /K is past the 0.085 the budget assumes, and its cold count is
+only 4 % under the counter's 8191, so an sf die that trims above 507 counts would overflow (pending
+`cross-cold-ratio-sf`; ALSIS design failures, "Cross corners"). The first cut's widest code read
+927 counts at sf and its narrowest 228 at fs.
 
 **The drawn blocks** (the pictures are generated from each block's GDS by `docs/layout_png.py`, `make plots`):
 
@@ -191,22 +195,17 @@ Reference (`ref_vstack`): Vstack at the corner's supply, and Vstack′, its mean
 
 Net supply slope of the count, ln(N(1.98 V)/N(1.62 V))/0.36 V at 27 °C, for each stack code the
 trim's search measured (`conversion` at tt, ss, ff and `cross` at sf, fs: the trim's own
-conversions at the width of its step 1). These trims ran step 1 at stack code 3 and searched by
-measuring both end codes and bisecting; the committed trim runs step 1 at stack code 4 and walks
-from codes 4 and 5 instead. On the slopes above the walk reaches the same sign change and so the
-same stack codes; whether step 1 at code 4 picks the same widths was not run (step 1′ re-picks
-the width at the chosen stack code in either case).
+conversions at the width of its step 1, stack code 4). The search walks from codes 4 and 5 toward
+the sign change, so a trim measures 2 to 4 codes of 8.
 
 | stack code | tt (%/V) | ss (%/V) | ff (%/V) | sf (%/V) | fs (%/V) |
 |---|---|---|---|---|---|
-| 0 | +50.01 | +66.69 | +37.66 | +29.78 | +79.49 |
-| 1 |  |  |  | +17.28 |  |
 | 2 |  |  |  | +7.24 |  |
-| 3 | +22.45 | +42.93 | +7.66 | -2.94 | +57.17 |
-| 4 | +6.68 |  | -9.13 |  |  |
-| 5 | -14.08 | +9.36 | -30.94 |  | +26.86 |
+| 3 |  |  | +7.66 | -2.94 |  |
+| 4 | +6.68 | +28.53 | -9.13 | -22.03 | +43.85 |
+| 5 | -14.08 | +9.36 | -30.94 | -46.77 | +26.86 |
 | 6 |  | -8.32 |  |  | +10.95 |
-| 7 | -49.56 | -24.00 | -66.52 | -88.46 | -3.15 |
+| 7 |  |  |  |  | -3.15 |
 | trimmed (width, stack, count) | 4, 4, 386 | 7, 6, 312 | 1, 3, 446 | 9, 3, 487 | 0, 7, 364 |
 
 The stack code moves the net slope through zero at all five process corners, so the law of the

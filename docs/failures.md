@@ -230,8 +230,9 @@ so it was still in that conversion at its 90-minute time-out; the command bench'
 Python's buffer, was lost with it. Fix: the trimmed count's window is the cross configuration's
 binding row; the sensor's run is niced so the sf chain keeps its cores; bench time-outs of 90 to
 120 minutes; command benches run unbuffered; the trim's stack search walks from the mid codes
-(2 to 4 codes measured instead of 5, fewer conversions in every trim). No full run of these fixes
-was made in this session.
+(2 to 4 codes measured instead of 5, fewer conversions in every trim). The next clean-clone run, of
+commit 0bd8bf5 (TERM unset, empty HOME), was green in 67 minutes ("ci: total 4013 s"); the cross
+configuration's spec check took 2468 s of it and read the same figures at sf and fs.
 
 
 ## Cross corners

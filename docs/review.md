@@ -19,16 +19,16 @@ judged by reading alone unless it says so.
 | DR-8 asynchronous start | request flop clocked by start and held clear while busy, en_ring = request OR busy, 2-flop synchroniser, done and overflow gated by NOT request | `logic` (short start, start held past done twice in a row, start mid-conversion, start at reset release, done falling with start), on the RTL and on the synthesised netlist;; the second review's cases in "ALSIS design review: cases from the second review of the plan" | met: logic_failures 0 and logic_gates_failures 0 |
 | DR-9 stop by count with nothing counting | runner stops at 1.2·(N_settle + 8192) measured periods, classifies done/overflow/failed; the trip bench bounds its transient at twice the model's time | fault `comparator_never_trips` (a comparator that never trips ends the trip bench as a failed run: "no trip") | met: the fault run fails with "no trip" (faults check passed) |
 | DR-10 B table on its own corners | leave-one-out judging | none yet: the model bench and B table are not built | open |
-| DR-11 simulation cost | conversions side by side, cores/3 workers, single-thread ngspice | CI's total time in the closing note | the clean-clone CI run took 28 min on 8 cores |
+| DR-11 simulation cost | conversions side by side, cores/3 workers, single-thread ngspice | CI's total time in the closing note | the clean-clone CI run of b28afb1 (first cut, schematics) took 28 min on 8 cores; that of 0bd8bf5 (three blocks extracted, cross corners and mismatch added) 67 min |
 
 ## Review of the first cut (findings FC-1 to FC-6)
 
 One line per finding of the design review's "Review of the first cut". Figures in the state column
-name the run that printed them; the runs are those named in the README's results section (the clean-clone `.ci/run` of commit d4a48f6 unless said).
+name the run that printed them; the runs are those named in the README's results section (the clean-clone `.ci/run` of commit 0bd8bf5 unless said).
 
 | finding | what handles it | shown by | state |
 |---|---|---|---|
-| FC-1 logic bench hangs when TERM is unset or dumb | every Yosys call gets a short TMPDIR of its own under /tmp (benches/logic.py, rtl/logic.mk), removed after the run | `.ci/run` on a clean clone with TERM unset, dumb and xterm | met for the logic: on a clean clone, `make logic` and `signoff sim signoff/alsis.toml logic` passed with TERM unset, dumb and xterm (610 and 609 checks, 0 failures each); the full `.ci/run` of d4a48f6 ran with TERM=dumb through the logic bench and its fault (not hung), and ended red for the cross configuration (README, Results); a full run with TERM unset or xterm was not made in this session |
+| FC-1 logic bench hangs when TERM is unset or dumb | every Yosys call gets a short TMPDIR of its own under /tmp (benches/logic.py, rtl/logic.mk), removed after the run | `.ci/run` on a clean clone with TERM unset, dumb and xterm | met: the clean-clone `.ci/run` of 0bd8bf5 with TERM unset (empty HOME) was green in 67 minutes; the earlier clean-clone run of d4a48f6 with TERM=dumb passed the logic bench and its fault (red for the cross configuration only, mended since); on a clean clone of b3e7a60, `make logic` and `signoff sim signoff/alsis.toml logic` passed with TERM unset, dumb and xterm (610 and 609 checks, 0 failures, 5 s each); no whole `.ci/run` with TERM=xterm was made |
 | FC-2 comparator wakes with a full-swing glitch | X held at VSS while disabled (M5 fully on at wake), the INP branch cut by its own switch XM16, the second-stage sink switched apart (XM9) | `comp_wake` (CMP's highest level from EN rise to reset release, VC charged to VDD before, as at a conversion's start; every corner), `comp_current` | met: CMP's highest level 0.029 / 0.088 / 0.106 % of VDD at tt / ss / ff, drawn comparator extracted (≤ 10 %); the first cut's cell read 100.5 / 100.9 / 99.7 % on the same bench |
 | FC-3 reference sink ratios as `m` copies | one instance per sink unit (70 units, XNC1/XNC2 and XKi_j), drawn as a common-centroid double column with dummies | `mismatch` (every sample trimmed by the trim at 27 C), `ref_vstack` | met: eight tt_mm dice each trimmed into 312..483 counts (widths 4, stacks 4..5) with supply errors 0.48..0.63 °C (≤ 2.5) |
 | FC-4 headline error unmeasured | the model bench and the B table (the next issue) | none yet | open: pending `model`, `btable`, `review-DR-1`, `review-DR-10` |
