@@ -56,9 +56,9 @@ runs `make test`) of commit 0bd8bf5 on 2026-12-24, with TERM unset, an empty HOM
 8 cores. It was green ("ci: total 4013 s", 67 minutes): the three block configurations SIGNOFF
 PASS (drc, lvs, pex and their rows), the cross corners SIGNOFF PASS (its binding trimmed-count
 row; spec check 2468 s), and the sensor SIGNOFF OPEN (10 of 15 binding items met, the 5 that fail
-all pending: trim_error and the four flow rows; faults 2 of 2; spec check 3553 s). Its extracted
-figures are the same as those of the earlier clean-clone run of d4a48f6 (TERM=dumb, red on the
-cross configuration), figure for figure.
+all pending: trim_error and the four flow rows; faults 2 of 2; spec check 3553 s). Every extracted
+figure of the table below is the same as in the earlier clean-clone run of d4a48f6 (TERM=dumb,
+red on the cross configuration), compared row by row.
 
 In every bench the sensing cell, comparator and reference are their drawn layouts, extracted by
 Magic (capacitance only; the sensing cell's 2048 bank fingers merged into one instance a segment by
@@ -72,7 +72,7 @@ so those cells show one figure. The table is written by `docs/results_table.py` 
 `values.csv` (generated). Rows marked stretch are the project's own budgets; they gate nothing.
 The conversion rows hold at 1.62, 1.8 and 1.98 V by 0, 27 and 70 °C after the trim at 27 °C
 (where two points read the same count, the run lists it once). On the schematics the trim picks
-the same codes at every corner (tt 4, 4; ss 7, 6; ff 1, 3) and reads 359 / 280 / 415 counts.
+the same codes as on the extracted blocks at every corner (tt 4, 4; ss 7, 6; ff 1, 3) and reads 359 / 280 / 415 counts.
 
 | row | limit | unit | tt | ss | ff |
 |---|---|---|---|---|---|

@@ -239,8 +239,8 @@ configuration's spec check took 2468 s of it and read the same figures at sf and
 
 **The sf die's cold ratio is past its budget.** The cross bench at sf (`signoff sim
 signoff/alsis_cross.toml cross --corner sf`, commit b3e7a60, run to its end beside one
-other four-worker bench on 8 cores: 54 minutes, 30 of them the cold conversion) trims the die to width 9, stack 3 and
-487 counts, and reads 7868 counts at 0 °C, 1.62 V: no overflow, but a cold ratio of 16.16
+other four-worker bench on 8 cores: 54 minutes, 30 of them the cold conversion) trims the die
+to width 9, stack 3 and 487 counts, and reads 7868 counts at 0 °C, 1.62 V: no overflow, but a cold ratio of 16.16
 against the budget of 14 (design review DR-4) and only 4 % under the counter's 8191. Cause: the
 sf bank's local B is 0.094 /K (785 and 307 counts at 22 and 32 °C) against the 0.085 /K at ss
 that the budget assumes; e^(27·0.094) alone is 12.6. With width steps of an octave and a 13-bit

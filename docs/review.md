@@ -28,7 +28,7 @@ name the run that printed them; the runs are those named in the README's results
 
 | finding | what handles it | shown by | state |
 |---|---|---|---|
-| FC-1 logic bench hangs when TERM is unset or dumb | every Yosys call gets a short TMPDIR of its own under /tmp (benches/logic.py, rtl/logic.mk), removed after the run | `.ci/run` on a clean clone with TERM unset, dumb and xterm | met: the clean-clone `.ci/run` of 0bd8bf5 with TERM unset (empty HOME) was green in 67 minutes; the earlier clean-clone run of d4a48f6 with TERM=dumb passed the logic bench and its fault (red for the cross configuration only, mended since); on a clean clone of b3e7a60, `make logic` and `signoff sim signoff/alsis.toml logic` passed with TERM unset, dumb and xterm (610 and 609 checks, 0 failures, 5 s each); no whole `.ci/run` with TERM=xterm was made |
+| FC-1 logic bench hangs when TERM is unset or dumb | every Yosys call gets a short TMPDIR of its own under /tmp (benches/logic.py, rtl/logic.mk), removed after the run | `.ci/run` on a clean clone with TERM unset, dumb and xterm | met for TERM unset, shown in part for dumb and xterm: the clean-clone `.ci/run` of 0bd8bf5 with TERM unset (empty HOME) was green in 67 minutes; the earlier clean-clone run of d4a48f6 with TERM=dumb passed the logic bench and its fault (red for the cross configuration only, mended since); on a clean clone of b3e7a60, `make logic` and `signoff sim signoff/alsis.toml logic` passed with TERM unset, dumb and xterm (610 and 609 checks, 0 failures, 5 s each); no whole `.ci/run` with TERM=xterm was made |
 | FC-2 comparator wakes with a full-swing glitch | X held at VSS while disabled (M5 fully on at wake), the INP branch cut by its own switch XM16, the second-stage sink switched apart (XM9) | `comp_wake` (CMP's highest level from EN rise to reset release, VC charged to VDD before, as at a conversion's start; every corner), `comp_current` | met: CMP's highest level 0.029 / 0.088 / 0.106 % of VDD at tt / ss / ff, drawn comparator extracted (≤ 10 %); the first cut's cell read 100.5 / 100.9 / 99.7 % on the same bench |
 | FC-3 reference sink ratios as `m` copies | one instance per sink unit (70 units, XNC1/XNC2 and XKi_j), drawn as a common-centroid double column with dummies | `mismatch` (every sample trimmed by the trim at 27 C), `ref_vstack` | met: eight tt_mm dice each trimmed into 312..483 counts (widths 4, stacks 4..5) with supply errors 0.48..0.63 °C (≤ 2.5) |
 | FC-4 headline error unmeasured | the model bench and the B table (the next issue) | none yet | open: pending `model`, `btable`, `review-DR-1`, `review-DR-10` |
