@@ -1,7 +1,8 @@
 # ALSIS: leakage-current temperature sensor hard macro on SKY130.
-#   make convert   the main job: one typical conversion and its count (tt, 27 C, 1.8 V)
+#   make convert   the main job: a typical die trimmed at 27 C, one conversion at 50 C read in C
 #   make test      the sign-off run of every row, then the pending list
 #   make logic     the logic's co-simulation model and gate-level SPICE netlist (build/logic)
+#   make flow      the logic hardened by OpenROAD-flow-scripts and its checks (build/flow)
 SHELL := /bin/bash
 PDK_ROOT ?= /opt/pdk
 SIGNOFF ?= signoff
@@ -26,6 +27,14 @@ build/layout/%.gds: layout/%.tcl
 	@test -s $@ || { echo "layout: $< wrote no $@"; tail -20 build/layout/$*.magic.log; exit 1; }
 
 include rtl/logic.mk
+
+# The logic through OpenROAD-flow-scripts (flow/config.mk, outputs in build/flow), then timed at the
+# slow and fast library corners, its GDS in the kit's KLayout deck and its routed netlist in the
+# logic's test bench: the signoff bench `flow` (benches/flow.py), which prints its figures.
+.PHONY: flow
+flow:
+	python3 benches/flow.py
+
 include layout/sense.mk
 
 # The project's own extracted netlists (`signoff help drawn`, extracted = "path"): the sensing
@@ -52,6 +61,23 @@ test: logic layout extracted
 	echo "==== signoff run $(CONFIG)"; cat build/alsis.run.log; \
 	echo "==== signoff/pending: what is not met or not built yet"; cat signoff/pending; \
 	exit $$status
+
+# Trim step 3's B table (model/btable.csv), regenerated: the model bench at the sign-off corners
+# tt, ss, ff (signoff/alsis.toml) and the cross corners sf, fs (signoff/alsis_cross.toml, entries
+# only), then model/btable.py over the five entries. A bench ends failed when the committed table
+# is missing or differs from its rebuilt entry; its entry is written before that, so the table is
+# built from the entries whatever the benches' verdicts.
+BTABLE_SIGN  := tt ss ff
+BTABLE_CROSS := sf fs
+.PHONY: btable
+btable: logic layout extracted
+	@mkdir -p build/btable
+	for c in $(BTABLE_SIGN); do $(SIGNOFF) sim $(CONFIG) model --corner $$c --out build/btable/$$c \
+	  > build/btable/$$c.log 2>&1 & done; \
+	for c in $(BTABLE_CROSS); do $(SIGNOFF) sim signoff/alsis_cross.toml model --corner $$c \
+	  --out build/btable/$$c > build/btable/$$c.log 2>&1 & done; wait
+	python3 model/btable.py $(foreach c,$(BTABLE_SIGN) $(BTABLE_CROSS),build/btable/$(c)/spec/model/$(c)/btable_entry.csv) > build/btable/btable.csv
+	mv build/btable/btable.csv model/btable.csv
 
 # The committed layout pictures (docs/CELL_layout.png), drawn from the GDS by docs/layout_png.py.
 PYTHON_EXE ?= python3

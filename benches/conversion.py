@@ -7,8 +7,13 @@ Prints (rows trimmed_count, count_min, no_overflow, supply_error of the specific
   supply_error_c     ln-spread of the 27 C counts over 1.62..1.98 V, as temperature, divided by
                      the local slope -d ln N/dT measured at 1.8 V from conversions at 22 and 32 C
   cold_ratio         N(0 C, 1.62 V) / N(27 C, 1.8 V) (design review DR-4)
+The model against these conversions (design review DR-2; the model bench's reading rests on it):
+block simulations at the trimmed codes, 1.8 V, 0 and 70 C (benches/model.Blocks, the model
+bench's own runs) give the model's count there, printed at 0 C then 70 C as model_count and
+model_conversion_diff_c = |ln(N_model / N_conversion)| / b_local (as temperature).
 A failed conversion ends the bench non-zero with no figure (design review DR-9).
 """
+import concurrent.futures as cf
 import math
 import sys
 from pathlib import Path
@@ -21,6 +26,7 @@ from model import trim as trimmer  # noqa: E402
 SUPPLIES = (1.62, 1.8, 1.98)
 TEMPS = (0, 27, 70)
 T_SLOPE = (22, 32)      # local slope around the trim temperature
+T_MODEL = (0, 70)       # the model against the conversions at 1.8 V
 
 
 def sim_measure(env: Env):
@@ -73,13 +79,27 @@ def after_trim(env: Env, t: trimmer.Trim, more: list[Conversion]) -> tuple[dict,
     return n27, pts
 
 
+def model_counts(env: Env, wcode: int, scode: int) -> dict:
+    """The model's counts at 1.8 V, T_MODEL, from the model bench's block simulations."""
+    from benches.model import Blocks          # noqa: E402 (the model bench's block runs)
+    bl = Blocks(env)
+    try:
+        pts = bl.points([(1.8, T, wcode, scode) for T in T_MODEL])
+        return {T: pts[(1.8, T, wcode, scode)].count(1.8) for T in T_MODEL}
+    finally:
+        bl.pool.shutdown(wait=False, cancel_futures=True)
+
+
 def main() -> int:
     env = Env.from_signoff()
     t = trimmer.trim(sim_measure(env))
     print_trim(env, t)
     grid = [Conversion(v, T, t.wcode, t.scode) for T in TEMPS for v in SUPPLIES]
     grid += [Conversion(1.8, T, t.wcode, t.scode) for T in T_SLOPE]
-    res = convert_many(env, grid)
+    with cf.ThreadPoolExecutor(max_workers=1) as pool:
+        fut_model = pool.submit(model_counts, env, t.wcode, t.scode)
+        res = convert_many(env, grid)
+        n_model = fut_model.result()
     pts = {(c.vdd, c.temp): c for c in res}
     for T in TEMPS:
         for v in SUPPLIES:
@@ -99,6 +119,10 @@ def main() -> int:
     print(f"b_local_per_k = {b_local:.5f}")
     print(f"supply_error_c = {supply_error_c(n27, b_local):.4f}")
     print(f"cold_ratio = {pts[(1.62, 0)].count / pts[(1.8, 27)].count:.3f}")
+    for T in T_MODEL:
+        c = pts[(1.8, T)]
+        print(f"model_count = {n_model[T]}")
+        print(f"model_conversion_diff_c = {abs(math.log(n_model[T] / c.count)) / b_local:.4f}")
     return 0
 
 

@@ -18,7 +18,17 @@ counter's enable passes through the same two flops as cmp, so the count is the r
 from the release to the trip. They fall at (k + 1/2)/f_ring, k = 0, 1, ..., after the release,
 so count = floor(f_ring * t_trip + 1/2).
 
-Not built yet: errors over corners, noise jitter, the B table and the trim error (model bench).
+Temperature: the block simulations run on a grid of temperatures (the model bench's T_GRID);
+between grid points each parameter is interpolated in x = 1/T (kelvin) through its four nearest
+grid points (cubic), in ln for the currents and the ring frequency, which are Arrhenius-like
+(ln I linear in 1/T), and directly for C_VC, Vstack, VC_rel and t_comp.
+
+Reading (trim step 3, model/trim.py): count = A·exp(-B·T), so T = (ln A - ln N)/B with
+ln A = ln N27 + B·(27 + delta).
+
+Noise: the comparator's input noise v_n (rms over the band a decision sees) moves the trip by
+sigma_t = v_n / (dVC/dt) = v_n·C_VC(Vstack)/I_bank(Vstack); as temperature,
+sigma_T = sigma_t / (t_trip·B).
 """
 from __future__ import annotations
 
@@ -89,3 +99,119 @@ def trip_time(tab: VcTables, vstack: float, vdd: float, vc_rel: float, t_rel: fl
 def count(f_ring: float, t_trip: float) -> int:
     """Rising edges at (k + 1/2)/f_ring, k = 0, 1, ..., that fall before t_trip."""
     return math.floor(f_ring * t_trip + 0.5)
+
+
+# ---- temperature interpolation between block simulations
+
+KELVIN = 273.15
+
+
+def _lagrange(x: float, xs: Sequence[float], ys: Sequence[float]) -> float:
+    total = 0.0
+    for i, (xi, yi) in enumerate(zip(xs, ys)):
+        w = 1.0
+        for j, xj in enumerate(xs):
+            if j != i:
+                w *= (x - xj) / (xi - xj)
+        total += w * yi
+    return total
+
+
+def temp_interp(temp: float, temps: Sequence[float], ys: Sequence[float],
+                log: bool = False) -> float:
+    """ys at temp, cubic in 1/T through the four nearest grid temperatures (in ln when `log`).
+    A temperature outside the grid is an error, not an extrapolation."""
+    if not temps[0] - 1e-9 <= temp <= temps[-1] + 1e-9:
+        raise ValueError(f"{temp} C outside the simulated grid {temps[0]}..{temps[-1]}")
+    for t, y in zip(temps, ys):
+        if abs(t - temp) < 1e-9:
+            return y
+    order = sorted(range(len(temps)), key=lambda i: abs(temps[i] - temp))[:4]
+    order.sort()
+    xs = [1 / (temps[i] + KELVIN) for i in order]
+    vals = [ys[i] for i in order]
+    if log:
+        if min(vals) <= 0:
+            raise ValueError("log interpolation of a value that is not positive")
+        return math.exp(_lagrange(1 / (temp + KELVIN), xs, [math.log(v) for v in vals]))
+    return _lagrange(1 / (temp + KELVIN), xs, vals)
+
+
+@dataclass
+class Point:
+    """The model's parameters at one supply, temperature and pair of codes."""
+    tab: VcTables
+    vstack: float       # V, VDD - VREF at the stack code
+    vc_rel: float       # V, VC a time t_rel after the reset release
+    t_rel: float        # s
+    t_comp: float       # s, comparator delay on the trip's own slope
+    f_ring: float       # Hz
+
+    def t_trip(self, vdd: float) -> float:
+        return trip_time(self.tab, self.vstack, vdd, self.vc_rel, self.t_rel, self.t_comp)
+
+    def count_exact(self, vdd: float) -> float:
+        """f_ring·t_trip before the counter's rounding (design review DR-1 terms)."""
+        return self.f_ring * self.t_trip(vdd)
+
+    def count(self, vdd: float) -> int:
+        return count(self.f_ring, self.t_trip(vdd))
+
+
+def point_at(temp: float, temps: Sequence[float], pts: Sequence[Point]) -> Point:
+    """The model's Point at temp from Points at the grid temperatures (same u grid)."""
+    for t, p in zip(temps, pts):
+        if abs(t - temp) < 1e-9:
+            return p
+    u = pts[0].tab.u
+    if any(len(p.tab.u) != len(u) for p in pts):
+        raise ValueError("the grid temperatures' sweeps differ in their u grid")
+    c = [temp_interp(temp, temps, [p.tab.c_vc[k] for p in pts]) for k in range(len(u))]
+    ib = []
+    for k in range(len(u)):
+        col = [p.tab.i_bank[k] for p in pts]
+        ib.append(temp_interp(temp, temps, col, log=min(col) > 0))
+    return Point(VcTables(list(u), c, ib),
+                 temp_interp(temp, temps, [p.vstack for p in pts]),
+                 temp_interp(temp, temps, [p.vc_rel for p in pts]),
+                 pts[0].t_rel,
+                 temp_interp(temp, temps, [p.t_comp for p in pts]),
+                 temp_interp(temp, temps, [p.f_ring for p in pts], log=True))
+
+
+def jitter_temp(v_n: float, p: Point, vdd: float, b: float) -> float:
+    """sigma_T = v_n·C_VC/I_bank at the trip, over t_trip·B (kelvin)."""
+    sigma_t = v_n / p.tab.slope_at(p.vstack)
+    return sigma_t / (p.t_trip(vdd) * b)
+
+
+# ---- reading: count = A·exp(-B·T)
+
+def read_temp(n: float, ln_a: float, b: float) -> float:
+    """The temperature a count reads: T = (ln A - ln N)/B."""
+    return (ln_a - math.log(n)) / b
+
+
+def fit_b_delta(points: Sequence[tuple[float, float]], n27: float,
+                b_lo: float = 0.03, b_hi: float = 0.15) -> tuple[float, float, float]:
+    """The B and delta that make the worst |reading - T| least over (T, count) points, with
+    ln A = ln n27 + B·(27 + delta). For a given B the reading's error is e0(T) + delta, so the
+    best delta centres e0's range and the worst error is half of it; B is scanned, then refined.
+    Returns (B, delta, worst error)."""
+    def spread(b):
+        e0 = [27 + math.log(n27 / n) / b - t for t, n in points]
+        return (max(e0) - min(e0)) / 2, -(max(e0) + min(e0)) / 2
+
+    step = 1e-4
+    grid = [b_lo + k * step for k in range(int((b_hi - b_lo) / step) + 1)]
+    best = min(grid, key=lambda b: spread(b)[0])
+    lo, hi = best - step, best + step
+    for _ in range(60):                       # golden-section refinement of the scan's best
+        m1, m2 = lo + 0.382 * (hi - lo), lo + 0.618 * (hi - lo)
+        if spread(m1)[0] < spread(m2)[0]:
+            hi = m2
+        else:
+            lo = m1
+    b = (lo + hi) / 2
+    worst, delta = spread(b)
+    return b, delta, worst

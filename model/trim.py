@@ -4,7 +4,9 @@ Steps (specification, trim; architecture, Trim and model):
   1   width code: the code that puts the 1.8 V count in 256..512
   2   stack code: the code that minimises ln(max/min) of the counts at 1.62, 1.8 and 1.98 V
   1'  width code re-picked at that stack code
-  3   (B table: not built yet)
+  3   B and delta from the B table (model/btable.py) against the room count referred to unit
+      width and stack code; A from the measured count: ln A = ln N27 + B·(27 + delta). The die
+      then reads T = (ln A - ln N)/B (calibrate, reading)
 
 The caller supplies `measure(points) -> readings`: points are (vdd, wcode, scode) tuples, all
 at 27 C; each reading is (count, over). The tester reads a die; a bench simulates. Points
@@ -18,6 +20,8 @@ from __future__ import annotations
 import math
 from dataclasses import dataclass, field
 from typing import Callable, Sequence
+
+from model import btable
 
 N_LOW, N_HIGH = 256, 512            # trimmed count window at 27 C, 1.8 V
 VDD_NOM = 1.8
@@ -122,3 +126,28 @@ def trim(measure: Measure) -> Trim:
     w, n, ok = pick_width(measure, s, w1, log)                     # step 1'
     return Trim(wcode=w, scode=s, count=n, in_window=ok, spread=spread, supply_ln=supply_ln,
                 log=log)
+
+
+@dataclass
+class Calibration:
+    """Step 3's result: what the die's fuses (or the host) keep to read temperature."""
+    ln_a: float
+    b: float
+    delta: float
+    key: float
+
+
+def calibrate(n27: int, wcode: int, scode: int, table: btable.Table | None = None,
+              exclude: str | None = None) -> Calibration:
+    """Step 3: B and delta from the table at the die's key; A from its measured count N27 at
+    27 C and 1.8 V. `exclude` takes one process's entry out (leave-one-out, design review DR-10)."""
+    table = table or btable.read()
+    key, b, delta = table.lookup(n27, wcode, scode, exclude=exclude)
+    return Calibration(math.log(n27) + b * (27 + delta), b, delta, key)
+
+
+def reading(n: int, cal: Calibration) -> float:
+    """The temperature (C) a count reads: T = (ln A - ln N)/B. A count of 0 reads nothing."""
+    if n < 1:
+        raise ValueError("a count of 0 reads no temperature")
+    return (cal.ln_a - math.log(n)) / cal.b

@@ -1,0 +1,244 @@
+"""Block simulations that give the conversion model (model/alsis_model.py) its parameters, shared
+by the trip bench (fixed mid codes) and the model bench (every code the trim asks for).
+
+Every deck includes $SIGNOFF_HEADER and $SIGNOFF_NETLIST (the listed cells, extracted where
+drawn) and runs at one supply and temperature; EN is high, RST low unless said:
+  sweep     alsis_sense loaded by alsis_comp, alsis_ref biasing the comparator; VC forced from
+            VDD by a source Vu (u = VDD - VC): a DC sweep of u gives I_bank(u), the net current
+            into VC; an ac run at each DC point gives C_VC(u) = dQ/dV of everything on VC;
+            Vstack = VDD - VREF at the operating point
+  vstacks   alsis_ref and alsis_comp: Vstack = VDD - VREF at every stack code
+  release   the sweep's blocks, RST falling in 10 ns: VC_rel, VC a time T_VCREL after the release
+  tcomp     alsis_ref and alsis_comp, INP on an ideal ramp of the trip's own slope from
+            VREF - 0.1 V: the delay from the ramp crossing VREF to OUT at VDD/2
+  noise     alsis_ref and alsis_comp at the trip: INP - INN set where OUT stands at VDD/2 (DC
+            sweep), then .noise with the Sparse solver (KLU breaks .noise on the comparator):
+            the input-referred noise integrated over a band the caller gives
+  ring      alsis_ring alone: the period (benches/convlib.ring_period, the conversions' own)
+
+Tolerances: the bank current is tens of pA at 0 C, so every deck runs at gmin = 1e-18 (the
+kit's junctions carry gmin: at the default 1e-12 S each pfet of the bank adds about 1 pA per
+volt of u; the trip transient ran 2.8 % short at 27 C with it) and gshunt = 1e-15 (1 fA per volt
+on a node, 2e-5 of the ramp time at 27 C). The DC runs use abstol = 1e-18 and reltol = 1e-5: at
+reltol = 1e-6 the operating points with the reference and the comparator fail at 0 C and fall
+back to a pseudo-transient whose end point is not converged (13 nA left in Vu), and at 27 C
+1e-5 and 1e-6 give the same I_bank to 6 digits. A fallback to a pseudo-transient fails the run.
+rshunt = 1e15 (1 fA per volt from every node to ground): with the second cut's comparator and
+reference, 17 of the 729 operating points of the small-signal loop at tt, 0 C found no DC
+solution from scratch; with it all converge, and I_bank moves by 0.06 % (median, largest 0.4 %).
+The small-signal loop's operating points, each from scratch, run at itl1 = 300 (set after the DC
+sweep, which it leaves alone): at ss, 9 C, 1.62 V, codes 7 and 6, the point at u = 1.64 V found no
+solution at the default 100 and fell back to a pseudo-transient; at 300 every point converges and
+C_VC moves by 0.05 % at most against the points that had converged.
+The transients use abstol = 1e-15 (1e-18 stops the time step at the release), reltol = 1e-5,
+chgtol = 1e-20, and the DC runs' rshunt = 1e15 with itl1 = 300 for their operating point: without
+them the operating points of these runs found no solution at some of the model bench's points and
+fell back to a pseudo-transient (the release at tt, 54 C, 1.8 V stopped at the RST edge with
+"timestep too small"; the comparator delay run at fs, 9 C, 1.62 V, stack code 7 and at ss, 0 C,
+1.62 V, code 6). With them: VC_rel 19.3206 mV at tt, 54 C (gear without them: 19.3205 mV);
+t_comp at fs the same to 6 digits with either option alone. The comparator delay run gave the same t_comp at steps of 250, 50 and 10 ns (0 C).
+"""
+from __future__ import annotations
+
+import math
+import re
+from pathlib import Path
+
+from benches.convlib import ConversionFailed, Env, results, ring_period, run_ngspice
+from model import alsis_model as model
+
+U_OVER = 0.02                # the sweep runs to u = VDD + 0.02: VC below 0 after the release
+F_AC = 1e4                   # small-signal frequency for C_VC = dQ/dV: at 27 C, 1 kHz gives
+                             # the same C within 0.1 % over the ramp, 100 kHz departs by 0.4 %
+                             # near the trip (the comparator's inner poles)
+T_REL = 2e-6                 # reset release (RST at VDD/2) in the release and transient runs
+T_EDGE = 10e-9               # RST fall time
+T_VCREL = 1e-6               # VC_rel is read this long after the release
+TOL_DC = ".option gmin=1e-18 abstol=1e-18 reltol=1e-5 gshunt=1e-15 rshunt=1e15\n"
+TOL_TRAN = (".option gmin=1e-18 abstol=1e-15 reltol=1e-5 chgtol=1e-20 gshunt=1e-15 rshunt=1e15 "
+            "itl1=300\n")
+
+
+def fixture(env: Env, vdd: float, temp: float, wcode: int, scode: int,
+            sense: bool = True) -> str:
+    """Supply, codes and the three blocks; VC, RST and EN are left to the deck."""
+    seg = "".join(f"Vseg{i} seg{i} 0 {vdd if i <= wcode else 0}\n" for i in range(1, 11))
+    sel = "".join(f"Vsel{i} sel{i} 0 {vdd if i == scode else 0}\n" for i in range(8))
+    segn = " ".join(f"seg{i}" for i in range(1, 11))
+    seln = " ".join(f"sel{i}" for i in range(8))
+    deck = (f".include {env.header}\n.temp {temp}\n.include {env.netlist}\n"
+            f"Vdd vdd 0 {vdd}\nVen en 0 {vdd}\n" + seg + sel +
+            f"Xref vdd 0 en {seln} vref nb alsis_ref\n"
+            f"Xcomp vdd 0 en vc vref nb cmp alsis_comp\n"
+            "Ccmp cmp 0 5f\n")                    # one synchroniser flop input and its wire
+    if sense:
+        deck += f"Xsense vdd 0 rst {segn} vc alsis_sense\n"
+    return deck
+
+
+def spice(deck: str, folder: Path, name: str, trip: str | None = None) -> str:
+    """run_ngspice, and a failed operating point is a failed run: ngspice then falls back to a
+    pseudo-transient whose end point is not converged (at 0 C it left 13 nA in the VC source).
+    `trip` names the measure of CMP's rise: when it found no crossing, the run fails as a run
+    with no trip within its bound (design review DR-9)."""
+    try:
+        log = run_ngspice(deck, folder, name)
+    except ConversionFailed:
+        logfile = folder / f"{name}.log"
+        text = logfile.read_text() if logfile.is_file() else ""
+        if trip and re.search(rf"measure\s+{trip}\s.*out of interval", text):
+            raise ConversionFailed(f"{name}: no trip, CMP never rose past VDD/2 within the "
+                                   f"run's bound") from None
+        raise
+    if "Transient op started" in log:
+        raise ConversionFailed(f"{name}: an operating point did not converge (transient op)")
+    return log
+
+
+def _table(log: str, tag: str) -> list[tuple[float, float]]:
+    return [(float(a), float(b)) for a, b in re.findall(rf"^{tag} (\S+) (\S+)$", log, re.M)]
+
+
+def sweep(env: Env, folder: Path, vdd: float, temp: float, wcode: int, scode: int,
+          du: float, u_lo: float = 0.0) -> tuple[model.VcTables, float]:
+    """I_bank(u), C_VC(u) on a grid of step du from u = u_lo to VDD + U_OVER, and Vstack."""
+    n = math.ceil((vdd + U_OVER - u_lo) / du)
+    umax = u_lo + n * du
+    deck = "* ALSIS block run: I_bank(u), C_VC(u), Vstack\n" + TOL_DC + \
+        fixture(env, vdd, temp, wcode, scode) + f"""\
+Vrst rst 0 0
+Vu vdd vc dc 0.8 ac 1
+.control
+set num_threads=1
+op
+let vs = v(vdd) - v(vref)
+echo "RESULT vstack=$&vs"
+dc Vu {u_lo} {umax} {du}
+setplot const
+let ib = -dc1.i(vu)
+let uu = dc1.v(vdd) - dc1.v(vc)
+let k = 0
+while k < length(ib)
+  let x = uu[k]
+  let y = ib[k]
+  echo "IB $&x $&y"
+  let k = k + 1
+end
+option itl1=300
+let k = 0
+while k < length(ib)
+  let x = uu[k]
+  alter vu dc = $&x
+  ac lin 1 {F_AC} {F_AC}
+  let c = -imag(i(vu)) / (2 * pi * {F_AC})
+  echo "CV $&x $&c"
+  let k = k + 1
+end
+.endc
+.end
+"""
+    log = spice(deck, folder, "sweep")
+    vstack = results(log, "vstack")["vstack"]
+    ib, cv = _table(log, "IB"), _table(log, "CV")
+    if len(ib) != n + 1 or len(cv) != n + 1:
+        raise ConversionFailed(f"sweep read {len(ib)}/{len(cv)} of {n + 1} points")
+    for (u1, _), (u2, _) in zip(ib, cv):
+        if abs(u1 - u2) > 1e-9:
+            raise ConversionFailed(f"sweep grids differ at u = {u1}/{u2}")
+    tab = model.VcTables([u for u, _ in ib], [c for _, c in cv], [i for _, i in ib])
+    return tab, vstack
+
+
+def vstacks(env: Env, folder: Path, vdd: float, temp: float) -> list[float]:
+    """Vstack = VDD - VREF at stack codes 0..7 (reference loaded by the comparator's input)."""
+    lines = []
+    for s in range(8):
+        alters = "".join(f"alter vsel{i} dc = {vdd if i == s else 0}\n" for i in range(8))
+        lines.append(alters + f"op\nlet vs = v(vdd) - v(vref)\necho \"RESULT vs{s}=$&vs\"\n")
+    deck = "* ALSIS block run: Vstack at every stack code\n" + TOL_DC + \
+        fixture(env, vdd, temp, 0, 0, sense=False) + \
+        "Vvc vc 0 0\n.control\nset num_threads=1\n" + "".join(lines) + ".endc\n.end\n"
+    log = spice(deck, folder, "vstacks")
+    r = results(log, *(f"vs{s}" for s in range(8)))
+    return [r[f"vs{s}"] for s in range(8)]
+
+
+def release(env: Env, folder: Path, vdd: float, temp: float, wcode: int, scode: int) -> float:
+    """VC at T_VCREL after RST crosses VDD/2 falling."""
+    tstop = T_REL + T_VCREL + 0.2e-6
+    deck = "* ALSIS block run: reset release\n" + TOL_TRAN + \
+        fixture(env, vdd, temp, wcode, scode) + f"""\
+Vrst rst 0 PWL(0 {vdd} {T_REL - T_EDGE / 2} {vdd} {T_REL + T_EDGE / 2} 0)
+.control
+set num_threads=1
+save v(rst) v(vc)
+tran 1n {tstop} 0 2n
+meas tran trel when v(rst)={vdd / 2} fall=1
+let t1 = trel + {T_VCREL}
+meas tran vcrel find v(vc) at=$&t1
+echo "RESULT vcrel=$&vcrel"
+.endc
+.end
+"""
+    log = spice(deck, folder, "release")
+    return results(log, "vcrel")["vcrel"]
+
+
+def comp_delay(env: Env, folder: Path, vdd: float, temp: float, scode: int, vref: float,
+               slope: float, steps: int = 20000) -> float:
+    """Comparator delay on a ramp of the trip's slope from VREF - 0.1 V to VREF + 0.1 V, at a
+    largest time step of the ramp's length over `steps`."""
+    t0 = 20e-6                           # settled at VREF - 0.1 V, then the ramp
+    tx = t0 + 0.1 / slope                # the ramp meets the operating point's VREF here
+    tend = t0 + 0.2 / slope
+    deck = "* ALSIS block run: comparator delay\n" + TOL_TRAN + \
+        fixture(env, vdd, temp, 0, scode, sense=False) + f"""\
+Vramp vc 0 PWL(0 {vref - 0.1} {t0} {vref - 0.1} {tend} {vref + 0.1})
+.control
+set num_threads=1
+save v(cmp)
+stop when v(cmp) > {vdd / 2}
+tran {(tend - t0) / steps} {tend} 0 {(tend - t0) / steps}
+meas tran to when v(cmp)={vdd / 2} rise=1
+let td = to - {tx}
+echo "RESULT tcomp=$&td"
+.endc
+.end
+"""
+    log = spice(deck, folder, "tcomp", trip="to")
+    return results(log, "tcomp")["tcomp"]
+
+
+def comp_noise(env: Env, folder: Path, vdd: float, temp: float, scode: int, f_lo: float,
+               f_hi: float) -> float:
+    """Input-referred noise of the comparator at its trip (V rms) over f_lo..f_hi.
+
+    INN is the reference's VREF; INP - INN is swept in 1 uV steps over +-5 mV and set where CMP
+    crosses VDD/2, the linear point a ramp passes through at the trip. ngspice refers the noise
+    at CMP to the source Vdif by the small-signal gain (inoise_total)."""
+    deck = "* ALSIS block run: comparator input noise at the trip\n.options sparse\n" + TOL_DC + \
+        fixture(env, vdd, temp, 0, scode, sense=False).replace(
+            "Xcomp vdd 0 en vc vref nb cmp alsis_comp", "Xcomp vdd 0 en vc vref nb cmp alsis_comp\n"
+            "Vdif vc vref DC 0 AC 1") + f"""\
+.control
+set num_threads=1
+dc Vdif -5m 5m 1u
+meas dc vtrip when v(cmp)={vdd / 2} cross=1
+setplot const
+let vt = dc1.vtrip
+alter vdif dc = $&vt
+noise v(cmp) Vdif dec 20 {f_lo:.6g} {f_hi:.6g}
+setplot const
+let vn = noise2.inoise_total
+echo "RESULT vn=$&vn"
+echo "RESULT vtrip=$&vt"
+.endc
+.end
+"""
+    log = spice(deck, folder, "noise")
+    return results(log, "vn")["vn"]
+
+
+def ring(env: Env, folder: Path, vdd: float, temp: float) -> float:
+    """Ring period (s), the conversions' own measurement (benches/convlib.ring_period)."""
+    return ring_period(env, vdd, temp, folder)

@@ -1,0 +1,205 @@
+"""ALSIS B table: trim step 3's B and delta against the room-temperature count referred to unit
+width and stack code (architecture, Trim and model; design review DR-1, DR-10).
+
+One entry a process (tt, ss, ff, sf, fs), each from the model bench at that process
+(benches/model.py): the die trimmed there by model/trim.py steps 1, 2, 1', its count N27 at
+27 C and 1.8 V, and the B and delta that make its worst reading error over 0..70 C at 1.62,
+1.8 and 1.98 V least (model/alsis_model.fit_b_delta). The die's own count at every stack code
+(ln N27(s) - ln N27(4), same width) is kept with it, for the stack code's reference.
+
+Key: the room count referred to unit width and stack code,
+    key = ln N27 + wcode·ln 2 - stack_ln[scode]
+with stack_ln[s] the mean over the table's entries of ln N27(s) - ln N27(4): the count the die
+would read at width code 0 and stack code 4. B and delta are interpolated in the key.
+
+Generator:  python3 model/btable.py ENTRY.csv ... > model/btable.csv
+reads the entries the model bench wrote (btable_entry.csv in each run's folder; `make btable`
+runs the five), scores every candidate key and interpolation leave-one-out (each process read
+with its own entry taken out: the B error at tt, ss and ff, where trim_error is judged), and
+writes the table with the best one named in its header.
+"""
+from __future__ import annotations
+
+import csv
+import io
+import math
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+TABLE = Path(__file__).resolve().parent / "btable.csv"
+FIELDS = ["process", "wcode", "scode", "n27", "b_per_k", "delta_c"] + \
+    [f"ln_s{s}" for s in range(8)]
+JUDGED = ("tt", "ss", "ff")        # the processes trim_error is judged at
+S_REF = 4                          # stack code the key refers a count to
+
+
+@dataclass
+class Entry:
+    process: str
+    wcode: int
+    scode: int
+    n27: int
+    b: float
+    delta: float
+    ln_s: list[float]            # ln N27(s) - ln N27(S_REF), s = 0..7, at the entry's width
+
+    def row(self) -> list[str]:
+        return [self.process, str(self.wcode), str(self.scode), str(self.n27),
+                f"{self.b:.6f}", f"{self.delta:.4f}"] + [f"{x:.5f}" for x in self.ln_s]
+
+    @classmethod
+    def from_row(cls, r: dict) -> "Entry":
+        return cls(r["process"], int(r["wcode"]), int(r["scode"]), int(r["n27"]),
+                   float(r["b_per_k"]), float(r["delta_c"]),
+                   [float(r[f"ln_s{s}"]) for s in range(8)])
+
+
+# ---- keys: how a die's room count is referred before B is looked up
+
+def stack_ln(entries: list[Entry]) -> list[float]:
+    return [sum(e.ln_s[s] for e in entries) / len(entries) for s in range(8)]
+
+
+def key_width(n27: float, wcode: int, scode: int, entries: list[Entry]) -> float:
+    """ln of the count referred to unit width only."""
+    return math.log(n27) + wcode * math.log(2)
+
+
+def key_width_stack(n27: float, wcode: int, scode: int, entries: list[Entry]) -> float:
+    """ln of the count referred to unit width and to stack code S_REF."""
+    return math.log(n27) + wcode * math.log(2) - stack_ln(entries)[scode]
+
+
+KEYS = {"width": key_width, "width_stack": key_width_stack}
+
+
+# ---- interpolations of B and delta in the key
+
+def interp_linear(k: float, ks: list[float], ys: list[float]) -> float:
+    """Piecewise linear between the neighbouring entries; beyond the ends, the end segment."""
+    pts = sorted(zip(ks, ys))
+    if len(pts) < 2:
+        raise ValueError("a table needs two entries at least")
+    i = 0
+    while i < len(pts) - 2 and k > pts[i + 1][0]:
+        i += 1
+    (k0, y0), (k1, y1) = pts[i], pts[i + 1]
+    return y0 + (y1 - y0) * (k - k0) / (k1 - k0)
+
+
+def interp_line(k: float, ks: list[float], ys: list[float]) -> float:
+    """The least-squares straight line through all entries."""
+    n = len(ks)
+    km, ym = sum(ks) / n, sum(ys) / n
+    sxx = sum((x - km) ** 2 for x in ks)
+    slope = sum((x - km) * (y - ym) for x, y in zip(ks, ys)) / sxx
+    return ym + slope * (k - km)
+
+
+INTERPS = {"linear": interp_linear, "line": interp_line}
+
+
+@dataclass
+class Table:
+    entries: list[Entry]
+    key: str = "width_stack"
+    interp: str = "linear"
+
+    def without(self, process: str | None) -> list[Entry]:
+        return [e for e in self.entries if e.process != process]
+
+    def lookup(self, n27: float, wcode: int, scode: int,
+               exclude: str | None = None) -> tuple[float, float, float]:
+        """(key, B, delta) for a die's count and codes, with `exclude`'s entry taken out."""
+        used = self.without(exclude)
+        if len(used) < 2:
+            raise ValueError("fewer than two table entries left")
+        keyf, f = KEYS[self.key], INTERPS[self.interp]
+        k = keyf(n27, wcode, scode, used)
+        ks = [keyf(e.n27, e.wcode, e.scode, used) for e in used]
+        return k, f(k, ks, [e.b for e in used]), f(k, ks, [e.delta for e in used])
+
+    def entry(self, process: str) -> Entry:
+        for e in self.entries:
+            if e.process == process:
+                return e
+        raise KeyError(f"no B table entry for process {process}")
+
+
+def read(path: Path = TABLE) -> Table:
+    """The committed table: header lines '# key: NAME' and '# interpolation: NAME', then CSV."""
+    if not path.is_file():
+        raise FileNotFoundError(f"no B table at {path}")
+    meta, body = {}, []
+    for line in path.read_text().splitlines():
+        if line.startswith("#"):
+            if ":" in line:
+                k, v = line[1:].split(":", 1)
+                meta[k.strip()] = v.strip()
+        elif line.strip():
+            body.append(line)
+    rows = list(csv.DictReader(body))
+    if not rows or list(rows[0].keys()) != FIELDS:
+        raise ValueError(f"{path}: columns are not {FIELDS}")
+    key, interp = meta.get("key"), meta.get("interpolation")
+    if key not in KEYS or interp not in INTERPS:
+        raise ValueError(f"{path}: header names no known key ({key}) or interpolation ({interp})")
+    return Table([Entry.from_row(r) for r in rows], key, interp)
+
+
+def loo_b_error(entries: list[Entry], key: str, interp: str) -> dict[str, float]:
+    """Relative B error of each process read with its own entry left out."""
+    t = Table(entries, key, interp)
+    return {e.process: t.lookup(e.n27, e.wcode, e.scode, exclude=e.process)[1] / e.b - 1
+            for e in entries}
+
+
+def generate(entries: list[Entry]) -> tuple[str, list[str]]:
+    """The table's text and a report of every candidate's leave-one-out B errors."""
+    report, score = [], {}
+    for key in KEYS:
+        for interp in INTERPS:
+            errs = loo_b_error(entries, key, interp)
+            score[(key, interp)] = max(abs(errs[p]) for p in JUDGED if p in errs)
+            report.append(f"# candidate key {key}, interpolation {interp}: leave-one-out B "
+                          "error " + ", ".join(f"{p} {100 * x:+.2f} %" for p, x in errs.items()))
+    key, interp = min(score, key=score.get)
+    out = io.StringIO()
+    out.write("# ALSIS B table, trim step 3 (architecture, Trim and model). Generated by\n"
+              "# model/btable.py from the model bench's entries (make btable); do not edit by hand.\n"
+              f"# key: {key}\n# interpolation: {interp}\n")
+    out.write("# chosen by the least worst leave-one-out B error at tt, ss and ff:\n")
+    for line in report:
+        out.write(line + "\n")
+    w = csv.writer(out, lineterminator="\n")
+    w.writerow(FIELDS)
+    order = {p: i for i, p in enumerate(["tt", "ss", "ff", "sf", "fs"])}
+    for e in sorted(entries, key=lambda e: order.get(e.process, 99)):
+        w.writerow(e.row())
+    return out.getvalue(), report
+
+
+def read_entry(path: Path) -> Entry:
+    rows = list(csv.DictReader(path.read_text().splitlines()))
+    if len(rows) != 1 or list(rows[0].keys()) != FIELDS:
+        raise ValueError(f"{path}: not one entry with columns {FIELDS}")
+    return Entry.from_row(rows[0])
+
+
+def main(argv: list[str]) -> int:
+    if not argv:
+        print("usage: python3 model/btable.py ENTRY.csv ... > model/btable.csv", file=sys.stderr)
+        return 2
+    entries = [read_entry(Path(a)) for a in argv]
+    if len({e.process for e in entries}) != len(entries):
+        raise SystemExit("two entries for one process")
+    text, report = generate(entries)
+    sys.stdout.write(text)
+    for line in report:
+        print(line[2:], file=sys.stderr)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))
