@@ -29,14 +29,22 @@ solution from scratch; with it all converge, and I_bank moves by 0.06 % (median,
 The small-signal loop's operating points, each from scratch, run at itl1 = 300 (set after the DC
 sweep, which it leaves alone): at ss, 9 C, 1.62 V, codes 7 and 6, the point at u = 1.64 V found no
 solution at the default 100 and fell back to a pseudo-transient; at 300 every point converges and
-C_VC moves by 0.05 % at most against the points that had converged.
+C_VC moves by 0.05 % at most against the points that had converged. Past u = VDD (VC below
+ground, where the ramp starts after a negative injection of about a millivolt) the loop holds
+C_VC at its value at u = VDD: at ss, 0 C, 1.62 V, codes 4 and 4, the point at u = 1.64 V found no
+solution even at itl1 = 300.
 The transients use abstol = 1e-15 (1e-18 stops the time step at the release), reltol = 1e-5,
 chgtol = 1e-20, and the DC runs' rshunt = 1e15 with itl1 = 300 for their operating point: without
 them the operating points of these runs found no solution at some of the model bench's points and
 fell back to a pseudo-transient (the release at tt, 54 C, 1.8 V stopped at the RST edge with
 "timestep too small"; the comparator delay run at fs, 9 C, 1.62 V, stack code 7 and at ss, 0 C,
 1.62 V, code 6). With them: VC_rel 19.3206 mV at tt, 54 C (gear without them: 19.3205 mV);
-t_comp at fs the same to 6 digits with either option alone. The comparator delay run gave the same t_comp at steps of 250, 50 and 10 ns (0 C).
+t_comp at fs the same to 6 digits with either option alone. The release still stopped at the
+edge at largest steps of 2 ns: at tt, 50 C, 1.8 V (also with chgtol 1e-18, abstol 1e-14 or reltol
+1e-4) it ran with gear (15.4272 mV) or at 0.5 ns (15.4273 mV); at ff, 62 C, 1.8 V, codes 4 and 4
+gear stopped too, and 0.5 ns ran (179.74 mV; 179.74 mV with chgtol 1e-16). The release runs at
+0.5 ns; where its step still collapses at the edge ("Timestep too small"), the same deck runs
+again by gear (TOL_REL), and a second stop fails the run. The comparator delay run gave the same t_comp at steps of 250, 50 and 10 ns (0 C).
 """
 from __future__ import annotations
 
@@ -57,6 +65,7 @@ T_VCREL = 1e-6               # VC_rel is read this long after the release
 TOL_DC = ".option gmin=1e-18 abstol=1e-18 reltol=1e-5 gshunt=1e-15 rshunt=1e15\n"
 TOL_TRAN = (".option gmin=1e-18 abstol=1e-15 reltol=1e-5 chgtol=1e-20 gshunt=1e-15 rshunt=1e15 "
             "itl1=300\n")
+TOL_REL = TOL_TRAN.rstrip("\n") + " method=gear\n"       # the reset release: see above
 
 
 def fixture(env: Env, vdd: float, temp: float, wcode: int, scode: int,
@@ -126,11 +135,14 @@ while k < length(ib)
 end
 option itl1=300
 let k = 0
+let c = 0
 while k < length(ib)
   let x = uu[k]
-  alter vu dc = $&x
-  ac lin 1 {F_AC} {F_AC}
-  let c = -imag(i(vu)) / (2 * pi * {F_AC})
+  if x < {vdd + 1e-6}
+    alter vu dc = $&x
+    ac lin 1 {F_AC} {F_AC}
+    let c = -imag(i(vu)) / (2 * pi * {F_AC})
+  end
   echo "CV $&x $&c"
   let k = k + 1
 end
@@ -172,7 +184,7 @@ Vrst rst 0 PWL(0 {vdd} {T_REL - T_EDGE / 2} {vdd} {T_REL + T_EDGE / 2} 0)
 .control
 set num_threads=1
 save v(rst) v(vc)
-tran 1n {tstop} 0 2n
+tran 0.5n {tstop} 0 0.5n
 meas tran trel when v(rst)={vdd / 2} fall=1
 let t1 = trel + {T_VCREL}
 meas tran vcrel find v(vc) at=$&t1
@@ -180,7 +192,13 @@ echo "RESULT vcrel=$&vcrel"
 .endc
 .end
 """
-    log = spice(deck, folder, "release")
+    try:
+        log = spice(deck, folder, "release")
+    except ConversionFailed:
+        text = (folder / "release.log").read_text() if (folder / "release.log").is_file() else ""
+        if "Timestep too small" not in text:
+            raise
+        log = spice(deck.replace(TOL_TRAN, TOL_REL, 1), folder, "release_gear")
     return results(log, "vcrel")["vcrel"]
 
 
@@ -213,8 +231,9 @@ def comp_noise(env: Env, folder: Path, vdd: float, temp: float, scode: int, f_lo
                f_hi: float) -> float:
     """Input-referred noise of the comparator at its trip (V rms) over f_lo..f_hi.
 
-    INN is the reference's VREF; INP - INN is swept in 1 uV steps over +-5 mV and set where CMP
-    crosses VDD/2, the linear point a ramp passes through at the trip. ngspice refers the noise
+    INN is the reference's VREF; INP - INN is swept in 100 uV steps over +-5 mV, then in 1 uV
+    steps over +-120 uV of the first crossing, and set where CMP crosses VDD/2: the linear point a
+    ramp passes through at the trip. ngspice refers the noise
     at CMP to the source Vdif by the small-signal gain (inoise_total)."""
     deck = "* ALSIS block run: comparator input noise at the trip\n.options sparse\n" + TOL_DC + \
         fixture(env, vdd, temp, 0, scode, sense=False).replace(
@@ -222,14 +241,19 @@ def comp_noise(env: Env, folder: Path, vdd: float, temp: float, scode: int, f_lo
             "Vdif vc vref DC 0 AC 1") + f"""\
 .control
 set num_threads=1
-dc Vdif -5m 5m 1u
+dc Vdif -5m 5m 100u
+meas dc vc1 when v(cmp)={vdd / 2} cross=1
+setplot const
+let lo = dc1.vc1 - 120u
+let hi = dc1.vc1 + 120u
+dc Vdif $&lo $&hi 1u
 meas dc vtrip when v(cmp)={vdd / 2} cross=1
 setplot const
-let vt = dc1.vtrip
+let vt = dc2.vtrip
 alter vdif dc = $&vt
 noise v(cmp) Vdif dec 20 {f_lo:.6g} {f_hi:.6g}
-setplot const
-let vn = noise2.inoise_total
+* the current plot is now the integrated noise
+let vn = inoise_total
 echo "RESULT vn=$&vn"
 echo "RESULT vtrip=$&vt"
 .endc

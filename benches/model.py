@@ -6,7 +6,8 @@ resolution; design review DR-1, DR-10, FC-4).
    $SIGNOFF_NETLIST, extracted where drawn) give the model (model/alsis_model.py) its
    parameters at each supply of SUPPLIES and each temperature of T_GRID: I_bank(u) and C_VC(u)
    (sweep), Vstack, VC_rel (release), t_comp (comparator delay on the trip's own slope), the
-   ring period, and the comparator's input noise at the trip (.noise, Sparse solver). Between
+   ring period, and the comparator's input noise at the trip (.noise, Sparse solver; at T_NOISE
+   only, the worst taken). Between
    grid temperatures the model interpolates (cubic in 1/T); T_CHECK are simulated apart and
    compared with the interpolation (interp_check_c).
 2. The die is trimmed by model/trim.py (steps 1, 2, 1', the tester's code path) on model counts
@@ -62,6 +63,8 @@ SUPPLIES = (1.62, 1.8, 1.98)
 T_GRID = (0, 9, 18, 27, 36, 45, 54, 62, 70)     # block simulations; cubic in 1/T between
 T_CHECK = (14, 50)                              # simulated apart: the interpolation's check
 T_READ = tuple(range(0, 71))                    # the reading's grid, 1 K
+T_NOISE = (0, 27, 70)                           # the comparator's noise: the range's ends and
+                                                # the trim point
 DU = 0.02                 # sweep grid in u, V (trip bench: 10 mV trapezoids read 0.022 % of the
                           # ramp time from 2.5 mV; 20 mV, about 0.09 %, 0.012 C as temperature)
 U_LO = 0.3                # sweep from here: the ramp ends at Vstack >= 0.6 V at every code
@@ -311,7 +314,7 @@ def run(env: Env, bl: Blocks, entry_only: bool) -> int:
 
     # noise at the grid temperatures, over the band a decision sees: 1/t_trip .. 1/(2 t_comp)
     nz = {(v, T): bl.noise(v, T, t.scode, 1 / die.point(v, T).t_trip(v),
-                           1 / (2 * die.point(v, T).t_comp)) for v in SUPPLIES for T in T_GRID}
+                           1 / (2 * die.point(v, T).t_comp)) for v in SUPPLIES for T in T_NOISE}
     wait_all(list(nz.values()))
     sig = {k: model.jitter_temp(f.result(), die.point(*k), k[0], cal.b) for k, f in nz.items()}
     sigma = max(sig.values())

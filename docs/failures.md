@@ -247,3 +247,25 @@ that the budget assumes; e^(27·0.094) alone is 12.6. With width steps of an oct
 counter (both the specification's), an sf die that trims above 507 counts would overflow cold.
 Fix: none yet; the margin has to come from the bank's activation at sf (pending
 `cross-cold-ratio-sf`).
+
+## Model bench
+
+**Block runs of the model stopped at points the trip bench never visits.** The model bench
+(`benches/model.py`) runs the trip bench's block simulations at 27 supply and temperature points
+a code pair, on all five processes, and some stopped on the way to the first B table
+(`make btable`, this session): the reset release at tt, 54 C, 1.8 V ("timestep too small" at
+the end of the RST edge), the small-signal loop's operating point at u = 1.64 V at ss, 9 C,
+1.62 V, codes 7 and 6 (no solution from scratch), the comparator delay run's operating point at
+fs, 9 C, 1.62 V, code 7 and at ss, 0 C, 1.62 V, code 6, then the release at tt, 50 C and at ff,
+62 C (codes 4 and 4) and the loop at u = 1.64 V at ss, 0 C (codes 4 and 4). A fallback to a
+pseudo-transient fails the run, so each stopped the bench. Fix (`benches/blocks.py`, whose
+docstring gives each figure): the transients take the DC runs' rshunt = 1e15 and itl1 = 300 for
+their operating point; the release runs at a largest step of 0.5 ns, and where its step still
+collapses at the edge the same deck runs by gear; the small-signal loop runs at itl1 = 300 and
+holds C_VC past u = VDD, where VC is below ground. Where both were run, the values agreed to
+1e-5 (VC_rel 15.4272 against 15.4273 mV; t_comp to 6 digits).
+
+**The noise runs took minutes each.** The comparator's noise run first swept INP − INN in 1 µV
+steps over ±5 mV to find the linear point: 10,001 operating points, over four minutes a run on a
+loaded machine, 27 runs a process. Fix: 100 µV steps over ±5 mV, then 1 µV steps over ±120 µV
+of that crossing (about 20 s a run), at 0, 27 and 70 C only.
