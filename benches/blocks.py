@@ -32,7 +32,10 @@ solution at the default 100 and fell back to a pseudo-transient; at 300 every po
 C_VC moves by 0.05 % at most against the points that had converged. Past u = VDD (VC below
 ground, where the ramp starts after a negative injection of about a millivolt) the loop holds
 C_VC at its value at u = VDD: at ss, 0 C, 1.62 V, codes 4 and 4, the point at u = 1.64 V found no
-solution even at itl1 = 300.
+solution even at itl1 = 300. Where the DC sweep's own first point finds no solution (ss, 0 C,
+1.62 V, codes 4 and 4, the sweep from u = 0.3 V), the deck runs again with itl1 = 300 for the
+sweep too; it is not the first choice since the sweep's solution then moves by up to 0.2 % of
+I_bank at some points (ss, 9 C, 1.62 V, codes 7 and 6, from u = 0.7 V up), against the default's.
 The transients use abstol = 1e-15 (1e-18 stops the time step at the release), reltol = 1e-5,
 chgtol = 1e-20, and the DC runs' rshunt = 1e15 with itl1 = 300 for their operating point: without
 them the operating points of these runs found no solution at some of the model bench's points and
@@ -149,7 +152,15 @@ end
 .endc
 .end
 """
-    log = spice(deck, folder, "sweep")
+    try:
+        log = spice(deck, folder, "sweep")
+    except ConversionFailed as e:
+        if "transient op" not in str(e):
+            raise
+        # the DC sweep's own first point found no solution at itl1 = 100: the same deck with
+        # itl1 = 300 for the sweep as well (see the docstring)
+        log = spice(deck.replace(f"dc Vu {u_lo}", f"option itl1=300\ndc Vu {u_lo}", 1), folder,
+                    "sweep_itl")
     vstack = results(log, "vstack")["vstack"]
     ib, cv = _table(log, "IB"), _table(log, "CV")
     if len(ib) != n + 1 or len(cv) != n + 1:
