@@ -268,4 +268,14 @@ holds C_VC past u = VDD, where VC is below ground. Where both were run, the valu
 **The noise runs took minutes each.** The comparator's noise run first swept INP − INN in 1 µV
 steps over ±5 mV to find the linear point: 10,001 operating points, over four minutes a run on a
 loaded machine, 27 runs a process. Fix: 100 µV steps over ±5 mV, then 1 µV steps over ±120 µV
-of that crossing (about 20 s a run), at 0, 27 and 70 C only.
+of that crossing, at 0, 27 and 70 C only: 7 to 39 s a run at tt (model bench, commit 22a81e5,
+beside two other model benches on 8 cores).
+
+**The ±3 °C stretch row missed at tt and ff.** The model bench reads trim_error 3.07 / 2.73 /
+3.33 °C at tt / ss / ff (`signoff sim` of `model`, commits 22a81e5 and 2defb3c). Cause: the die's
+own best B and δ already leave 2.94 / 2.53 / 2.79 °C, the exponential's curvature against an
+Arrhenius-like current (2.44 / 2.15 / 2.37 °C on the continuous 1.8 V counts) plus the supply
+residual away from 27 °C (1.11 / 1.55 / 1.40 °C: the stack code is trimmed for the least spread
+at 27 °C, and the bank's V_D moves with temperature), so the table's own error (0.12 / 0.19 /
+0.52 °C over that floor) leaves no room at tt. Not fixed: pending `trim-error-3c`, one attempt
+recorded.
