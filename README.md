@@ -63,6 +63,16 @@ all pending: trim_error and the four flow rows; faults 2 of 2; spec check 3553 s
 figure of the table below is the same as in the earlier clean-clone run of d4a48f6 (TERM=dumb,
 red on the cross configuration), compared row by row.
 
+**The run of this issue's last commit of code.** A clean clone's `.ci/run` of commit eae9ff5 on
+2026-12-24 (TERM unset, an empty HOME, CI=true, 8 cores) was green ("ci: total 5603 s", 93
+minutes): the three block configurations SIGNOFF PASS, the cross corners SIGNOFF PASS (spec check
+2979 s), and the sensor **SIGNOFF PASS**: all 16 binding items met, trim_error and the four flow
+rows among them, and faults 3 of 3 (the new `btable_typical_b` failed trim_error at 8.37 °C at
+ff; faults 639 s; spec check 4788 s). Its `docs/results_table.py` table, compared row by row by
+script with the table below, is equal in every row but two: trip_agreement (shown, the block
+runs' tolerances moved in this issue) and typical_count (the main job changed); every model,
+B table, flow and main-job figure quoted in the sections after the table is the same in it.
+
 In every bench the sensing cell, comparator and reference are their drawn layouts, extracted by
 Magic (capacitance only; the sensing cell's 2048 bank fingers merged into one instance a segment by
 `layout/merge_parallel.py`); the ring oscillator is its schematic, which is why signoff calls the
@@ -86,7 +96,7 @@ the same codes as on the extracted blocks at every corner (tt 4, 4; ss 7, 6; ff 
 | supply_current | ≤ 6.7 | uA | 2.733 (sch. 2.731) |  |  |
 | offset_sigma | ≤ 4 | mV | 1.949 (sigma of 30 samples) (sch. 2.242 (sigma of 30 samples)) |  |  |
 | comparator_icmr | ≤ 0.8 | V |  | 0.37 (sch. 0.36) |  |
-| trip_agreement | ≤ 3 | % | 0 °C: 0.002; 27 °C: 0.0371; 70 °C: 0.0741 (sch. 0 °C: 0.0243; 27 °C: 0.0095; 70 °C: 0.0297) |  |  |
+| trip_agreement | ≤ 3 | % | 0 °C: 0.0517; 27 °C: 0.0371; 70 °C: 0.0743 (run of eae9ff5; 0bd8bf5 read 0.002 / 0.0371 / 0.0741 before the block runs' tolerances moved) (sch. at b3e7a60: 0 °C: 0.0243; 27 °C: 0.0095; 70 °C: 0.0297) |  |  |
 | logic_failures | ≤ 0 | checks | 0 |  |  |
 | sense_area (stretch) | printed | um2 | 1947 |  |  |
 | comparator_area (stretch) | printed | um2 | 2184 |  |  |
@@ -116,7 +126,7 @@ the same codes as on the extracted blocks at every corner (tt 4, 4; ss 7, 6; ff 
 | ring_clk_fall (stretch) | ≤ 2 | ns | 0.442 (sch. 0.442) | 0.544 (sch. 0.544) | 0.366 (sch. 0.366) |
 | edges_missed (stretch) | ≤ 0 | edges |  | 0 |  |
 | logic_gates_failures | ≤ 0 | checks | 0 |  |  |
-| typical_count (stretch) | printed | counts | 420 (sch. 391) |  |  |
+| typical_count (stretch) | printed | counts | 76 (run of eae9ff5: the main job's conversion at 50 °C, trimmed codes; 0bd8bf5 read 420 at mid codes, 27 °C) |  |  |
 | cold_ratio (stretch) | ≤ 14 | ratio | 10.17 (sch. 10.2) | 13.12 (sch. 13.14) | 7.22 (sch. 7.231) |
 | supply_count_match (stretch) | ≤ 1 | counts | 0 (sch. 0) |  |  |
 | trip_count_match (stretch) | ≤ 1 | counts | 0 °C: 11; 27 °C: 1; 70 °C: 0 (sch. 0 °C: 11; 27 °C: 1; 70 °C: 0) |  |  |

@@ -145,7 +145,7 @@ so, over 1.62 to 1.98 V and 0 to 70 °C.
 | lowest VREF over the stack codes | ss, 0 °C, 1.62 V | 0.855 | | | V | ≥ 0.85 at ss, 0 °C, 1.62 V |
 | reference settling | block bench | 0.82 (ff) | 1.62 | 4.17 (ss) | µs | ≤ 64 (stretch) |
 | bank B = ln(I(70 °C)/I(0 °C))/70 | u = 0.8 V | 0.0631 (ff) | 0.0743 | 0.0829 (ss) | 1/K | ≤ 0.085 |
-| model against transistor trip time | tt, 1.8 V, 0 / 27 / 70 °C | | 0.002 / 0.037 / 0.074 | | % | ≤ 3 |
+| model against transistor trip time | tt, 1.8 V, 0 / 27 / 70 °C | | 0.052 / 0.037 / 0.074 (clean-clone CI of eae9ff5) | | % | ≤ 3 |
 | logic checks failed | RTL bench; gate-level netlist | | 0; 0 | | checks | 0 |
 
 **Mismatch** (transistor run, bench `mismatch`): eight dice of the kit's tt mismatch models,
@@ -365,7 +365,7 @@ What the project's pending list (`signoff/pending`) holds, in plain words:
   not known.
 - **Model against conversion count at 0 °C.** The project's own stretch row misses at tt, 0 °C:
   the model counts 4302, the conversion 4313 at fixed mid codes (11 counts against a limit of 1;
-  0.034 °C as temperature), while the trip times agree within 0.002 %. The conversion integrates
+  0.034 °C as temperature), while the trip times agree within 0.052 % (clean-clone CI of eae9ff5). The conversion integrates
   the ring's period to about 0.3 % only (ALSIS design failures, "Model and conversion counts
   differ by 16 at 0 C").
 - **VREF floor at ff.** The project's own budget VREF ≥ 0.85 V at every stack code misses at ff:

@@ -20,7 +20,7 @@ says so.
 | DR-8 asynchronous start | request flop clocked by start and held clear while busy, en_ring = request OR busy, 2-flop synchroniser, done and overflow gated by NOT request | `logic` (short start, start held past done twice in a row, start mid-conversion, start at reset release, done falling with start), on the RTL and on the synthesised netlist;; the second review's cases in "ALSIS design review: cases from the second review of the plan" | met: logic_failures 0 and logic_gates_failures 0 |
 | DR-9 stop by count with nothing counting | runner stops at 1.2·(N_settle + 8192) measured periods, classifies done/overflow/failed; the trip bench bounds its transient at twice the model's time | fault `comparator_never_trips` (a comparator that never trips ends the trip bench as a failed run: "no trip") | met: the fault run fails with "no trip" (faults check passed) |
 | DR-10 B table on its own corners | table of five processes (tt, ss, ff, sf, fs) built by `model/btable.py` from the model bench's entries; trim_error read with the corner's own entry left out; key and interpolation chosen by leave-one-out B error; CI rebuilds each entry and compares | `model` (b_error_pct, table_mismatches at tt, ss, ff), `model --entry-only` in signoff/alsis_cross.toml (sf, fs), fault `btable_typical_b` | met: leave-one-out B error −0.14 / −0.97 / −0.75 % at tt / ss / ff (≤ 4 %), every rebuilt entry equal to the committed one; the key referred to the stack code as well was scored and predicted B worse (ff −2.58 %), so the table keys on the count referred to unit width; the fault (typical B for every die) reads 6.3 / 8.4 °C at ss / ff when recomputed from those runs' counts, past the ±5 °C of trim_error |
-| DR-11 simulation cost | conversions side by side, cores/3 workers, single-thread ngspice | CI's total time in the closing note | the clean-clone CI run of b28afb1 (first cut, schematics) took 28 min on 8 cores; that of 0bd8bf5 (three blocks extracted, cross corners and mismatch added) 67 min |
+| DR-11 simulation cost | conversions side by side, cores/3 workers, single-thread ngspice | CI's total time in the closing note | the clean-clone CI run of b28afb1 (first cut, schematics) took 28 min on 8 cores; that of 0bd8bf5 (three blocks extracted, cross corners and mismatch added) 67 min; that of eae9ff5 (model bench at five processes, the flow, the main job's trim, a third fault) 93 min |
 
 ## Review of the first cut (findings FC-1 to FC-6)
 
