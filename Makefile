@@ -64,9 +64,9 @@ test: logic layout extracted
 
 # Trim step 3's B table (model/btable.csv), regenerated: the model bench at the sign-off corners
 # tt, ss, ff (signoff/alsis.toml) and the cross corners sf, fs (signoff/alsis_cross.toml, entries
-# only), then model/btable.py over the five entries. A bench ends failed when the committed table
-# is missing or differs from its rebuilt entry; its entry is written before that, so the table is
-# built from the entries whatever the benches' verdicts.
+# only), then model/btable.py over the five entries. A bench ends failed when there is no
+# committed table (and its row btable_current fails when its entry differs from the committed
+# one); its entry is written before that, so the table is built from the entries either way.
 BTABLE_SIGN  := tt ss ff
 BTABLE_CROSS := sf fs
 .PHONY: btable
