@@ -299,10 +299,9 @@ def run(env: Env, bl: Blocks, entry_only: bool) -> int:
     print(f"delta_table_c = {cal.delta:.4f}")
     print(f"b_error_pct = {100 * (cal.b / b_own - 1):.3f}")
     n27x = die.exact(1.8, 27)
-    cal_x = trimmer.Calibration(math.log(n27x) + cal.b * (27 + cal.delta), cal.b, cal.delta,
-                                cal.key)
+    cal_x = trimmer.Calibration.of(n27x, cal.b, cal.delta, cal.key)
     b_c, d_c, curvature = model.fit_b_delta([(T, die.exact(1.8, T)) for T in T_READ], n27x)
-    own_x = trimmer.Calibration(math.log(n27x) + b_c * (27 + d_c), b_c, d_c, cal.key)
+    own_x = trimmer.Calibration.of(n27x, b_c, d_c, cal.key)
     interp = max(abs(trimmer.reading(die.exact(1.8, T), cal_x) -
                      trimmer.reading(die.exact(1.8, T), own_x)) for T in T_READ)
     supply = max(abs(trimmer.reading(die.exact(v, T), cal_x) -
@@ -340,8 +339,7 @@ def run(env: Env, bl: Blocks, entry_only: bool) -> int:
     # 5. untrimmed: the typical die's codes and calibration
     tt = table.entry("tt")
     die_tt = die if (tt.wcode, tt.scode) == (t.wcode, t.scode) else Die(bl, tt.wcode, tt.scode)
-    cal_tt = trimmer.Calibration(math.log(tt.n27) + tt.b * (27 + tt.delta), tt.b, tt.delta,
-                                 float("nan"))
+    cal_tt = trimmer.Calibration.of(tt.n27, tt.b, tt.delta, float("nan"))
     untrimmed = max(abs(trimmer.reading(die_tt.count(v, T), cal_tt) - T)
                     for v in SUPPLIES for T in T_READ)
     n70 = die.count(1.8, 70)

@@ -185,12 +185,7 @@ def jitter_temp(v_n: float, p: Point, vdd: float, b: float) -> float:
     return sigma_t / (p.t_trip(vdd) * b)
 
 
-# ---- reading: count = A·exp(-B·T)
-
-def read_temp(n: float, ln_a: float, b: float) -> float:
-    """The temperature a count reads: T = (ln A - ln N)/B."""
-    return (ln_a - math.log(n)) / b
-
+# ---- B and delta of count = A·exp(-B·T) (the reading itself is model/trim.reading)
 
 def fit_b_delta(points: Sequence[tuple[float, float]], n27: float,
                 b_lo: float = 0.03, b_hi: float = 0.15) -> tuple[float, float, float]:

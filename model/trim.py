@@ -136,6 +136,11 @@ class Calibration:
     delta: float
     key: float
 
+    @classmethod
+    def of(cls, n27: float, b: float, delta: float, key: float) -> "Calibration":
+        """A from the count N27 at 27 C: ln A = ln N27 + B·(27 + delta)."""
+        return cls(math.log(n27) + b * (27 + delta), b, delta, key)
+
 
 def calibrate(n27: int, wcode: int, scode: int, table: btable.Table | None = None,
               exclude: str | None = None) -> Calibration:
@@ -143,7 +148,7 @@ def calibrate(n27: int, wcode: int, scode: int, table: btable.Table | None = Non
     27 C and 1.8 V. `exclude` takes one process's entry out (leave-one-out, design review DR-10)."""
     table = table or btable.read()
     key, b, delta = table.lookup(n27, wcode, scode, exclude=exclude)
-    return Calibration(math.log(n27) + b * (27 + delta), b, delta, key)
+    return Calibration.of(n27, b, delta, key)
 
 
 def reading(n: int, cal: Calibration) -> float:
