@@ -6,7 +6,9 @@ block's drawing script writes, with the kit's KLayout layer colours, at a width 
 Usage: $PYTHON_EXE docs/layout_png.py CELL [CELL ...]
 """
 import os
+import struct
 import sys
+import zlib
 from pathlib import Path
 
 import klayout.lay as lay
@@ -33,7 +35,20 @@ def draw(cell: str) -> Path:
     width, height = max(200, int(box.width() * scale)), max(200, int(box.height() * scale))
     out = ROOT / "docs" / f"{cell}_layout.png"
     view.save_image(str(out), width, height)
+    name_generator(out)
     return out
+
+
+def name_generator(png: Path) -> None:
+    """Writes a PNG text chunk Software = docs/layout_png.py after the header chunk, so that the
+    picture names the script that made it."""
+    data = png.read_bytes()
+    if data[:8] != b"\x89PNG\r\n\x1a\n" or data[12:16] != b"IHDR":
+        raise SystemExit(f"layout_png: {png} is not a PNG")
+    end = 8 + 8 + struct.unpack(">I", data[8:12])[0] + 4          # signature, IHDR chunk
+    body = b"tEXt" + b"Software\x00docs/layout_png.py"
+    chunk = struct.pack(">I", len(body) - 4) + body + struct.pack(">I", zlib.crc32(body))
+    png.write_bytes(data[:end] + chunk + data[end:])
 
 
 if __name__ == "__main__":

@@ -220,11 +220,13 @@ def read_stack(corner: str, path: Path, run_root: Path) -> Stack:
 
 
 def label_run(fig, label: str) -> None:
-    fig.text(0.99, 0.01, f"run: {label}", ha="right", va="bottom", fontsize=7, color="#444444")
+    fig.text(0.99, 0.01, f"docs/plots.py, run: {label}", ha="right", va="bottom", fontsize=7,
+             color="#444444")
 
 
 def save(fig, path: Path) -> None:
-    fig.savefig(path, dpi=DPI, metadata={"Software": None}, pil_kwargs={"optimize": True})
+    fig.savefig(path, dpi=DPI, metadata={"Software": "docs/plots.py"},
+                pil_kwargs={"optimize": True})
     plt.close(fig)
 
 
