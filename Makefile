@@ -79,10 +79,10 @@ btable: logic layout extracted
 	python3 model/btable.py $(foreach c,$(BTABLE_SIGN) $(BTABLE_CROSS),build/btable/$(c)/spec/model/$(c)/btable_entry.csv) > build/btable/btable.csv
 	mv build/btable/btable.csv model/btable.csv
 
-# The committed layout pictures (docs/CELL_layout.png), drawn from the GDS by docs/layout_png.py.
+# The committed layout pictures (doc/CELL_layout.png), drawn from the GDS by doc/layout_png.py.
 PYTHON_EXE ?= python3
 plots: layout
-	$(PYTHON_EXE) docs/layout_png.py $(DRAWN)
+	$(PYTHON_EXE) doc/layout_png.py $(DRAWN)
 
 clean:
 	rm -rf build

@@ -1,9 +1,9 @@
-"""Generates the layout pictures of the datasheet: docs/CELL_layout.png from build/layout/CELL.gds.
+"""Generates the layout pictures of the datasheet: doc/CELL_layout.png from build/layout/CELL.gds.
 
-Generator of the committed PNGs docs/alsis_sense_layout.png, docs/alsis_comp_layout.png and
-docs/alsis_ref_layout.png (run after `make layout`; `make plots` calls it). Draws the GDS that the
+Generator of the committed PNGs doc/alsis_sense_layout.png, doc/alsis_comp_layout.png and
+doc/alsis_ref_layout.png (run after `make layout`; `make plots` calls it). Draws the GDS that the
 block's drawing script writes, with the kit's KLayout layer colours, at a width of 800 pixels.
-Usage: $PYTHON_EXE docs/layout_png.py CELL [CELL ...]
+Usage: $PYTHON_EXE doc/layout_png.py CELL [CELL ...]
 """
 import os
 import struct
@@ -33,20 +33,20 @@ def draw(cell: str) -> Path:
     # the picture takes the cell's own aspect, its longer side 800 pixels
     scale = 800 / max(box.width(), box.height())
     width, height = max(200, int(box.width() * scale)), max(200, int(box.height() * scale))
-    out = ROOT / "docs" / f"{cell}_layout.png"
+    out = ROOT / "doc" / f"{cell}_layout.png"
     view.save_image(str(out), width, height)
     name_generator(out)
     return out
 
 
 def name_generator(png: Path) -> None:
-    """Writes a PNG text chunk Software = docs/layout_png.py after the header chunk, so that the
+    """Writes a PNG text chunk Software = doc/layout_png.py after the header chunk, so that the
     picture names the script that made it."""
     data = png.read_bytes()
     if data[:8] != b"\x89PNG\r\n\x1a\n" or data[12:16] != b"IHDR":
         raise SystemExit(f"layout_png: {png} is not a PNG")
     end = 8 + 8 + struct.unpack(">I", data[8:12])[0] + 4          # signature, IHDR chunk
-    body = b"tEXt" + b"Software\x00docs/layout_png.py"
+    body = b"tEXt" + b"Software\x00doc/layout_png.py"
     chunk = struct.pack(">I", len(body) - 4) + body + struct.pack(">I", zlib.crc32(body))
     png.write_bytes(data[:end] + chunk + data[end:])
 

@@ -1,21 +1,21 @@
 """Generates the datasheet's three model plots from the model bench's files of a run.
 
 Generator of the committed PNGs (never edit them by hand; rerun this script):
-  docs/count_vs_temp.png          count against temperature, 0..70 C, log scale, one curve per
+  doc/count_vs_temp.png          count against temperature, 0..70 C, log scale, one curve per
                                   corner (tt, ss, ff) and supply (1.62, 1.8, 1.98 V): the
                                   `count` column of model_curves.csv (the counter's reading of
                                   the model's count at the trimmed codes)
-  docs/error_vs_temp.png          error after the one-point trim (`error_c`: reading minus
+  doc/error_vs_temp.png          error after the one-point trim (`error_c`: reading minus
                                   temperature, without the noise term) against temperature, per
                                   corner and supply, with the specification's +-5 C limit and
                                   the +-3 C stretch drawn
-  docs/supply_slope_vs_scode.png  the count's net supply slope at 27 C (%/V, from 1.62 to
+  doc/supply_slope_vs_scode.png  the count's net supply slope at 27 C (%/V, from 1.62 to
                                   1.98 V) against stack code 0..7 per corner, from
                                   stack_curve.csv, zero marked, and each corner's trimmed stack
                                   code marked
 
 Usage:
-    python3 docs/plots.py RUN_FOLDER [RUN_FOLDER ...] --run "LABEL" [--corners tt,ss,ff]
+    python3 doc/plots.py RUN_FOLDER [RUN_FOLDER ...] --run "LABEL" [--corners tt,ss,ff]
                           [--out DIR]
 
 Each RUN_FOLDER is a signoff run or sim folder (the folder given to `signoff run ... --out` or
@@ -220,12 +220,12 @@ def read_stack(corner: str, path: Path, run_root: Path) -> Stack:
 
 
 def label_run(fig, label: str) -> None:
-    fig.text(0.99, 0.01, f"docs/plots.py, run: {label}", ha="right", va="bottom", fontsize=7,
+    fig.text(0.99, 0.01, f"doc/plots.py, run: {label}", ha="right", va="bottom", fontsize=7,
              color="#444444")
 
 
 def save(fig, path: Path) -> None:
-    fig.savefig(path, dpi=DPI, metadata={"Software": "docs/plots.py"},
+    fig.savefig(path, dpi=DPI, metadata={"Software": "doc/plots.py"},
                 pil_kwargs={"optimize": True})
     plt.close(fig)
 
@@ -331,7 +331,7 @@ def main(argv: list[str]) -> int:
                     help="the run that made the data: commit and date")
     ap.add_argument("--corners", default="tt,ss,ff",
                     help="corners that must have both files (default tt,ss,ff)")
-    ap.add_argument("--out", type=Path, default=ROOT / "docs", help="where the PNGs go")
+    ap.add_argument("--out", type=Path, default=ROOT / "doc", help="where the PNGs go")
     a = ap.parse_args(argv)
     if not a.run.strip():
         print("plots: --run needs the run's label (commit and date)", file=sys.stderr)

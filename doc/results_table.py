@@ -1,7 +1,7 @@
 """Writes the README's results table from a sign-off run's values (spec/values.csv) and the
 configuration's rows (signoff/alsis.toml and the files it includes).
 
-    python3 docs/results_table.py build/signoff/alsis/spec/values.csv [SCHEMATIC.csv] > table.md
+    python3 doc/results_table.py build/signoff/alsis/spec/values.csv [SCHEMATIC.csv] > table.md
 
 One line per row of the configuration that the run measured, in the configuration's order:
 limit, unit, and the value at each corner (a range where a corner has several points; the trip

@@ -16,7 +16,7 @@ drawn (`layout/`, Magic with the kit's device generators) and simulated extracte
 A model of errors and noise, fed by block simulations of the extracted blocks, trims each corner's
 die as the tester does and gives the reading's error after the one-point trim, with step 3's B
 table (`model/btable.csv`) judged leave-one-out; the conversion logic is hardened by
-OpenROAD-flow-scripts; `docs/datasheet.md` is the datasheet. The ring oscillator and the core as
+OpenROAD-flow-scripts; `doc/datasheet.md` is the datasheet. The ring oscillator and the core as
 a whole are not drawn yet (`signoff/pending`).
 
 ## Block diagram
@@ -68,7 +68,7 @@ red on the cross configuration), compared row by row.
 minutes): the three block configurations SIGNOFF PASS, the cross corners SIGNOFF PASS (spec check
 2979 s), and the sensor **SIGNOFF PASS**: all 16 binding items met, trim_error and the four flow
 rows among them, and faults 3 of 3 (the new `btable_typical_b` failed trim_error at 8.37 °C at
-ff; faults 639 s; spec check 4788 s). Its `docs/results_table.py` table, compared row by row by
+ff; faults 639 s; spec check 4788 s). Its `doc/results_table.py` table, compared row by row by
 script with the table below, is equal in every row but two: trip_agreement (shown, the block
 runs' tolerances moved in this issue) and typical_count (the main job changed); every model,
 B table, flow and main-job figure quoted in the sections after the table is the same in it.
@@ -81,7 +81,7 @@ blocks (`signoff sim signoff/alsis.toml BENCH --corner C --schematic`): the conv
 tt, ss and ff, supply and trip at tt, run at commit b3e7a60 on 2026-12-24 (benches and cells as
 in 0bd8bf5); the block benches and the typical conversion, run at d4a48f6 (cells and block decks
 unchanged since, by `git diff`). The mismatch and edges benches were not rerun on the schematics,
-so those cells show one figure. The table is written by `docs/results_table.py` from the runs'
+so those cells show one figure. The table is written by `doc/results_table.py` from the runs'
 `values.csv` (generated). Rows marked stretch are the project's own budgets; they gate nothing.
 The conversion rows hold at 1.62, 1.8 and 1.98 V by 0, 27 and 70 °C after the trim at 27 °C
 (where two points read the same count, the run lists it once). On the schematics the trim picks
@@ -229,7 +229,7 @@ ngspice, Icarus Verilog, Verilator, Yosys, OpenROAD with OpenROAD-flow-scripts, 
 and KLayout; `.ci/run` installs what else it uses and calls `make test`. The last line of each
 `signoff run` decides: only SIGNOFF PASS is signed off; SIGNOFF OPEN means everything that failed
 stands in `signoff/pending` with its reason. `make btable` rebuilds the B table, `make flow` runs
-the logic's flow alone, and `make plots` redraws the layout pictures in `docs/` from the GDS.
+the logic's flow alone, and `make plots` redraws the layout pictures in `doc/` from the GDS.
 
 ## More results
 
@@ -256,13 +256,13 @@ only 4 % under the counter's 8191, so an sf die that trims above 507 counts woul
 `cross-cold-ratio-sf`; ALSIS design failures, "Cross corners"). The first cut's widest code read
 927 counts at sf and its narrowest 228 at fs.
 
-**The drawn blocks** (the pictures are generated from each block's GDS by `docs/layout_png.py`, `make plots`):
+**The drawn blocks** (the pictures are generated from each block's GDS by `doc/layout_png.py`, `make plots`):
 
 | block | area (µm²) | layout |
 |---|---|---|
-| alsis_sense (bank of 2048 fingers in 34 rows, 0.8 pF MIM over the upper rows) | 1947 | `docs/alsis_sense_layout.png` |
-| alsis_comp (pair and mirror ABBA with dummies, NB row D M6A M8 M6B D) | 2184 | `docs/alsis_comp_layout.png` |
-| alsis_ref (70 sink units in a mirrored double column around XNC, XD in its own p-well over deep n-well) | 3114 | `docs/alsis_ref_layout.png` |
+| alsis_sense (bank of 2048 fingers in 34 rows, 0.8 pF MIM over the upper rows) | 1947 | `doc/alsis_sense_layout.png` |
+| alsis_comp (pair and mirror ABBA with dummies, NB row D M6A M8 M6B D) | 2184 | `doc/alsis_comp_layout.png` |
+| alsis_ref (70 sink units in a mirrored double column around XNC, XD in its own p-well over deep n-well) | 3114 | `doc/alsis_ref_layout.png` |
 
 **Supply current.** `supply` takes it in two runs from reset release to done at tt, 27 °C,
 1.8 V, trimmed codes: the analog core in a co-simulated conversion (2.539 µA) and the logic as kit
@@ -335,4 +335,4 @@ now crosses between codes 6 and 7.
 | `benches/` | ngspice decks and command benches; `convlib.py` is the shared conversion runner, `blocks.py` the block simulations the model is fed by |
 | `signoff/` | `alsis.toml` (the sensor's configuration), `alsis_cross.toml` (the cross corners), `alsis_sense.toml`, `alsis_comp.toml`, `alsis_ref.toml` (each drawn block's own sign-off), the locked limits, block parts, `pending` |
 | `tests/faults/` | deliberate test bugs, applied by the sign-off run to a copy of the project |
-| `docs/` | `datasheet.md`, `plots.py` (the datasheet's curves, from a run's model bench files), `failures.md` (design failures, cause and fix), `review.md` (the design review's findings and what shows each handled), `design_review.rst` (cases of the second review that held), `results_table.py` (writes the results table from a run), `layout_png.py` and the layout pictures it generates |
+| `doc/` | `datasheet.md`, `plots.py` (the datasheet's curves, from a run's model bench files), `failures.md` (design failures, cause and fix), `review.md` (the design review's findings and what shows each handled), `design_review.rst` (cases of the second review that held), `results_table.py` (writes the results table from a run), `layout_png.py` and the layout pictures it generates |
