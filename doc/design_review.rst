@@ -1,32 +1,308 @@
-ALSIS design review: cases from the second review of the plan
-=============================================================
+ALSIS design review
+===================
 
-Cases found by reading the plan (architecture, Logic and sequence) and the specification that
-held for the plan as written. Each names the change that handles it and the test that shows it.
-The project's review table of findings DR-0 to DR-11 stands in "ALSIS review table".
+severity: BR and LR as graded in the design review of the ALSIS plan (serious, moderate) or by the kind it names; DR, FC and the second review's cases by what the case would fail: serious a binding row of the specification, moderate a project budget or a mode, minor style and documents.
 
-1. A start held past done made the next start do nothing
---------------------------------------------------------
+.. list-table::
+   :header-rows: 1
+   :widths: 12 25 8 24 31
 
-The plan's state machine armed a new request only after it had seen start low on a clock edge.
-The ring stops at done, so a start that falls after done is never seen low; the next rising
-start wakes the ring, but the state machine still waits for a low, no conversion runs and done
-stays high over the old count.
-
-Handled in the logic (rtl/alsis_ctrl.sv): the request flop is clocked by start itself and held
-clear while busy, so only a rising start after busy falls sets it, with no clock and no
-"seen low" state. The logic bench (python3 benches/logic.py, checks in rtl/alsis_ctrl_tb.sv)
-runs two conversions in a row with start held past done each time and checks that the second
-one runs and that start held high does not restart a conversion.
-
-2. Done stayed high for several ring periods after a new start
---------------------------------------------------------------
-
-In the plan, done was cleared by the state machine only after the request had woken the ring
-and passed two synchroniser flops, several microseconds at the slowest ring. A host polling
-done just after a start found it high and read the previous count as the new result.
-
-Handled in the logic: done and overflow are gated with NOT request, so both fall with the rising
-start before any clock edge, and their flops are cleared on the edge that sets busy, before the
-request clears. The logic bench checks that done and overflow fall with start before any clock
-edge, and that a start that stays low leaves done high.
+   * - finding
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered by
+   * - DR-0 fixed Vstack cancels nothing
+     - with Vstack fixed the bank's V_DS at the trip is Vstack whatever VDD is, so the bank's and
+       the ring's supply slopes add and no stack code cancels them: supply_error fails.
+     - serious
+     - reference whose sink current rises with VDD; the stack code selects Vstack′ against the law
+       x + S_f·V_D·(1 − x).
+     - ``ref_vstack`` (Vstack′ per code), ``conversion`` (supply_error). Clean-clone CI of eae9ff5:
+       supply_error 0.5475 / 0.6093 / 0.5959 °C at tt / ss / ff (≤ 2.5). Clean-clone CI of
+       0bd8bf5: the stack code moves the count's net supply slope through zero at tt, ss, ff, and
+       at sf, fs (``cross``).
+   * - DR-1 error budget after trim did not close
+     - a die trimmed at 256 counts has 7..13 counts at 70 °C, 1.2..1.8 °C a count; with the fit
+       through the trim point the worst sum reached −5.6..−6.5 °C: trim_error fails.
+     - serious
+     - count rounds (reset released on a falling CLK edge); step 3 takes B and δ from the B table,
+       A from the measured count, ln A = ln N27 + B·(27 + δ); the table's B and δ minimise each
+       die's total error.
+     - ``logic`` (counting rule); ``model`` (each error term, tt, ss, ff). Clean-clone CI of
+       eae9ff5, same as ``signoff sim`` of ``model`` at 22a81e5 (tt, ff) and 2defb3c (ss): trim_error
+       3.07 / 2.73 / 3.33 °C (≤ 5); curvature 2.44 / 2.15 / 2.37, interpolation 0.61 / 0.31 /
+       0.44, supply 1.11 / 1.55 / 1.40, quantisation 0.27 / 0.44 / 0.17, noise (3 σ) 0.011 /
+       0.010 / 0.012 °C. Stretch trim_error_3c misses at tt and ff (pending ``trim-error-3c``).
+   * - DR-2 synchroniser counts the model did not see
+     - counting until the synchronised cmp rises adds about 2 counts, +20 % at 70 °C, about 2 °C
+       cold with the curvature's sign: added to trim_error.
+     - serious
+     - counter enable passes through the same two flops as cmp; the model counts as the RTL does.
+     - ``logic`` (counting rule) and fault ``counter_enable_undelayed`` (fails logic_failures);
+       ``trip`` (trip_count_match); ``conversion`` (model_conversion_match, ≤ 0.5 °C; no run
+       states its figure). Clean-clone CI of eae9ff5: logic_failures 0, faults 3 of 3;
+       trip_count_match 11 / 1 / 0 counts at 0 / 27 / 70 °C (stretch, ≤ 1), open at 0 °C: the
+       ring's period integrated to about 0.3 % (pending ``trip-count-match-0C``; ALSIS design
+       failures, "Model and conversion counts differ by 16 at 0 C").
+   * - DR-3 model's C was the MIM alone
+     - VC also carries the bank's drain junctions and overlap and the comparator's gate, 7..35 %
+       of the MIM and nonlinear, so the modelled trip time is short: trip_agreement fails.
+     - serious
+     - model integrates C_VC(u)/I_bank(u), C_VC swept on the sensing cell loaded by the
+       comparator; idle segments cut from VC.
+     - ``trip`` (trip_agreement at 0, 27, 70 °C); ``sense_cvc`` (sense_idle_load, ≤ 10 %).
+       Clean-clone CI of eae9ff5: trip_agreement 0.0517 / 0.0371 / 0.0743 % at 0 / 27 / 70 °C
+       (≤ 3); sense_idle_load 6.248 / 5.595 / 7.247 % at tt / ss / ff.
+   * - DR-4 overflow margin at ss, 0 °C, 1.62 V overstated
+     - the cold ratio is e^(29.7·B), not the tangent estimate; with the ring's cold speed-up,
+       supply residual and latency a die trimmed near 512 reaches about 8100 of 8191: no_overflow
+       fails.
+     - serious
+     - cold ratio N(0 °C, 1.62 V)/N(27 °C, 1.8 V) budgeted ≤ 14, B ≤ 0.085 /K at ss.
+     - ``conversion`` (cold_ratio, no_overflow, every corner). Clean-clone CI of eae9ff5:
+       cold_ratio 10.17 / 13.12 / 7.22 at tt / ss / ff (≤ 14), no overflow. ``cross`` at sf
+       (``signoff sim``, b3e7a60): 16.16, 7868 counts, no overflow (pending
+       ``cross-cold-ratio-sf``).
+   * - DR-5 ring supply slope underrated
+     - a long-channel ring has S_f of 1..2 /V, not 0.5 /V, so Vstack′ must reach 0.4..1.0 V/V:
+       supply_error fails.
+     - serious
+     - nfet-limited ring, short-L bank, sink near-exponential in VDD; S_f and V_D measured before
+       the reference was sized.
+     - ``ring_f`` (S_f), ``sense_ibank`` (V_D), ``ref_vstack`` (Vstack′ per code) at tt, ss, ff.
+       Clean-clone CI of eae9ff5: ring_sf 1.151 / 1.557 / 0.925 /V, sense_vd 0.458 / 0.543 /
+       0.412 V; compensated by the stack code (DR-0).
+   * - DR-6 slow ring edges clocked the cells
+     - 20..200 ns edges make each flop's clock inverter crowbar (about 20 µA for 30 flops at
+       1 MHz), hidden by d_cosim's ideal edges: supply_current fails.
+     - serious
+     - edge-restoring output stage in alsis_ring.
+     - ``edges`` (ss, 0 °C, 1.62 V: the ring's CLK loaded by the flops' clock pins, replayed into
+       the logic as kit cells, every edge counted); ``ring_f`` (CLK edges, every corner);
+       ``supply``. Clean-clone CI of eae9ff5: edges_missed 0; ring_clk_rise 0.678 / 0.962 /
+       0.575 ns, ring_clk_fall 0.442 / 0.544 / 0.366 ns (≤ 2). First cut, clean-clone CI of
+       b28afb1: 1.70 ns rise, 1.61 ns fall at the flops' pins, 20 edges of 20. No bench clocks
+       the kit-cell logic from the ring in one run (ALSIS design failures, "Gate-level logic did
+       not convert in SPICE").
+   * - DR-7 ring and logic current
+     - 9 stages at 5 MHz draw about 5.7 µA, plus 0.42 µA/MHz of flops: supply_current fails.
+     - serious
+     - ring at 0.3..1 MHz, stages sized.
+     - ``supply`` (analog core in a conversion plus the logic as kit cells at the ring's period);
+       each block bench's current. Clean-clone CI of eae9ff5: supply_current 2.733 µA at tt
+       (≤ 6.7); ring_idd 1.742 µA; ring_f_mhz 0.519 / 0.349 / 0.689. Clean-clone CI of 0bd8bf5:
+       core 2.539 µA, logic 0.195 µA.
+   * - DR-8 asynchronous start with no synchroniser
+     - a start shorter than the ring's wake-up, or released near a CLK edge, drops en_ring or
+       leaves it metastable: no done, or a ring that never stops.
+     - moderate
+     - request flop clocked by start and held clear while busy; en_ring = request OR busy; 2-flop
+       synchroniser; done and overflow gated by NOT request.
+     - ``logic`` (short start, start held past done twice in a row, start mid-conversion, start at
+       reset release, done falling with start), RTL and synthesised netlist. Clean-clone CI of
+       eae9ff5: logic_failures 0, logic_gates_failures 0. ``flow`` (``signoff sim``, 9f3b5aa):
+       flow_routed_failures 0 of 609.
+   * - DR-9 stop by count unbounded when nothing counts
+     - a dead ring or a missed start never reaches done; a fixed tstop cuts an ss, 0 °C
+       conversion early, and a runner reading the count at the end reports a plausible count.
+     - moderate
+     - runner measures the ring period, stops at 1.2·(N_settle + 8192) periods, classifies done,
+       overflow or failed; a failed run exits non-zero with no figure; the trip transient is
+       bounded at twice the model's trip time.
+     - fault ``comparator_never_trips`` (``trip`` at tt, 70 °C, schematic: must end "no trip").
+       Clean-clone CI of eae9ff5: faults 3 of 3.
+   * - DR-10 B table judged on its own corners
+     - trim_error at tt, ss, ff reads table points exactly, so interpolation is never exercised;
+       a stack-code step shifts ln N27 by 0.1..0.2 and maps a die to a wrong B.
+     - serious
+     - table of tt, ss, ff, sf, fs built from the model bench's entries; trim_error read with the
+       corner's own entry left out; CI rebuilds each entry and compares. Keyed on the count
+       referred to unit width only: referred to the stack code too, it predicted B worse (ff
+       −2.58 % against −0.74 %).
+     - ``model`` (btable_b_error, btable_current, tt, ss, ff); ``model --entry-only`` in
+       ``signoff/alsis_cross.toml`` (sf, fs); fault ``btable_typical_b``. Clean-clone CI of
+       eae9ff5: B error −0.14 / −0.97 / −0.75 % (±4), btable_current 0; the fault failed
+       trim_error at 8.37 °C at ff.
+   * - DR-11 simulation cost
+     - about 80,000 ring cycles over three corners for the conversion bench, one after another,
+       near CI's 120 minutes.
+     - moderate
+     - conversions side by side, workers ≤ cores/3, one single-thread ngspice each.
+     - CI's total time. Clean-clone CI on 8 cores: b28afb1 (first cut, schematics) 28 min;
+       0bd8bf5 (three blocks extracted, cross corners, mismatch) 67 min; eae9ff5 (model at five
+       processes, flow, main job's trim, third fault) 93 min. Continued in LR-3 and BR-8.
+   * - second review, case 1: start held past done
+     - a state machine that arms on start seen low never sees a start falling after done (ring
+       stopped): the next start wakes the ring, no conversion runs, done stays high over the old
+       count.
+     - moderate
+     - request flop clocked by start and held clear while busy: only a rising start after busy
+       falls sets it, with no "seen low" state.
+     - ``logic``: two conversions in a row with start held past done, the second runs; start held
+       high does not restart. Clean-clone CI of eae9ff5: logic_failures 0, logic_gates_failures 0.
+   * - second review, case 2: done high after a new start
+     - done cleared only after the request passed two synchroniser flops, microseconds at the
+       slowest ring: a host polling done just after start reads the old count as new.
+     - moderate
+     - done and overflow gated with NOT request, so both fall with start before any clock edge;
+       their flops cleared on the edge that sets busy.
+     - ``logic``: done and overflow fall with start before any clock edge; a start that stays low
+       leaves done high. Same run as case 1.
+   * - FC-1 logic bench hangs with TERM unset or dumb
+     - a clean clone's ``.ci/run`` with TERM=dumb ended SIGNOFF FAIL: the logic bench and its fault
+       timed out (Yosys under a long TMPDIR, abc never returns).
+     - serious
+     - every Yosys call gets a short TMPDIR of its own under /tmp (``benches/logic.py``,
+       ``rtl/logic.mk``), removed after the run.
+     - ``.ci/run`` on a clean clone, TERM unset, dumb, xterm. TERM unset: green at 0bd8bf5
+       (67 min) and eae9ff5 (93 min). TERM=dumb, d4a48f6: logic bench and its fault passed (red on
+       the cross configuration only, mended since). Clean clone of b3e7a60: ``make logic`` and
+       ``signoff sim`` of ``logic`` passed with TERM unset, dumb and xterm (610 and 609 checks,
+       0 failures). No whole ``.ci/run`` with TERM=xterm.
+   * - FC-2 comparator wakes with a full-swing glitch
+     - at tt, 27 °C, 1.8 V, CMP reaches 1.80 V about 1 µs after EN rises (X parked one Vgs below
+       VDD, M5 off); the logic masks it, a slower corner or shorter settle would not.
+     - moderate
+     - X held at VSS while disabled (XM13; M5 fully on at wake); INP branch cut by its own switch
+       XM16; second-stage sink switched apart (XM9).
+     - ``comp_wake`` (CMP's highest level from EN rise to reset release, every corner),
+       ``comp_current``. Clean-clone CI of eae9ff5, comparator drawn and extracted: comp_wake
+       0.02909 / 0.08814 / 0.1061 % of VDD at tt / ss / ff (≤ 10); the first cut read 100.5 /
+       100.9 / 99.7 % on the same bench.
+   * - FC-3 reference sink ratios as ``m`` copies
+     - XNC and XK0..XK7 shared one mismatch draw, so no run sampled the ratio error that sets
+       Vstack′ and the stack code's step.
+     - moderate
+     - one instance per sink unit (70 units), drawn as a common-centroid double column with
+       dummies.
+     - ``mismatch`` (eight tt_mm dice, each trimmed at 27 °C), ``ref_vstack``. Clean-clone CI of
+       eae9ff5: trimmed counts 312..483 (width 4, stack 4..5), supply error 0.4814..0.6327 °C
+       (≤ 2.5).
+   * - FC-4 headline error unmeasured
+     - the first cut's counts leave ±2.0..2.4 °C of curvature, a floor of the exponential fit,
+       and quantisation with supply residual add about 0.9 °C at ss: unless B is predicted within
+       about ±4 %, trim_error fails.
+     - serious
+     - model bench printing each error term; the B table's key chosen by leave-one-out B error.
+     - ``model`` at tt, ss, ff, each corner's own entry left out. Clean-clone CI of eae9ff5:
+       trim_error 3.07 / 2.73 / 3.33 °C (≤ 5); the die's own best B and δ leave 2.94 / 2.53 /
+       2.79 °C.
+   * - FC-5 "the lead" in configuration comments
+     - comments said "a copy of the lead's lock" and "the lead includes this part file".
+     - minor
+     - comments say what each file is and what includes it.
+     - no run: a text search of ``cells/``, ``benches/``, ``signoff/`` and ``dev/`` finds no "the
+       lead".
+   * - FC-6 trim ranges short of the cross corners
+     - at sf the widest width code read 927 counts, out of 256..512, and its 0 °C conversion would
+       overflow; at fs the narrowest read 228 and the top stack code left +7 %/V.
+     - moderate
+     - width code 0..10 on a two-device unit with a 0.8 pF MIM; stack span moved up one ratio step
+       (3..17 units over 2).
+     - ``cross`` in ``signoff/alsis_cross.toml`` at sf and fs (binding there:
+       cross_trimmed_count). ``signoff sim`` at sf (b3e7a60) and clean-clone CI of 0bd8bf5, same
+       figures: fs width 0, stack 7, 364 counts, supply error 0.598 °C, 2237 counts at 0 °C,
+       1.62 V; sf width 9, stack 3, 487 counts, supply error 0.379 °C, 7868 counts at 0 °C,
+       1.62 V, no overflow, cold ratio 16.16 past DR-4's 14 (pending ``cross-cold-ratio-sf``).
+       Clean-clone CI of eae9ff5: cross corners SIGNOFF PASS.
+   * - BR-1 VREF above the comparator's range
+     - a weak-inversion stack diode keeps Vstack near 0.2..0.25 V, VREF about 1.40 V at 1.62 V:
+       the pair has no V_DS and the decision falls to the inverter.
+     - serious
+     - top of the common-mode range budgeted (VDD − Vstack,min + 50 mV inside it at every corner,
+       0 and 70 °C, both supply ends); pair V_DS ≥ 0.1 V at the trip.
+     - not built yet: ``icmr``'s upper limit at those points; V_DS at the trip in
+       ``conversion``.
+   * - BR-2 PTAT the wrong target for Vstack′
+     - V_D/T runs 1.45 to 1.70 mV/K over 0..70 °C, so a PTAT Vstack′ leaves 0.65 °C at 70 °C; a
+       weak-inversion diode over a subthreshold sink gives a Vstack′ constant in T that the stack
+       code no longer moves.
+     - serious
+     - target the law x + S_f·V_D·(1 − x) from S_f(T), V_D(T) benched at 0, 27, 70 °C and tt, ss,
+       ff, within 0.02 V/V; the stack code acts on what sets Vstack′ in the chosen regime.
+     - not built yet: ``ref_vstack`` printing Vstack′ per code at 0, 27, 70 °C beside the law's
+       need; supply error at 0 and 70 °C with the 27 °C codes.
+   * - BR-3 hub–site supply difference
+     - with the ring at the hub, 10 mV between hub and site costs 0.15..0.19 °C after trim: 30 mV
+       of array-driven drop at a far site reads 0.5 °C low.
+     - serious
+     - one sensor supply pair, star-routed to hub and sites, carrying only the sensor's current;
+       ≤ 5 mV budgeted, carried in the model as S_f·δ.
+     - not built yet: a four-site deck with one site's supply offset by ±20 mV, count shift within
+       10 % of the model's.
+   * - BR-4 ±1.5 °C Arrhenius read-out does not close
+     - a die with 14 counts at 70 °C sums 1.79 °C of curvature, quantisation, supply,
+       interpolation and noise before any error in E; each 1 % of E adds 0.49 °C.
+     - serious
+     - the mode's row at ±2.0 °C with its own budget (supply residual ≤ 0.3 °C, E within ±0.5 %
+       leave-one-out); a half-period bit toward ±1.5 °C.
+     - not built yet: ``model`` printing every Arrhenius term per corner.
+   * - BR-5 idle bank leaks
+     - idle, VC = 0 and the bank sees u = VDD: about 70 nA at tt, 70 °C, code 4, 3.5× the 20 nA
+       budget per idle site.
+     - moderate
+     - logic parks seg at code 0 outside a conversion.
+     - not built yet (seg follows wcode at all times): idle current from a transient at tt,
+       70 °C, parked and at code 4.
+   * - BR-6 site latched at every start edge
+     - a start with site = 2 while site 1 converts is ignored but latched: seg and the stack code
+       switch mid-ramp and the hub waits on site 2's CMP until overflow.
+     - moderate
+     - site loaded when a request is accepted from idle, held with count_site until the next
+       accepted start.
+     - not built yet: ``logic`` cases of a start with another site during a conversion, at done
+       and at rst_n release.
+   * - BR-7 eight stack codes too coarse
+     - 8 codes over 0.34 to 0.75..0.86 V/V leave 0.47..0.56 °C at 27 °C, over the 0.3 °C budget.
+     - moderate
+     - scode[3:0] and a matching select bus.
+     - not built yet (scode[2:0]): supply error at 27 °C ≤ 0.3 °C at tt, ss, ff; ``logic``
+       decoding all 16 codes.
+   * - BR-8 CI time on 2 cores
+     - 240 CPU-minutes on 2 cores is 120 min with both busy throughout, the limit itself, and
+       one-core stages (flow, DRC, extraction) add to it.
+     - moderate
+     - ≤ 160 CPU-minutes in all, ≤ 15 min of one-core stages, workers from the CPU affinity with
+       at least one.
+     - in progress: CPU and wall time printed by ``.ci/run`` on 8 cores; a clean-clone run on two
+       cores (taskset) at the next review.
+   * - LR-1 two faults missing
+     - no layout fault and no circuit fault that moves a model figure, neither in
+       ``signoff/pending``; the dead comparator runs on the schematic only.
+     - reliability
+     - a slip in a drawing script caught by that block's configuration; a sizing slip in a drawn
+       block's schematic and script alike, remade by the fault's build, caught by a binding model
+       row.
+     - in progress: faults 5 of 5 in a clean-clone CI.
+   * - LR-2 house style
+     - cells and RTL open with summaries of ports and sequence; comments cite the plan and its
+       review; reasons run to paragraphs; the README and a configuration speak of "this issue".
+     - style
+     - short lower-case labels, short reasons beside devices, design arguments in the datasheet,
+       no references to the plan, its review or issues.
+     - not built yet: a reading of cells, RTL, configurations and documents; no run covers it.
+   * - LR-3 CI takes 93 of 120 minutes
+     - the clean-clone CI of eae9ff5 took 93 min on 8 cores (the first cut 28); each next block
+       and mode adds to it, and on 2 cores it could not land.
+     - budgets
+     - as BR-8.
+     - in progress: as BR-8.
+   * - LR-4 energy and idle current computed
+     - the datasheet's energies at 0 and 70 °C multiply the 27 °C current by the conversion time;
+       no run measures the idle current, near 70 nA at 70 °C (BR-5).
+     - budgets
+     - ``supply`` at 0 and 70 °C (a make target if long); idle current from a transient.
+     - not built yet: ``supply`` at 0 and 70 °C; idle current from a transient.
+   * - LR-5 configurations CI never runs
+     - ``dev_comp``, ``dev_ring_logic``, ``dev_sense_layout`` and ``dev_sense_ref`` stood in
+       ``signoff/``, which CI runs whole, and ``make test`` never ran them.
+     - sign-off
+     - moved to ``dev/``, outside the sign-off (done).
+     - in progress: a clean-clone CI running every configuration left in ``signoff/``.
+   * - LR-6 review table split
+     - the review's result stood in two documents, one with no severity, one with two cases in
+       prose.
+     - documents
+     - this table, one row a finding.
+     - in progress: this table; no run.
