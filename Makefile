@@ -1,6 +1,6 @@
 # ALSIS: leakage-current temperature sensor hard macro on SKY130.
 #   make convert   the main job: a typical die trimmed at 27 C, one conversion at 50 C read in C
-#   make test      the sign-off run of every row, then the pending list
+#   make test      the sign-off run of every configuration in signoff/
 #   make logic     the logic's co-simulation model and gate-level SPICE netlist (build/logic)
 #   make flow      the logic hardened by OpenROAD-flow-scripts and its checks (build/flow)
 SHELL := /bin/bash
@@ -35,31 +35,32 @@ include rtl/logic.mk
 flow:
 	python3 benches/flow.py
 
-include layout/sense.mk
+include layout/merged.mk
 
-# The project's own extracted netlists (`signoff help drawn`, extracted = "path"): the sensing
-# cell's 2048 bank fingers merged into one instance per segment (layout/sense.mk).
+# The project's own extracted netlists (`signoff help drawn`, extracted = "path"; layout/merged.mk).
 .PHONY: extracted
-extracted: build/extracted/alsis_sense_merged.spice
+extracted: build/extracted/alsis_sense_merged.spice build/extracted/alsis_ref_merged.spice
 
 convert: logic layout extracted
-	$(SIGNOFF) sim $(CONFIG) typical --corner tt
+	$(SIGNOFF) sim dev/alsis_main.toml typical --corner tt
 
-# The tests: the three drawn blocks' own configurations (drc, lvs, pex and one row each), then
-# the cross corners (signoff/alsis_cross.toml) beside the whole sensor (signoff/alsis.toml), each
-# run's report printed whole, the sensor's last; then the pending list. The sensor's run is
-# niced: the cross corners' longest chain (sf's trim, then its cold conversion of ~8000 counts)
-# then keeps its cores and ends with the sensor's many shorter runs, not after them.
-BLOCKS := alsis_comp alsis_ref alsis_sense
+# The tests: every configuration in signoff/ side by side, each report printed whole (.ci/run
+# prints the pending list after them). The drawn blocks' own configurations (drc, lvs, pex and one row each) run their
+# one-core tools beside the sensor's simulations; every ngspice of a command bench holds one core
+# slot of the CPU affinity (benches/convlib.py), so the sensor, its cross corners and its mismatch
+# population share the cores without oversubscribing them.
+BLOCKS  := $(patsubst signoff/%.toml,%,$(wildcard signoff/alsis_[a-z]*.toml))
+SENSOR  := alsis alsis_cross alsis_mismatch
+CORES   := $(shell python3 -c "import os; print(max(1, len(os.sched_getaffinity(0))))")
 test: logic layout extracted
-	@mkdir -p build; status=0; \
-	for b in $(BLOCKS); do echo "==== signoff run signoff/$$b.toml"; $(SIGNOFF) run signoff/$$b.toml || status=1; done; \
-	$(SIGNOFF) run -j 2 signoff/alsis_cross.toml > build/alsis_cross.run.log 2>&1 & cross=$$!; \
-	nice -n 5 $(SIGNOFF) run -j 6 $(CONFIG) > build/alsis.run.log 2>&1 & main=$$!; \
-	wait $$cross || status=1; wait $$main || status=1; \
-	echo "==== signoff run signoff/alsis_cross.toml"; cat build/alsis_cross.run.log; \
-	echo "==== signoff run $(CONFIG)"; cat build/alsis.run.log; \
-	echo "==== signoff/pending: what is not met or not built yet"; cat signoff/pending; \
+	@mkdir -p build/test; status=0; pids=""; \
+	for c in $(filter-out $(SENSOR),$(BLOCKS)) $(SENSOR); do \
+	  $(SIGNOFF) run -j $(CORES) signoff/$$c.toml > build/test/$$c.log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	for p in $$pids; do wait $$p || status=1; done; \
+	for c in $(filter-out $(SENSOR),$(BLOCKS)) $(SENSOR); do \
+	  echo "==== signoff run signoff/$$c.toml"; cat build/test/$$c.log; \
+	done; \
 	exit $$status
 
 # Trim step 3's B table (model/btable.csv), regenerated: the model bench at the sign-off corners

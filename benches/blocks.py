@@ -62,7 +62,11 @@ U_OVER = 0.02                # the sweep runs to u = VDD + 0.02: VC below 0 afte
 F_AC = 1e4                   # small-signal frequency for C_VC = dQ/dV: at 27 C, 1 kHz gives
                              # the same C within 0.1 % over the ramp, 100 kHz departs by 0.4 %
                              # near the trip (the comparator's inner poles)
-T_REL = 2e-6                 # reset release (RST at VDD/2) in the release and transient runs
+T_REL = 2e-6                 # reset release (RST at VDD/2) in the trip bench's transient
+T_REL_OP = 0.1e-6            # reset release in the release run: the run starts from its
+                             # operating point, so nothing moves before the edge
+DU_C = 0.04                  # C_VC's grid in u, V: the trip bench's trip time moved by ... with
+                             # C_VC every 40 mV, linear between, against every 2.5 mV
 T_EDGE = 10e-9               # RST fall time
 T_VCREL = 1e-6               # VC_rel is read this long after the release
 TOL_DC = ".option gmin=1e-18 abstol=1e-18 reltol=1e-5 gshunt=1e-15 rshunt=1e15\n"
@@ -113,9 +117,21 @@ def _table(log: str, tag: str) -> list[tuple[float, float]]:
 
 def sweep(env: Env, folder: Path, vdd: float, temp: float, wcode: int, scode: int,
           du: float, u_lo: float = 0.0) -> tuple[model.VcTables, float]:
-    """I_bank(u), C_VC(u) on a grid of step du from u = u_lo to VDD + U_OVER, and Vstack."""
+    """I_bank(u) on a grid of step du from u = u_lo to VDD + U_OVER, C_VC(u) from small-signal
+    runs every DU_C (linear between them; held past u = VDD), and Vstack."""
     n = math.ceil((vdd + U_OVER - u_lo) / du)
     umax = u_lo + n * du
+    grid = [u_lo + k * du for k in range(n + 1)]
+    k_c = max(1, round(DU_C / du))
+    at_c = [k for k in range(0, n + 1, k_c) if grid[k] < vdd + 1e-6]
+    last = max(k for k in range(n + 1) if grid[k] < vdd + 1e-6)
+    if at_c[-1] != last:
+        at_c.append(last)
+    ac = "".join(f"""alter vu dc = {grid[k]:.6g}
+ac lin 1 {F_AC} {F_AC}
+let c = -imag(i(vu)) / (2 * pi * {F_AC})
+echo "CV {grid[k]:.6g} $&c"
+""" for k in at_c)
     deck = "* ALSIS block run: I_bank(u), C_VC(u), Vstack\n" + TOL_DC + \
         fixture(env, vdd, temp, wcode, scode) + f"""\
 Vrst rst 0 0
@@ -137,19 +153,7 @@ while k < length(ib)
   let k = k + 1
 end
 option itl1=300
-let k = 0
-let c = 0
-while k < length(ib)
-  let x = uu[k]
-  if x < {vdd + 1e-6}
-    alter vu dc = $&x
-    ac lin 1 {F_AC} {F_AC}
-    let c = -imag(i(vu)) / (2 * pi * {F_AC})
-  end
-  echo "CV $&x $&c"
-  let k = k + 1
-end
-.endc
+{ac}.endc
 .end
 """
     try:
@@ -163,12 +167,14 @@ end
                     "sweep_itl")
     vstack = results(log, "vstack")["vstack"]
     ib, cv = _table(log, "IB"), _table(log, "CV")
-    if len(ib) != n + 1 or len(cv) != n + 1:
-        raise ConversionFailed(f"sweep read {len(ib)}/{len(cv)} of {n + 1} points")
-    for (u1, _), (u2, _) in zip(ib, cv):
-        if abs(u1 - u2) > 1e-9:
-            raise ConversionFailed(f"sweep grids differ at u = {u1}/{u2}")
-    tab = model.VcTables([u for u, _ in ib], [c for _, c in cv], [i for _, i in ib])
+    if len(ib) != n + 1 or len(cv) != len(at_c):
+        raise ConversionFailed(f"sweep read {len(ib)}/{len(cv)} of {n + 1}/{len(at_c)} points")
+    for (u1, _), k in zip(ib, range(n + 1)):
+        if abs(u1 - grid[k]) > 1e-6:
+            raise ConversionFailed(f"sweep grid differs at u = {u1}/{grid[k]}")
+    uc, cc = [u for u, _ in cv], [c for _, c in cv]
+    c_all = [model.interp(min(u, uc[-1]), uc, cc) for u, _ in ib]
+    tab = model.VcTables([u for u, _ in ib], c_all, [i for _, i in ib])
     return tab, vstack
 
 
@@ -188,10 +194,10 @@ def vstacks(env: Env, folder: Path, vdd: float, temp: float) -> list[float]:
 
 def release(env: Env, folder: Path, vdd: float, temp: float, wcode: int, scode: int) -> float:
     """VC at T_VCREL after RST crosses VDD/2 falling."""
-    tstop = T_REL + T_VCREL + 0.2e-6
+    tstop = T_REL_OP + T_VCREL + 0.2e-6
     deck = "* ALSIS block run: reset release\n" + TOL_TRAN + \
         fixture(env, vdd, temp, wcode, scode) + f"""\
-Vrst rst 0 PWL(0 {vdd} {T_REL - T_EDGE / 2} {vdd} {T_REL + T_EDGE / 2} 0)
+Vrst rst 0 PWL(0 {vdd} {T_REL_OP - T_EDGE / 2} {vdd} {T_REL_OP + T_EDGE / 2} 0)
 .control
 set num_threads=1
 save v(rst) v(vc)

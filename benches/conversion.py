@@ -1,18 +1,7 @@
-"""Bench `conversion`: trim at 27 C at the corner's process, then convert at 1.62, 1.8 and
-1.98 V by 0, 27 and 70 C with the logic co-simulated from the RTL.
-
-Prints (rows trimmed_count, count_min, no_overflow, supply_error of the specification):
-  count_trimmed      count at 27 C, 1.8 V, trimmed codes
-  count, overflow    one each per supply and temperature point (nine each)
-  supply_error_c     ln-spread of the 27 C counts over 1.62..1.98 V, as temperature, divided by
-                     the local slope -d ln N/dT measured at 1.8 V from conversions at 22 and 32 C
-  cold_ratio         N(0 C, 1.62 V) / N(27 C, 1.8 V) (design review DR-4)
-The model against these conversions (design review DR-2; the model bench's reading rests on it):
-block simulations at the trimmed codes, 1.8 V, 0 and 70 C (benches/model.Blocks, the model
-bench's own runs) give the model's count there, printed at 0 C then 70 C as model_count and
-model_conversion_diff_c = |ln(N_model / N_conversion)| / b_local (as temperature).
-A failed conversion ends the bench non-zero with no figure (design review DR-9).
-"""
+"""Bench `conversion`: a die trimmed at 27 C by co-simulated conversions, then converted at
+1.62, 1.8 and 1.98 V by 0, 27 and 70 C (the 27 C counts are the trim's own), at 22 and 32 C for
+the local slope, and at tt once at 50 C for the main job's reading. The model's counts at the
+trimmed codes (the model bench's block runs) are compared with the 1.8 V conversions."""
 import concurrent.futures as cf
 import math
 import sys
@@ -26,7 +15,9 @@ from model import trim as trimmer  # noqa: E402
 SUPPLIES = (1.62, 1.8, 1.98)
 TEMPS = (0, 27, 70)
 T_SLOPE = (22, 32)      # local slope around the trim temperature
-T_MODEL = (0, 70)       # the model against the conversions at 1.8 V
+T_MODEL = (0, 27, 70)   # the model against the conversions at 1.8 V
+READ_TEMP = 50.0        # the main job: one conversion off every grid point, read in degrees
+MAIN_JOB_PROCESS = "tt"
 
 
 def sim_measure(env: Env):
@@ -90,39 +81,63 @@ def model_counts(env: Env, wcode: int, scode: int) -> dict:
         bl.pool.shutdown(wait=False, cancel_futures=True)
 
 
+def read_main_job(t: trimmer.Trim, c: Conversion) -> tuple[trimmer.Calibration, float]:
+    """Step 3 from the committed table (all entries, as the tester's) and the reading of c."""
+    if not t.in_window:
+        raise ConversionFailed(f"no width code put the count in the window ({t.count})")
+    if c.status != "done":
+        raise ConversionFailed(f"the conversion at {c.temp:g} C ended {c.status}")
+    cal = trimmer.calibrate(t.count, t.wcode, t.scode)
+    return cal, trimmer.reading(c.count, cal)
+
+
+def print_main_job(env: Env, t: trimmer.Trim, c: Conversion, prefix: str = "") -> None:
+    cal, reading = read_main_job(t, c)
+    print(f"main job: process {env.process} trimmed at 27 C: wcode {t.wcode} scode {t.scode} "
+          f"N27 {t.count}; B {cal.b:.5f} /K, delta {cal.delta:+.3f} C from the table")
+    print(f"main job: conversion at {c.temp:g} C, {c.vdd} V: count {c.count}, "
+          f"done at {c.t_done * 1e3:.4f} ms; reads {reading:.2f} C")
+    print(f"{prefix}count = {c.count}")
+    print(f"{prefix}reading_c = {reading:.3f}")
+    print(f"{prefix}reading_error_c = {reading - c.temp:+.3f}")
+
+
 def main() -> int:
     env = Env.from_signoff()
     t = trimmer.trim(sim_measure(env))
     print_trim(env, t)
-    grid = [Conversion(v, T, t.wcode, t.scode) for T in TEMPS for v in SUPPLIES]
-    grid += [Conversion(1.8, T, t.wcode, t.scode) for T in T_SLOPE]
+    more = [Conversion(v, T, t.wcode, t.scode) for T in TEMPS if T != 27 for v in SUPPLIES]
+    more += [Conversion(1.8, T, t.wcode, t.scode) for T in T_SLOPE]
+    if env.process == MAIN_JOB_PROCESS:
+        more.append(Conversion(1.8, READ_TEMP, t.wcode, t.scode, tag="main_job"))
     with cf.ThreadPoolExecutor(max_workers=1) as pool:
         fut_model = pool.submit(model_counts, env, t.wcode, t.scode)
-        res = convert_many(env, grid)
+        n27, pts = after_trim(env, t, more)
         n_model = fut_model.result()
-    pts = {(c.vdd, c.temp): c for c in res}
+    counts = {(v, T): n27[v] if T == 27 else pts[(v, T)].count for T in TEMPS for v in SUPPLIES}
     for T in TEMPS:
         for v in SUPPLIES:
-            c = pts[(v, T)]
-            print(f"point: vdd {v} temp {T} status {c.status} count {c.count} "
-                  f"period_ns {c.period * 1e9:.1f}")
-    print(f"count_trimmed = {pts[(1.8, 27)].count}")
+            if T != 27:
+                c = pts[(v, T)]
+                print(f"point: vdd {v} temp {T} status {c.status} count {c.count} "
+                      f"period_ns {c.period * 1e9:.1f}")
+    print(f"count_trimmed = {n27[1.8]}")
     for T in TEMPS:
         for v in SUPPLIES:
-            c = pts[(v, T)]
-            print(f"count = {c.count}")
-            print(f"overflow = {1 if c.overflow else 0}")
+            print(f"count = {counts[(v, T)]}")
+            print(f"overflow = {1 if T != 27 and pts[(v, T)].overflow else 0}")
     b_local = local_slope(pts[(1.8, T_SLOPE[0])], pts[(1.8, T_SLOPE[1])])
-    n27 = [pts[(v, 27)].count for v in SUPPLIES]
-    if min(n27) < 1 or any(pts[(v, 27)].overflow for v in SUPPLIES):
-        raise ConversionFailed("27 C supply points overflowed or read zero")
     print(f"b_local_per_k = {b_local:.5f}")
-    print(f"supply_error_c = {supply_error_c(n27, b_local):.4f}")
-    print(f"cold_ratio = {pts[(1.62, 0)].count / pts[(1.8, 27)].count:.3f}")
+    print(f"supply_error_c = {supply_error_c(list(n27.values()), b_local):.4f}")
+    print(f"cold_ratio = {counts[(1.62, 0)] / n27[1.8]:.3f}")
     for T in T_MODEL:
-        c = pts[(1.8, T)]
+        n = counts[(1.8, T)]
         print(f"model_count = {n_model[T]}")
-        print(f"model_conversion_diff_c = {abs(math.log(n_model[T] / c.count)) / b_local:.4f}")
+        print(f"model_count_diff = {abs(n_model[T] - n)}")
+        if T != 27:
+            print(f"model_conversion_diff_c = {abs(math.log(n_model[T] / n)) / b_local:.4f}")
+    if env.process == MAIN_JOB_PROCESS:
+        print_main_job(env, t, pts[(1.8, READ_TEMP)], prefix="main_job_")
     return 0
 
 

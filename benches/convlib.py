@@ -15,16 +15,19 @@ A failed conversion raises ConversionFailed; the benches let it end the run non-
 figure is printed from it.
 
 Independent conversions run side by side, one run folder and one single-thread ngspice each,
-at most cores/2 workers (design review DR-11).
+at most one ngspice a core of the CPU affinity across all benches running at once.
 """
 from __future__ import annotations
 
 import concurrent.futures as cf
+import contextlib
+import fcntl
 import os
 import re
 import subprocess
 import sys
 import threading
+import time
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -43,12 +46,11 @@ T_RSTN = 1e-6          # logic reset released here
 T_START = 2e-6         # start rises here ...
 W_START = 1e-6         # ... for this long (shorter than a ring period at tt)
 
-# Conversions of one bench side by side. The trims are chains of dependent batches (a width step
-# waits for the last; the stack search measures 3 supplies x 2 codes at once), so a bench's own
-# wall time is set by its batches, and the sign-off run's by the longest such chain (sf's trim and
-# cold conversion in signoff/alsis_cross.toml): cores/2 workers let a batch run at once, while the
-# sign-off run's job count (-j) bounds the total.
-WORKERS = max(1, (os.cpu_count() or 2) // 2)
+# one ngspice run a core of the CPU affinity, across every bench and configuration running at
+# once: a run holds a slot (an flock on one of CORES files in SLOTS) while ngspice runs
+CORES = max(1, len(os.sched_getaffinity(0)))
+SLOTS = Path(os.environ.get("ALSIS_SLOTS", "/tmp/alsis-ngspice-slots"))
+WORKERS = CORES
 # ngspice cuts trtol to 1 for decks with XSPICE devices; xtrtol = 7 (the analog default) gave
 # the same count (244 at tt, width 7, stack 3) in 31 s against 62 s. d_cosim cannot undo a
 # rejected step, so a log warning of an event "in the past" fails the run (run_ngspice).
@@ -146,8 +148,35 @@ def bench_main(main, what: str, also: tuple = ()) -> None:
         sys.exit(1)
 
 
+@contextlib.contextmanager
+def core_slot():
+    """Holds one of the CORES slots; waits while every slot is held."""
+    SLOTS.mkdir(parents=True, exist_ok=True)
+    while True:
+        for k in range(CORES):
+            fh = open(SLOTS / f"slot{k}", "a")
+            try:
+                fcntl.flock(fh, fcntl.LOCK_EX | fcntl.LOCK_NB)
+            except BlockingIOError:
+                fh.close()
+                continue
+            try:
+                yield
+            finally:
+                fh.close()
+            return
+        if _ABORT.is_set():
+            raise ConversionFailed("not run, another run of this bench failed")
+        time.sleep(0.5)
+
+
 def run_ngspice(deck: str, folder: Path, name: str) -> str:
-    """Runs one deck in batch mode in its own folder; returns the log or raises."""
+    """Runs one deck in batch mode in its own folder, in a core slot; returns the log or raises."""
+    with core_slot():
+        return _run_ngspice(deck, folder, name)
+
+
+def _run_ngspice(deck: str, folder: Path, name: str) -> str:
     folder.mkdir(parents=True, exist_ok=True)
     path = folder / f"{name}.sp"
     path.write_text(deck)

@@ -47,14 +47,13 @@ from __future__ import annotations
 import concurrent.futures as cf
 import csv
 import math
-import os
 import sys
 import threading
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from benches import blocks  # noqa: E402
-from benches.convlib import ConversionFailed, Env, abort_all, bench_main  # noqa: E402
+from benches.convlib import WORKERS, ConversionFailed, Env, abort_all, bench_main  # noqa: E402
 from model import alsis_model as model  # noqa: E402
 from model import btable  # noqa: E402
 from model import trim as trimmer  # noqa: E402
@@ -72,7 +71,6 @@ TCOMP_STEPS = 4000        # t_comp's largest step, ramp / 4000: about 100 ns at 
                           # bench read the same t_comp at 250, 50 and 10 ns)
 N_MAX = 8191              # the counter stops here with overflow
 NOISE_SIGMAS = 3
-WORKERS = max(1, (os.cpu_count() or 2) // 2)
 
 
 class Blocks:

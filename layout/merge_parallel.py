@@ -1,15 +1,12 @@
 #!/usr/bin/env python3
-"""Generate the merged extracted netlist of a drawn block.
+"""Generates a drawn block's merged extracted netlist from Magic's flat extraction (layout/merged.mk).
 
-Reads Magic's flat extraction (build/extracted/magic/alsis_sense.spice, written by
-`signoff extract signoff/alsis_sense.toml alsis_sense -D merged= --to build/extracted/magic`,
-see layout/sense.mk) and writes build/extracted/alsis_sense_merged.spice: parallel devices of the same model, W and L on
-the same nets (drain and source taken as a pair, in either order) become one instance with
-m = mult = N and the per-device mean of ad/as/pd/ps. Every other line, every capacitor
-included, is kept as it is. The merged netlist simulates the 2048 bank fingers as a dozen
-instances; signoff's lvs and pex check it against the schematic and Magic's capacitance.
+Parallel devices of the same model, W and L on the same nets (drain and source taken as a pair,
+in either order) become one instance with m = mult = N and the per-device mean of ad/as/pd/ps;
+every other line, every capacitor included, is kept. signoff's lvs and pex check the result
+against the schematic and Magic's capacitance.
 
-Usage: merge_parallel.py [IN [OUT]]
+Usage: merge_parallel.py IN OUT
 """
 import re
 import sys
@@ -40,8 +37,9 @@ def logical_lines(path):
 
 
 def main():
-    src = sys.argv[1] if len(sys.argv) > 1 else "build/extracted/magic/alsis_sense.spice"
-    dst = sys.argv[2] if len(sys.argv) > 2 else "build/extracted/alsis_sense_merged.spice"
+    if len(sys.argv) != 3:
+        raise SystemExit("usage: merge_parallel.py IN OUT")
+    src, dst = sys.argv[1:]
     head, tail, groups, order = [], [], {}, []
     n_in = 0
     for line in logical_lines(src):

@@ -119,7 +119,21 @@ def pick_stack(measure: Measure, wcode: int, log: list) -> tuple[int, dict, dict
     return best, spread, {c: g(c) for c in sorted(counts)}
 
 
+def measured_once(measure: Measure) -> Measure:
+    """The same measure(), each point read once: a point asked for again (step 2 re-reads the
+    step-1 point, step 1' the code step 2 picked) takes the reading already made."""
+    seen: dict = {}
+
+    def once(points):
+        todo = [p for p in dict.fromkeys(points) if p not in seen]
+        if todo:
+            seen.update(zip(todo, measure(todo)))
+        return [seen[p] for p in points]
+    return once
+
+
 def trim(measure: Measure) -> Trim:
+    measure = measured_once(measure)
     log: list = []
     w1, _, _ = pick_width(measure, S_START, W_START, log)          # step 1
     s, spread, supply_ln = pick_stack(measure, w1, log)            # step 2
