@@ -65,8 +65,9 @@ F_AC = 1e4                   # small-signal frequency for C_VC = dQ/dV: at 27 C,
 T_REL = 2e-6                 # reset release (RST at VDD/2) in the trip bench's transient
 T_REL_OP = 0.1e-6            # reset release in the release run: the run starts from its
                              # operating point, so nothing moves before the edge
-DU_C = 0.04                  # C_VC's grid in u, V: the trip bench's trip time moved by ... with
-                             # C_VC every 40 mV, linear between, against every 2.5 mV
+DU_C = 0.04                  # C_VC's grid in u, V: the trip bench's model trip time at tt, 27 C
+                             # read 807.17 us with C_VC every 40 mV, linear between, against
+                             # 806.85 us every 2.5 mV (0.04 %; the transient read 807.16 us)
 T_EDGE = 10e-9               # RST fall time
 T_VCREL = 1e-6               # VC_rel is read this long after the release
 TOL_DC = ".option gmin=1e-18 abstol=1e-18 reltol=1e-5 gshunt=1e-15 rshunt=1e15\n"

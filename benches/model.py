@@ -67,8 +67,8 @@ T_NOISE = (0, 27, 70)                           # the comparator's noise: the ra
 DU = 0.02                 # sweep grid in u, V (trip bench: 10 mV trapezoids read 0.022 % of the
                           # ramp time from 2.5 mV; 20 mV, about 0.09 %, 0.012 C as temperature)
 U_LO = 0.3                # sweep from here: the ramp ends at Vstack >= 0.6 V at every code
-TCOMP_STEPS = 4000        # t_comp's largest step, ramp / 4000: about 100 ns at 27 C (the trip
-                          # bench read the same t_comp at 250, 50 and 10 ns)
+TCOMP_STEPS = 1000        # t_comp's largest step, ramp / 1000: the same t_comp to 6 digits as
+                          # /4000 and /500 at tt, 27 C, 1.8 V, and 0.03 % apart at 0 C, 1.62 V
 N_MAX = 8191              # the counter stops here with overflow
 NOISE_SIGMAS = 3
 
