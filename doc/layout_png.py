@@ -1,7 +1,8 @@
 """Generates the layout pictures of the datasheet: doc/CELL_layout.png from build/layout/CELL.gds.
 
-Generator of the committed PNGs doc/alsis_sense_layout.png, doc/alsis_comp_layout.png and
-doc/alsis_ref_layout.png (run after `make layout`; `make plots` calls it). Draws the GDS that the
+Generator of the committed PNGs doc/alsis_sense_layout.png, doc/alsis_comp_layout.png,
+doc/alsis_ref_layout.png and doc/alsis_ring_layout.png (run after `make layout`; `make plots`
+calls it). Draws the GDS that the
 block's drawing script writes, with the kit's KLayout layer colours, at a width of 800 pixels.
 Usage: $PYTHON_EXE doc/layout_png.py CELL [CELL ...]
 """

@@ -10,9 +10,9 @@
 #     over the stacks; the stage's MIM over the stack's upper half, its bottom plate joined to the
 #     VSS track on m3, its top plate on m4 to the stage node's track
 #   the bus band: one m3 track a net, from its first riser to its last; VSS lowest; no two nets
-#     side by side overlap but n0 and e0; the edge stage's nfets under its top tracks, so that
-#     e1, e2 and CLK stay short and far from the stage nodes
-#   one pfet row in an n-well with an n-tap row on VDD
+#     side by side overlap but n0 and e0
+#   one pfet row in an n-well with an n-tap row on VDD; the edge stage's nfets 3.2 under its
+#     pfets, among the band's top tracks, wired locally: wire on e1 and e2 slows CLK's edges
 drc off
 cellname create alsis_ring
 load alsis_ring
@@ -33,7 +33,7 @@ proc v3 {x y} {r metal3 [expr {$x-0.2}] [expr {$y-0.2}] [expr {$x+0.2}] [expr {$
                r metal4 [expr {$x-0.3}] [expr {$y-0.3}] [expr {$x+0.3}] [expr {$y+0.3}]; cut via3 $x $y 0.16}
 
 # bus band: one m3 track a net, pitch 0.8
-set NETS {VSS n1 n4 n2 n0 e0 CLK n3 VDD e1 EN e2}
+set NETS {VSS n1 n4 n2 n0 e0 n3 EN CLK VDD}
 set i 0
 foreach n $NETS {set TRK($n) [expr {11.2 + 0.8*$i}]; set XS($n) {}; incr i}
 set RISERS {}
@@ -66,11 +66,11 @@ proc dev {inst kind w l x y {rot 0}} {
     } else {getcell $GEN($key) child 0 0 parent [format %.3fum $x] [format %.3fum [expr {$y+$d}]]}
     set DEV($inst) [list $x $y $w $l $kind]
 }
-# ear: m1 from a pad outward by 0.615 with a via1 at its end; returns the via's x y
-proc ear {inst side} {
+# ear: m1 from a pad outward by 0.615 (or len) with a via1 at its end; returns the via's x y
+proc ear {inst side {len 0.615}} {
     global DEV; lassign $DEV($inst) x y w l
     set c [expr {$x + $side*($l/2.0 + 0.145)}]
-    set o [expr {$c + $side*0.615}]
+    set o [expr {$c + $side*$len}]
     r metal1 $c [expr {$y-0.16}] $o [expr {$y+0.16}]
     set vx [expr {$o - $side*0.16}]
     v1 $vx $y
@@ -126,8 +126,8 @@ proc mim {x y net} {
     lappend MIMX $x
 }
 
-# ---- stage slices: nfet stack at y = 0, MIM over its upper half, pfets at y = 22.6
-set YP 22.6
+# ---- stage slices: nfet stack at y = 0, MIM over its upper half, pfets over the band
+set YP [expr {$TRK(VDD) + 2.6}]
 set YM 5.4
 set X 0.0
 foreach s {0 4 1 3 2} {
@@ -150,34 +150,29 @@ foreach s {0 4 1 3 2} {
 # MIM bottom plates joined into one m3 plate, up to the VSS track
 r metal3 [expr {[lindex $MIMX 0]-5.2}] [expr {$YM-5.2}] [expr {[lindex $MIMX end]+6.66}] $TRK(VSS)
 
-# ---- edge stage beside stage 2: nfets in a row under the band's top, pfets where their risers are clear
+# ---- edge stage beside stage 2: three inverters, each nfet 3.2 under its pfet; the drains
+# joined by an m2 line, which reaches the next inverter's gate line by m1 between the rows
 set x $X
-foreach d {{E1n 0.42 4 e1 n2 VSS} {E2n 0.42 0.5 e2 e1 VSS} {E3n 0.65 0.15 CLK e2 VSS}} {
-    lassign $d inst w l a g b
-    set x [expr {$x + $l/2.0 + 0.76}]
-    fet $inst nfet $w $l $x 19.4 $a $g $b
-    set x [expr {$x + $l/2.0 + 1.36}]
-}
-set XN $x
-proc clash {px net} {
-    global RISERS TRK
-    foreach q $RISERS {
-        lassign $q qx q0 q1 qn
-        set dx [expr {abs($qx-$px)}]
-        if {$dx < 0.6 && ($qn ne $net || $dx > 0.3) && $q1 + 0.5 > $TRK($net)} {return 1}
-    }
-    return 0
-}
-set x $X
-foreach d {{E1p 0.42 1 e1 n2 VDD} {E2p 0.84 0.5 e2 e1 VDD} {E3p 1.3 0.15 CLK e2 VDD}} {
-    lassign $d inst w l a g b
-    set h [expr {$l/2.0 + 0.6}]
+set YE [expr {$YP - 3.2}]
+foreach {k wn ln wp lp} {1 0.42 4 0.42 1  2 0.42 0.5 0.84 0.5  3 0.65 0.15 1.3 0.15} {
+    set h [expr {$ln/2.0 + 0.6}]
     set x [expr {$x + $h + 0.16}]
-    while {[clash [expr {$x-$h}] $a] || [clash $x $g] || [clash [expr {$x+$h}] $b]} {set x [expr {$x + 0.05}]}
-    fet $inst pfet $w $l $x $YP $a $g $b
-    set x [expr {$x + $h + 0.6}]
+    dev E${k}n nfet $wn $ln $x $YE
+    dev E${k}p pfet $wp $lp $x $YP
+    tobus [ear E${k}n -1] VSS; tobus [ear E${k}p -1] VDD
+    set gn [lindex [gv E${k}n] 1]; set gp [lindex [gv E${k}p] 1]
+    if {$k == 1} {tobus [list $x $gp] n2} else {
+        r metal2 [expr {$x-0.15}] $gn [expr {$x+0.15}] $gp
+        foreach xv [list $xd $x] {v1 $xv [expr {$YP-1.8}]}
+        r metal1 $xd [expr {$YP-1.96}] $x [expr {$YP-1.64}]
+    }
+    set xd [expr {$x + $h}]
+    ear E${k}n 1; ear E${k}p 1 [expr {($ln-$lp)/2.0 + 0.615}]
+    r metal2 [expr {$xd-0.15}] $YE [expr {$xd+0.15}] $YP
+    set x [expr {$xd + 0.6}]
 }
-set XR [expr {max($x, $XN)}]
+tobus [list $xd $YE] CLK
+set XR $x
 
 # ---- n-well over the pfet row, n-tap row on VDD at its top, tied to the outer VDD risers
 set NW0 4.0; set NW1 [expr {$XR + 1.0}]
@@ -188,9 +183,9 @@ r locali [expr {$NW0+0.4}] [expr {$YT-0.15}] [expr {$NW1-0.4}] [expr {$YT+0.15}]
 r metal1 [expr {$NW0+0.4}] [expr {$YT-0.16}] [expr {$NW1-0.4}] [expr {$YT+0.16}]
 set CUTS2 [list [list nsubdiffcont [expr {$NW0+0.5}] [expr {$YT-0.085}] [expr {$NW1-0.5}] [expr {$YT+0.085}]] \
                [list mcon [expr {$NW0+0.5}] [expr {$YT-0.085}] [expr {$NW1-0.5}] [expr {$YT+0.085}]]]
-set xv {}
-foreach q $RISERS {if {[lindex $q 3] eq "VDD"} {lappend xv [lindex $q 0]}}
-foreach xv [list [tcl::mathfunc::min {*}$xv] [tcl::mathfunc::max {*}$xv]] {v1 $xv $YT; tobus [list $xv $YT] VDD}
+set vx {}
+foreach q $RISERS {if {[lindex $q 3] eq "VDD"} {lappend vx [lindex $q 0]}}
+foreach xv [list [tcl::mathfunc::min {*}$vx] [tcl::mathfunc::max {*}$vx]] {v1 $xv $YT; tobus [list $xv $YT] VDD}
 
 # ---- p-tap ring on VSS around the block, and a p-tap strip across it over the nfet stacks
 set RX0 -1.2; set RX1 [expr {$NW1 + 1.4}]; set RY0 -10.6; set RY1 [expr {$YP + 4.2}]
