@@ -1,12 +1,14 @@
 #!/usr/bin/env python3
-"""Generates a drawn block's merged extracted netlist from Magic's flat extraction (layout/merged.mk).
+"""Generates a drawn block's project netlist from Magic's flat extraction (layout/merged.mk).
 
 Parallel devices of the same model, W and L on the same nets (drain and source taken as a pair,
 in either order) become one instance with m = mult = N and the per-device mean of ad/as/pd/ps;
-every other line, every capacitor included, is kept. signoff's lvs and pex check the result
+with --dummies-only they stay apart (matched halves keep their own mismatch draws). Either way a
+dummy, every terminal on one net, is dropped: it carries no current and no charge between nets.
+Every other line, every capacitor included, is kept. signoff's lvs and pex check the result
 against the schematic and Magic's capacitance.
 
-Usage: merge_parallel.py IN OUT
+Usage: merge_parallel.py [--dummies-only] IN OUT
 """
 import re
 import sys
@@ -37,11 +39,14 @@ def logical_lines(path):
 
 
 def main():
-    if len(sys.argv) != 3:
-        raise SystemExit("usage: merge_parallel.py IN OUT")
-    src, dst = sys.argv[1:]
+    args = sys.argv[1:]
+    merge = "--dummies-only" not in args
+    args = [a for a in args if a != "--dummies-only"]
+    if len(args) != 2:
+        raise SystemExit("usage: merge_parallel.py [--dummies-only] IN OUT")
+    src, dst = args
     head, tail, groups, order = [], [], {}, []
-    n_in = 0
+    n_in = n_dummy = 0
     for line in logical_lines(src):
         words = line.split()
         # a MOS instance: Xname d g s b model key=value ... (no m: Magic writes one per finger)
@@ -49,6 +54,9 @@ def main():
                 and all("=" in w for w in words[6:])):
             n_in += 1
             d, g, s, b, model = words[1:6]
+            if d == g == s == b:
+                n_dummy += 1
+                continue
             p = {k.lower(): v for k, v in (w.split("=", 1) for w in words[6:])}
             if "m" in p or "mult" in p:
                 raise SystemExit(f"{src}: {words[0]} already has a multiplier")
@@ -56,7 +64,7 @@ def main():
             if s < d:   # drain and source as an unordered pair
                 d, s = s, d
                 geo = {"ad": geo["as"], "as": geo["ad"], "pd": geo["ps"], "ps": geo["pd"]}
-            key = (model, d, g, s, b, num(p["w"]), num(p["l"]))
+            key = (model, d, g, s, b, num(p["w"]), num(p["l"])) + (() if merge else (words[0],))
             if key not in groups:
                 groups[key] = {"name": words[0], "w": p["w"], "l": p["l"], "n": 0,
                                "ad": 0.0, "as": 0.0, "pd": 0.0, "ps": 0.0}
@@ -72,8 +80,8 @@ def main():
         else:
             head.append(line)
     with open(dst, "w") as f:
-        f.write(f"* merged from {src} by layout/merge_parallel.py: {n_in} MOS instances"
-                f" -> {len(order)}, capacitors kept\n")
+        f.write(f"* generated from {src} by layout/merge_parallel.py: {n_in} MOS instances"
+                f" -> {len(order)} ({n_dummy} dummies dropped), capacitors kept\n")
         for line in head:
             if line.startswith("X") or line.startswith("x"):
                 continue
@@ -83,16 +91,17 @@ def main():
             model, d, g, s, b = key[:5]
             n = grp["n"]
             mean = {k: grp[k] / n for k in ("ad", "as", "pd", "ps")}
+            mult = f" m={n} mult={n}" if merge else ""
             f.write(f"{grp['name']} {d} {g} {s} {b} {model} ad={mean['ad']:.6g} "
                     f"pd={mean['pd']:.6g} as={mean['as']:.6g} ps={mean['ps']:.6g} "
-                    f"w={grp['w']} l={grp['l']} m={n} mult={n}\n")
+                    f"w={grp['w']} l={grp['l']}{mult}\n")
         # other subcircuit instances (the MIM) stay as written
         for line in head:
             if line.startswith("X") or line.startswith("x"):
                 f.write(line + "\n")
         for line in tail:
             f.write(line + "\n")
-    print(f"{dst}: {n_in} MOS instances merged into {len(order)}")
+    print(f"{dst}: {n_in} MOS instances, {n_dummy} dummies dropped, {len(order)} written")
 
 
 if __name__ == "__main__":

@@ -1,15 +1,20 @@
-# The project's merged extracted netlists (`extracted = "path"` in the sensor's configurations):
-# Magic's flat extraction of a drawn block, every group of parallel devices on the same nets
-# merged into one instance with m (layout/merge_parallel.py). The sensing cell's 2048 bank
-# fingers become a dozen instances, the reference's 70 sink units one a code. The merged
-# reference shares one mismatch draw a code, so the mismatch population (signoff/
-# alsis_mismatch.toml) simulates the reference as Magic extracts it.
-# `-D merged=` sets the sensing cell's own configuration's `extracted` aside, so that signoff
-# writes Magic's netlist.
-build/extracted/alsis_sense_merged.spice: build/layout/alsis_sense.gds layout/merge_parallel.py cells/alsis_sense.spice
-	$(SIGNOFF) extract signoff/alsis_sense.toml alsis_sense -D merged= --to build/extracted/magic
-	python3 layout/merge_parallel.py build/extracted/magic/alsis_sense.spice $@
+# The project's own extracted netlists (`extracted = "path"` in the sensor's configurations), from
+# Magic's flat extraction of each drawn block by layout/merge_parallel.py: dummies dropped, and in
+# the sensing cell and the reference every group of parallel devices on the same nets merged into
+# one instance with m (2048 bank fingers become a dozen instances, 70 sink units one a code). A
+# merged group shares one mismatch draw, so the comparator keeps its matched halves apart and the
+# mismatch population (signoff/alsis_mismatch.toml) takes the reference one instance a unit.
+# `-D merged=` sets the block configuration's own `extracted` aside, so that signoff writes
+# Magic's netlist.
+MAGIC_X := build/extracted/magic
 
-build/extracted/alsis_ref_merged.spice: build/layout/alsis_ref.gds layout/merge_parallel.py cells/alsis_ref.spice
-	$(SIGNOFF) extract signoff/alsis_ref.toml alsis_ref --to build/extracted/magic
-	python3 layout/merge_parallel.py build/extracted/magic/alsis_ref.spice $@
+$(MAGIC_X)/%.spice: build/layout/%.gds cells/%.spice
+	$(SIGNOFF) extract signoff/$*.toml $* -D merged= --to $(MAGIC_X)
+
+build/extracted/%_merged.spice: $(MAGIC_X)/%.spice layout/merge_parallel.py
+	python3 layout/merge_parallel.py $< $@
+
+build/extracted/%_units.spice: $(MAGIC_X)/%.spice layout/merge_parallel.py
+	python3 layout/merge_parallel.py --dummies-only $< $@
+
+.SECONDARY: $(MAGIC_X)/alsis_comp.spice $(MAGIC_X)/alsis_ref.spice
