@@ -1,6 +1,6 @@
 # ALSIS design failures
 
-Each failure met while building the first cut: what was seen, its cause, and the fix. Figures
+Each failure met while building the sensor: what was seen, its cause, and the fix. Figures
 name the bench that printed them (`signoff sim signoff/alsis.toml BENCH --corner C`, or the
 block's own development configuration, which includes the same bench file).
 
@@ -279,3 +279,35 @@ residual away from 27 °C (1.11 / 1.55 / 1.40 °C: the stack code is trimmed for
 at 27 °C, and the bank's V_D moves with temperature), so the table's own error (0.12 / 0.19 /
 0.52 °C over that floor) leaves no room at tt. Not fixed: pending `trim-error-3c`, one attempt
 recorded.
+
+## Ring oscillator layout
+
+Met while drawing `layout/alsis_ring.tcl` against `signoff run signoff/alsis_ring.toml`.
+
+**MIM too close to a track.** Magic's DRC: the m3 track above VSS stood 1.2 µm from a MIM's
+capm, against 1.34 µm (capm.11). Fix: the MIMs moved down 0.2 µm.
+
+**Risers of one net too close.** An edge pfet's n2 riser stood 0.45 µm from the nfet's n2 riser,
+the same net but not touching (met2.2). Fix: risers of one net overlap or stand 0.6 µm apart.
+
+**CLK track under minimum area.** A 0.47 µm m3 stub (met3.6). Fix: CLK runs to the block's right
+edge, where it is labelled.
+
+**VDD shorted to EN.** After a reorder of the tracks, the n-tap's VDD tie crossed the EN riser
+of the enable pfet (lvs). Fix: the n-tap ties sit on the outermost VDD risers.
+
+**Slow CLK rise extracted.** 2.19 ns at ss, 0 C against 0.96 ns on the schematic, over the 2 ns
+edge budget (row `ring_clk_rise`): 4 to 6 fF of riser on e1 and e2, through the track band.
+Fix: the edge stage's nfets under their pfets, wired locally without tracks: 1.28 ns.
+
+**Stage nodes coupled.** Adjacent tracks coupled n0 to n4 and n1 to n2 by 2.7 fF each. Fix:
+tracks ordered so that no two stage nodes run side by side: about 1.8 fF.
+
+**Extracted ring 8 to 9 % slower than its schematic.** `ring_f` at 0, 27 and 70 C, tt, ss, ff
+(`signoff sim signoff/alsis_ring.toml ring_f --corner C --at temp=T`, with and without
+`--schematic`): 0.4746 against 0.5188 MHz at tt, 27 C; 0.3195 against 0.3492 at ss, 0 C, leaving
+6.5 % over the 0.3 MHz budget there, and 0.2827 MHz at ss, 70 C, off the sign-off corners,
+below it. About half of the loss is the 9.5 fF that Magic's extraction puts between each MIM's m4
+top plate and its m3 bottom plate besides the device's own capacitance (a lone 10 x 10 MIM
+extracted alone shows it; the sensing cell's MIM has the same); whether that is counted twice was
+not checked. Fix: none; the counts and the trim follow the extracted ring.
