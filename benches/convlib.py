@@ -51,6 +51,9 @@ W_START = 1e-6         # ... for this long (shorter than a ring period at tt)
 CORES = max(1, len(os.sched_getaffinity(0)))
 SLOTS = Path(os.environ.get("ALSIS_SLOTS", "/tmp/alsis-ngspice-slots"))
 WORKERS = CORES
+# a BACKGROUND bench (the mismatch population: many short chains that no other run waits on)
+# takes a free slot only while no other run waits for one
+BACKGROUND = False
 # ngspice cuts trtol to 1 for decks with XSPICE devices; xtrtol = 7 (the analog default) gave
 # the same count (244 at tt, width 7, stack 3) in 31 s against 62 s. d_cosim cannot undo a
 # rejected step, so a log warning of an event "in the past" fails the run (run_ngspice).
@@ -148,26 +151,60 @@ def bench_main(main, what: str, also: tuple = ()) -> None:
         sys.exit(1)
 
 
+def _others_waiting() -> bool:
+    """True while a run that is not BACKGROUND waits for a slot (holds the lock of its wait file)."""
+    for f in SLOTS.glob("wait.*"):
+        try:
+            fh = open(f, "a")
+        except FileNotFoundError:
+            continue
+        try:
+            fcntl.flock(fh, fcntl.LOCK_EX | fcntl.LOCK_NB)
+        except BlockingIOError:
+            return True
+        finally:
+            fh.close()
+    return False
+
+
+def _take_slot():
+    """The open, locked file of a free slot, or None."""
+    for k in range(CORES):
+        fh = open(SLOTS / f"slot{k}", "a")
+        try:
+            fcntl.flock(fh, fcntl.LOCK_EX | fcntl.LOCK_NB)
+            return fh
+        except BlockingIOError:
+            fh.close()
+    return None
+
+
 @contextlib.contextmanager
 def core_slot():
-    """Holds one of the CORES slots; waits while every slot is held."""
+    """Holds one of the CORES slots; waits while every slot is held. A BACKGROUND run also
+    waits while another run waits."""
     SLOTS.mkdir(parents=True, exist_ok=True)
-    while True:
-        for k in range(CORES):
-            fh = open(SLOTS / f"slot{k}", "a")
-            try:
-                fcntl.flock(fh, fcntl.LOCK_EX | fcntl.LOCK_NB)
-            except BlockingIOError:
-                fh.close()
-                continue
-            try:
-                yield
-            finally:
-                fh.close()
-            return
-        if _ABORT.is_set():
-            raise ConversionFailed("not run, another run of this bench failed")
-        time.sleep(0.5)
+    waiting = SLOTS / f"wait.{os.getpid()}.{threading.get_ident()}"
+    mark = None
+    try:
+        while True:
+            fh = None if BACKGROUND and _others_waiting() else _take_slot()
+            if fh is not None:
+                break
+            if mark is None and not BACKGROUND:
+                mark = open(waiting, "a")
+                fcntl.flock(mark, fcntl.LOCK_EX)
+            if _ABORT.is_set():
+                raise ConversionFailed("not run, another run of this bench failed")
+            time.sleep(0.5)
+    finally:
+        if mark is not None:
+            waiting.unlink(missing_ok=True)
+            mark.close()
+    try:
+        yield
+    finally:
+        fh.close()
 
 
 def run_ngspice(deck: str, folder: Path, name: str) -> str:

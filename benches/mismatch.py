@@ -18,6 +18,7 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+from benches import convlib  # noqa: E402
 from benches.convlib import Conversion, Env, bench_main  # noqa: E402
 from benches.conversion import (T_SLOPE, after_trim, local_slope, sim_measure,  # noqa: E402
                                 supply_error_c)
@@ -25,6 +26,7 @@ from model import trim as trimmer  # noqa: E402
 
 
 def main() -> int:
+    convlib.BACKGROUND = True
     env = Env.from_signoff()
     t = trimmer.trim(sim_measure(env))
     seed = os.environ.get("SIGNOFF_SEED", "none")
