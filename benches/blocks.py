@@ -174,7 +174,7 @@ option itl1=300
         if abs(u1 - grid[k]) > 1e-6:
             raise ConversionFailed(f"sweep grid differs at u = {u1}/{grid[k]}")
     uc, cc = [u for u, _ in cv], [c for _, c in cv]
-    c_all = [model.interp(min(u, uc[-1]), uc, cc) for u, _ in ib]
+    c_all = [model.interp(min(max(u, uc[0]), uc[-1]), uc, cc) for u, _ in ib]
     tab = model.VcTables([u for u, _ in ib], c_all, [i for _, i in ib])
     return tab, vstack
 
