@@ -1,7 +1,7 @@
 """Writes the README's results table from a sign-off run's values (spec/values.csv) and the
-configuration's rows (signoff/alsis.toml and the files it includes).
+configuration's rows (signoff/alsis.toml, or the one --config names, and the files it includes).
 
-    python3 doc/results_table.py build/signoff/alsis/spec/values.csv [SCHEMATIC.csv] > table.md
+    python3 doc/results_table.py [--config signoff/NAME.toml] build/signoff/NAME/spec/values.csv [SCHEMATIC.csv] > table.md
 
 One line per row of the configuration that the run measured, in the configuration's order:
 limit, unit, and the value at each corner (a range where a corner has several points; the trip
@@ -19,15 +19,21 @@ from collections import defaultdict
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
-CORNERS = ("tt", "ss", "ff")
+CONFIG = ROOT / "signoff" / "alsis.toml"
+CORNERS: tuple = ()
 
 
-def rows() -> list[dict]:
-    top = tomllib.loads((ROOT / "signoff" / "alsis.toml").read_text())
-    out = []
-    for inc in top.get("include", []):
-        out += tomllib.loads((ROOT / inc).read_text()).get("spec", [])
-    return out + top.get("spec", [])
+def parts(config: Path) -> list[dict]:
+    top = tomllib.loads(config.read_text())
+    return [tomllib.loads((ROOT / inc).read_text()) for inc in top.get("include", [])] + [top]
+
+
+def rows(config: Path) -> list[dict]:
+    return [spec for part in parts(config) for spec in part.get("spec", [])]
+
+
+def corners(config: Path) -> tuple:
+    return tuple(c["name"] for part in parts(config) for c in part.get("corner", []))
 
 
 def fmt(x: float) -> str:
@@ -53,17 +59,23 @@ def read(path: str) -> dict[str, dict[str, list]]:
         for r in csv.DictReader(f):
             corner = re.match(r"[a-z]+", r["where"]).group(0)
             if corner not in CORNERS:       # an area: "the bounding box of CELL", no corner
-                corner = "tt"
+                corner = CORNERS[0]
             values[r["row"]][corner].append((r["where"], float(r["value"])))
     return values
 
 
 def main() -> int:
-    if len(sys.argv) not in (2, 3):
+    global CORNERS
+    args = sys.argv[1:]
+    config = CONFIG
+    if args[:1] == ["--config"] and len(args) > 1:
+        config, args = ROOT / args[1], args[2:]
+    if len(args) not in (1, 2):
         print(__doc__, file=sys.stderr)
         return 2
-    values = read(sys.argv[1])
-    sch = read(sys.argv[2]) if len(sys.argv) == 3 else None
+    CORNERS = corners(config)
+    values = read(args[0])
+    sch = read(args[1]) if len(args) == 2 else None
 
     def both(name: str, c: str) -> str:
         v = cell(values[name].get(c, []))
@@ -71,10 +83,10 @@ def main() -> int:
             return v
         s = cell(sch.get(name, {}).get(c, []))
         return f"{v} (sch. {s})" if s else v
-    print("| row | limit | unit | tt | ss | ff |")
-    print("|---|---|---|---|---|---|")
+    print("| row | limit | unit | " + " | ".join(CORNERS) + " |")
+    print("|---|---|---|" + "---|" * len(CORNERS))
     missing = []
-    for spec in rows():
+    for spec in rows(config):
         name = spec["name"]
         if name not in values:
             missing.append(name)

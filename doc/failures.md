@@ -311,3 +311,37 @@ below it. About half of the loss is the 9.5 fF that Magic's extraction puts betw
 top plate and its m3 bottom plate besides the device's own capacitance (a lone 10 x 10 MIM
 extracted alone shows it; the sensing cell's MIM has the same); whether that is counted twice was
 not checked. Fix: none; the counts and the trim follow the extracted ring.
+
+## CI time
+
+**CI took 93 minutes of its 120 on 8 cores.** The clean-clone run of eae9ff5 took 93 minutes;
+the measured baseline of b4f3313 took 65.7 minutes and 444 CPU-minutes, against an aim of 30
+minutes and 160 CPU-minutes (a machine may have 2 cores). Causes: 17 to 20 ngspice processes on 8
+cores (each command bench took cores/2 workers, and two configurations ran side by side); the
+same simulations run by several benches (a tt die trimmed by the conversion, supply and typical
+benches; the trim's repeated points; the conversion bench's 27 C points, already in its trim's
+log; the trip bench's conversions beside the conversion bench's); and block runs that took far
+finer steps than their figures need. Three attempts, each keeping every row, corner, sample
+count and fault:
+
+1. Scheduling and duplicates. One ngspice a core of the CPU affinity across every bench and
+   configuration (a lock file a core, `benches/convlib.py`), the mismatch population only on
+   cores no other run waits for; the trim reads each point once; the conversion bench takes its
+   27 C counts from its trim, reads the main job at tt and compares the model's counts at 0, 27
+   and 70 C (row trip_count_match), so the typical bench (now the main job's own configuration,
+   outside the sign-off) and the trip bench's conversions go; the supply bench converts at width
+   4 and the top stack code, the reference's largest current, with no trim. The conversion bench
+   at tt then trimmed in 7 conversions and read the same counts (386 at 27 C, 21 to 3971,
+   supply_error 0.5475 C; `signoff sim` of the conversion bench at tt, schematic ring, this
+   session: 3929 s of CPU, 1413 s wall beside other runs).
+2. Cheaper simulations. Every device of a block ran its model at every time point: the
+   reference's 70 sink units merged one instance a code outside the mismatch population, and
+   dummies dropped (a 27 C conversion at tt, codes 4 and 4: 143 s of CPU against 201 s, the same
+   count, 386); C_VC in the block sweep every 40 mV, linear between (the trip bench's model time
+   at tt, 27 C moved 0.04 %); the release run from 0.1 us before the edge instead of 2 us
+   (2600 steps of 0.5 ns instead of 6400); t_comp at ramp/1000 (the same t_comp to 6 digits as
+   ramp/4000). The model bench at tt took 2116 s of CPU and 986 s wall before (this session,
+   beside other runs). Tried and left: reltol 2e-3 or 3e-3 in the conversions moved the count
+   (379 and 388 against 386) and gear took twice the steps; the step limit of a tenth of a period
+   and abstol 1e-12 changed nothing (the ring's own edges set the steps, 73 a period); the
+   count's bridges kept digital saved 5 % of the time points and no CPU.
