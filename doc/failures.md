@@ -340,8 +340,17 @@ count and fault:
    count, 386); C_VC in the block sweep every 40 mV, linear between (the trip bench's model time
    at tt, 27 C moved 0.04 %); the release run from 0.1 us before the edge instead of 2 us
    (2600 steps of 0.5 ns instead of 6400); t_comp at ramp/1000 (the same t_comp to 6 digits as
-   ramp/4000). The model bench at tt took 2116 s of CPU and 986 s wall before (this session,
-   beside other runs). Tried and left: reltol 2e-3 or 3e-3 in the conversions moved the count
-   (379 and 388 against 386) and gear took twice the steps; the step limit of a tenth of a period
-   and abstol 1e-12 changed nothing (the ring's own edges set the steps, 73 a period); the
-   count's bridges kept digital saved 5 % of the time points and no CPU.
+   ramp/4000). The model bench at tt took 2116 s of CPU and 986 s wall before (`signoff sim`,
+   beside other runs).
+3. Solver and step settings of the conversions, each tried on the 27 C conversion at tt, codes 4
+   and 4 (386 counts), and each left: reltol 2e-3 or 3e-3 moved the count (379 and 388); gear
+   took twice the steps; a step limit of a tenth of a ring period and abstol 1e-12 changed
+   nothing, since the ring's own edges set the steps (73 a period); the count's bridges kept
+   digital saved 5 % of the time points and no CPU.
+
+What holds CI now is the transistor-level conversion itself: a conversion at 0 C runs 3600 to
+7200 ring periods of the whole core at 73 steps a period, about 1000 s of CPU on one core, and
+cannot be split; each process corner's die needs 7 to 12 conversions at 27 C to trim, one after
+another in two to three rounds, before its cold conversions start. The rows that need them
+(count_min, no_overflow, supply_error at three corners, the cross corners' cold ratio, the
+mismatch population's eight trims) are the specification's or its own budgets and stay.
