@@ -187,7 +187,7 @@ bench and cancels in its ratios (supply error, cold ratio).
 comparator (X held at VSS, the INP branch switch) and reference (70 sink units), 17 of the 729
 operating points that the trip bench's loop computes from scratch at tt, 0 C (one per u, for
 C_VC) found no DC solution and fell back to a pseudo-transient, which fails the run ("sweep: an
-operating point did not converge"; sign-off run of 2026-12-24 in this session). More iterations
+operating point did not converge"; sign-off run of 2026-12-24). More iterations
 (itl1 = 300, 1000) converged but ran past ten minutes; gshunt 1e-14 converged but leaks 10 fA per
 volt on every node. Fix: rshunt = 1e15 in the bench's DC runs (1 fA per volt, the same size as
 the gshunt every run already has): all 729 points converge, and I_bank moves by 0.06 % (median;
@@ -198,6 +198,21 @@ the reset release as the injected step: 0.52 % of C·(VDD − 0.8 V) at ff, 70 C
 bank alone (about 50 nA at VC near 0) lifts VC by several mV in 200 ns. Fix: the bench takes
 the slope from 1.2 to 1.3 µs back to the release; ff then reads 0.21 % (2.5 mV, still over the
 0.2 % budget, pending) and tt 0.19 %.
+
+**Negative logic current in the supply bench.** The clean-clone CI of f964c23 read the logic's
+part of supply_current as −0.077 µA: charge flowing back into VDD (the logic as kit cells at
+tt, 27 C, 1.8 V, clocked at the conversion's 2.11 µs for its 264 counts; the row, 2.858 µA in
+all, passed). Cause: the mean of i(vdd) does not converge in the time step. The same deck read
+−0.077 / 0.223 / 0.173 / 0.206 µA with the trapezoidal rule at a largest step of T/10, T/30,
+T/100 and T/200, and 0.239 / 0.176 / 0.176 µA with gear at T/10, T/30 and T/100; but gear at
+T/30 counted 280 where the logic must count 264 (`signoff sim` of the supply bench), and with
+1 fF on every node (cshunt, standing in for the cells' missing junction and wiring capacitance)
+gear counted 298 and the trapezoidal runs had not reached DONE at 2.8 ms. The core's run, whose
+current is mostly bias, read 2.935 / 2.927 µA (trapezoidal, T/10 and T/100) and 2.894 / 2.909 µA
+(gear), within 1 %. Not fixed: the bench keeps the trapezoidal T/10 run, whose count is right,
+and the logic's current stays open (pending `supply-logic-current`); the converged gear figure
+of 0.18 µA, and the largest read, 0.25 µA, would put supply_current near 3.1 to 3.2 µA, within
+its 6.7 µA.
 
 ## Sensing cell layout
 
@@ -253,7 +268,7 @@ Fix: none yet; the margin has to come from the bank's activation at sf (pending
 **Block runs of the model stopped at points the trip bench never visits.** The model bench
 (`benches/model.py`) runs the trip bench's block simulations at 27 supply and temperature points
 a code pair, on all five processes, and some stopped on the way to the first B table
-(`make btable`, this session): the reset release at tt, 54 C, 1.8 V ("timestep too small" at
+(`make btable`): the reset release at tt, 54 C, 1.8 V ("timestep too small" at
 the end of the RST edge), the small-signal loop's operating point at u = 1.64 V at ss, 9 C,
 1.62 V, codes 7 and 6 (no solution from scratch), the comparator delay run's operating point at
 fs, 9 C, 1.62 V, code 7 and at ss, 0 C, 1.62 V, code 6, then the release at tt, 50 C and at ff,
@@ -332,8 +347,8 @@ count and fault:
    outside the sign-off) and the trip bench's conversions go; the supply bench converts at width
    4 and the top stack code, the reference's largest current, with no trim. The conversion bench
    at tt then trimmed in 7 conversions and read the same counts (386 at 27 C, 21 to 3971,
-   supply_error 0.5475 C; `signoff sim` of the conversion bench at tt, schematic ring, this
-   session: 3929 s of CPU, 1413 s wall beside other runs).
+   supply_error 0.5475 C; `signoff sim` of the conversion bench at tt with the ring as its
+   schematic, beside other runs: 3929 s of CPU, 1413 s wall).
 2. Cheaper simulations. Every device of a block ran its model at every time point: the
    reference's 70 sink units merged one instance a code outside the mismatch population, and
    dummies dropped (a 27 C conversion at tt, codes 4 and 4: 143 s of CPU against 201 s, the same
@@ -342,15 +357,21 @@ count and fault:
    (2600 steps of 0.5 ns instead of 6400); t_comp at ramp/1000 (the same t_comp to 6 digits as
    ramp/4000). The model bench at tt took 2116 s of CPU and 986 s wall before (`signoff sim`,
    beside other runs).
-3. Solver and step settings of the conversions, each tried on the 27 C conversion at tt, codes 4
-   and 4 (386 counts), and each left: reltol 2e-3 or 3e-3 moved the count (379 and 388); gear
-   took twice the steps; a step limit of a tenth of a ring period and abstol 1e-12 changed
-   nothing, since the ring's own edges set the steps (73 a period); the count's bridges kept
-   digital saved 5 % of the time points and no CPU.
+3. Solver and step settings, and the faults' aim. Each setting tried on the 27 C conversion at
+   tt, codes 4 and 4 (386 counts), and each left: reltol 2e-3 or 3e-3 moved the count (379 and
+   388); gear took twice the steps; a step limit of a tenth of a ring period and abstol 1e-12
+   changed nothing, since the ring's own edges set the steps (73 a period); the count's bridges
+   kept digital saved 5 % of the time points and no CPU. Kept: the trim-table fault runs the
+   model bench at ff alone, beside its clean run, where it reran trim_error at tt, ss and ff
+   (1021 ngspice seconds in the clean-clone CI of f964c23, @@FAULT_S@@ in that of 01ef2f1).
 
-What holds CI now is the transistor-level conversion itself: a conversion at 0 C runs 3600 to
-7200 ring periods of the whole core at 73 steps a period, about 1000 s of CPU on one core, and
-cannot be split; each process corner's die needs 7 to 12 conversions at 27 C to trim, one after
-another in two to three rounds, before its cold conversions start. The rows that need them
-(count_min, no_overflow, supply_error at three corners, the cross corners' cold ratio, the
-mismatch population's eight trims) are the specification's or its own budgets and stay.
+Result: the clean-clone CI of f964c23 (attempts 1 and 2) took 1641 s (27 min) and 207.8
+CPU-minutes on 8 cores; that of 01ef2f1 (attempt 3 too) took @@WALL_S@@ s (@@WALL@@ min) and
+@@CPU@@ CPU-minutes. The wall time is within its 30 minutes; the CPU time is not within its 160
+(pending `ci-time`). What holds it is the transistor-level conversion itself: 64 % of the
+ngspice seconds are conversions of the whole core (the conversion bench's trims and cold points
+at tt, ss and ff, the mismatch population's eight trims, the cross corners' trims and cold
+points); a conversion at 0 C runs 3600 to 7200 ring periods at 73 steps a period, 210 to 480 s
+on one core, and cannot be split. The rows that need them (count_min, no_overflow, supply_error
+and cold_ratio at each corner, the cross corners' cold ratio, the mismatch population's
+trimmed counts) are the specification's or its own budgets, and stay.
