@@ -18,10 +18,9 @@ severity: BR and LR as graded in the design review of the ALSIS plan (serious, m
      - serious
      - reference whose sink current rises with VDD; the stack code selects Vstack′ against the law
        x + S_f·V_D·(1 − x).
-     - ``ref_vstack`` (Vstack′ per code), ``conversion`` (supply_error). Clean-clone CI of eae9ff5:
-       supply_error 0.5475 / 0.6093 / 0.5959 °C at tt / ss / ff (≤ 2.5). Clean-clone CI of
-       0bd8bf5: the stack code moves the count's net supply slope through zero at tt, ss, ff, and
-       at sf, fs (``cross``).
+     - ``ref_vstack`` (Vstack′ per code), ``conversion`` (supply_error). Clean-clone CI of 52562b9:
+       supply_error 0.5987 / 0.6192 / 0.5922 °C at tt / ss / ff (≤ 2.5); the trims' conversions move
+       the count's net supply slope through zero at tt, ss, ff and, in ``cross``, at sf and fs.
    * - DR-1 error budget after trim did not close
      - a die trimmed at 256 counts has 7..13 counts at 70 °C, 1.2..1.8 °C a count; with the fit
        through the trim point the worst sum reached −5.6..−6.5 °C: trim_error fails.
@@ -29,22 +28,22 @@ severity: BR and LR as graded in the design review of the ALSIS plan (serious, m
      - count rounds (reset released on a falling CLK edge); step 3 takes B and δ from the B table,
        A from the measured count, ln A = ln N27 + B·(27 + δ); the table's B and δ minimise each
        die's total error.
-     - ``logic`` (counting rule); ``model`` (each error term, tt, ss, ff). Clean-clone CI of
-       eae9ff5, same as ``signoff sim`` of ``model`` at 22a81e5 (tt, ff) and 2defb3c (ss): trim_error
-       3.07 / 2.73 / 3.33 °C (≤ 5); curvature 2.44 / 2.15 / 2.37, interpolation 0.61 / 0.31 /
-       0.44, supply 1.11 / 1.55 / 1.40, quantisation 0.27 / 0.44 / 0.17, noise (3 σ) 0.011 /
-       0.010 / 0.012 °C. Stretch trim_error_3c misses at tt and ff (pending ``trim-error-3c``).
+     - ``logic`` (counting rule); ``model`` (each error term, tt, ss, ff). Clean-clone CI of 52562b9: trim_error
+       3.054 / 2.785 / 3.442 °C (≤ 5); curvature 2.442 / 2.164 / 2.385, interpolation 0.613 / 0.402 /
+       0.559, supply 1.151 / 1.570 / 1.396, quantisation 0.367 / 0.459 / 0.226, noise (3 σ) 0.0115 /
+       0.0102 / 0.013 °C. Stretch trim_error_3c misses at tt and ff (pending ``trim-error-3c``).
    * - DR-2 synchroniser counts the model did not see
      - counting until the synchronised cmp rises adds about 2 counts, +20 % at 70 °C, about 2 °C
        cold with the curvature's sign: added to trim_error.
      - serious
      - counter enable passes through the same two flops as cmp; the model counts as the RTL does.
      - ``logic`` (counting rule) and fault ``counter_enable_undelayed`` (fails logic_failures);
-       ``trip`` (trip_count_match); ``conversion`` (model_conversion_match, ≤ 0.5 °C; no run
-       states its figure). Clean-clone CI of eae9ff5: logic_failures 0, faults 3 of 3;
-       trip_count_match 11 / 1 / 0 counts at 0 / 27 / 70 °C (stretch, ≤ 1), open at 0 °C: the
-       ring's period integrated to about 0.3 % (pending ``trip-count-match-0C``; ALSIS design
-       failures, "Model and conversion counts differ by 16 at 0 C").
+       ``conversion`` (model_count_diff as row trip_count_match, and model_conversion_match, at the
+       trimmed codes, 1.8 V). Clean-clone CI of 52562b9: logic_failures 0, the fault caught; trip_count_match 14 / 1 / 0
+       counts at 0 / 27 / 70 °C at tt (stretch, ≤ 1), open at 0 °C, where model_conversion_match reads
+       0.0499 °C (≤ 0.5): the ring's period integrated to about 0.3 % (pending
+       ``trip-count-match-0C``; ALSIS design failures, "Model and conversion counts differ by 16 at
+       0 C").
    * - DR-3 model's C was the MIM alone
      - VC also carries the bank's drain junctions and overlap and the comparator's gate, 7..35 %
        of the MIM and nonlinear, so the modelled trip time is short: trip_agreement fails.
@@ -52,57 +51,55 @@ severity: BR and LR as graded in the design review of the ALSIS plan (serious, m
      - model integrates C_VC(u)/I_bank(u), C_VC swept on the sensing cell loaded by the
        comparator; idle segments cut from VC.
      - ``trip`` (trip_agreement at 0, 27, 70 °C); ``sense_cvc`` (sense_idle_load, ≤ 10 %).
-       Clean-clone CI of eae9ff5: trip_agreement 0.0517 / 0.0371 / 0.0743 % at 0 / 27 / 70 °C
-       (≤ 3); sense_idle_load 6.248 / 5.595 / 7.247 % at tt / ss / ff.
+       Clean-clone CI of 52562b9: trip_agreement 0.0094 / 0.001 / 0.045 % at 0 / 27 / 70 °C (≤ 3); sense_idle_load 6.248 /
+       5.595 / 7.247 % at tt / ss / ff.
    * - DR-4 overflow margin at ss, 0 °C, 1.62 V overstated
      - the cold ratio is e^(29.7·B), not the tangent estimate; with the ring's cold speed-up,
        supply residual and latency a die trimmed near 512 reaches about 8100 of 8191: no_overflow
        fails.
      - serious
      - cold ratio N(0 °C, 1.62 V)/N(27 °C, 1.8 V) budgeted ≤ 14, B ≤ 0.085 /K at ss.
-     - ``conversion`` (cold_ratio, no_overflow, every corner). Clean-clone CI of eae9ff5:
-       cold_ratio 10.17 / 13.12 / 7.22 at tt / ss / ff (≤ 14), no overflow. ``cross`` at sf
-       (``signoff sim``, b3e7a60): 16.16, 7868 counts, no overflow (pending
-       ``cross-cold-ratio-sf``).
+     - ``conversion`` (cold_ratio, no_overflow, every corner); ``cross`` at sf and fs. Clean-clone CI of 52562b9:
+       cold_ratio 10.12 / 13.05 / 7.432 at tt / ss / ff (≤ 14), no overflow; sf 16.18 (7183 counts, no
+       overflow; pending ``cross-cold-ratio-sf``), fs 6.136.
    * - DR-5 ring supply slope underrated
      - a long-channel ring has S_f of 1..2 /V, not 0.5 /V, so Vstack′ must reach 0.4..1.0 V/V:
        supply_error fails.
      - serious
      - nfet-limited ring, short-L bank, sink near-exponential in VDD; S_f and V_D measured before
        the reference was sized.
-     - ``ring_f`` (S_f), ``sense_ibank`` (V_D), ``ref_vstack`` (Vstack′ per code) at tt, ss, ff.
-       Clean-clone CI of eae9ff5: ring_sf 1.151 / 1.557 / 0.925 /V, sense_vd 0.458 / 0.543 /
+     - ``ring_f`` (S_f), ``sense_ibank`` (V_D), ``ref_vstack`` (Vstack′ per code) at tt, ss,
+       ff. Clean-clone CI of 52562b9, ring drawn and extracted: ring_sf 1.186 / 1.579 / 0.922 /V, sense_vd 0.458 / 0.543 /
        0.412 V; compensated by the stack code (DR-0).
    * - DR-6 slow ring edges clocked the cells
      - 20..200 ns edges make each flop's clock inverter crowbar (about 20 µA for 30 flops at
        1 MHz), hidden by d_cosim's ideal edges: supply_current fails.
      - serious
      - edge-restoring output stage in alsis_ring.
-     - ``edges`` (ss, 0 °C, 1.62 V: the ring's CLK loaded by the flops' clock pins, replayed into
-       the logic as kit cells, every edge counted); ``ring_f`` (CLK edges, every corner);
-       ``supply``. Clean-clone CI of eae9ff5: edges_missed 0; ring_clk_rise 0.678 / 0.962 /
-       0.575 ns, ring_clk_fall 0.442 / 0.544 / 0.366 ns (≤ 2). First cut, clean-clone CI of
-       b28afb1: 1.70 ns rise, 1.61 ns fall at the flops' pins, 20 edges of 20. No bench clocks
-       the kit-cell logic from the ring in one run (ALSIS design failures, "Gate-level logic did
+     - ``edges`` (ss, 0 °C, 1.62 V: the extracted ring's CLK loaded by the flops' clock pins,
+       replayed into the logic as kit cells, every edge counted); ``ring_f`` (CLK edges, every
+       corner); ``supply``. Clean-clone CI of 52562b9: edges_missed 0 (20 of 20), CLK rise at the flops' pins 1.869 ns;
+       ring_clk_rise 0.874 / 1.279 / 0.727 ns, ring_clk_fall 0.528 / 0.655 / 0.430 ns (≤ 2). No bench
+       clocks the kit-cell logic from the ring in one run (ALSIS design failures, "Gate-level logic did
        not convert in SPICE").
    * - DR-7 ring and logic current
      - 9 stages at 5 MHz draw about 5.7 µA, plus 0.42 µA/MHz of flops: supply_current fails.
      - serious
      - ring at 0.3..1 MHz, stages sized.
-     - ``supply`` (analog core in a conversion plus the logic as kit cells at the ring's period);
-       each block bench's current. Clean-clone CI of eae9ff5: supply_current 2.733 µA at tt
-       (≤ 6.7); ring_idd 1.742 µA; ring_f_mhz 0.519 / 0.349 / 0.689. Clean-clone CI of 0bd8bf5:
-       core 2.539 µA, logic 0.195 µA.
+     - ``supply`` (analog core in a conversion plus the logic as kit cells at the ring's
+       period); each block bench's current. Clean-clone CI of 52562b9: supply_current 2.858 µA at tt (≤ 6.7); ring_idd
+       1.733 µA; ring_f_mhz 0.4746 / 0.3195 / 0.629. The logic's part read −0.077 µA, a negative
+       current that does not converge in the time step (pending ``supply-logic-current``; ALSIS design
+       failures, "Negative logic current in the supply bench").
    * - DR-8 asynchronous start with no synchroniser
      - a start shorter than the ring's wake-up, or released near a CLK edge, drops en_ring or
        leaves it metastable: no done, or a ring that never stops.
      - moderate
      - request flop clocked by start and held clear while busy; en_ring = request OR busy; 2-flop
        synchroniser; done and overflow gated by NOT request.
-     - ``logic`` (short start, start held past done twice in a row, start mid-conversion, start at
-       reset release, done falling with start), RTL and synthesised netlist. Clean-clone CI of
-       eae9ff5: logic_failures 0, logic_gates_failures 0. ``flow`` (``signoff sim``, 9f3b5aa):
-       flow_routed_failures 0 of 609.
+     - ``logic`` (short start, start held past done twice in a row, start mid-conversion, start
+       at reset release, done falling with start), RTL and synthesised netlist; ``flow`` (routed
+       netlist). Clean-clone CI of 52562b9: logic_failures 0, logic_gates_failures 0, flow_routed_failures 0 of 609.
    * - DR-9 stop by count unbounded when nothing counts
      - a dead ring or a missed start never reaches done; a fixed tstop cuts an ss, 0 °C
        conversion early, and a runner reading the count at the end reports a plausible count.
@@ -110,8 +107,8 @@ severity: BR and LR as graded in the design review of the ALSIS plan (serious, m
      - runner measures the ring period, stops at 1.2·(N_settle + 8192) periods, classifies done,
        overflow or failed; a failed run exits non-zero with no figure; the trip transient is
        bounded at twice the model's trip time.
-     - fault ``comparator_never_trips`` (``trip`` at tt, 70 °C, schematic: must end "no trip").
-       Clean-clone CI of eae9ff5: faults 3 of 3.
+     - fault ``comparator_never_trips``: the comparator dead alike in its schematic and drawing,
+       rebuilt and extracted, ``trip`` at tt, 70 °C must end "no trip". Clean-clone CI of 52562b9: caught.
    * - DR-10 B table judged on its own corners
      - trim_error at tt, ss, ff reads table points exactly, so interpolation is never exercised;
        a stack-code step shifts ln N27 by 0.1..0.2 and maps a die to a wrong B.
@@ -120,18 +117,20 @@ severity: BR and LR as graded in the design review of the ALSIS plan (serious, m
        corner's own entry left out; CI rebuilds each entry and compares. Keyed on the count
        referred to unit width only: referred to the stack code too, it predicted B worse (ff
        −2.58 % against −0.74 %).
-     - ``model`` (btable_b_error, btable_current, tt, ss, ff); ``model --entry-only`` in
-       ``signoff/alsis_cross.toml`` (sf, fs); fault ``btable_typical_b``. Clean-clone CI of
-       eae9ff5: B error −0.14 / −0.97 / −0.75 % (±4), btable_current 0; the fault failed
-       trim_error at 8.37 °C at ff.
+     - ``model`` (btable_b_error, btable_current, tt, ss, ff); the model bench in
+       ``signoff/alsis_cross.toml`` (cross_btable_current, sf, fs); fault ``btable_typical_b`` (the
+       model bench at ff must miss trim_error). Clean-clone CI of 52562b9: B error −0.216 / −1.087 / −0.703 % (±4),
+       btable_current 0 at tt, ss, ff, cross_btable_current 0 at sf, fs; the fault caught (8.55 °C at
+       ff).
    * - DR-11 simulation cost
      - about 80,000 ring cycles over three corners for the conversion bench, one after another,
        near CI's 120 minutes.
      - moderate
      - conversions side by side, workers ≤ cores/3, one single-thread ngspice each.
-     - CI's total time. Clean-clone CI on 8 cores: b28afb1 (first cut, schematics) 28 min;
-       0bd8bf5 (three blocks extracted, cross corners, mismatch) 67 min; eae9ff5 (model at five
-       processes, flow, main job's trim, third fault) 93 min. Continued in LR-3 and BR-8.
+     - CI's wall and CPU time, printed by ``.ci/run``. Clean-clone CI on 8 cores: b28afb1 (first
+       cut, schematics) 28 min; 0bd8bf5 (three blocks extracted, cross corners, mismatch) 67 min;
+       eae9ff5 93 min; 52562b9 (all four blocks extracted, the CI work of LR-3) 23 min and 182.3
+       CPU-minutes. Continued in LR-3 and BR-8.
    * - second review, case 1: start held past done
      - a state machine that arms on start seen low never sees a start falling after done (ring
        stopped): the next start wakes the ring, no conversion runs, done stays high over the old
@@ -139,8 +138,8 @@ severity: BR and LR as graded in the design review of the ALSIS plan (serious, m
      - moderate
      - request flop clocked by start and held clear while busy: only a rising start after busy
        falls sets it, with no "seen low" state.
-     - ``logic``: two conversions in a row with start held past done, the second runs; start held
-       high does not restart. Clean-clone CI of eae9ff5: logic_failures 0, logic_gates_failures 0.
+     - ``logic``: two conversions in a row with start held past done, the second runs; start
+       held high does not restart. Clean-clone CI of 52562b9: logic_failures 0, logic_gates_failures 0.
    * - second review, case 2: done high after a new start
      - done cleared only after the request passed two synchroniser flops, microseconds at the
        slowest ring: a host polling done just after start reads the old count as new.
@@ -155,11 +154,10 @@ severity: BR and LR as graded in the design review of the ALSIS plan (serious, m
      - serious
      - every Yosys call gets a short TMPDIR of its own under /tmp (``benches/logic.py``,
        ``rtl/logic.mk``), removed after the run.
-     - ``.ci/run`` on a clean clone, TERM unset, dumb, xterm. TERM unset: green at 0bd8bf5
-       (67 min) and eae9ff5 (93 min). TERM=dumb, d4a48f6: logic bench and its fault passed (red on
-       the cross configuration only, mended since). Clean clone of b3e7a60: ``make logic`` and
-       ``signoff sim`` of ``logic`` passed with TERM unset, dumb and xterm (610 and 609 checks,
-       0 failures). No whole ``.ci/run`` with TERM=xterm.
+     - ``.ci/run`` on a clean clone. TERM unset: green at 0bd8bf5, eae9ff5, f964c23 and
+       52562b9. TERM=dumb, d4a48f6: logic bench and its fault passed. Clean clone of b3e7a60:
+       ``make logic`` and ``signoff sim`` of ``logic`` passed with TERM unset, dumb and xterm (610
+       and 609 checks, 0 failures). No whole ``.ci/run`` with TERM=xterm.
    * - FC-2 comparator wakes with a full-swing glitch
      - at tt, 27 °C, 1.8 V, CMP reaches 1.80 V about 1 µs after EN rises (X parked one Vgs below
        VDD, M5 off); the logic masks it, a slower corner or shorter settle would not.
@@ -167,27 +165,26 @@ severity: BR and LR as graded in the design review of the ALSIS plan (serious, m
      - X held at VSS while disabled (XM13; M5 fully on at wake); INP branch cut by its own switch
        XM16; second-stage sink switched apart (XM9).
      - ``comp_wake`` (CMP's highest level from EN rise to reset release, every corner),
-       ``comp_current``. Clean-clone CI of eae9ff5, comparator drawn and extracted: comp_wake
-       0.02909 / 0.08814 / 0.1061 % of VDD at tt / ss / ff (≤ 10); the first cut read 100.5 /
-       100.9 / 99.7 % on the same bench.
+       ``comp_current``. Clean-clone CI of 52562b9, comparator drawn and extracted: comp_wake 0.02909 / 0.08814 / 0.1917 %
+       of VDD at tt / ss / ff (≤ 10); the first cut read 100.5 / 100.9 / 99.7 % on the same bench.
    * - FC-3 reference sink ratios as ``m`` copies
      - XNC and XK0..XK7 shared one mismatch draw, so no run sampled the ratio error that sets
        Vstack′ and the stack code's step.
      - moderate
      - one instance per sink unit (70 units), drawn as a common-centroid double column with
        dummies.
-     - ``mismatch`` (eight tt_mm dice, each trimmed at 27 °C), ``ref_vstack``. Clean-clone CI of
-       eae9ff5: trimmed counts 312..483 (width 4, stack 4..5), supply error 0.4814..0.6327 °C
-       (≤ 2.5).
+     - ``signoff/alsis_mismatch.toml`` (eight tt_mm dice, every sink unit its own instance, each
+       die trimmed at 27 °C), ``ref_vstack``. Clean-clone CI of 52562b9: trimmed counts 322..373 (width 4, stack 4 on every
+       die), supply error 0.434..0.620 °C (≤ 2.5). The other configurations take one instance a code
+       (``layout/merged.mk``), outside the mismatch population.
    * - FC-4 headline error unmeasured
      - the first cut's counts leave ±2.0..2.4 °C of curvature, a floor of the exponential fit,
        and quantisation with supply residual add about 0.9 °C at ss: unless B is predicted within
        about ±4 %, trim_error fails.
      - serious
      - model bench printing each error term; the B table's key chosen by leave-one-out B error.
-     - ``model`` at tt, ss, ff, each corner's own entry left out. Clean-clone CI of eae9ff5:
-       trim_error 3.07 / 2.73 / 3.33 °C (≤ 5); the die's own best B and δ leave 2.94 / 2.53 /
-       2.79 °C.
+     - ``model`` at tt, ss, ff, each corner's own entry left out. Clean-clone CI of 52562b9: trim_error 3.054 / 2.785 /
+       3.442 °C (≤ 5); the die's own best B and δ leave 2.972 / 2.525 / 2.835 °C.
    * - FC-5 "the lead" in configuration comments
      - comments said "a copy of the lead's lock" and "the lead includes this part file".
      - minor
@@ -201,11 +198,10 @@ severity: BR and LR as graded in the design review of the ALSIS plan (serious, m
      - width code 0..10 on a two-device unit with a 0.8 pF MIM; stack span moved up one ratio step
        (3..17 units over 2).
      - ``cross`` in ``signoff/alsis_cross.toml`` at sf and fs (binding there:
-       cross_trimmed_count). ``signoff sim`` at sf (b3e7a60) and clean-clone CI of 0bd8bf5, same
-       figures: fs width 0, stack 7, 364 counts, supply error 0.598 °C, 2237 counts at 0 °C,
-       1.62 V; sf width 9, stack 3, 487 counts, supply error 0.379 °C, 7868 counts at 0 °C,
-       1.62 V, no overflow, cold ratio 16.16 past DR-4's 14 (pending ``cross-cold-ratio-sf``).
-       Clean-clone CI of eae9ff5: cross corners SIGNOFF PASS.
+       cross_trimmed_count). Clean-clone CI of 52562b9: fs width 0, stack 7, 332 counts, supply error 0.5555 °C, 2037
+       counts at 0 °C, 1.62 V; sf width 9, stack 3, 444 counts, supply error 0.3407 °C, 7183 counts at
+       0 °C, 1.62 V, no overflow, cold ratio 16.18 past DR-4's 14 (pending
+       ``cross-cold-ratio-sf``). Cross corners SIGNOFF PASS.
    * - BR-1 VREF above the comparator's range
      - a weak-inversion stack diode keeps Vstack near 0.2..0.25 V, VREF about 1.40 V at 1.62 V:
        the pair has no V_DS and the decision falls to the inverter.
@@ -265,16 +261,21 @@ severity: BR and LR as graded in the design review of the ALSIS plan (serious, m
      - moderate
      - ≤ 160 CPU-minutes in all, ≤ 15 min of one-core stages, workers from the CPU affinity with
        at least one.
-     - in progress: CPU and wall time printed by ``.ci/run`` on 8 cores; a clean-clone run on two
-       cores (taskset) at the next review.
+     - CPU and wall time printed by ``.ci/run``. Clean-clone CI of 52562b9 on 8 cores: 23 min of wall time (aim
+       30: met), 182.3 CPU-minutes (aim 160: missed, pending ``ci-time``), one-core stages about
+       3 min (aim 15: met). On 2 cores the CPU time alone is 91 min of CI's 120. No run
+       on two cores (taskset) yet.
    * - LR-1 two faults missing
      - no layout fault and no circuit fault that moves a model figure, neither in
        ``signoff/pending``; the dead comparator runs on the schematic only.
      - reliability
      - a slip in a drawing script caught by that block's configuration; a sizing slip in a drawn
        block's schematic and script alike, remade by the fault's build, caught by a binding model
-       row.
-     - in progress: faults 5 of 5 in a clean-clone CI.
+       row; the dead comparator made alike in schematic and drawing.
+     - faults 5 of 5 caught in the clean-clone CI of 52562b9: ``ref_diode_on_source`` (lvs of
+       ``signoff/alsis_ref.toml``), ``sense_mim_narrow`` (cross_btable_current at sf and fs),
+       ``comparator_never_trips`` (``trip`` on the extracted comparator), ``counter_enable_undelayed``
+       (logic_failures), ``btable_typical_b`` (trim_error at ff).
    * - LR-2 house style
      - cells and RTL open with summaries of ports and sequence; comments cite the plan and its
        review; reasons run to paragraphs; the README and a configuration speak of "this issue".
@@ -286,8 +287,12 @@ severity: BR and LR as graded in the design review of the ALSIS plan (serious, m
      - the clean-clone CI of eae9ff5 took 93 min on 8 cores (the first cut 28); each next block
        and mode adds to it, and on 2 cores it could not land.
      - budgets
-     - as BR-8.
-     - in progress: as BR-8.
+     - one ngspice a core of the CPU affinity across all runs; each simulation run once; cheaper
+       block runs and netlists; faults aimed at the shortest run that catches them.
+     - Clean-clone CI of 52562b9: 23 min on 8 cores (aim 30, met), 182.3 CPU-minutes (aim 160, missed:
+       pending ``ci-time``); the README's CI time table gives each configuration's checks and each
+       bench's time. Three attempts recorded (ALSIS design failures, "CI took 93 minutes of its 120
+       on 8 cores").
    * - LR-4 energy and idle current computed
      - the datasheet's energies at 0 and 70 °C multiply the 27 °C current by the conversion time;
        no run measures the idle current, near 70 nA at 70 °C (BR-5).
@@ -299,10 +304,11 @@ severity: BR and LR as graded in the design review of the ALSIS plan (serious, m
        ``signoff/``, which CI runs whole, and ``make test`` never ran them.
      - sign-off
      - moved to ``dev/``, outside the sign-off (done).
-     - in progress: a clean-clone CI running every configuration left in ``signoff/``.
+     - Clean-clone CI of 52562b9: ``make test`` runs every configuration in ``signoff/`` (seven), all SIGNOFF
+       PASS.
    * - LR-6 review table split
      - the review's result stood in two documents, one with no severity, one with two cases in
        prose.
      - documents
      - this table, one row a finding.
-     - in progress: this table; no run.
+     - this table; no run.

@@ -8,16 +8,14 @@ oscillator clocks a 13-bit counter for the charge time. Leakage rises with tempe
 count falls: count ≈ A·exp(−B·T). The supply dependence is cancelled by ratio: the stack code
 picks how fast Vstack rises with VDD, against the bank's DIBL and the ring's supply slope.
 
-This is the second cut: the first cut's circuit repaired after its review (design review,
-"Review of the first cut", FC-1 to FC-6), its trim ranges widened to the kit's cross corners
-(width code 0..10 on a two-device bank unit and a 0.8 pF MIM; stack ratios 1.5..8.5), tried
-under mismatch on a population of trimmed dice, and its sensing cell, comparator and reference
-drawn (`layout/`, Magic with the kit's device generators) and simulated extracted in every bench.
-A model of errors and noise, fed by block simulations of the extracted blocks, trims each corner's
-die as the tester does and gives the reading's error after the one-point trim, with step 3's B
-table (`model/btable.csv`) judged leave-one-out; the conversion logic is hardened by
-OpenROAD-flow-scripts; `doc/datasheet.md` is the datasheet. The ring oscillator and the core as
-a whole are not drawn yet (`signoff/pending`).
+All four analog blocks are drawn (`layout/`, Magic with the kit's device generators), each with
+its own sign-off (drc, lvs, pex and one row), and every bench simulates them extracted
+(capacitance only). The conversion logic is hardened by OpenROAD-flow-scripts. A model of errors
+and noise, fed by block simulations of the extracted blocks, trims each corner's die as the
+tester does and gives the reading's error after the one-point trim. Not built yet: the core
+joined in one layout (`signoff/pending`, `layout-core`), and past the specification, supply
+compensation held over temperature, a second read-out on the same trim and several sites on one
+counter. `doc/datasheet.md` is the datasheet.
 
 ## Block diagram
 
@@ -49,278 +47,275 @@ a whole are not drawn yet (`signoff/pending`).
 
 `top/alsis_core.spice` joins the four analog blocks (`cells/`, one block a file); the logic runs
 beside it, co-simulated from the RTL through ngspice's d_cosim, or as sky130_fd_sc_hd cells in
-SPICE (Yosys, `flow/gates.tcl`) for the supply and edges benches, and as a Verilog netlist
-for the logic bench's gate-level run.
+SPICE (Yosys, `flow/gates.tcl`) for the supply and edges benches, and as a Verilog netlist for
+the logic bench's gate-level run.
 
 ## Results
 
-Every figure below comes from one run, unless it names another: a clean clone's `.ci/run` (which
-runs `make test`) of commit 0bd8bf5 on 2026-12-24, with TERM unset, an empty HOME and CI=true, on
-8 cores. It was green ("ci: total 4013 s", 67 minutes): the three block configurations SIGNOFF
-PASS (drc, lvs, pex and their rows), the cross corners SIGNOFF PASS (its binding trimmed-count
-row; spec check 2468 s), and the sensor SIGNOFF OPEN (10 of 15 binding items met, the 5 that fail
-all pending: trim_error and the four flow rows; faults 2 of 2; spec check 3553 s). Every extracted
-figure of the table below is the same as in the earlier clean-clone run of d4a48f6 (TERM=dumb,
-red on the cross configuration), compared row by row.
+Every figure in this section comes from one run unless it names another: a clean clone's
+`.ci/run` of commit 52562b9 on 2026-12-25 (TERM unset, an empty HOME, CI=true, 8 cores),
+green: every configuration SIGNOFF PASS. The sensor met its 16 binding items (the
+specification's rows) and caught its 3 faults; the cross corners and the mismatch population
+met their binding rows, the cross corners caught their fault; each drawn block passed drc, lvs,
+pex and its row, and the reference caught its layout fault. It took 1405 s (23
+min) of wall time and 182.3 CPU-minutes (the `ci:` lines). What stands open in
+`signoff/pending`: the core's layout; the project's own rows trim_error_3c at tt and ff,
+trip_count_match at 0 °C, ref_vref_min at ff and cross_cold_ratio at sf; the supply bench's
+logic current, which reads −0.077 µA and does not converge in the time step (so supply_current
+reads 2.858 µA where about 3.1 µA is expected, within its 6.7); and CI's CPU time.
 
-**The run of this issue's last commit of code.** A clean clone's `.ci/run` of commit eae9ff5 on
-2026-12-24 (TERM unset, an empty HOME, CI=true, 8 cores) was green ("ci: total 5603 s", 93
-minutes): the three block configurations SIGNOFF PASS, the cross corners SIGNOFF PASS (spec check
-2979 s), and the sensor **SIGNOFF PASS**: all 16 binding items met, trim_error and the four flow
-rows among them, and faults 3 of 3 (the new `btable_typical_b` failed trim_error at 8.37 °C at
-ff; faults 639 s; spec check 4788 s). Its `doc/results_table.py` table, compared row by row by
-script with the table below, is equal in every row but two: trip_agreement (shown, the block
-runs' tolerances moved in this issue) and typical_count (the main job changed); every model,
-B table, flow and main-job figure quoted in the sections after the table is the same in it.
-
-In every bench the sensing cell, comparator and reference are their drawn layouts, extracted by
-Magic (capacitance only; the sensing cell's 2048 bank fingers merged into one instance a segment by
-`layout/merge_parallel.py`); the ring oscillator is its schematic, which is why signoff calls the
-conversion rows "on the schematic". "sch." gives the same bench on the schematics of all four
-blocks (`signoff sim signoff/alsis.toml BENCH --corner C --schematic`): the conversion bench at
-tt, ss and ff, supply and trip at tt, run at commit b3e7a60 on 2026-12-24 (benches and cells as
-in 0bd8bf5); the block benches and the typical conversion, run at d4a48f6 (cells and block decks
-unchanged since, by `git diff`). The mismatch and edges benches were not rerun on the schematics,
-so those cells show one figure. The table is written by `doc/results_table.py` from the runs'
-`values.csv` (generated). Rows marked stretch are the project's own budgets; they gate nothing.
-The conversion rows hold at 1.62, 1.8 and 1.98 V by 0, 27 and 70 °C after the trim at 27 °C
-(where two points read the same count, the run lists it once). On the schematics the trim picks
-the same codes as on the extracted blocks at every corner (tt 4, 4; ss 7, 6; ff 1, 3) and reads 359 / 280 / 415 counts.
+**The sensor** (`signoff/alsis.toml`: the specification's locked rows, then the project's own,
+marked stretch, which gate nothing). The conversion rows hold at 1.62, 1.8 and 1.98 V by 0, 27
+and 70 °C after the trim at 27 °C (a count that two points share is listed once). The model's
+rows (trim_error and the rows after it in the model bench) trim each corner's die on model
+counts and read every count of a 1 K grid over 0..70 °C at the three supplies, with trim step
+3's B and δ from the committed table with that corner's own entry left out; their error includes
+three sigma of the comparator's noise. The main job's rows are the conversion bench's at tt: one
+conversion at 50 °C, 1.8 V on the trimmed die, read in degrees. Table written by
+`doc/results_table.py` from the run's `values.csv` (generated):
 
 | row | limit | unit | tt | ss | ff |
 |---|---|---|---|---|---|
-| trimmed_count | ≥ 256 and ≤ 512 | counts | 386 (sch. 359) |  |  |
-| count_min | ≥ 5 | counts | 21 .. 3971 (9 points) (sch. 20 .. 3701 (9 points)) | 12 .. 4094 (8 points) (sch. 11 .. 3679 (7 points)) | 38 .. 3220 (9 points) (sch. 35 .. 3002 (9 points)) |
-| no_overflow | ≤ 0 | conversions | 0 (sch. 0) | 0 (sch. 0) | 0 (sch. 0) |
-| supply_error | ≤ 2.5 | degC | 0.5475 (sch. 0.552) | 0.6093 (sch. 0.5924) | 0.5959 (sch. 0.601) |
-| supply_current | ≤ 6.7 | uA | 2.733 (sch. 2.731) |  |  |
-| offset_sigma | ≤ 4 | mV | 1.949 (sigma of 30 samples) (sch. 2.242 (sigma of 30 samples)) |  |  |
-| comparator_icmr | ≤ 0.8 | V |  | 0.37 (sch. 0.36) |  |
-| trip_agreement | ≤ 3 | % | 0 °C: 0.0517; 27 °C: 0.0371; 70 °C: 0.0743 (run of eae9ff5; 0bd8bf5 read 0.002 / 0.0371 / 0.0741 before the block runs' tolerances moved) (sch. at b3e7a60: 0 °C: 0.0243; 27 °C: 0.0095; 70 °C: 0.0297) |  |  |
+| trimmed_count | ≥ 256 and ≤ 512 | counts | 353 |  |  |
+| count_min | ≥ 5 | counts | 20 .. 3626 (9 points) | 11 .. 3746 (8 points) | 32 .. 2735 (8 points) |
+| no_overflow | ≤ 0 | conversions | 0 | 0 | 0 |
+| supply_error | ≤ 2.5 | degC | 0.5987 | 0.6192 | 0.5922 |
+| supply_current | ≤ 6.7 | uA | 2.858 |  |  |
+| offset_sigma | ≤ 4 | mV | 1.983 (sigma of 30 samples) |  |  |
+| comparator_icmr | ≤ 0.8 | V |  | 0.37 |  |
+| trip_agreement | ≤ 3 | % | 0 °C: 0.0094; 27 °C: 0.001; 70 °C: 0.045 |  |  |
+| trim_error | ≤ 5 | degC | 3.054 | 2.785 | 3.442 |
+| trim_error_3c (stretch) | ≤ 3 | degC | 3.054 | 2.785 | 3.442 |
+| untrimmed_error (stretch) | printed | degC | 2.972 | 27.75 | 31.06 |
+| resolution (stretch) | ≤ 2 | degC/count | 0.6549 |  |  |
 | logic_failures | ≤ 0 | checks | 0 |  |  |
+| flow_setup_slack | ≥ 0 | ns | 9.42 |  |  |
+| flow_hold_slack | ≥ 0 | ns | 0.2145 |  |  |
+| flow_drc | ≤ 0 | violations | 0 |  |  |
+| flow_electrical | ≤ 0 | violations | 0 |  |  |
 | sense_area (stretch) | printed | um2 | 1947 |  |  |
 | comparator_area (stretch) | printed | um2 | 2184 |  |  |
 | reference_area (stretch) | printed | um2 | 3114 |  |  |
-| sense_ib0_t27 (stretch) | printed | pA | 33.11 (sch. 33.11) | 4.609 (sch. 4.609) | 259.3 (sch. 259.3) |
-| sense_vd (stretch) | printed | V | 0.4576 (sch. 0.4576) | 0.543 (sch. 0.543) | 0.412 (sch. 0.412) |
-| sense_b (stretch) | ≤ 0.085 | 1/K | 0.07429 (sch. 0.07429) | 0.08287 (sch. 0.08287) | 0.06305 (sch. 0.06305) |
-| sense_leak (stretch) | ≤ 2 | % | 0.103 (sch. 0.103) | 0.594 (sch. 0.594) | 0.07745 (sch. 0.07745) |
-| sense_cvc (stretch) | printed | fF | 888 (sch. 829.8) | 1093 (sch. 932.4) | 798.1 (sch. 745.3) |
-| sense_idle_load (stretch) | ≤ 10 | % | 6.248 (sch. 0.4777) | 5.595 (sch. 0.4687) | 7.247 (sch. 0.7024) |
-| sense_injection (stretch) | ≤ 0.2 | % | 0.1195 (sch. 0.1047) | 0.1057 (sch. 0.08976) | 0.1373 (sch. 0.1228) |
-| ref_vref_min (stretch) | ≥ 0.85 | V | 0.8763 (sch. 0.8763) | 0.8554 (sch. 0.8554) | 0.8215 (sch. 0.8215) |
-| ref_slope_lo (stretch) | printed | V/V | 0.3869 (sch. 0.3869) | 0.378 (sch. 0.378) | 0.3936 (sch. 0.3936) |
-| ref_slope_hi (stretch) | printed | V/V | 0.8534 (sch. 0.8534) | 0.7937 (sch. 0.7937) | 0.9231 (sch. 0.9231) |
-| ref_inb (stretch) | ≥ 40 and ≤ 300 | nA | 110 (sch. 110) | 62.38 (sch. 62.38) | 171 (sch. 171) |
-| ref_current (stretch) | ≤ 1.5 | uA | 0.9919 (sch. 0.9919) |  |  |
-| ref_settle (stretch) | ≤ 64 | us | 1.624 (sch. 1.218) | 4.174 (sch. 3.119) | 0.8215 (sch. 0.6399) |
-| comp_delay_slow (stretch) | ≤ 0.5 | % | 0.04197 (sch. 0.01101) | 0.03677 (sch. 0.008016) | 0.05027 (sch. 0.01617) |
-| comp_current (stretch) | ≤ 1500 | nA | 301.4 (sch. 301.4) |  |  |
-| comp_noise_temp (stretch) | ≤ 100 | mK | 1.759 (sch. 1.747) | 1.642 (sch. 1.632) | 1.972 (sch. 1.96) |
-| comp_cin (stretch) | printed | fF | 45.76 (sch. 39.8) | 51.19 (sch. 43.72) | 45.21 (sch. 38.09) |
-| comp_wake (stretch) | ≤ 10 | % | 0.02909 (sch. 0.0009268) | 0.08814 (sch. 0.001368) | 0.1061 (sch. 0.002264) |
-| ring_f_mhz (stretch) | ≥ 0.3 and ≤ 1 | MHz | 0.5188 (sch. 0.5188) | 0.3492 (sch. 0.3492) | 0.6892 (sch. 0.6892) |
-| ring_sf (stretch) | printed | 1/V | 1.151 (sch. 1.151) | 1.557 (sch. 1.557) | 0.9249 (sch. 0.9249) |
-| ring_idd (stretch) | ≤ 2 | uA | 1.742 (sch. 1.742) |  |  |
-| ring_clk_rise (stretch) | ≤ 2 | ns | 0.678 (sch. 0.678) | 0.962 (sch. 0.962) | 0.575 (sch. 0.575) |
-| ring_clk_fall (stretch) | ≤ 2 | ns | 0.442 (sch. 0.442) | 0.544 (sch. 0.544) | 0.366 (sch. 0.366) |
+| logic_area (stretch) | printed | um2 | 4692 |  |  |
+| sense_ib0_t27 (stretch) | printed | pA | 33.11 | 4.609 | 259.3 |
+| sense_vd (stretch) | printed | V | 0.4576 | 0.543 | 0.412 |
+| sense_b (stretch) | ≤ 0.085 | 1/K | 0.07429 | 0.08287 | 0.06305 |
+| sense_leak (stretch) | ≤ 2 | % | 0.103 | 0.594 | 0.07745 |
+| sense_cvc (stretch) | printed | fF | 888 | 1093 | 798.1 |
+| sense_idle_load (stretch) | ≤ 10 | % | 6.248 | 5.595 | 7.247 |
+| sense_injection (stretch) | ≤ 0.2 | % | 0.1195 | 0.1057 | 0.1373 |
+| ref_vref_min (stretch) | ≥ 0.85 | V | 0.8763 | 0.8554 | 0.8215 |
+| ref_slope_lo (stretch) | printed | V/V | 0.3869 | 0.378 | 0.3936 |
+| ref_slope_hi (stretch) | printed | V/V | 0.8534 | 0.7937 | 0.9231 |
+| ref_inb (stretch) | ≥ 40 and ≤ 300 | nA | 110 | 62.38 | 171 |
+| ref_current (stretch) | ≤ 1.5 | uA | 0.9919 |  |  |
+| ref_settle (stretch) | ≤ 64 | us | 1.624 | 4.174 | 0.8215 |
+| comp_delay_slow (stretch) | ≤ 0.5 | % | 0.04197 | 0.03677 | 0.05027 |
+| comp_current (stretch) | ≤ 1500 | nA | 301.4 |  |  |
+| comp_noise_temp (stretch) | ≤ 100 | mK | 1.759 | 1.642 | 1.972 |
+| comp_cin (stretch) | printed | fF | 45.76 | 51.19 | 45.21 |
+| comp_wake (stretch) | ≤ 10 | % | 0.02909 | 0.08814 | 0.1917 |
+| ring_f_mhz (stretch) | ≥ 0.3 and ≤ 1 | MHz | 0.4746 | 0.3195 | 0.629 |
+| ring_sf (stretch) | printed | 1/V | 1.186 | 1.579 | 0.9217 |
+| ring_idd (stretch) | ≤ 2 | uA | 1.733 |  |  |
+| ring_clk_rise (stretch) | ≤ 2 | ns | 0.874 | 1.279 | 0.727 |
+| ring_clk_fall (stretch) | ≤ 2 | ns | 0.528 | 0.655 | 0.43 |
 | edges_missed (stretch) | ≤ 0 | edges |  | 0 |  |
 | logic_gates_failures | ≤ 0 | checks | 0 |  |  |
-| typical_count (stretch) | printed | counts | 76 (run of eae9ff5: the main job's conversion at 50 °C, trimmed codes; 0bd8bf5 read 420 at mid codes, 27 °C) |  |  |
-| cold_ratio (stretch) | ≤ 14 | ratio | 10.17 (sch. 10.2) | 13.12 (sch. 13.14) | 7.22 (sch. 7.231) |
-| supply_count_match (stretch) | ≤ 1 | counts | 0 (sch. 0) |  |  |
-| trip_count_match (stretch) | ≤ 1 | counts | 0 °C: 11; 27 °C: 1; 70 °C: 0 (sch. 0 °C: 11; 27 °C: 1; 70 °C: 0) |  |  |
-| mismatch_count_trimmed (stretch) | ≥ 256 and ≤ 512 | counts | 312 .. 483 (8 points) |  |  |
-| mismatch_supply_error (stretch) | ≤ 2.5 | degC | 0.4814 .. 0.6327 (8 points) |  |  |
-| mismatch_wcode (stretch) | printed | code | 4 .. 4 (8 points) |  |  |
-| mismatch_scode (stretch) | printed | code | 4 .. 5 (8 points) |  |  |
+| flow_routed_failures (stretch) | ≤ 0 | checks | 0 |  |  |
+| typical_count (stretch) | printed | counts | 70 |  |  |
+| typical_reading (stretch) | printed | degC | 51.18 |  |  |
+| typical_reading_error (stretch) | ≥ -5 and ≤ 5 | degC | 1.179 |  |  |
+| cold_ratio (stretch) | ≤ 14 | ratio | 10.12 | 13.05 | 7.432 |
+| supply_count_match (stretch) | ≤ 1 | counts | 0 |  |  |
+| trip_count_match (stretch) | ≤ 1 | counts | 0 .. 14 (3 points) |  |  |
+| btable_current | ≤ 0 | fields | 0 | 0 | 0 |
+| btable_b_error (stretch) | ≥ -4 and ≤ 4 | % | -0.216 | -1.087 | -0.703 |
+| model_conversion_match (stretch) | ≤ 0.5 | degC | 0 .. 0.0499 (2 points) | 0 .. 0.0597 (2 points) | 0 .. 0.0461 (2 points) |
+| model_interp_check (stretch) | ≤ 0.1 | degC | 0.0174 | 0.0186 | 0.0163 |
+| error_curvature (stretch) | printed | degC | 2.442 | 2.164 | 2.385 |
+| error_interpolation (stretch) | printed | degC | 0.6128 | 0.4021 | 0.5585 |
+| error_supply (stretch) | printed | degC | 1.151 | 1.57 | 1.396 |
+| error_quantisation (stretch) | printed | degC | 0.3671 | 0.4589 | 0.2262 |
+| error_noise (stretch) | ≤ 0.3 | degC | 0.0115 | 0.0102 | 0.013 |
 
-Not measured by that run, since their benches came after it: the model's rows (trim_error,
-trim_error_3c, untrimmed_error, resolution and the project's rows beside them), the flow's rows
-(flow_setup_slack, flow_hold_slack, flow_drc, flow_electrical, logic_area) and the main job's
-reading. They are below.
-
-**Error after the one-point trim (model bench, `benches/model.py`).** `signoff sim
-signoff/alsis.toml model --corner C` on 2026-12-24, commit 22a81e5 at tt and ff and 2defb3c at ss
-(the later commit changed only a fallback that the tt and ff runs never took). Block simulations
-of the extracted sensing cell, comparator and reference with the ring's schematic at nine
-temperatures and three supplies feed the model; it trims the die by `model/trim.py` on model
-counts, counting as the RTL does, and reads every count of the 1 K grid over 0..70 °C at 1.62, 1.8
-and 1.98 V with step 3's B and δ taken from the committed table with that corner's own entry left
-out (design review DR-10). The error includes three sigma of the comparator's noise.
-
-| row | limit | unit | tt | ss | ff |
-|---|---|---|---|---|---|
-| trim_error | ≤ 5 | °C | 3.07 | 2.73 | 3.33 |
-| trim_error_3c (stretch) | ≤ 3 | °C | 3.07 (missed) | 2.73 | 3.33 (missed) |
-| untrimmed_error (printed) | | °C | 2.94 | 27.3 | 31.0 |
-| resolution (stretch, tt) | ≤ 2 | °C/count | 0.60 | 0.95 | 0.43 |
-| trimmed codes (width, stack), count at 27 °C | | | 4, 4, 385 | 7, 6, 311 | 1, 4, 405 |
-| B from the table against the die's own (btable_b_error) | ±4 | % | −0.14 | −0.97 | −0.75 |
-| error terms (DR-1): curvature | | °C | 2.44 | 2.15 | 2.37 |
-| interpolation (the table's B and δ against the die's own) | | °C | 0.61 | 0.31 | 0.44 |
-| supply residual (1.62 and 1.98 V against 1.8 V) | | °C | 1.11 | 1.55 | 1.40 |
-| quantisation | | °C | 0.27 | 0.44 | 0.17 |
-| noise, 3 σ (error_noise) | ≤ 0.3 | °C | 0.011 | 0.010 | 0.012 |
-| the die's own best B and δ (the floor of the fit) | | °C | 2.94 | 2.53 | 2.79 |
-| model_interp_check (14 and 50 °C simulated apart) | ≤ 0.1 | °C | 0.019 | 0.017 | 0.035 |
-| btable_current (fields differing from the committed table) | ≤ 0 | fields | 0 | 0 | 0 |
-
-The worst error lies at 0 °C at every corner (tt at 1.8 V, ss and ff at 1.62 V). The terms are
-each the worst over the grid and do not add: they peak at different points. The untrimmed error
-reads every corner's die at the typical die's codes with the typical entry's A, B and δ; at tt
-that is the die's own entry. Trim_error_3c misses at tt and ff (pending `trim-error-3c`): the
-die's own best fit already leaves 2.94 and 2.79 °C there.
-
-**Trim step 3, the B table** (`model/btable.csv`, generated by `model/btable.py` from the model
-bench's entries at tt, ss, ff and, from `signoff/alsis_cross.toml`, sf and fs; `make btable`
-rebuilds it; every model bench compares its own rebuilt entry with the committed one). Key: the
-room count referred to unit width, ln N27 + wcode·ln 2; B and δ piecewise linear in the key. The
-generator scores every candidate leave-one-out: referring the count to the stack code as well
-predicted B worse (ff −2.58 %, fs +3.65 %) than width alone (ff −0.74 %, fs +1.12 %).
-
-| process | width, stack | N27 | B (1/K) | δ (°C) |
-|---|---|---|---|---|
-| tt | 4, 4 | 385 | 0.072949 | 2.017 |
-| ss | 7, 6 | 311 | 0.082064 | 1.781 |
-| ff | 1, 4 | 405 | 0.062830 | 2.122 |
-| sf | 9, 3 | 485 | 0.089424 | 1.791 |
-| fs | 0, 7 | 363 | 0.058174 | 1.768 |
-
-The model trims ff to stack 4 where the transistor conversions trim it to stack 3: the two codes'
-spreads lie within 0.004 in ln (conversion bench: 0.0389 at code 3, 0.0428 at code 4), and the
-model's net supply slope at those codes reads +9.3 and −7.9 %/V against the conversions' +7.7
-and −9.1 %/V.
-
-**The main job** (`make convert`: `signoff sim signoff/alsis.toml typical --corner tt`, commit
-86f756e, 2026-12-24): a tt die trimmed at 27 °C by co-simulated conversions (width 4, stack 4,
-386 counts), step 3 from the committed table (B 0.07296 /K, δ +2.017 °C), then one conversion at
-50 °C, 1.8 V: 76 counts, read as 51.29 °C (+1.29 °C).
-
-**The logic hardened** (bench `flow`, `benches/flow.py`: OpenROAD-flow-scripts on sky130hd,
-`flow/config.mk`; `signoff sim signoff/alsis.toml flow` on the files of commit 9f3b5aa): the SDC
-clocks the logic at 300 ns, four times faster than the ring's fastest period (1.208 µs at ff,
-1.98 V, 0 °C, bench `ring_f`).
-
-| row | limit | unit | figure |
-|---|---|---|---|
-| flow_setup_slack (ss, 1.60 V, −40 and 100 °C views) | ≥ 0 | ns | 9.42 |
-| flow_hold_slack (ff, 1.95 V, −40 °C) | ≥ 0 | ns | 0.215 |
-| flow_drc (the kit's KLayout deck, FEOL, BEOL, OFFGRID groups) | ≤ 0 | violations | 0 |
-| flow_electrical (slew, capacitance, fanout at each view, antennas) | ≤ 0 | violations | 0 |
-| logic_area (stretch) | printed | µm² | 4692 |
-| flow_routed_failures (the logic's test bench on the routed netlist, stretch) | ≤ 0 | checks | 0 of 609 |
+Rows with several points at one corner, by temperature (the conversion bench at tt, 1.8 V,
+trimmed codes): trip_count_match 14 / 1 / 0 counts at 0 / 27 / 70 °C (pending
+`trip-count-match-0C`), model_conversion_match 0.0499 / 0 °C at 0 / 70 °C; the trip bench's
+trip_agreement as shown. The main job: 70 counts at 50 °C read as 51.18 °C (B 0.07288 /K and
+δ +1.980 °C from the table, N27 353).
 
 ## Commands
 
 The main job: a typical die trimmed at 27 °C (steps 1, 2, 1′ by co-simulated conversions of the
 extracted blocks, step 3 from the B table), then one conversion at 50 °C read in degrees beside
-the simulated temperature:
+the simulated temperature (`dev/alsis_main.toml`):
 
     make convert
 
-The tests: the three drawn blocks' own sign-off (drc, lvs, pex and one row each), then the cross
-corners and the whole sensor side by side, each run's report, then the pending list:
+The tests: every configuration in `signoff/` side by side, each report printed whole (`.ci/run`
+installs what else it uses, calls this, and prints its wall and CPU time, then the pending
+list):
 
     make test
 
 `make test` needs `signoff`, the project's sign-off command (on this machine's PATH), and
-ngspice, Icarus Verilog, Verilator, Yosys, OpenROAD with OpenROAD-flow-scripts, Magic, netgen
-and KLayout; `.ci/run` installs what else it uses and calls `make test`. The last line of each
-`signoff run` decides: only SIGNOFF PASS is signed off; SIGNOFF OPEN means everything that failed
-stands in `signoff/pending` with its reason. `make btable` rebuilds the B table, `make flow` runs
-the logic's flow alone, and `make plots` redraws the layout pictures in `doc/` from the GDS.
+ngspice, Icarus Verilog, Verilator, Yosys, OpenROAD with OpenROAD-flow-scripts, Magic, netgen and
+KLayout. The last line of each `signoff run` decides: only SIGNOFF PASS is signed off. What is
+not met or not built yet stands in `signoff/pending` with its reason. `make btable` rebuilds the
+B table, `make flow` runs the logic's flow alone, `make plots` redraws the layout pictures in
+`doc/` (the datasheet's curves come from `doc/plots.py` on a run's folders). The configurations in `dev/` are working configurations, outside the sign-off: `make
+test` does not run them.
 
 ## More results
 
+**Cross corners** (`signoff/alsis_cross.toml`, sf and fs, the same netlists; bench `cross` trims
+the die at 27 °C, then converts at 0 °C, 1.62 V and 70 °C, 1.98 V; the model bench adds each
+corner's B table entry):
 
-**Mismatch (FC-3).** Eight dice of the kit's tt_mm models (seeds 1..8), each trimmed by
-`model/trim.py` (steps 1, 2, 1′) at 27 °C, bench `mismatch`:
-
-| seed | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 |
-|---|---|---|---|---|---|---|---|---|
-| width, stack | 4, 4 | 4, 5 | 4, 4 | 4, 4 | 4, 4 | 4, 4 | 4, 4 | 4, 4 |
-| count_trimmed | 379 | 312 | 415 | 431 | 382 | 483 | 379 | 420 |
-| supply error at 27 °C (°C) | 0.633 | 0.602 | 0.538 | 0.516 | 0.557 | 0.481 | 0.560 | 0.533 |
-
-**Cross corners (FC-6)**, `signoff/alsis_cross.toml`, bench `cross` (same netlists):
-
-| corner | width, stack | count at 27 °C, 1.62 / 1.8 / 1.98 V | supply error | 0 °C, 1.62 V | 70 °C, 1.98 V |
-|---|---|---|---|---|---|
-| fs | 0, 7 | 355 / 364 / 351 | 0.598 °C (local B 0.061 /K) | 2237 (cold ratio 6.15) | 37 |
-| sf | 9, 3 | 475 / 487 / 470 | 0.379 °C (local B 0.094 /K from 785 and 307 counts at 22 and 32 °C) | 7868, no overflow (cold ratio 16.16) | 15 |
-
-Both trim into the window with no overflow cold. sf's cold ratio misses the design review's DR-4
-budget of 14: its bank's B of 0.094 /K is past the 0.085 the budget assumes, and its cold count is
-only 4 % under the counter's 8191, so an sf die that trims above 507 counts would overflow (pending
-`cross-cold-ratio-sf`; ALSIS design failures, "Cross corners"). The first cut's widest code read
-927 counts at sf and its narrowest 228 at fs.
-
-**The drawn blocks** (the pictures are generated from each block's GDS by `doc/layout_png.py`, `make plots`):
-
-| block | area (µm²) | layout |
-|---|---|---|
-| alsis_sense (bank of 2048 fingers in 34 rows, 0.8 pF MIM over the upper rows) | 1947 | `doc/alsis_sense_layout.png` |
-| alsis_comp (pair and mirror ABBA with dummies, NB row D M6A M8 M6B D) | 2184 | `doc/alsis_comp_layout.png` |
-| alsis_ref (70 sink units in a mirrored double column around XNC, XD in its own p-well over deep n-well) | 3114 | `doc/alsis_ref_layout.png` |
-
-**Supply current.** `supply` takes it in two runs from reset release to done at tt, 27 °C,
-1.8 V, trimmed codes: the analog core in a co-simulated conversion (2.539 µA) and the logic as kit
-cells at that conversion's ring period (0.195 µA), 2.733 µA in all; the kit-cell logic counted 386,
-as the co-simulated conversion did. ngspice integrated no run of the ring clocking the gate-level
-logic correctly (ALSIS design failures, "Gate-level logic did not convert in SPICE"), so `edges`
-records the ring's CLK with the flops' clock pins as its load at ss, 0 °C, 1.62 V and replays
-that period into the logic, which counted every edge.
-
-**Simulation time of the extraction.** The typical conversion (tt, 27 °C, 1.8 V, width 4, stack 3)
-took 83 s of CPU with the three blocks extracted against 70 s on the schematics (one run each,
-side by side on a loaded machine, this session); on Magic's own netlist, every bank finger an
-instance, one transient of `sense_cvc` alone ran 13 minutes against 8.4 s merged.
-
-### The compensation law (design review DR-0, DR-5)
-
-Measured by the block benches and the trims of the same run (drawn blocks extracted):
-
-| figure | tt | ss | ff | bench |
+| row | limit | unit | sf | fs |
 |---|---|---|---|---|
-| ring S_f = d ln f / dVDD (1/V) | 1.151 | 1.557 | 0.925 | `ring_f`, at the corner's supply |
-| ring f (MHz) | 0.519 | 0.349 | 0.689 | `ring_f` |
-| bank V_D = 1/(d ln I/du) at u = 0.8 V, 27 °C (V) | 0.458 | 0.543 | 0.412 | `sense_ibank` |
-| bank V_D at 0 / 70 °C (V) | 0.395 / 0.582 | 0.484 / 0.656 | 0.341 / 0.535 | `sense_ibank` |
-| bank B = ln(I(70 °C)/I(0 °C))/70 (1/K) | 0.0743 | 0.0829 | 0.0631 | `sense_ibank` |
+| cross_trimmed_count | ≥ 256 and ≤ 512 | counts | 444 | 332 |
+| cross_count_min (stretch) | ≥ 5 | counts | 14 .. 7183 (2 points) | 34 .. 2037 (2 points) |
+| cross_no_overflow (stretch) | ≤ 0 | conversions | 0 | 0 |
+| cross_supply_error (stretch) | ≤ 2.5 | degC | 0.3407 | 0.5555 |
+| cross_cold_ratio (stretch) | ≤ 14 | ratio | 16.18 | 6.136 |
+| cross_wcode (stretch) | printed | code | 9 | 0 |
+| cross_scode (stretch) | printed | code | 3 | 7 |
+| cross_btable_current | ≤ 0 | fields | 0 | 0 |
 
-Reference (`ref_vstack`): Vstack at the corner's supply, and Vstack′, its mean slope over
-1.62..1.98 V, for every stack code (sink ratios 1.5, 2, 2.5, 3, 4, 5.5, 7, 8.5).
+Both trim into the window with no overflow cold. sf's cold ratio misses the project's
+budget of 14 (pending `cross-cold-ratio-sf`): its bank's local B, 0.094 /K, is past the 0.085
+the budget assumes. Its cold count stands 12 % under the counter's 8191, so an sf die trimmed
+above 506 counts would overflow at 0 °C, 1.62 V.
 
-| stack code | Vstack tt, 1.8 V (V) | Vstack′ tt | Vstack ss, 1.62 V (V) | Vstack′ ss | Vstack ff, 1.98 V (V) | Vstack′ ff |
+**Mismatch** (`signoff/alsis_mismatch.toml`: eight dice of the kit's tt_mm models, signoff's
+fixed seed a sample, every reference sink unit its own instance; each die trimmed at 27 °C by
+`model/trim.py`):
+
+| sample | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 |
+|---|---|---|---|---|---|---|---|---|
+| width, stack | 4, 4 | 4, 4 | 4, 4 | 4, 4 | 4, 4 | 4, 4 | 4, 4 | 4, 4 |
+| count_trimmed (256..512) | 322 | 366 | 324 | 363 | 322 | 347 | 328 | 373 |
+| mismatch_supply_error (°C, ≤ 2.5, stretch) | 0.537 | 0.579 | 0.620 | 0.434 | 0.578 | 0.535 | 0.525 | 0.528 |
+
+**The drawn blocks**, each by its own configuration (`signoff/alsis_sense.toml`,
+`alsis_comp.toml`, `alsis_ref.toml`, `alsis_ring.toml`: drc and lvs clean, pex, and one row on
+the extracted block alone; pictures generated from each GDS by `doc/layout_png.py`):
+
+| block | area (µm²) | its row | tt | ss | ff | layout |
 |---|---|---|---|---|---|---|
-| 0 | 0.697 | 0.387 | 0.641 | 0.378 | 0.764 | 0.394 |
-| 1 | 0.723 | 0.435 | 0.658 | 0.420 | 0.808 | 0.449 |
-| 2 | 0.746 | 0.479 | 0.671 | 0.459 | 0.847 | 0.500 |
-| 3 | 0.766 | 0.520 | 0.683 | 0.495 | 0.883 | 0.547 |
-| 4 | 0.802 | 0.594 | 0.702 | 0.561 | 0.946 | 0.633 |
-| 5 | 0.848 | 0.692 | 0.726 | 0.649 | 1.027 | 0.744 |
-| 6 | 0.888 | 0.778 | 0.747 | 0.725 | 1.096 | 0.839 |
-| 7 | 0.924 | 0.853 | 0.765 | 0.794 | 1.159 | 0.923 |
+| alsis_sense (bank of 2048 fingers in 34 rows, 0.8 pF MIM over the upper rows) | 1947 | sense_idle_load_block | 6.248 | 5.595 | 7.247 | `doc/alsis_sense_layout.png` |
+| alsis_comp (pair and mirror ABBA with dummies) | 2184 | comp_icmr_block |  | 0.37 |  | `doc/alsis_comp_layout.png` |
+| alsis_ref (70 sink units in a mirrored double column, the diode in its own p-well over deep n-well) | 3114 | ref_vref_min_block |  | 0.8554 |  | `doc/alsis_ref_layout.png` |
+| alsis_ring (five stages in slices 0 4 1 3 2 and the edge stage, a 0.2 pF MIM over each stage) | 2785 | ring_f_block | 0.4746 | 0.3195 | 0.629 | `doc/alsis_ring_layout.png` |
 
-Net supply slope of the count, ln(N(1.98 V)/N(1.62 V))/0.36 V at 27 °C, for each stack code the
-trim's search measured (`conversion` at tt, ss, ff and `cross` at sf, fs: the trim's own
-conversions at the width of its step 1, stack code 4). The search walks from codes 4 and 5 toward
-the sign change, so a trim measures 2 to 4 codes of 8.
+**The ring oscillator, extracted beside its schematic** (`signoff sim signoff/alsis_ring.toml
+ring_f --corner C --at temp=T`, with and without `--schematic`, 50 fF on CLK, at the corner's
+supply: tt 1.8 V, ss 1.62 V, ff 1.98 V; commit 52562b9, after that run), MHz:
 
-| stack code | tt (%/V) | ss (%/V) | ff (%/V) | sf (%/V) | fs (%/V) |
+| corner, supply | 0 °C | 27 °C | 70 °C |
+|---|---|---|---|
+| tt, 1.8 V | 0.5074 (sch. 0.5559) | 0.4746 (sch. 0.5188) | 0.4330 (sch. 0.4743) |
+| ss, 1.62 V | 0.3195 (sch. 0.3492) | 0.3030 (sch. 0.3303) | 0.2827 (sch. 0.3076) |
+| ff, 1.98 V | 0.7526 (sch. 0.8277) | 0.6953 (sch. 0.7670) | 0.6290 (sch. 0.6892) |
+
+The extracted ring runs 8 to 9 % slower than its schematic (ALSIS design failures, "Extracted
+ring 8 to 9 % slower than its schematic"); every count and trim above follows the extracted ring.
+At ss, 70 °C, off the sign-off corners, it falls below the 0.3 MHz budget of row ring_f_block.
+
+**Trim step 3, the B table** (`model/btable.csv`, generated by `model/btable.py` from the model
+bench's entries at tt, ss, ff, sf and fs; `make btable` rebuilds it; every model bench compares
+its own rebuilt entry with the committed one, row btable_current). Key: the room count referred
+to unit width, ln N27 + wcode·ln 2; B and δ piecewise linear in the key.
+
+| process | width, stack | N27 | B (1/K) | δ (°C) |
+|---|---|---|---|---|
+| tt | 4, 4 | 352 | 0.072871 | 1.980 |
+| ss | 7, 6 | 286 | 0.081970 | 1.790 |
+| ff | 1, 4 | 367 | 0.062637 | 2.185 |
+| sf | 9, 3 | 444 | 0.089087 | 1.789 |
+| fs | 0, 7 | 332 | 0.058041 | 1.753 |
+
+**Net supply slope of the count**, ln(N(1.98 V)/N(1.62 V))/0.36 V at 27 °C, for each stack code
+the trim measured (the trims of `conversion` at tt, ss, ff and `cross` at sf, fs, at the width
+of step 1), %/V. The stack code moves it through zero at all five process corners:
+
+| stack code | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|
-| 2 |  |  |  | +7.24 |  |
-| 3 |  |  | +7.66 | -2.94 |  |
-| 4 | +6.68 | +28.53 | -9.13 | -22.03 | +43.85 |
-| 5 | -14.08 | +9.36 | -30.94 | -46.77 | +26.86 |
-| 6 |  | -8.32 |  |  | +10.95 |
-| 7 |  |  |  |  | -3.15 |
-| trimmed (width, stack, count) | 4, 4, 386 | 7, 6, 312 | 1, 3, 446 | 9, 3, 487 | 0, 7, 364 |
+| 2 |  |  |  | +8.55 |  |
+| 3 |  |  | +9.15 | -1.29 |  |
+| 4 | +8.12 | +29.44 | -7.74 | -20.59 | +45.40 |
+| 5 | -13.60 | +11.11 | -29.73 | -44.93 | +27.95 |
+| 6 |  | -6.06 |  |  | +11.99 |
+| 7 |  |  |  |  | -2.58 |
+| trimmed (width, stack, count) | 4, 4, 353 | 7, 6, 287 | 1, 4, 368 | 9, 3, 444 | 0, 7, 332 |
 
-The stack code moves the net slope through zero at all five process corners, so the law of the
-plan closes at the kit's cross corners too; fs, whose top code still left +7 %/V in the first cut,
-now crosses between codes 6 and 7.
+### CI time
+
+The aim: at most 30 minutes of wall time on 8 cores, 160 CPU-minutes in all and 15 minutes
+of one-core stages. This run: 23 min of wall time (met); 182.3 CPU-minutes (missed,
+pending `ci-time`: on 2 cores that is at least 91 minutes of CI's 120); one-core stages
+about 3.2 min (met: the logic, layouts and extractions before the tests 13 s,
+the flow bench 102 s, the four blocks' drc, lvs and pex 76 s). The measured
+baseline was 65.7 minutes and 444 CPU-minutes (clean clone of b4f3313; "CI time: the measured
+baseline"); the last run before this work, eae9ff5, took 93 minutes.
+
+What holds the CPU time is the transistor-level conversion of the whole core: 69 % of the
+ngspice seconds below are conversions (the conversion bench's trims and cold points at tt, ss,
+ff, the mismatch population's eight trims, the cross corners'). A conversion at 0 °C runs 2000
+to 7200 ring periods at about 73 time steps a period, 120 to 440 s on one core, and cannot be
+split; every row that needs one is the specification's or one of its budgets, and stays. Three
+attempts are recorded in ALSIS design failures, "CI took 93 minutes of its 120 on 8 cores".
+
+Each configuration's checks, and each bench's wall span at each corner (first to last file
+written in its run folder; runs overlap and wait for core slots, so the spans add to more than
+the wall time). Written by `doc/ci_times.py` from the run's folders (generated):
+
+| configuration | verdict | check seconds |
+|---|---|---|
+| alsis | PASS | spec 1200, faults 191 |
+| alsis_comp | PASS | drc 11, lvs 2, pex 2, spec 10 |
+| alsis_cross | PASS | spec 1107, faults 185 |
+| alsis_mismatch | PASS | spec 1390 |
+| alsis_ref | PASS | drc 12, lvs 2, pex 2, spec 38, faults 2 |
+| alsis_ring | PASS | drc 13, lvs 2, pex 2, spec 34 |
+| alsis_sense | PASS | drc 16, lvs 7, pex 6, spec 12 |
+
+| configuration | bench or fault | corner: wall span / ngspice seconds | ngspice seconds |
+|---|---|---|---|
+| alsis | comp_cin | ff: 1 / 1; ss: 0 / 0; tt: 0 / 0 | 2 |
+| alsis | comp_current | tt: 1 / 1 | 1 |
+| alsis | comp_delay | ff: 3 / 3; ss: 3 / 3; tt: 3 / 3 | 8 |
+| alsis | comp_noise | ff: 6 / 6; ss: 11 / 11; tt: 7 / 7 | 25 |
+| alsis | comp_wake | ff: 7 / 7; ss: 7 / 7; tt: 7 / 7 | 21 |
+| alsis | conversion | ff: 601 / 921; ss: 922 / 1175; tt: 459 / 1084 | 3179 |
+| alsis | edges | ss: 795 / 793 | 793 |
+| alsis | flow | tt: 102 / 0 | 0 |
+| alsis | icmr | ss: 6 / 6 | 6 |
+| alsis | logic | tt: 3 / 0 | 0 |
+| alsis | model | ff: 800 / 268; ss: 814 / 374; tt: 796 / 158 | 800 |
+| alsis | offset | 30 samples: 1..2 / 1..2 | 43 |
+| alsis | ref_vstack | ff: 16 / 16; ss: 25 / 25; tt: 17 / 17 | 58 |
+| alsis | ring_f | ff: 10 / 10; ss: 15 / 15; tt: 12 / 12 | 38 |
+| alsis | sense_cvc | ff: 2 / 2; ss: 1 / 1; tt: 1 / 1 | 4 |
+| alsis | sense_ibank | ff: 1 / 1; ss: 1 / 1; tt: 2 / 2 | 4 |
+| alsis | supply | tt: 396 / 395 | 395 |
+| alsis | trip | tt_temp_0: 35 / 34; tt_temp_27: 33 / 33; tt_temp_70: 127 / 33 | 100 |
+| alsis | fault btable_typical_b | btable_typical_b: 71 / 0 | 0 |
+| alsis | fault comparator_never_trips | comparator_never_trips: 32 / 0 | 0 |
+| alsis | fault counter_enable_undelayed | counter_enable_undelayed: 3 / 0 | 0 |
+| alsis_comp | icmr | ss: 9 / 9 | 9 |
+| alsis_cross | cross | fs: 687 / 572; sf: 1095 / 1143 | 1715 |
+| alsis_cross | model | fs: 555 / 202; sf: 708 / 182 | 384 |
+| alsis_cross | fault sense_mim_narrow | sense_mim_narrow: 185 / 380 | 380 |
+| alsis_mismatch | mismatch | tt_sample_1: 1341 / 302; tt_sample_2: 1108 / 332; tt_sample_3: 1380 / 301; tt_sample_4: 1349 / 348; tt_sample_5: 1097 / 288; tt_sample_6: 1346 / 332; tt_sample_7: 1245 / 301; tt_sample_8: 1253 / 337 | 2542 |
+| alsis_ref | ref_vstack | ss: 36 / 36 | 36 |
+| alsis_ref | fault ref_diode_on_source | ref_diode_on_source: 2 / 0 | 0 |
+| alsis_ring | ring_f | ff: 21 / 21; ss: 32 / 32; tt: 23 / 23 | 76 |
+| alsis_sense | sense_cvc | ff: 4 / 4; ss: 5 / 5; tt: 5 / 5 | 15 |
+
+ngspice seconds in all: 10635 (177.2 CPU-minutes).
 
 ## Layout of the project
 
@@ -329,10 +324,11 @@ now crosses between codes 6 and 7.
 | `cells/` | the four analog leaf blocks, hand-written SPICE with the reason of each size beside it |
 | `top/` | `alsis_core.spice`, the level above (included by benches, never listed as a cell) |
 | `rtl/` | `alsis_ctrl.sv` (conversion control and counter), its d_cosim wrapper, its test bench, the wrapper that runs that bench on the synthesised netlist; `logic.mk` |
-| `flow/` | Yosys synthesis to kit cells and the gate-level SPICE writer; the logic's OpenROAD-flow-scripts configuration (`config.mk`, `alsis_ctrl.sdc`, hooks) and its per-corner timing script |
-| `layout/` | one Magic drawing script a drawn block (`alsis_sense.tcl`, `alsis_comp.tcl`, `alsis_ref.tcl`), the sensing cell's extraction rule (`sense.mk`) and the script that merges its parallel bank fingers (`merge_parallel.py`) |
-| `model/` | `trim.py` (the tester's trim, steps 1, 2, 1′ and 3, and the reading), `alsis_model.py` (the conversion model: trip time, counting, temperature interpolation, reading, fit of B and δ), `btable.py` and `btable.csv` (trim step 3's table and its generator) |
-| `benches/` | ngspice decks and command benches; `convlib.py` is the shared conversion runner, `blocks.py` the block simulations the model is fed by |
-| `signoff/` | `alsis.toml` (the sensor's configuration), `alsis_cross.toml` (the cross corners), `alsis_sense.toml`, `alsis_comp.toml`, `alsis_ref.toml` (each drawn block's own sign-off), the locked limits, block parts, `pending` |
+| `flow/` | Yosys synthesis to kit cells and the gate-level SPICE writer; the logic's OpenROAD-flow-scripts configuration and its per-corner timing script |
+| `layout/` | one Magic drawing script a drawn block (`alsis_sense.tcl`, `alsis_comp.tcl`, `alsis_ref.tcl`, `alsis_ring.tcl`); `merged.mk` and `merge_parallel.py`, the project's extracted netlists (dummies dropped, parallel fingers merged) |
+| `model/` | `trim.py` (the tester's trim, steps 1, 2, 1′ and 3, and the reading), `alsis_model.py` (the conversion model), `btable.py` and `btable.csv` (trim step 3's table and its generator) |
+| `benches/` | ngspice decks and command benches; `convlib.py` runs conversions (one ngspice a core of the CPU affinity), `blocks.py` the block simulations that feed the model |
+| `signoff/` | the configurations `make test` runs: `alsis.toml` (the sensor), `alsis_cross.toml` (cross corners), `alsis_mismatch.toml` (mismatch population), `alsis_sense.toml`, `alsis_comp.toml`, `alsis_ref.toml`, `alsis_ring.toml` (each drawn block); the locked limits, block parts, `pending` |
+| `dev/` | working configurations outside the sign-off, the main job's among them |
 | `tests/faults/` | deliberate test bugs, applied by the sign-off run to a copy of the project |
-| `doc/` | `datasheet.md`, `plots.py` (the datasheet's curves, from a run's model bench files), `failures.md` (design failures, cause and fix), `review.md` (the design review's findings and what shows each handled), `design_review.rst` (cases of the second review that held), `results_table.py` (writes the results table from a run), `layout_png.py` and the layout pictures it generates |
+| `doc/` | `datasheet.md`, `failures.md` (design failures, cause and fix), `design_review.rst` (the review's findings, one row each), `results_table.py` and `ci_times.py` (generators of the tables above), `plots.py`, `layout_png.py` and the pictures they generate |

@@ -363,15 +363,21 @@ count and fault:
    changed nothing, since the ring's own edges set the steps (73 a period); the count's bridges
    kept digital saved 5 % of the time points and no CPU. Kept: the trim-table fault runs the
    model bench at ff alone, beside its clean run, where it reran trim_error at tt, ss and ff
-   (1021 ngspice seconds in the clean-clone CI of f964c23, @@FAULT_S@@ in that of 01ef2f1).
+   (1021 ngspice seconds, 213 s for the sensor's faults check, in the clean-clone CI of
+   f964c23; 191 s for that check in the clean-clone CI of 52562b9, whose fault runs in a copy
+   out of the run's folders).
 
 Result: the clean-clone CI of f964c23 (attempts 1 and 2) took 1641 s (27 min) and 207.8
-CPU-minutes on 8 cores; that of 01ef2f1 (attempt 3 too) took @@WALL_S@@ s (@@WALL@@ min) and
-@@CPU@@ CPU-minutes. The wall time is within its 30 minutes; the CPU time is not within its 160
-(pending `ci-time`). What holds it is the transistor-level conversion itself: 64 % of the
-ngspice seconds are conversions of the whole core (the conversion bench's trims and cold points
-at tt, ss and ff, the mismatch population's eight trims, the cross corners' trims and cold
-points); a conversion at 0 C runs 3600 to 7200 ring periods at 73 steps a period, 210 to 480 s
-on one core, and cannot be split. The rows that need them (count_min, no_overflow, supply_error
-and cold_ratio at each corner, the cross corners' cold ratio, the mismatch population's
-trimmed counts) are the specification's or its own budgets, and stay.
+CPU-minutes on 8 cores; that of 52562b9 (attempt 3 too) took 1405 s (23 min) and 182.3
+CPU-minutes. Most of that difference is the machine's: the benches that did not change ran 8 to
+12 % faster in the later run (conversion 3475 against 3179 ngspice seconds, mismatch 2782
+against 2542, edges 899 against 793), with the same figures in every row. The wall time is
+within its 30 minutes; the CPU time is not within its 160 (pending `ci-time`). What holds it is
+the transistor-level conversion itself: 69 % of the ngspice seconds are conversions of the
+whole core (the conversion bench's trims and cold points at tt, ss and ff, the mismatch
+population's eight trims, the cross corners' trims and cold points); a conversion at 0 C runs
+2000 to 7200 ring periods at about 73 steps a period, 120 to 440 s on one core, and cannot be
+split.
+The rows that need them (count_min, no_overflow, supply_error and cold_ratio at each corner,
+the cross corners' cold ratio, the mismatch population's trimmed counts) are the
+specification's or its own budgets, and stay.
