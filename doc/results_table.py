@@ -20,7 +20,6 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 CONFIG = ROOT / "signoff" / "alsis.toml"
-CORNERS: tuple = ()
 
 
 def parts(config: Path) -> list[dict]:
@@ -53,19 +52,18 @@ def cell(points: list[tuple[str, float]]) -> str:
     return f"{fmt(min(vals))} .. {fmt(max(vals))} ({len(vals)} points)"
 
 
-def read(path: str) -> dict[str, dict[str, list]]:
+def read(path: str, corners: tuple) -> dict[str, dict[str, list]]:
     values: dict[str, dict[str, list]] = defaultdict(lambda: defaultdict(list))
     with open(path, newline="") as f:
         for r in csv.DictReader(f):
             corner = re.match(r"[a-z]+", r["where"]).group(0)
-            if corner not in CORNERS:       # an area: "the bounding box of CELL", no corner
-                corner = CORNERS[0]
+            if corner not in corners:       # an area: "the bounding box of CELL", no corner
+                corner = corners[0]
             values[r["row"]][corner].append((r["where"], float(r["value"])))
     return values
 
 
 def main() -> int:
-    global CORNERS
     args = sys.argv[1:]
     config = CONFIG
     if args[:1] == ["--config"] and len(args) > 1:
@@ -73,9 +71,9 @@ def main() -> int:
     if len(args) not in (1, 2):
         print(__doc__, file=sys.stderr)
         return 2
-    CORNERS = corners(config)
-    values = read(args[0])
-    sch = read(args[1]) if len(args) == 2 else None
+    cs = corners(config)
+    values = read(args[0], cs)
+    sch = read(args[1], cs) if len(args) == 2 else None
 
     def both(name: str, c: str) -> str:
         v = cell(values[name].get(c, []))
@@ -83,8 +81,8 @@ def main() -> int:
             return v
         s = cell(sch.get(name, {}).get(c, []))
         return f"{v} (sch. {s})" if s else v
-    print("| row | limit | unit | " + " | ".join(CORNERS) + " |")
-    print("|---|---|---|" + "---|" * len(CORNERS))
+    print("| row | limit | unit | " + " | ".join(cs) + " |")
+    print("|---|---|---|" + "---|" * len(cs))
     missing = []
     for spec in rows(config):
         name = spec["name"]
@@ -94,7 +92,7 @@ def main() -> int:
         lim = " and ".join(p for p in (f"≥ {spec['min']:g}" if "min" in spec else "",
                                        f"≤ {spec['max']:g}" if "max" in spec else "") if p)
         tag = " (stretch)" if spec.get("stretch") else ""
-        cells = " | ".join(both(name, c) for c in CORNERS)
+        cells = " | ".join(both(name, c) for c in cs)
         print(f"| {name}{tag} | {lim or 'printed'} | {spec.get('unit', '')} | {cells} |")
     if missing:
         print()
