@@ -377,7 +377,6 @@ the transistor-level conversion itself: 69 % of the ngspice seconds are conversi
 whole core (the conversion bench's trims and cold points at tt, ss and ff, the mismatch
 population's eight trims, the cross corners' trims and cold points); a conversion at 0 C runs
 2000 to 7200 ring periods at about 73 steps a period, 120 to 440 s on one core, and cannot be
-split.
-The rows that need them (count_min, no_overflow, supply_error and cold_ratio at each corner,
-the cross corners' cold ratio, the mismatch population's trimmed counts) are the
+split. The rows that need them (count_min, no_overflow, supply_error and cold_ratio at each
+corner, the cross corners' cold ratio, the mismatch population's trimmed counts) are the
 specification's or its own budgets, and stay.
