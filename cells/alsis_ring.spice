@@ -1,25 +1,9 @@
-* alsis_ring: ring oscillator of the ALSIS conversion clock.
-*
-* Five two-stacked stages (stage 0 a NAND with EN) and a three-inverter edge stage.
-* nfet-limited: each stage's falling edge is a 0.42/18 + 0.42/18 nfet stack discharging the
-* node (about 2/3 of the period); the pfet stacks are 85x stronger in W/L, so the rising edges
-* are short and the supply slope is the nfet's (design review DR-5). The mean supply current of
-* such a ring is about twice the nfet stack's on-current whatever its load, so the nfets are at
-* the kit's longest valid length (L = 18 um: the W 0.42 um, L 8..20 um bin of the ss model has a
-* negative Pclm at L = 20) and minimum width; the MIM caps then set f without adding current.
-* Measured by benches/ring_f.sp: f 0.52 MHz at tt (1.8 V, 27 C), 0.38 at ss, 0.64 at ff.
-*
-* Ports
-*   VDD VSS  supply 1.62..1.98 V
-*   EN       high: the ring runs; low: ring at rest (n0 high), no current but leakage
-*   CLK      rail-to-rail clock, edges < 2 ns; low while EN is low; first rising edge
-*            about 2.5 stage delays (~1 us at tt) after EN rises
-*
-* Rest state (EN low): n0 = 1, n1 = 0, n2 = 1, n3 = 0, n4 = 1, e1 = 0, e2 = 1, CLK = 0.
+* alsis_ring: ring oscillator of the ALSIS conversion clock (sky130A, 1.8 V devices)
+* EN low: ring at rest, n0 high, CLK low
 .subckt alsis_ring VDD VSS EN CLK
 
 * ---- stage 0: NAND(n4, EN), two-stacked on the ring input
-XN0a n0 n4 x0 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42     $ min W, longest valid L: sets f and the ring current
+XN0a n0 n4 x0 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42     $ min W, L=18: longest valid L (the ss bin has a negative Pclm at 20); sets f and the current
 XN0b x0 n4 e0 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42     $ second of the stack, as XN0a
 XN0e e0 EN VSS VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26   $ EN switch: ~1e-3 of the stack's resistance
 XP0a n0 n4 p0 VDD sky130_fd_pr__pfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58             $ 85x the nfet stack's W/L: short rising edges even at ss
@@ -52,10 +36,7 @@ XP4a n4 n3 p4 VDD sky130_fd_pr__pfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.5
 XP4b p4 n3 VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58            $ as XP0a
 XC4 n4 VSS sky130_fd_pr__cap_mim_m3_1 W=10 L=10                                                $ as XC0
 
-* ---- edge-restoring output stage (design review DR-6)
-* n2 falls over ~400 ns. E1 is weak, so its crowbar through that slow edge stays ~0.1 pC
-* (0.03 uA at tt, 0.1 uA at ff); its gain turns the edge into ~17 ns at e1, E2 into ~2 ns,
-* and E3 drives the logic's clock pins with sub-ns edges.
+* ---- edge stage: n2 falls over ~400 ns, e1 over ~17 ns, e2 over ~2 ns, CLK in under 1 ns
 XE1n e1 n2 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42     $ long: limits the crowbar on the slow ring edge to ~1 uA peak
 XE1p e1 n2 VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42     $ ~1/4 of k'n per W/L: trip point near mid-rail with XE1n
 XE2n e2 e1 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ moderate: 17 ns in, ~2 ns out, crowbar ~0.02 pC

@@ -1,17 +1,4 @@
-# alsis_comp layout: Magic with the kit's device generators (sky130A). Run from the project root:
-#   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/alsis_comp.tcl
-# Writes build/layout/alsis_comp.gds. Units are um; every device is one generator cell (nf = 1, no
-# guard ring, one gate contact strip, on the side facing the bus band) placed by its centre.
-#
-# Floor plan, bottom to top:
-#   p-tap ring on VSS around the block
-#   one nfet row (y = 0): the input pair D M1A M2A M2B M1B D (common centroid, dummies at the
-#     ends); M16 M13 M15; the NB mirror D M6A M8 M6B D; the enable switches
-#   the bus band: one m3 track a net, from its first riser to its last; every device terminal on
-#     an m2 riser to its track
-#   one pfet row in an n-well with an n-tap row on VDD: the mirror D M3A M4A M4B M3B D (common
-#     centroid, dummies at the ends) over the pair, then the other pfets
-# Dummies tie gate, source and drain to their rail (VSS or VDD), which LVS drops.
+# alsis_comp drawn with the kit's Magic device generators (units um); writes build/layout/alsis_comp.gds
 drc off
 cellname create alsis_comp
 load alsis_comp
@@ -101,8 +88,9 @@ proc row {kind y x0 gap devs} {
     return $x
 }
 
-# ---- nfet row: the pair under the mirror; the switches of X and D1 and the output nfet (short X
-# and Y wires); the NB mirror row; the enable switches
+# ---- nfet row: the pair D M1A M2A M2B M1B D under the mirror; the switches of X and D1 and the
+# output nfet (short X and Y wires); the NB mirror D M6A M8 M6B D; the enable switches.
+# dummies (D) tie all their terminals to one rail; lvs drops them
 set YN 0.0
 set x [row nfet $YN 0.0 0.6 {
     {DA1 3 3 VSS VSS VSS}
@@ -131,7 +119,8 @@ set x [row nfet $YN [expr {$x + 0.8}] 0.6 {
 }]
 set XR $x
 
-# ---- pfet row, in one n-well, shifted right until none of its risers meets an nfet riser
+# ---- pfet row over the bus band, in one n-well: the mirror D M3A M4A M4B M3B D over the pair,
+# then the other pfets; shifted right until none of its risers meets an nfet riser
 set PROWS {
     {{DP1 4 2 VDD VDD VDD}
      {M3A 4 2 XD  XD  VDD}

@@ -1,18 +1,5 @@
-# alsis_ring layout: Magic with the kit's device generators (sky130A). Run from the project root:
-#   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/alsis_ring.tcl
-# Writes build/layout/alsis_ring.gds. Units are um; every device is one generator cell (nf = 1, no
-# guard ring) placed by its channel's centre; wires are plain boxes: m1 local, m2 risers, m3 tracks.
-#
-# Floor plan, left to right: one slice a stage in the order 0 4 1 3 2, so that no stage node spans
-# more than two slices, then the edge stage beside stage 2, whose node it reads. Bottom to top:
-#   p-tap ring on VSS around the block
-#   each stage's L = 18 nfet stack, upright, its series node joined at the foot; a p-tap strip
-#     over the stacks; the stage's MIM over the stack's upper half, its bottom plate joined to the
-#     VSS track on m3, its top plate on m4 to the stage node's track
-#   the bus band: one m3 track a net, from its first riser to its last; VSS lowest; no two nets
-#     side by side overlap but n0 and e0
-#   one pfet row in an n-well with an n-tap row on VDD; the edge stage's nfets 3.2 under its
-#     pfets, among the band's top tracks, wired locally: wire on e1 and e2 slows CLK's edges
+# alsis_ring drawn with the kit's Magic device generators (units um); writes build/layout/alsis_ring.gds
+# m1 local, m2 risers, m3 tracks
 drc off
 cellname create alsis_ring
 load alsis_ring
@@ -32,7 +19,7 @@ proc v2 {x y} {r metal2 [expr {$x-0.2}] [expr {$y-0.2}] [expr {$x+0.2}] [expr {$
 proc v3 {x y} {r metal3 [expr {$x-0.2}] [expr {$y-0.2}] [expr {$x+0.2}] [expr {$y+0.2}]
                r metal4 [expr {$x-0.3}] [expr {$y-0.3}] [expr {$x+0.3}] [expr {$y+0.3}]; cut via3 $x $y 0.16}
 
-# bus band: one m3 track a net, pitch 0.8
+# bus band: one m3 track a net, pitch 0.8, VSS lowest; only n0 and e0 overlap side by side
 set NETS {VSS n1 n4 n2 n0 e0 n3 EN CLK VDD}
 set i 0
 foreach n $NETS {set TRK($n) [expr {11.2 + 0.8*$i}]; set XS($n) {}; incr i}
@@ -126,7 +113,8 @@ proc mim {x y net} {
     lappend MIMX $x
 }
 
-# ---- stage slices: nfet stack at y = 0, MIM over its upper half, pfets over the band
+# ---- stage slices in the order 0 4 1 3 2, so that no stage node spans more than two slices:
+# nfet stack at y = 0, MIM over its upper half, pfets over the band
 set YP [expr {$TRK(VDD) + 2.6}]
 set YM 5.4
 set X 0.0
@@ -150,8 +138,9 @@ foreach s {0 4 1 3 2} {
 # MIM bottom plates joined into one m3 plate, up to the VSS track
 r metal3 [expr {[lindex $MIMX 0]-5.2}] [expr {$YM-5.2}] [expr {[lindex $MIMX end]+6.66}] $TRK(VSS)
 
-# ---- edge stage beside stage 2: three inverters, each nfet 3.2 under its pfet; the drains
-# joined by an m2 line, which reaches the next inverter's gate line by m1 between the rows
+# ---- edge stage beside stage 2, whose node it reads: three inverters, each nfet 3.2 under its
+# pfet, wired locally (wire on e1 and e2 slows CLK's edges); the drains joined by an m2 line, which
+# reaches the next inverter's gate line by m1 between the rows
 set x $X
 set YE [expr {$YP - 3.2}]
 foreach {k wn ln wp lp} {1 0.42 4 0.42 1  2 0.42 0.5 0.84 0.5  3 0.65 0.15 1.3 0.15} {

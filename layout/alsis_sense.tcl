@@ -1,23 +1,4 @@
-# alsis_sense: layout of the sensing cell (cells/alsis_sense.spice), drawn with the kit's
-# Magic device generators; writes build/layout/alsis_sense.gds.
-# Run from the project root:
-#   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/alsis_sense.tcl
-#
-# Floorplan (um, origin at the lower-left corner; 37.1 x 52.6 um, p-tap ring on VSS all round):
-#   bank   34 mirrored rows of pfet_01v8 W 0.64 L 0.15 in one n-well with an n-tap ring (VDD).
-#          Finger pitch 0.48, row pitch 1.28: adjacent rows are mirrored and share one row of gate
-#          contacts. A row is two 34-finger halves either side of an n-tap column (LU.3: no
-#          p-diffusion more than 15 um from an n-tap); each drain column serves two fingers (one
-#          unit of the cell), 16 units a half between one dummy finger at each end; rows 0 and
-#          33 are dummies. Rows 1-16 segment 10, 17-24 segment 9, 25-28 segment 8, 29-30
-#          segment 7, 31 segment 6, 32 segments 5, 2, 4, 1, 3, 0 side by side. Sources, gates
-#          and dummies: m1 columns to the ring (VDD). Drains: one m2 track a row, to a vertical
-#          m2 line per segment at the left; the mixed row's groups go straight up on m2.
-#   MIM    cap_mim_m3_1 20 x 20 over the bank's upper rows (the bank is wired on m1/m2 only,
-#          under its VSS bottom plate); its top plate reaches the VC bus through one m4 strap.
-#   top    channel of m2 jogs (segments 6-10, a planar staircase), the nfet row (XR1, XR2,
-#          XS10..XS6, XS5, XS2, XS4, XS1, XS3) under the VC bus on m3, then the pfet clamps XCi
-#          in an n-well with a VDD n-tap strip. SEGi and RST leave on m2 at the top edge.
+# alsis_sense drawn with the kit's Magic device generators; writes build/layout/alsis_sense.gds
 
 set U 200.0 ;# internal units per um (5 nm grid)
 proc i {x} { global U; return [expr {int(round($x*$U))}] }
@@ -95,8 +76,8 @@ snap internal
 drc off
 
 # ---------------------------------------------------------------- bank
-# Each row is two 34-finger halves (16 units and one dummy finger at each end) on either side of
-# an n-tap column, which keeps every p-diffusion within 15 um of an n-tap (latch-up rule LU.3).
+# 34 mirrored rows, 0 and 33 dummies; a row is two halves of 16 units and a dummy finger at each
+# end, either side of an n-tap column (LU.3: p-diffusion within 15 um of an n-tap)
 set P 0.48      ;# finger pitch
 set RP 1.28     ;# row pitch (rows share their gate-contact rows)
 set NH 34       ;# fingers in a half row
@@ -148,7 +129,8 @@ foreach h {0 1} {
     }
 }
 
-# segment of each row (rows 1..31) and its left-hand collecting line L_s
+# segment of each row: 1-16 segment 10, 17-24 9, 25-28 8, 29-30 7, 31 6; drains on one m2 track
+# a row, to a collecting line L_s a segment at the left
 set segrows {}
 foreach {s n} {10 16 9 8 8 4 7 2 6 1} { for {set k 0} {$k < $n} {incr k} { lappend segrows $s } }
 foreach s {6 7 8 9 10} { set Lx($s) [expr {$XB + 0.41 - 0.4*($s-6)}] }
@@ -166,7 +148,7 @@ for {set r 1} {$r <= 31} {incr r} {
 # switch-column centres (nfet XSi below, pfet XCi above; drain line at X-0.645)
 set Xs(10) [expr {$XB + 2.545}]
 foreach s {9 8 7 6} { set Xs($s) [expr {$Xs(10) + 2.5*(10-$s)}] }
-# mixed row 32: groups (segment, first unit, units, escape unit)
+# mixed row 32: groups (segment, first unit, units, escape unit), escapes straight up on m2
 set mixed {5 0 16 14  2 16 2 17  4 18 8 21  1 26 1 26  3 27 4 29  0 31 1 31}
 set y32 [rowy 32]
 foreach {s u0 n ue} $mixed {
@@ -177,6 +159,7 @@ foreach {s u0 n ue} $mixed {
 }
 
 # ---------------------------------------------------------------- rows above the bank
+# m2 jogs, the nfet row under the VC bus on m3, the clamps in their n-well; SEGi and RST out on m2
 set yn [expr {$rt + 3.77}]    ;# nfet row
 set yp [expr {$yn + 1.6}]     ;# pfet row
 set yt [expr {$yp + 0.7}]     ;# n-tap strip of the pfet row
@@ -240,6 +223,7 @@ tapstrip nsd nsc [expr {$xw0+0.2}] [expr {$xvdd+0.6}] $yt
 R m1 [expr {$xvdd-0.2}] [expr {$rt-0.1}] [expr {$xvdd+0.2}] [expr {$yt+0.115}]
 
 # ---------------------------------------------------------------- MIM over the bank's upper rows
+# the bank under it is wired on m1 and m2 only
 set xm 1.0
 set ym [expr {$rt - 0.2 - 20.4}]
 set cp [sky130::sky130_fd_pr__cap_mim_m3_1_defaults]
