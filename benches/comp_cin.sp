@@ -1,10 +1,4 @@
-* comp_cin: small-signal input capacitance of alsis_comp on INP (the load it puts on VC)
-* INN at the typical VREF, VDD - 0.8 V; INP stepped from 0 to VDD in 50 mV steps; at each step an AC
-* run at 100 kHz gives C_in = -Im(I(Vinp)) / (2 pi f). 100 kHz sits between the slow ramps
-* (t_trip 25 us .. 5 ms) and the comparator's internal poles. The table goes to cin.csv in the run
-* folder for the model's C_VC(u). Printed: C_in at INP = 0 (reset), its mean and largest values
-* over 0..INN (the ramp before the trip), and the largest over 0..VDD; the DC input current at INN.
-* NB: an ideal 100 nA sink into the reference's diode nfet W=1 L=4, from its own supply.
+* comp_cin: small-signal input capacitance of alsis_comp on INP, the load it puts on VC
 
 .param vcm = {vdd - 0.8}
 .param inb = 100n
@@ -12,10 +6,12 @@
 Vdd  vdd 0 {vdd}
 Vss  vss 0 0
 Ven  en  0 {vdd}
+* NB: an ideal 100 nA sink into the reference's diode nfet W=1 L=4, from its own supply
 Vnbs vnbs 0 {vdd}
 Inb  vnbs nb {inb}
 XMNB nb nb vss vss sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
+* INN at the typical VREF, VDD - 0.8 V
 Vinn inn 0 {vcm}
 Vinp inp 0 DC 0 AC 1
 Xdut vdd vss en inp inn nb out alsis_comp
@@ -31,6 +27,8 @@ let vref = op1.v(inn)
 let n = floor(vtop/0.05 + 1e-6) + 1
 let vin = vector(n)
 let cin = vector(n)
+* INP in 50 mV steps, 0 to VDD; at each an ac run at 100 kHz, between the slow ramps (t_trip 25 us
+* to 5 ms) and the comparator's internal poles: C_in = -Im(I(Vinp)) / (2 pi f)
 let k = 0
 while k < n
   let vi = 0.05*k
@@ -43,9 +41,11 @@ while k < n
 end
 setplot const
 let cin_ff = cin*1e15
+* table for the model's C_VC(u)
 wrdata cin.csv vin cin_ff
 let c0 = cin_ff[0]
 let cmax = vecmax(cin_ff)
+* the ramp before the trip: INP from 0 to INN
 let kref = floor(vref/0.05)
 let cb = cin_ff[0,kref]
 let cbmean = mean(cb)

@@ -1,31 +1,29 @@
-* comp_delay: delay of alsis_comp on the slowest and fastest conversion ramps
-* t_comp = time from INP crossing INN to OUT crossing VDD/2 (rising). INN at the typical VREF,
-* VDD - 0.8 V. Ramps of 1 V over t_trip: slowest t_trip 5 ms (0 C, 200 V/s), fastest 25 us
-* (70 C, 40 kV/s); each ramp starts below INN in the settled untripped state. Both ramps are
-* run at every corner, with I_NB = 100 nA (tt value) and 40 nA (low end of its range), so the
-* figures bound what each corner can meet. Each DUT has its own supply; the slow ramp's
-* peak supply current and the charge drawn
-* beyond the resting current over the 20 us around the trip show any crowbar.
-* NB: ideal sinks into the reference's diode nfet W=1 L=4, one per bias value.
+* comp_delay: delay of alsis_comp from INP crossing INN to OUT at VDD/2, on the slowest and fastest
+* conversion ramps
 
 .param vcm = {vdd - 0.8}
 
 Vss  vss 0 0
 Ven  en  0 {vdd}
 Vnbs vnbs 0 {vdd}
+* INN at the typical VREF, VDD - 0.8 V
 Vinn inn 0 {vcm}
 Vhalf half 0 {vdd/2}
 
+* NB: ideal sinks into the reference's diode nfet W=1 L=4, 100 nA (tt) and 40 nA (low end of its
+* range), so the figures bound what each corner can meet
 Inb1 vnbs nb1 100n
 XMN1 nb1 nb1 vss vss sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Inb2 vnbs nb2 40n
 XMN2 nb2 nb2 vss vss sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* slow ramp: INN - 50 mV at t = 0, 200 V/s, crosses INN at 250 us
+* ramps of 1 V over t_trip, each from the settled untripped state
+* slow ramp, t_trip 5 ms at 0 C: INN - 50 mV at t = 0, 200 V/s, crosses INN at 250 us
 Vrs inps inn PWL(0 -50m 500u 50m)
-* fast ramp: INN - 200 mV until 200 us, 40 kV/s, crosses INN at 205 us
+* fast ramp, t_trip 25 us at 70 C: INN - 200 mV until 200 us, 40 kV/s, crosses INN at 205 us
 Vrf inpf inn PWL(0 -200m 200u -200m 210u 200m)
 
+* a supply each: the slow ramp's peak current and its charge around the trip show any crowbar
 Vdd1 vdd1 0 {vdd}
 Xs1 vdd1 vss en inps inn nb1 outs1 alsis_comp
 Vdd2 vdd2 0 {vdd}

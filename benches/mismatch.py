@@ -1,18 +1,5 @@
-"""Bench `mismatch`: one die of a mismatch population, trimmed at 27 C as the tester trims it.
-
-Run once per sample by signoff (rows with `samples`, the kit's tt_mm section, a fixed seed per
-sample): the complete core (sensing cell, reference, comparator, ring) with the logic
-co-simulated from the RTL, trimmed by model/trim.py (steps 1, 2 and 1'), then read at 27 C.
-
-Prints, per sample:
-  wcode, scode       the trimmed codes
-  count_trimmed      count at 27 C, 1.8 V, trimmed codes (window 256..512)
-  supply_error_c     ln-spread of the 27 C counts over 1.62..1.98 V at the trimmed codes, as
-                     temperature: divided by the local slope -d ln N/dT from conversions at
-                     22 and 32 C, 1.8 V (the same definition as the conversion bench)
-Counts the trim already measured at the trimmed codes are taken from its log, not run twice.
-A failed conversion ends the bench non-zero with no figure (design review DR-9).
-"""
+"""Bench `mismatch`: one die of the mismatch population (kit tt_mm, a fixed seed a sample),
+trimmed at 27 C as the tester trims it; a failed conversion ends it non-zero with no figure."""
 import os
 import sys
 from pathlib import Path
@@ -32,12 +19,14 @@ def main() -> int:
     seed = os.environ.get("SIGNOFF_SEED", "none")
     print(f"trim: process {env.process} seed {seed} wcode {t.wcode} scode {t.scode} "
           f"count {t.count} in_window {t.in_window}")
+    # counts the trim already measured at its codes come from its log
     n27, pts = after_trim(env, t, [Conversion(1.8, T, t.wcode, t.scode) for T in T_SLOPE])
     b_local = local_slope(pts[(1.8, T_SLOPE[0])], pts[(1.8, T_SLOPE[1])])
     print(f"wcode = {t.wcode}")
     print(f"scode = {t.scode}")
     print(f"count_trimmed = {t.count}")
     print(f"b_local_per_k = {b_local:.5f}")
+    # ln-spread of the 27 C counts over 1.62..1.98 V, over the local slope from 22 and 32 C
     print(f"supply_error_c = {supply_error_c(list(n27.values()), b_local):.4f}")
     return 0
 

@@ -1,9 +1,4 @@
-* offset: input offset of alsis_comp alone, one mismatch sample per run
-* INN sits at the typical VREF common mode, VDD - 0.8 V (1.0 V at 1.8 V). INP ramps slowly up
-* through INN and back down (50 mV over 2 ms each way, 25 V/s). The input difference at which
-* OUT crosses VDD/2 is read on both ramps; their mean is the offset with the comparator's
-* delay (equal and opposite on the two ramps to first order) removed.
-* NB: an ideal 100 nA sink into the reference's diode nfet W=1 L=4, fed from its own supply.
+* offset: input offset of alsis_comp alone, one mismatch sample a run
 
 .param vcm = {vdd - 0.8}
 .param inb = 100n
@@ -13,12 +8,14 @@ Vdd  vdd 0 {vdd}
 Vss  vss 0 0
 Ven  en  0 {vdd}
 Vhalf half 0 {vdd/2}
+* NB: an ideal 100 nA sink into the reference's diode nfet W=1 L=4, from its own supply
 Vnbs vnbs 0 {vdd}
 Inb  vnbs nb {inb}
 XMNB nb nb vss vss sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
+* INN at the typical VREF, VDD - 0.8 V
 Vinn inn 0 {vcm}
-* input difference INP - INN: hold low, ramp up over 2 ms, hold, ramp down over 2 ms
+* INP - INN: hold low, ramp up 50 mV over 2 ms (25 V/s), hold, ramp down over 2 ms
 Vdif inp inn PWL(0 {-span} 100u {-span} 2.1m {span} 2.2m {span} 4.2m {-span} 4.3m {-span})
 
 Xdut vdd vss en inp inn nb out alsis_comp
@@ -33,6 +30,7 @@ meas tran t_up_s when v(out)=v(half) rise=1
 meas tran t_dn_s when v(out)=v(half) fall=1
 meas tran vup find vd at=t_up_s
 meas tran vdn find vd at=t_dn_s
+* mean of the two ramps' trip points: the delay, equal and opposite on them, drops out
 let offset_mv = 500*(vup + vdn)
 let hyst_mv = 1000*(vup - vdn)
 echo "offset_mv = $&offset_mv"

@@ -1,9 +1,4 @@
 ALSIS ring oscillator: frequency, supply slope, current and clock edges
-* Three copies of alsis_ring at vdd - 50 mV, vdd and vdd + 50 mV run side by side in one transient;
-* the middle one gives f, its supply current and the CLK edges, the outer two the supply slope
-* S_f = d ln f / dVDD. Each CLK carries 50 fF, an estimate of the logic's clock pins and wire.
-* Prints: f_mhz, sf_per_v, idd_ua (mean over 5 periods, edge stage included), t_rise_ns and
-* t_fall_ns (10..90 % of vdd, from a second run at a 0.1 ns step), period_us.
 
 .param vlo={vdd-0.05} vhi={vdd+0.05}
 Vdd  vdd  0 {vdd}
@@ -12,9 +7,11 @@ Vhi  vhi  0 {vhi}
 Ven   en   0 PWL(0 0 100n 0 110n {vdd})
 Venlo enlo 0 PWL(0 0 100n 0 110n {vlo})
 Venhi enhi 0 PWL(0 0 100n 0 110n {vhi})
+* the middle copy gives f, current and edges; the outer two, 50 mV either side, d ln f / dVDD
 Xmid vdd 0 en   clk   alsis_ring
 Xlo  vlo 0 enlo clklo alsis_ring
 Xhi  vhi 0 enhi clkhi alsis_ring
+* logic clock pins and wire (estimate)
 Cmid clk   0 50f
 Clo  clklo 0 50f
 Chi  clkhi 0 50f
@@ -33,6 +30,7 @@ meas tran tla when v(clklo)=vml rise=3
 meas tran tlb when v(clklo)=vml rise=8
 meas tran tha when v(clkhi)=vmh rise=3
 meas tran thb when v(clkhi)=vmh rise=8
+* mean over 5 periods, edge stage included
 meas tran iavg avg i(vdd) from=ta to=tb
 let period = (tb - ta) / 5
 let flo = 5 / (tlb - tla)
@@ -45,7 +43,7 @@ echo "f_mhz = $&f_mhz"
 echo "period_us = $&period_us"
 echo "sf_per_v = $&sf_per_v"
 echo "idd_ua = $&idd_ua"
-* second run: the first two CLK periods at a 0.1 ns step, for the edge times
+* second run: the first two CLK periods at a 0.1 ns step, for the 10..90 % edge times
 let tstop = tb - 5.8 * period
 set tstop = "$&tstop"
 tran 0.1n $tstop 0 0.1n

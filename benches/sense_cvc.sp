@@ -1,14 +1,5 @@
-* sense_cvc: capacitance on VC of alsis_sense against u = VDD - VC, and reset-release injection
-* C_VC(u) = I/(du/dt) while u = VDD - VC ramps at ~1.7 V/us (the ramp current, ~uA, dwarfs the
-* pA of the bank), at the corner's vdd and temperature, width codes 0, 3 and 10.
-* Table sense_cvc_c0310.dat (u, C for codes 0, 3, 10 in F) goes to the run folder for the model.
-* Figures:
-*   cvc_c{0,3,10}_ff     C_VC at u = 0.8 V, in fF (MIM plus drains and switches of the code)
-*   cvc_c{0,3,10}_avg_ff C_VC averaged over the ramp from 40 % to 98 % of its time (upper u)
-*   cmim_ff             the MIM alone at u = 0.8 V
-*   cload_c10_pct        (C_VC(code 10) - C_VC(code 0))/C_VC(code 0) at u = 0.8 V, in % (enabled drains)
-*   idle_load_pct       (C_VC(code 0) - C_MIM)/C_MIM at u = 0.8 V, in %: idle segments, reset, unit 0
-*   inj_pct             charge injected at RST release, as % of C*(VDD - 0.8 V) (budget 0.2 %)
+* sense_cvc: capacitance on VC of alsis_sense against u = VDD - VC at codes 0, 3 and 10, and the
+* charge the reset's release injects
 .option gmin=1e-18 abstol=1e-18
 .csparam vddc = {vdd}
 
@@ -16,6 +7,7 @@ Vdd vdd 0 {vdd}
 Vhi hi 0 {vdd}
 Vlo lo 0 0
 Vrst rst 0 0
+* u ramps at ~1.7 V/us: C_VC = I/(du/dt), the ramp's uA far above the bank's pA
 Vu vdd vcs pwl(0 0.1 1u {vdd-0.05})
 Va0 vcs vc0 0
 Xs0 vdd 0 rst lo lo lo lo lo lo lo lo lo lo vc0 alsis_sense
@@ -41,6 +33,7 @@ let c0 = abs(i(Va0))/rate
 let c3 = abs(i(Va3))/rate
 let c10 = abs(i(Va10))/rate
 let cm = abs(i(Vam))/rate
+* table for the model: u and C_VC at codes 0, 3 and 10, in F
 wrdata sense_cvc_c0310.dat u c0 c3 c10
 meas tran f0 find c0 when u=0.8
 meas tran f3 find c3 when u=0.8
@@ -50,8 +43,10 @@ let f0 = f0*1e15
 let f3 = f3*1e15
 let f10 = f10*1e15
 let fm = fm*1e15
+* cl: enabled drains at code 10; il: idle segments, reset and unit 0, over the MIM
 let cl = 100*(f10 - f0)/f0
 let il = 100*(f0 - fm)/fm
+* averages over 40 to 98 % of the ramp's time
 meas tran a0 avg c0 from=0.4u to=0.98u
 meas tran a3 avg c3 from=0.4u to=0.98u
 meas tran a10 avg c10 from=0.4u to=0.98u
@@ -67,13 +62,11 @@ echo "cvc_c10_avg_ff = $&a10"
 echo "cmim_ff = $&fm"
 echo "cload_c10_pct = $&cl"
 echo "idle_load_pct = $&il"
-* injection
-* (ends at 1.4 us, past the last measure at 1.3 us: the extracted cell's run stopped on a too
-* small time step right at a 1.35 us end, at ss)
+* injection, in % of C*(VDD - 0.8 V), budget 0.2 %. Ends at 1.4 us: a run ending at 1.35 us
+* stopped there on a too small time step (extracted, ss).
 tran 1n 1.4u 0.5u
-* VC 200 ns after the release holds the injected charge and the bank's own charging since;
-* the slope from 1.2 to 1.3 us, taken back to the release, removes the latter (at ff, 70 C,
-* 1.98 V the bank alone lifts VC by several mV in 200 ns at VC near 0)
+* VC 200 ns after the release, less the bank's own charging since: the 1.2 to 1.3 us slope taken
+* back to the release (several mV at ff, 70 C, 1.98 V)
 meas tran vbefore find v(vci) at=0.99u
 meas tran vafter find v(vci) at=1.2u
 meas tran vlate find v(vci) at=1.3u

@@ -1,16 +1,4 @@
-* sense_ibank: DC bank current of alsis_sense against u = VDD - VC, at 0, 27 and 70 C
-* VDD at the corner's vdd; VC is set through Vu* as VDD - u and u is swept.
-* Cells: code 0 (SEG all low), code 3 (SEG1..3 high), and a bare unit pfet beside them, so
-* that (cell at code 0) - (bare unit) is the parasitic current into VC: 10 idle segments'
-* switches, the reset stack and the MIM (the comparator gate adds none at DC).
-* Figures (currents in pA, at u = 0.8 V unless said):
-*   ib0_tT, ib3_tT   bank current at code 0 and code 3, T = 0, 27, 70 C
-*   ratio3_t27       I(code 3)/I(code 0) at 27 C (8 expected)
-*   vd_tT            V_D = 1/(d ln I/du) at u = 0.8 V (from u = 0.75 and 0.85), code 0
-*   vd6_t27          the same at u = 0.6 V, 27 C
-*   b_per_k          ln(I(70)/I(0))/70 at u = 0.8 V, code 0;  b3_per_k the same at code 3
-*   leak_pct_tT      parasitic into VC / unit current at u = 0.8 V, in %
-*   leakw_pct_tT     worst |parasitic| / unit current over u = 0.6 .. VDD-0.05, in %
+* sense_ibank: dc bank current of alsis_sense against u = VDD - VC, at 0, 27 and 70 C
 .option gmin=1e-18 abstol=1e-18 reltol=1e-6
 .csparam vddc = {vdd}
 
@@ -27,7 +15,7 @@ Xs0 vdd 0 rst lo lo lo lo lo lo lo lo lo lo vc0 alsis_sense
 * code 3
 Va3 vcs vc3 0
 Xs3 vdd 0 rst hi hi hi lo lo lo lo lo lo lo vc3 alsis_sense
-* bare unit, sized as XU0 in the cell (two devices)
+* bare unit as XU0: code 0 less this is the parasitic into VC (idle switches, reset, MIM)
 Vab vcs vcb 0
 Xub vcb vdd vdd vdd sky130_fd_pr__pfet_01v8 W=0.64 L=0.15 ad=0.1056 as=0.1056 pd=0.97 ps=0.97 m=2 mult=2
 
@@ -42,6 +30,7 @@ foreach t 0 27 70
   let ib0 = -i(Va0)
   let ib3 = -i(Va3)
   let ibb = -i(Vab)
+  * figures in pA at u = 0.8 V; vd = 1/(d ln I/du) at code 0 from u = 0.75 and 0.85
   meas dc i0a find ib0 when u=0.8
   meas dc i0l find ib0 when u=0.75
   meas dc i0h find ib0 when u=0.85
@@ -50,7 +39,7 @@ foreach t 0 27 70
   meas dc i3a find ib3 when u=0.8
   meas dc iba find ibb when u=0.8
   wrdata sense_ibank_t{$t}.dat ib0 ib3 ibb
-  * parasitic over the ramp: cell at code 0 less the bare unit
+  * parasitic in % of the unit, at u = 0.8 V and worst over u = 0.6 .. VDD - 0.05
   let rel = abs(ib0 - ibb)/ibb
   let sel = u ge 0.6
   let relw = rel * sel
@@ -75,6 +64,7 @@ foreach t 0 27 70
     echo "vd6_t27 = $&vd6"
   end
   if $t = 70
+    * b: ln(I(70)/I(0))/70 at u = 0.8 V, code 0 and code 3
     let b = ln(i0a/$i0c)/70
     let b3 = ln(i3a/$i3c)/70
     echo "b_per_k = $&b"

@@ -1,14 +1,11 @@
 #!/usr/bin/env python3
-"""Generates a drawn block's project netlist from Magic's flat extraction (layout/merged.mk).
+"""A drawn block's project netlist from Magic's flat extraction (layout/merged.mk).
 
-Parallel devices of the same model, W and L on the same nets (drain and source taken as a pair,
-in either order) become one instance with m = mult = N and the per-device mean of ad/as/pd/ps;
-with --dummies-only they stay apart (matched halves keep their own mismatch draws). Either way a
-dummy, every terminal on one net, is dropped: it carries no current and no charge between nets.
-Every other line, every capacitor included, is kept. signoff's lvs and pex check the result
-against the schematic and Magic's capacitance.
+Parallel MOS devices of one model, W and L on the same nets become one instance with m = mult = N
+and their mean ad/as/pd/ps; with --dummies-only they stay apart, each its own mismatch draw.
+Dummies (every terminal on one net) are dropped; every other line is kept.
 
-Usage: merge_parallel.py [--dummies-only] IN OUT
+usage: merge_parallel.py [--dummies-only] IN OUT
 """
 import re
 import sys

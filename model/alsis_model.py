@@ -1,34 +1,7 @@
-"""ALSIS first-order conversion model (architecture, Principle).
+"""First-order conversion model of ALSIS: trip time and count from block-simulation tables.
 
-    t_trip = integral[Vstack .. u0] C_VC(u) / I_bank(u) du  +  t_rel  +  t_comp,   u = VDD - VC
-    count  = rising CLK edges between reset release and the trip = floor(f_ring * t_trip + 1/2)
-
-I_bank(u) is the net current into VC at VC = VDD - u: the selected bank, less the leakage of
-the idle segments' switches, the reset stack and the comparator input (DC sweep of VC on the
-sensing cell loaded by the comparator). C_VC(u) is everything on VC: the MIM, the bank's drains
-and overlaps (idle segments included) and the comparator input, as dQ/dV from a small-signal run
-at each DC point. The ramp starts from the reset release: the release injects charge, and
-t_rel after it VC stands at VC_rel (a short transient of the release), so u0 = VDD - VC_rel.
-The ramp ends where VC meets VREF, u = Vstack (the reference's operating point); t_comp is the
-comparator's delay from that crossing to CMP at VDD/2 on a ramp of the trip's own slope
-I_bank(Vstack) / C_VC(Vstack).
-
-Counting (design review DR-1, DR-2): the reset is released on a falling CLK edge and the
-counter's enable passes through the same two flops as cmp, so the count is the rising CLK edges
-from the release to the trip. They fall at (k + 1/2)/f_ring, k = 0, 1, ..., after the release,
-so count = floor(f_ring * t_trip + 1/2).
-
-Temperature: the block simulations run on a grid of temperatures (the model bench's T_GRID);
-between grid points each parameter is interpolated in x = 1/T (kelvin) through its four nearest
-grid points (cubic), in ln for the currents and the ring frequency, which are Arrhenius-like
-(ln I linear in 1/T), and directly for C_VC, Vstack, VC_rel and t_comp.
-
-Reading (trim step 3, model/trim.py): count = A·exp(-B·T), so T = (ln A - ln N)/B with
-ln A = ln N27 + B·(27 + delta).
-
-Noise: the comparator's input noise v_n (rms over the band a decision sees) moves the trip by
-sigma_t = v_n / (dVC/dt) = v_n·C_VC(Vstack)/I_bank(Vstack); as temperature,
-sigma_T = sigma_t / (t_trip·B).
+    t_trip = t_rel + integral[Vstack .. u0] C_VC(u) / I_bank(u) du + t_comp,   u = VDD - VC
+    count  = floor(f_ring * t_trip + 1/2)
 """
 from __future__ import annotations
 
@@ -56,8 +29,8 @@ def interp(x: float, xs: Sequence[float], ys: Sequence[float]) -> float:
 class VcTables:
     """Block-simulation tables on VC against u = VDD - VC (increasing u)."""
     u: list[float]
-    c_vc: list[float]      # F, dQ/dV of everything on VC
-    i_bank: list[float]    # A, net current into VC
+    c_vc: list[float]      # F, dQ/dV of everything on VC, comparator input included
+    i_bank: list[float]    # A, net current into VC: the bank less idle switches, reset, comparator
 
     def every(self, k: int) -> "VcTables":
         """The same tables on every k-th grid point (ends kept): a coarser grid."""
@@ -92,7 +65,8 @@ def ramp_time(tab: VcTables, vstack: float, u0: float) -> float:
 
 def trip_time(tab: VcTables, vstack: float, vdd: float, vc_rel: float, t_rel: float,
               t_comp: float) -> float:
-    """t_trip from reset release to CMP at VDD/2: release, ramp, comparator."""
+    """t_trip from reset release to CMP at VDD/2: release, ramp from u0 = VDD - VC_rel to
+    Vstack, comparator."""
     return t_rel + ramp_time(tab, vstack, vdd - vc_rel) + t_comp
 
 
@@ -151,7 +125,7 @@ class Point:
         return trip_time(self.tab, self.vstack, vdd, self.vc_rel, self.t_rel, self.t_comp)
 
     def count_exact(self, vdd: float) -> float:
-        """f_ring·t_trip before the counter's rounding (design review DR-1 terms)."""
+        """f_ring·t_trip before the counter's rounding."""
         return self.f_ring * self.t_trip(vdd)
 
     def count(self, vdd: float) -> int:
