@@ -390,3 +390,56 @@ What the project's pending list (`signoff/pending`) holds, in plain words:
   "CI time").
 - **Not measured.** Idle current, and the current of a conversion at 0 and 70 °C.
 
+
+## Design notes
+
+**Sensing cell.** Unit: two pfets W 0.64, L 0.15 µm (bench `sense_ibank`, u = 0.8 V). L 0.15
+alone keeps B ≤ 0.085 /K at ss (L 0.16: 0.091); W 0.64 gives strong DIBL (V_D ≈ 0.46 / 0.55 /
+0.42 V) with B 0.074 / 0.083 / 0.062 /K at tt / ss / ff, where W 0.42 has V_D ≈ 0.9 V, beyond any
+stack code, and W ≥ 0.84 takes B at ss to 0.085 and past it. The cross corners move the leakage far
+more: 2.5 pA (sf) and 914 pA (fs) per four devices against 66 pA at tt, 27 °C, the ring within
+1 %. As the count goes as f_ring·(C_MIM + n·c_d)·swing/(n·i_d) for n devices, the drains' own
+capacitance sets a floor near 250 counts at sf, and at fs a four-device unit on a 1 pF MIM read
+228 counts, under the window: hence a two-device unit, a 0.8 pF MIM and codes 0 to 10 (fs trims
+narrow, sf wide, tt near code 4). Release injection as a share of C·(VDD − 0.8 V) (`sense_cvc`,
+budget 0.2 %): 0.237 % at tt and 0.274 % at ff with reset lengths 0.35 / 0.5 µm, 0.150 / 0.127 /
+0.123 % at tt / ss / ff with 0.15 / 0.25 µm (an L 4 µm XR2 gave −4.4 mV), the stack's off current
+then 0.26 / 0.75 / 0.08 % of the code-0 unit (`sense_leak`, 27 °C). Drawn, the drains' wiring adds
+about 0.17 fF a device: C_VC at code 10 is 1856 fF extracted against 1674 fF on the schematic at
+u = 0.8 V (`sense_cvc`, tt), about 1800 against 1340 fF with the switches on (u > 1.2 V).
+
+**Comparator.** Currents mirrored from NB (about 100 nA at tt, 27 °C, 1.8 V): tail 2 I_NB, second
+stage I_NB, about 300 nA in all at tt. In weak inversion the kit's voff mismatch adds to vth0's:
+the pair measured about 7.4 mV·µm/√(W·L), not 3.4 (`offset`, tt, 30 samples at W·L = 4 and 8),
+hence 18 µm² a side. The mirror's |Vt| sets X's balance level and so the top of the input range
+(X − TL keeps about 0.1 V): at W/L = 4 its Vsg is 1.01 V at ss, 0 °C, against 1.16 V at
+W/L = 1/8. M5 at W 0.42, L 1 µm matches M4 within 5 mV at 100 nA (0.945 / 1.014 / 0.844 V against
+0.945 / 1.010 / 0.849 V at tt / ss / ff); W 2, L 0.5 flipped 100 mV above balance. Paths met while
+disabled: with one enable switch for tail and sink a biased NB closed
+VDD–M5–Y–M8–TS–M6–TL–M2–X–M13; a plain X pull-down without M16 drew 18 µA through the INP branch
+(`comp_current`); a pfet header on the mirror's sources let M1 pull XD to VSS, and at wake M4
+mirrored its recharge into X and CMP rose to VDD (`comp_current`, ff); X tied to the tail node
+floated up to VC − Vgs(M1) while VC was high, and CMP rose to VDD about 1 µs after EN
+(`comp_wake`: 100.5 / 100.9 / 99.7 % of VDD at tt / ss / ff). Hence a switch each, M16, and X
+held at VSS.
+
+**Ring oscillator.** Each stage's falling edge, a 0.42/18 + 0.42/18 nfet stack discharging
+0.2 pF, takes about 2/3 of the period; the pfets are 85 times stronger in W/L, so the supply slope
+is the nfet's. Such a ring draws about twice the nfet stack's on-current whatever its load, so
+the nfets have minimum width and the longest valid length (the ss bin W 0.42, L 8 to 20 µm has a
+negative Pclm at L 20), and the MIM caps set f: 0.52 MHz at tt (1.8 V, 27 °C), 0.38 at ss, 0.64
+at ff (`ring_f`, schematic). The edge stage's weak first inverter keeps its crowbar through n2's
+~400 ns edge near 0.1 pC (0.03 µA at tt, 0.1 µA at ff). CLK's first rising edge comes about 2.5
+stage delays (~1 µs at tt) after EN rises.
+
+**Conversion model** (`model/alsis_model.py`). I_bank(u), at VC = VDD − u, is the selected bank
+less the leakage of the idle switches, the reset stack and the comparator input (a DC sweep of
+the sensing cell loaded by the comparator); C_VC(u) is everything on VC, dQ/dV from a
+small-signal run at each point. The ramp starts t_rel after the release, at VC_rel, and ends at
+u = Vstack; t_comp is the comparator's delay on a ramp of the trip's own slope. The reset is
+released on a falling CLK edge and the counter's enable passes the same two flops as cmp, so the
+count is the rising edges from release to trip, which fall at (k + ½)/f_ring:
+floor(f_ring·t_trip + ½). Between simulated temperatures each parameter is interpolated cubically
+in 1/T through the four nearest, in ln for the Arrhenius-like currents and ring frequency.
+Reading: T = (ln A − ln N)/B with ln A = ln N27 + B·(27 + δ). The comparator's noise v_n, rms over
+the band a decision sees, moves the trip by σ_t = v_n·C_VC/I_bank at Vstack, σ_T = σ_t/(t_trip·B).
