@@ -1,6 +1,6 @@
 * comp_noise: input-referred noise of alsis_comp and the trip-time jitter it causes
 
-* Sparse: KLU breaks .noise here
+* sparse solver: KLU breaks .noise here
 .options sparse
 .param vcm = {vdd - 0.8}
 
