@@ -4,7 +4,7 @@ no corners).
 1. Runs ORFS's Makefile from $FLOW_HOME on flow/config.mk (sky130hd, rtl/alsis_ctrl.sv, the SDC
    flow/alsis_ctrl.sdc, library corners slow and fast) through `finish`, from an emptied work
    folder build/flow (FLOW_VARIANT alsis), on 4 cores, with a short TMPDIR of its own under /tmp
-   (Yosys's abc hangs under a long one when TERM is unset or dumb, design review FC-1).
+   (Yosys's abc hangs under a long one when TERM is unset or dumb).
 2. Times the routed design (6_final.odb) with OpenROAD's OpenSTA, one library view a session
    (flow/sta_corner.tcl), with the project's SDC and the clocks propagated. The slow corner is
    the kit's two ss views at 1.60 V, -40 C and 100 C, both with its OpenRCX max rules: at this

@@ -69,9 +69,8 @@ def main() -> int:
         failures += 1
         failed.append("verilator_lint")
 
-    # the gate-level netlist, synthesised here from the RTL under test. Yosys's abc hangs under
-    # a long TMPDIR when TERM is unset or dumb (design review FC-1): it gets a short one of its
-    # own under /tmp, removed after the run.
+    # the gate-level netlist, synthesised here from the RTL under test; a short TMPDIR of its own
+    # (Yosys's abc hangs under a long one when TERM is unset or dumb)
     with tempfile.TemporaryDirectory(prefix="alsis-yosys-", dir="/tmp") as tmp:
         run(["yosys", "-q", "-l", str(out / "yosys.log"), "-c", str(ROOT / "flow" / "gates.tcl")],
             out / "yosys_run.log", "yosys", cwd=ROOT,

@@ -16,9 +16,9 @@ import re
 import sys
 
 PORTS = (["VDD", "VSS", "CLK", "RSTN", "START", "CMP"]
-         + [f"WC{i}" for i in range(4)] + [f"SC{i}" for i in range(3)]
+         + [f"WC{i}" for i in range(4)] + [f"SC{i}" for i in range(4)]
          + ["RSTCAP", "EN", "ENRING"] + [f"SEG{i}" for i in range(1, 11)]
-         + [f"SEL{i}" for i in range(8)] + ["DONE", "OVF"] + [f"CNT{i}" for i in range(13)])
+         + [f"SEL{i}" for i in range(4)] + ["DONE", "OVF"] + [f"CNT{i}" for i in range(13)])
 RTL_NAME = {"clk": "CLK", "rst_n": "RSTN", "start": "START", "cmp": "CMP",
             "rst_cap": "RSTCAP", "en": "EN", "en_ring": "ENRING", "done": "DONE",
             "overflow": "OVF"}

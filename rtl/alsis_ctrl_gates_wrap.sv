@@ -1,7 +1,5 @@
-// alsis_ctrl_gates_wrap: the synthesised netlist (alsis_ctrl_gates, written by flow/gates.tcl
-// with its vector ports split bit by bit) under the RTL's name and ports, so that the logic
-// bench runs the same test bench on the gates (benches/logic.py, with the kit's functional
-// cell models). The netlist is synthesised for N_SETTLE = 32 only.
+// the synthesised netlist (flow/gates.tcl, vector ports split bit by bit) under the RTL's name
+// and ports, for the logic bench's gate-level run
 `timescale 1ns / 1ps
 
 module alsis_ctrl #(
@@ -9,10 +7,10 @@ module alsis_ctrl #(
 ) (
     input  logic        clk, rst_n, start, cmp,
     input  logic [3:0]  wcode,
-    input  logic [2:0]  scode,
+    input  logic [3:0]  scode,
     output logic        rst_cap, en, en_ring,
     output logic [10:1] seg,
-    output logic [7:0]  sel,
+    output logic [3:0]  sel,
     output logic [12:0] count,
     output logic        done, overflow
 );
@@ -21,13 +19,12 @@ module alsis_ctrl #(
     alsis_ctrl_gates g (
         .clk(clk), .rst_n(rst_n), .start(start), .cmp(cmp),
         .\wcode[0] (wcode[0]), .\wcode[1] (wcode[1]), .\wcode[2] (wcode[2]), .\wcode[3] (wcode[3]),
-        .\scode[0] (scode[0]), .\scode[1] (scode[1]), .\scode[2] (scode[2]),
+        .\scode[0] (scode[0]), .\scode[1] (scode[1]), .\scode[2] (scode[2]), .\scode[3] (scode[3]),
         .rst_cap(rst_cap), .en(en), .en_ring(en_ring),
         .\seg[1] (seg[1]), .\seg[2] (seg[2]), .\seg[3] (seg[3]), .\seg[4] (seg[4]),
         .\seg[5] (seg[5]), .\seg[6] (seg[6]), .\seg[7] (seg[7]), .\seg[8] (seg[8]),
         .\seg[9] (seg[9]), .\seg[10] (seg[10]),
         .\sel[0] (sel[0]), .\sel[1] (sel[1]), .\sel[2] (sel[2]), .\sel[3] (sel[3]),
-        .\sel[4] (sel[4]), .\sel[5] (sel[5]), .\sel[6] (sel[6]), .\sel[7] (sel[7]),
         .\count[0] (count[0]), .\count[1] (count[1]), .\count[2] (count[2]),
         .\count[3] (count[3]), .\count[4] (count[4]), .\count[5] (count[5]),
         .\count[6] (count[6]), .\count[7] (count[7]), .\count[8] (count[8]),

@@ -1,25 +1,16 @@
-// alsis_ctrl_tb: self-checking bench of the conversion logic (run by benches/logic.py).
-//
-// The ring is modelled as a clock that runs only while en_ring is high: its first rising
-// edge comes a wake-up delay after en_ring rises, and after en_ring falls it finishes its
-// high phase and rests low (as alsis_ring does). The period is set per case and may wander
-// a little from cycle to cycle. cmp rises a chosen time after rst_cap falls and falls when en
-// falls (the comparator's output is low while it is off).
-//
-// The bench counts the ring's rising edges itself and checks the counting rule: count equals
-// the rising clk edges after rst_cap's fall and before cmp's rise. It prints one line per
-// failed check (its name, no '='), then `checks = N` and `failures = N`.
+// self-checking bench of alsis_ctrl, run by benches/logic.py and benches/flow.py; prints
+// FAILED NAME per failed check, then checks = N and failures = N
 `timescale 1ns / 1ps
 
 module alsis_ctrl_tb;
     localparam int N_SETTLE = 32;
 
     logic clk = 1'b0, rst_n = 1'b1, start = 1'b0, cmp = 1'b0;   // rst_n falls at 1 ns: an edge
-    logic [3:0] wcode = 4'd0;
-    logic [2:0] scode = 3'd0;
+    logic [3:0] wcode = 4'd15;          // every segment asked for: parked while idle all the same
+    logic [3:0] scode = 4'd0;
     logic rst_cap, en, en_ring, done, overflow;
     logic [10:1] seg;
-    logic [7:0] sel;
+    logic [3:0] sel;
     logic [12:0] count;
 
     alsis_ctrl #(.N_SETTLE(N_SETTLE)) dut (.*);
@@ -34,7 +25,8 @@ module alsis_ctrl_tb;
         end
     endtask
 
-    // ---- ring model ----------------------------------------------------------------------
+    // ---- ring model: clocks only while en_ring is high, first edge `wake` after it rises,
+    // finishes its high phase after it falls; period may wander
     real period = 2000.0;        // ns
     real wander = 0.0;           // relative cycle-to-cycle wander of the period
     real wake = 900.0;           // en_ring rise to first rising edge
@@ -53,7 +45,7 @@ module alsis_ctrl_tb;
         end
     end
 
-    // ---- comparator model: cmp rises t_trip after rst_cap falls ----------------------------
+    // ---- comparator model: cmp rises t_trip after rst_cap falls, low while en is low ---------
     real t_trip = 1.0e9;         // ns after rst_cap's fall; huge: never
     real t_release = -1.0, t_cmp = -1.0;
     event trip_ev;
@@ -100,6 +92,35 @@ module alsis_ctrl_tb;
     always @(posedge en) edges_at_en = edges_total;
     always @(negedge rst_cap) settle_edges = edges_total - edges_at_en;
 
+    // ---- segment lines: the decoded width code while en (busy) is high, all low otherwise;
+    // judged once the delta cycles of each change have settled, by phase
+    function automatic logic [10:1] seg_of(input logic [3:0] w);
+        for (int i = 1; i <= 10; i++) seg_of[i] = (w >= 4'(i));
+    endfunction
+    bit seg_watch = 1'b0;                // from the first reset on
+    int seg_bad_idle = 0, seg_bad_settle = 0, seg_bad_ramp = 0;
+    always @(seg or en or rst_cap or wcode) begin
+        #0.001;
+        if (seg_watch) begin
+            if (en !== 1'b1) begin
+                if (seg !== 10'b0) seg_bad_idle++;
+            end else if (seg !== seg_of(wcode)) begin
+                if (rst_cap === 1'b0) seg_bad_ramp++;
+                else seg_bad_settle++;
+            end
+        end
+    end
+    // seg already applied when rst_cap falls and when cmp rises
+    int seg_bad_release = 0;
+    always @(negedge rst_cap) if (seg !== seg_of(wcode)) seg_bad_release++;
+    always @(posedge cmp) if (seg !== seg_of(wcode)) seg_bad_ramp++;
+    // sel is scode, whatever the phase
+    int sel_bad = 0;
+    always @(sel or scode) begin
+        #0.001;
+        if (seg_watch && sel !== scode) sel_bad++;
+    end
+
     // ---- helpers --------------------------------------------------------------------------
     task automatic pulse_start(input real width);
         start = 1'b1;
@@ -119,6 +140,22 @@ module alsis_ctrl_tb;
 
     task automatic idle_ok(input string tag);
         check(rst_cap === 1'b1 && en === 1'b0 && en_ring === 1'b0, {tag, "_idle_outputs"});
+        check(seg === 10'b0, {tag, "_seg_parked"});
+    endtask
+
+    int seg_idle0, seg_settle0, seg_ramp0, seg_rel0, sel0;
+    task automatic seg_mark;
+        seg_idle0 = seg_bad_idle;
+        seg_settle0 = seg_bad_settle;
+        seg_ramp0 = seg_bad_ramp;
+        seg_rel0 = seg_bad_release;
+        sel0 = sel_bad;
+    endtask
+    task automatic seg_ok(input string tag);
+        check(seg_bad_idle == seg_idle0, {tag, "_seg_idle"});
+        check(seg_bad_settle == seg_settle0, {tag, "_seg_settle"});
+        check(seg_bad_ramp == seg_ramp0 && seg_bad_release == seg_rel0, {tag, "_seg_ramp"});
+        check(sel_bad == sel0, {tag, "_sel"});
     endtask
 
     // One whole conversion from a start pulse; checks the counting rule.
@@ -130,6 +167,7 @@ module alsis_ctrl_tb;
         wander = wnd;
         t_trip = trip;
         t_cmp = -1.0;
+        seg_mark();
         pulse_start(start_width);
         wait_done(per * (8192 + N_SETTLE + 20) * 1.1 + trip, ok);
         check(ok, {tag, "_done"});
@@ -137,6 +175,7 @@ module alsis_ctrl_tb;
         expect_n = edges_ramp;
         if (expect_n > 8191) begin
             check(overflow === 1'b1 && count == 13'd8191, {tag, "_overflow"});
+            check(seg === 10'b0, {tag, "_seg_parked_after_overflow"});
         end else begin
             check(overflow === 1'b0, {tag, "_no_overflow"});
             check(count == 13'(expect_n), {tag, "_count"});
@@ -145,6 +184,7 @@ module alsis_ctrl_tb;
                          expect_n);
         end
         idle_ok(tag);
+        seg_ok(tag);
         check(rel_bad == 0, {tag, "_release_on_falling_edge"});
         check(settle_edges == N_SETTLE, {tag, "_settle_cycles"});
     endtask
@@ -156,26 +196,48 @@ module alsis_ctrl_tb;
     initial begin
         // reset and idle
         #1 rst_n = 1'b0;
-        #100;
+        #50 seg_watch = 1'b1;
+        #50;
         idle_ok("reset");
         check(done === 1'b0 && overflow === 1'b0 && count == 0, "reset_outputs_clear");
         rst_n = 1'b1;
         #1000;
         idle_ok("after_reset");
 
-        // decoders
-        for (int w = 0; w < 16; w++) begin       // 11..15 act as 10: every segment on
+        // decoders while idle: seg parked at every width code, sel = scode
+        seg_mark();
+        for (int w = 0; w < 16; w++) begin
             wcode = 4'(w);
             #1;
-            for (int i = 1; i <= 10; i++) check(seg[i] === (w >= i), $sformatf("seg_w%0d_%0d", w, i));
+            check(seg === 10'b0, $sformatf("idle_seg_w%0d", w));
         end
-        for (int s = 0; s < 8; s++) begin
-            scode = 3'(s);
+        for (int s = 0; s < 16; s++) begin
+            scode = 4'(s);
             #1;
-            check(sel == (8'd1 << s), $sformatf("sel_s%0d", s));
+            check(sel === 4'(s), $sformatf("idle_sel_s%0d", s));
+        end
+        seg_ok("idle_codes");
+        // one short conversion at every width code (11..15 act as 10), every stack code beside it
+        for (int w = 0; w < 16; w++) begin
+            wcode = 4'(w);
+            scode = 4'(15 - w);
+            #1;
+            check(seg === 10'b0 && sel === 4'(15 - w), $sformatf("codes_w%0d_idle_before", w));
+            fork
+                begin
+                    @(posedge en);
+                    #1;
+                    for (int i = 1; i <= 10; i++)
+                        check(seg[i] === (w >= i), $sformatf("codes_w%0d_seg%0d_at_start", w, i));
+                    #(1000.0 * N_SETTLE / 2);
+                    check(rst_cap === 1'b1 && seg === seg_of(4'(w)), $sformatf("codes_w%0d_settle", w));
+                end
+                convert(1000.0, 1000.0 * (4 + w) + 300.0, 0.0, $sformatf("codes_w%0d", w));
+            join
+            #3000;
         end
         wcode = 4'd3;
-        scode = 3'd2;
+        scode = 4'd2;
 
         // the counting rule over many trip phases and periods (some with wander)
         for (int k = 0; k < 60; k++) begin
@@ -310,6 +372,12 @@ module alsis_ctrl_tb;
         rst_n = 1'b1;
         #(5000.0);
         idle_ok("reset_mid_conversion_after");
+
+        // the segment and stack lines over the whole run, the cases without convert() included
+        check(seg_bad_idle == 0, "run_seg_idle");
+        check(seg_bad_settle == 0, "run_seg_settle");
+        check(seg_bad_ramp == 0 && seg_bad_release == 0, "run_seg_ramp");
+        check(sel_bad == 0, "run_sel");
 
         $display("checks = %0d", checks);
         $display("failures = %0d", failures);
