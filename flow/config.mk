@@ -30,9 +30,9 @@ export CORNERS         = slow fast
 export SLOW_LIB_FILES  = $(HD_LIB_DIR)/sky130_fd_sc_hd__ss_n40C_1v60.lib
 export FAST_LIB_FILES  = $(HD_LIB_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 
-# Floorplan: a square core at 35 % utilisation by the 184 synthesised cells (4692 um2, 68.5 um
+# Floorplan: a square core at 35 % utilisation by the 179 synthesised cells (4692 um2, 68.5 um
 # a side), 2 um of margin to the die's edge for the pins; placement, port buffers, the clock
-# trees and taps then fill it to 46 %.
+# trees and taps then fill it to 44 %.
 export CORE_UTILIZATION  = 35
 export CORE_ASPECT_RATIO = 1
 export CORE_MARGIN       = 2
