@@ -57,6 +57,7 @@ from pathlib import Path
 
 from benches.convlib import ConversionFailed, Env, results, ring_period, run_ngspice
 from model import alsis_model as model
+from model.btable import N_SCODE
 
 U_OVER = 0.02                # the sweep runs to u = VDD + 0.02: VC below 0 after the release
 F_AC = 1e4                   # small-signal frequency for C_VC = dQ/dV: at 27 C, 1 kHz gives
@@ -74,15 +75,16 @@ TOL_DC = ".option gmin=1e-18 abstol=1e-18 reltol=1e-5 gshunt=1e-15 rshunt=1e15\n
 TOL_TRAN = (".option gmin=1e-18 abstol=1e-15 reltol=1e-5 chgtol=1e-20 gshunt=1e-15 rshunt=1e15 "
             "itl1=300\n")
 TOL_REL = TOL_TRAN.rstrip("\n") + " method=gear\n"       # the reset release: see above
+SEL_BITS = (N_SCODE - 1).bit_length()                     # the reference's binary select lines
 
 
 def fixture(env: Env, vdd: float, temp: float, wcode: int, scode: int,
             sense: bool = True) -> str:
     """Supply, codes and the three blocks; VC, RST and EN are left to the deck."""
     seg = "".join(f"Vseg{i} seg{i} 0 {vdd if i <= wcode else 0}\n" for i in range(1, 11))
-    sel = "".join(f"Vsel{i} sel{i} 0 {vdd if i == scode else 0}\n" for i in range(8))
+    sel = "".join(f"Vsel{i} sel{i} 0 {vdd * (scode >> i & 1)}\n" for i in range(SEL_BITS))
     segn = " ".join(f"seg{i}" for i in range(1, 11))
-    seln = " ".join(f"sel{i}" for i in range(8))
+    seln = " ".join(f"sel{i}" for i in range(SEL_BITS))
     deck = (f".include {env.header}\n.temp {temp}\n.include {env.netlist}\n"
             f"Vdd vdd 0 {vdd}\nVen en 0 {vdd}\n" + seg + sel +
             f"Xref vdd 0 en {seln} vref nb alsis_ref\n"
@@ -97,7 +99,7 @@ def spice(deck: str, folder: Path, name: str, trip: str | None = None) -> str:
     """run_ngspice, and a failed operating point is a failed run: ngspice then falls back to a
     pseudo-transient whose end point is not converged (at 0 C it left 13 nA in the VC source).
     `trip` names the measure of CMP's rise: when it found no crossing, the run fails as a run
-    with no trip within its bound (design review DR-9)."""
+    with no trip within its bound."""
     try:
         log = run_ngspice(deck, folder, name)
     except ConversionFailed:
@@ -180,17 +182,17 @@ option itl1=300
 
 
 def vstacks(env: Env, folder: Path, vdd: float, temp: float) -> list[float]:
-    """Vstack = VDD - VREF at stack codes 0..7 (reference loaded by the comparator's input)."""
+    """Vstack = VDD - VREF at every stack code (reference loaded by the comparator's input)."""
     lines = []
-    for s in range(8):
-        alters = "".join(f"alter vsel{i} dc = {vdd if i == s else 0}\n" for i in range(8))
+    for s in range(N_SCODE):
+        alters = "".join(f"alter vsel{i} dc = {vdd * (s >> i & 1)}\n" for i in range(SEL_BITS))
         lines.append(alters + f"op\nlet vs = v(vdd) - v(vref)\necho \"RESULT vs{s}=$&vs\"\n")
     deck = "* ALSIS block run: Vstack at every stack code\n" + TOL_DC + \
         fixture(env, vdd, temp, 0, 0, sense=False) + \
         "Vvc vc 0 0\n.control\nset num_threads=1\n" + "".join(lines) + ".endc\n.end\n"
     log = spice(deck, folder, "vstacks")
-    r = results(log, *(f"vs{s}" for s in range(8)))
-    return [r[f"vs{s}"] for s in range(8)]
+    r = results(log, *(f"vs{s}" for s in range(N_SCODE)))
+    return [r[f"vs{s}"] for s in range(N_SCODE)]
 
 
 def release(env: Env, folder: Path, vdd: float, temp: float, wcode: int, scode: int) -> float:

@@ -1,6 +1,6 @@
-* comp_wake: the comparator's output while it wakes, as a conversion sees it (design review FC-2)
-* alsis_sense with width code 3 (SEG1..SEG3 high); alsis_ref with stack code 7 (SEL7 high: the
-* lowest VREF and its fastest fall from VDD); alsis_comp compares INP = VC with INN = VREF, biased
+* comp_wake: the comparator's output while it wakes, as a conversion sees it
+* alsis_sense with width code 3 (SEG1..SEG3 rise with EN, as the logic applies it); alsis_ref with stack code 15 (SEL0..SEL3 high:
+* the lowest VREF and its fastest fall from VDD); alsis_comp compares INP = VC with INN = VREF, biased
 * from the reference's NB, OUT loaded by 5 fF (one synchroniser flop input and its wire).
 * History: the deck starts from the operating point of a conversion run, in which the logic's
 * rst_cap is low, so the bank has charged VC to VDD (as at power-up, or after a conversion ended
@@ -21,8 +21,8 @@ Vrst rst 0 PWL(0 0 0.5u 0 0.51u {vdd} 102u {vdd} 102.01u 0)
 Vhi  hi  0 {vdd}
 Vlo  lo  0 0
 
-Xsense vdd vss rst hi hi hi lo lo lo lo lo lo lo vc alsis_sense
-Xref   vdd vss en lo lo lo lo lo lo lo hi vref nb alsis_ref
+Xsense vdd vss rst en en en lo lo lo lo lo lo lo vc alsis_sense
+Xref   vdd vss en hi hi hi hi vref nb alsis_ref
 Xcomp  vdd vss en vc vref nb cmp alsis_comp
 Ccmp cmp 0 5f
 

@@ -294,14 +294,14 @@ def _bits(value: int, n: int) -> list[int]:
 
 # the logic's bus nets, in its port order
 SEG = " ".join(f"seg{i}" for i in range(1, 11))
-SEL = " ".join(f"sel{i}" for i in range(8))
+SEL = " ".join(f"sel{i}" for i in range(4))
 CNT = " ".join(f"cnt{i}" for i in range(13))
 
 
 def code_sources(vdd: float, wcode: int, scode: int) -> str:
-    """Static sources on the logic's width and stack code pins wc0..3, sc0..2."""
+    """Static sources on the logic's width and stack code pins wc0..3, sc0..3."""
     return ("".join(f"Vwc{i} wc{i} 0 {vdd * b}\n" for i, b in enumerate(_bits(wcode, 4))) +
-            "".join(f"Vsc{i} sc{i} 0 {vdd * b}\n" for i, b in enumerate(_bits(scode, 3))))
+            "".join(f"Vsc{i} sc{i} 0 {vdd * b}\n" for i, b in enumerate(_bits(scode, 4))))
 
 
 def start_sources(vdd: float) -> str:
@@ -400,7 +400,7 @@ echo "RESULT idd_ua=$&idd"
                          f"scode={c.scode} logic=cosim", v, c.temp) + CONV_OPTIONS + "\n" + inc + \
         f".include {CORE}\n" + code_sources(v, c.wcode, c.scode) + start_sources(v) + f"""\
 Xcore vdd 0 rstcap en enring {SEG} {SEL} clk cmp vc vref alsis_core
-Xctrl vdd 0 clk rstn start cmp wc0 wc1 wc2 wc3 sc0 sc1 sc2 rstcap en enring {SEG} {SEL} done ovf {CNT} alsis_ctrl_cosim
+Xctrl vdd 0 clk rstn start cmp wc0 wc1 wc2 wc3 sc0 sc1 sc2 sc3 rstcap en enring {SEG} {SEL} done ovf {CNT} alsis_ctrl_cosim
 .control
 set num_threads=1
 set xtrtol={XTRTOL}
@@ -455,7 +455,7 @@ def logic_deck(env: Env, vdd: float, temp: float, period: float, wcode: int, sco
 {code_sources(v, wcode, scode)}{start_sources(v)}Vck ck 0 PULSE(0 {v} {T_START + W_START} 0.5n 0.5n {period / 2 - 0.5e-9:.6g} {period:.6g})
 Xckbuf ck 0 0 vdd vdd clk sky130_fd_sc_hd__clkbuf_4
 * CMP: an ideal ramp from RSTCAP's fall, crossing its level {t_ramp * 1e6:.4f} us later
-{ideal_comparator(v, f"{1e-9 / t_ramp:.6g}", "1e-9", 1.0)}Xctrl vdd 0 clk rstn start cmp wc0 wc1 wc2 wc3 sc0 sc1 sc2 rstcap en enring {SEG} {SEL} done ovf {CNT} alsis_ctrl_gates
+{ideal_comparator(v, f"{1e-9 / t_ramp:.6g}", "1e-9", 1.0)}Xctrl vdd 0 clk rstn start cmp wc0 wc1 wc2 wc3 sc0 sc1 sc2 sc3 rstcap en enring {SEG} {SEL} done ovf {CNT} alsis_ctrl_gates
 .control
 set num_threads=1
 """ + run_to_done(saves, half, f"{tmax:.6g}", f"{tstop:.6g}") + f"""\

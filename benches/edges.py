@@ -1,5 +1,4 @@
 """Bench `edges`: does the logic, as sky130_fd_sc_hd cells, count every edge of the ring's clock?
-(design review DR-6; architecture, Benches and Logic)
 
 Run by signoff at the ss corner only; the decks set 1.62 V and 0 C themselves (`.temp 0`), the
 slowest clock edges and the least gate drive the product sees.
@@ -36,7 +35,7 @@ from benches.convlib import (CNT, GATES, GATES_OPTIONS, HD_SPICE, KEYS_DONE,  # 
                              bench_main, ideal_comparator, read_after_done, results, run_ngspice,
                              run_to_done, start_sources)
 
-VDD = 1.62             # DR-6: slow, 0 C, 1.62 V
+VDD = 1.62             # slow, 0 C, 1.62 V: the slowest edges
 TEMP = 0
 N_RAMP = 20            # ring periods of the ramp: some tens; the run is ~60 periods in all
 BOUND = 1.2            # stop bound, in units of (N_SETTLE + N_RAMP + 16) ring periods
@@ -78,7 +77,7 @@ def ring_clock(env: Env, folder: Path) -> dict:
 Ven en 0 PWL(0 0 100n 0 110n {VDD})
 Xring vdd 0 en clk alsis_ring
 * the logic held in reset: its flops' clock pins load CLK as in the core
-Xctrl vdd 0 clk 0 0 0 0 0 0 0 0 0 0 rstcap xen enring {SEG} {SEL} done ovf {CNT} alsis_ctrl_gates
+Xctrl vdd 0 clk 0 0 0 0 0 0 0 0 0 0 0 rstcap xen enring {SEG} {SEL} done ovf {CNT} alsis_ctrl_gates
 .control
 set num_threads=1
 save v(clk)
@@ -146,7 +145,7 @@ def edges_deck(env: Env, clk: dict) -> str:
 .include {GATES}
 {start_sources(v)}* one period of the ring's CLK at the flops' pins (step 1), repeated from t = {t_clk0:g} s
 Vclk clk 0 PWL({pwl}) r=0 td={t_clk0:g}
-Xctrl vdd 0 clk rstn start cmp 0 0 0 0 0 0 0 rstcap en enring {SEG} {SEL} done ovf {CNT} alsis_ctrl_gates
+Xctrl vdd 0 clk rstn start cmp 0 0 0 0 0 0 0 0 rstcap en enring {SEG} {SEL} done ovf {CNT} alsis_ctrl_gates
 * ideal stand-in for the sensing cell and comparator: vr is held at 0 while RSTCAP is high,
 * ramps at {i_ramp:.4g} A / {C_RAMP:g} F once it falls, and CMP rises {t_ramp * 1e6:.4f} us later
 * (t_fr + {N_RAMP - 0.5} T, T = {per * 1e9:.2f} ns, t_fr = {clk["tfr"] * 1e9:.2f} ns) with a ~10 ns edge

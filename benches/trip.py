@@ -1,5 +1,5 @@
 """Bench `trip`: the model's trip time against a transistor transient at the corner's supply and
-temperature, fixed mid codes width 4, stack 3 (row trip_agreement).
+temperature, fixed mid codes width 4, stack 8 (row trip_agreement).
 
 The model's terms come from the block runs of benches/blocks.py (sweep on a 2.5 mV grid,
 release, tcomp); the transient is alsis_sense, alsis_ref and alsis_comp (no ring, no logic),
@@ -16,7 +16,7 @@ from benches.blocks import T_EDGE, T_REL, T_VCREL, TOL_TRAN, spice  # noqa: E402
 from benches.convlib import ConversionFailed, Env, bench_main, results  # noqa: E402
 from model import alsis_model as model  # noqa: E402
 
-WCODE, SCODE = 4, 3          # fixed mid codes (width 32 devices, as code 3 of the first cut)
+WCODE, SCODE = 4, 8          # fixed mid codes (width 32 devices, as code 3 of the first cut)
 DU_FINE = 0.0025             # sweep grid in u, V
 MODEL_STEP = 4               # the model integrates on every 4th point: 10 mV
 
