@@ -1,6 +1,6 @@
 """Bench `model`: block simulations -> model -> trim -> the reading's error over 0..70 C and
 1.62..1.98 V at the corner's process (rows trim_error, trim_error_3c, untrimmed_error,
-resolution; design review DR-1, DR-10, FC-4).
+resolution).
 
 1. Block simulations (benches/blocks.py; the listed cells through $SIGNOFF_HEADER and
    $SIGNOFF_NETLIST, extracted where drawn) give the model (model/alsis_model.py) its
@@ -18,10 +18,10 @@ resolution; design review DR-1, DR-10, FC-4).
    stack code. The entry is written to btable_entry.csv in the run's folder and compared with the
    committed table's row for this process: table_mismatches counts the fields that differ, plus
    one if the committed file is not what model/btable.py writes from its entries.
-4. Step 3 with this process's own entry taken out of the committed table (leave-one-out, DR-10)
+4. Step 3 with this process's own entry taken out of the committed table (leave-one-out)
    gives B, delta and A; the die then reads every count of the grid. error_c is the worst
    |reading - T| plus three sigma of the comparator noise (trim_error, trim_error_3c). Its terms
-   apart (DR-1), each a worst over the grid:
+   apart, each a worst over the grid:
      curvature_c      the die's continuous 1.8 V counts read with the B and delta that fit them
                       best: the exponential's floor against an Arrhenius-like current
      interpolation_c  the same counts read with the table's B and delta instead
@@ -191,7 +191,7 @@ def stack_curve(bl: Blocks, die: Die, folder: Path) -> list[float]:
     base = {v: die.point(v, 27) for v in SUPPLIES}
     tcs = {(v, s): bl.tcomp(v, 27, s, v - vs[v].result()[s],
                             base[v].tab.slope_at(vs[v].result()[s]))
-           for v in SUPPLIES for s in range(8)}
+           for v in SUPPLIES for s in trimmer.SCODES}
     wait_all(list(tcs.values()))
     n = {}
     for (v, s), f in tcs.items():
@@ -201,14 +201,14 @@ def stack_curve(bl: Blocks, die: Die, folder: Path) -> list[float]:
     with open(folder / "stack_curve.csv", "w", newline="") as fh:
         w = csv.writer(fh)
         w.writerow(["scode", "count_1v62", "count_1v80", "count_1v98", "net_slope_pct_per_v"])
-        for s in range(8):
+        for s in trimmer.SCODES:
             slope = 100 * math.log(n[(1.98, s)] / n[(1.62, s)]) / (1.98 - 1.62)
             w.writerow([s, f"{n[(1.62, s)]:.2f}", f"{n[(1.8, s)]:.2f}", f"{n[(1.98, s)]:.2f}",
                         f"{slope:.3f}"])
             print(f"stack: scode {s} vstack_1v8 {vs[1.8].result()[s]:.4f} "
                   f"net_supply_slope_pct_per_v {slope:+.2f}")
     ref = math.log(n[(1.8, btable.S_REF)])
-    return [math.log(n[(1.8, s)]) - ref for s in range(8)]
+    return [math.log(n[(1.8, s)]) - ref for s in trimmer.SCODES]
 
 
 def compare_entry(entry: btable.Entry, table: btable.Table | None) -> int:

@@ -10,7 +10,7 @@ Generator of the committed PNGs (never edit them by hand; rerun this script):
                                   corner and supply, with the specification's +-5 C limit and
                                   the +-3 C stretch drawn
   doc/supply_slope_vs_scode.png  the count's net supply slope at 27 C (%/V, from 1.62 to
-                                  1.98 V) against stack code 0..7 per corner, from
+                                  1.98 V) against stack code 0..15 per corner, from
                                   stack_curve.csv, zero marked, and each corner's trimmed stack
                                   code marked
 
@@ -57,7 +57,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 ROOT = Path(__file__).resolve().parents[1]
 SUPPLIES = (1.62, 1.8, 1.98)
 T_MIN, T_MAX = 0, 70
-SCODES = range(8)
+SCODES = range(16)               # model/btable.N_SCODE
 N_MAX = 8191                     # the 13-bit counter's full count
 COUNT_MIN = 5                    # the specification's least count at every corner
 LIMIT_C, STRETCH_C = 5.0, 3.0    # error after trim: limit and stretch (specification)
@@ -200,7 +200,7 @@ def trimmed_scode(corner: str, folder: Path, run_root: Path) -> int:
         raise PlotError(f"corner {corner}: the trimmed stack code differs: {found}")
     s = next(iter(found.values()))
     if s not in SCODES:
-        raise PlotError(f"corner {corner}: trimmed stack code {s} is out of 0..7")
+        raise PlotError(f"corner {corner}: trimmed stack code {s} is out of 0..{SCODES[-1]}")
     return s
 
 
@@ -209,7 +209,7 @@ def read_stack(corner: str, path: Path, run_root: Path) -> Stack:
     for line, r in rows(path, STACK):
         s = num(path, line, r, "scode", int)
         if s not in SCODES or s in slope:
-            raise PlotError(f"{path}:{line}: stack code {s} out of 0..7 or repeated")
+            raise PlotError(f"{path}:{line}: stack code {s} out of 0..{SCODES[-1]} or repeated")
         for c in STACK[1:4]:
             if num(path, line, r, c) <= 0:
                 raise PlotError(f"{path}:{line}: column {c} is not a positive count")

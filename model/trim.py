@@ -1,6 +1,6 @@
 """ALSIS production trim at 27 C: one code path for the tester, the benches and the model.
 
-Steps (specification, trim; architecture, Trim and model):
+Steps:
   1   width code: the code that puts the 1.8 V count in 256..512
   2   stack code: the code that minimises ln(max/min) of the counts at 1.62, 1.8 and 1.98 V
   1'  width code re-picked at that stack code
@@ -13,7 +13,7 @@ at 27 C; each reading is (count, over). The tester reads a die; a bench simulate
 of one call are independent and may be measured side by side. `over` marks a reading that only
 bounds the count from below: the counter overflowed (count 8191), or the measurement stopped the
 conversion once its count passed a ceiling (STOP_COUNT); either reads
-as "count too high" (design review DR-9).
+as "count too high".
 """
 from __future__ import annotations
 
@@ -26,9 +26,9 @@ from model import btable
 N_LOW, N_HIGH = 256, 512            # trimmed count window at 27 C, 1.8 V
 VDD_NOM = 1.8
 SUPPLIES = (1.62, 1.8, 1.98)
-WCODES = range(11)                  # width 2^k units, k = 0..10 (design review FC-6)
-SCODES = range(8)                   # one-hot stack select
-W_START, S_START = 4, 4             # mid codes: the first measurement (stack: S_START and S_START + 1)
+WCODES = range(11)                  # width 2^k units, k = 0..10
+SCODES = range(btable.N_SCODE)      # Vstack' rises with the code
+W_START, S_START = 4, 8             # mid codes: the first measurement (stack: S_START - 1 and S_START)
 STOP_COUNT = 2048                   # a width-step conversion may stop here: 4x the window's top
 
 Reading = tuple[int, bool]
@@ -80,15 +80,10 @@ def pick_width(measure: Measure, scode: int, start: int, log: list) -> tuple[int
 def pick_stack(measure: Measure, wcode: int, log: list) -> tuple[int, dict, dict]:
     """Step 2: the stack code that minimises ln(max/min) of the counts over the supplies.
 
-    The reference's supply slope Vstack' rises with the stack code (its mirror ratio), so the
-    count's supply slope g(s) = ln N(1.98 V) - ln N(1.62 V) falls monotonically with the code and
-    the least spread lies at its sign change. The search measures the two mid codes S_START and
-    S_START + 1, then walks one code at a time toward the sign change (up while g stays positive,
-    down while it stays negative) until a measured pair straddles it or the span ends, and picks
-    the code of least spread among those measured. The dice of the sign-off runs have their sign
-    change within two codes of mid-span, so a trim measures 2 to 4 codes of 8 (6 to 12
-    conversions) where measuring both ends and bisecting took 5. If the walk reaches an end with
-    no sign change, the span does not straddle zero there and that end is kept.
+    g(s) = ln N(1.98 V)/N(1.62 V) falls with the code, so the least spread lies at its sign
+    change. Measures the two mid codes, jumps to the code where the line through them gives
+    g = 0, then walks one code at a time toward the sign change until two neighbouring measured
+    codes straddle it or the span ends (that end kept); picks the least spread measured.
     """
     counts: dict[int, dict[float, int]] = {}
 
@@ -102,18 +97,27 @@ def pick_stack(measure: Measure, wcode: int, log: list) -> tuple[int, dict, dict
     def g(c):
         return math.log(counts[c][SUPPLIES[-1]] / counts[c][SUPPLIES[0]])
 
-    lo, hi = S_START, S_START + 1
+    def up(c):                                        # count still rises with VDD: more Vstack'
+        return g(c) > 0
+
+    lo, hi = S_START - 1, S_START
     probe([lo, hi])
-    while (g(lo) > 0) == (g(hi) > 0):                 # same sign: walk toward the change
-        if g(hi) > 0:                                 # count still rises with VDD: more Vstack'
-            if hi == SCODES[-1]:
-                break
-            lo, hi = hi, hi + 1
-        else:                                         # count falls with VDD: less Vstack'
-            if lo == SCODES[0]:
-                break
-            lo, hi = lo - 1, lo
-        probe([lo, hi])
+    if up(lo) != up(hi):
+        c = None
+    elif g(hi) < g(lo):                               # secant to g = 0
+        c = round(hi - g(hi) * (hi - lo) / (g(hi) - g(lo)))
+        c = min(max(c, SCODES[0]), SCODES[-1])
+        probe([c])
+    else:                                             # no slope to go by: walk from the pair
+        c = hi if up(hi) else lo
+    while c is not None:
+        nxt = c + 1 if up(c) else c - 1
+        if nxt not in SCODES:
+            break
+        probe([nxt])
+        if up(nxt) != up(c):
+            break
+        c = nxt
     spread = {c: math.log(max(n.values()) / min(n.values())) for c, n in sorted(counts.items())}
     best = min(spread, key=lambda c: (spread[c], abs(c - S_START)))
     return best, spread, {c: g(c) for c in sorted(counts)}
@@ -159,7 +163,7 @@ class Calibration:
 def calibrate(n27: int, wcode: int, scode: int, table: btable.Table | None = None,
               exclude: str | None = None) -> Calibration:
     """Step 3: B and delta from the table at the die's key; A from its measured count N27 at
-    27 C and 1.8 V. `exclude` takes one process's entry out (leave-one-out, design review DR-10)."""
+    27 C and 1.8 V. `exclude` takes one process's entry out (leave-one-out)."""
     table = table or btable.read()
     key, b, delta = table.lookup(n27, wcode, scode, exclude=exclude)
     return Calibration.of(n27, b, delta, key)
