@@ -1,7 +1,8 @@
 """Bench `conversion`: a die trimmed at 27 C by co-simulated conversions, then converted at
 1.62, 1.8 and 1.98 V by 0, 27 and 70 C (the 27 C counts are the trim's own), at 22 and 32 C for
 the local slope, and at tt once at 50 C for the main job's reading. The model's counts at the
-trimmed codes (the model bench's block runs) are compared with the 1.8 V conversions."""
+trimmed codes (the model bench's block runs) are compared with the 1.8 V conversions. At tt the
+70 C, 1.8 V conversion runs on idle past done, beside the logic as kit cells idle after one."""
 import concurrent.futures as cf
 import math
 import sys
@@ -9,7 +10,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from benches.convlib import (Conversion, ConversionFailed, Env, bench_main,  # noqa: E402
-                             convert_many)
+                             convert_logic_alone, convert_many)
 from model import trim as trimmer  # noqa: E402
 
 SUPPLIES = (1.62, 1.8, 1.98)
@@ -18,6 +19,15 @@ T_SLOPE = (22, 32)      # local slope around the trim temperature
 T_MODEL = (0, 27, 70)   # the model against the conversions at 1.8 V
 READ_TEMP = 50.0        # the main job: one conversion off every grid point, read in degrees
 MAIN_JOB_PROCESS = "tt"
+IDLE_PROCESS, IDLE_POINT = "tt", (1.8, 70)
+IDLE_TAIL = 50e-6       # idle current: mean over the last 20 us of 50 us past done
+RUNS: list[Conversion] = []     # every conversion of the bench, for the comparator's V_DS
+
+
+def converted(env: Env, convs: list[Conversion]) -> list[Conversion]:
+    out = convert_many(env, convs)
+    RUNS.extend(out)
+    return out
 
 
 def sim_measure(env: Env):
@@ -25,7 +35,7 @@ def sim_measure(env: Env):
     trimmer.STOP_COUNT (a reading the trim takes as "too high", as it takes an overflow): the
     first width step at sf reads ~26000 counts, which would otherwise run to 8192."""
     def measure(points):
-        convs = convert_many(env, [Conversion(v, 27, w, s, stop_count=trimmer.STOP_COUNT)
+        convs = converted(env, [Conversion(v, 27, w, s, stop_count=trimmer.STOP_COUNT)
                                    for v, w, s in points])
         return [(c.count, c.over) for c in convs]
     return measure
@@ -59,7 +69,7 @@ def after_trim(env: Env, t: trimmer.Trim, more: list[Conversion]) -> tuple[dict,
     known = {(v, w, s): (n, over) for v, w, s, n, over in t.log}
     todo = [Conversion(v, 27, t.wcode, t.scode) for v in SUPPLIES
             if (v, t.wcode, t.scode) not in known]
-    pts = {(c.vdd, c.temp): c for c in convert_many(env, todo + more)}
+    pts = {(c.vdd, c.temp): c for c in converted(env, todo + more)}
     n27 = {}
     for v in SUPPLIES:
         n, over = known.get((v, t.wcode, t.scode)) or (pts[(v, 27)].count, pts[(v, 27)].over)
@@ -68,6 +78,40 @@ def after_trim(env: Env, t: trimmer.Trim, more: list[Conversion]) -> tuple[dict,
         n27[v] = n
         print(f"point: vdd {v} temp 27 count {n}")
     return n27, pts
+
+
+def print_pair_vds(runs: list[Conversion]) -> None:
+    """The least V_DS of the comparator's input pair as CMP rises, over the runs that tripped;
+    none tripped prints no figure."""
+    tripped = [c for c in runs if "vds_vc" in c.extra]
+    if not tripped:
+        print("comp_vds_trip: no conversion tripped", file=sys.stderr)
+        return
+    least = {}
+    for side in ("vds_vc", "vds_vref"):
+        c = min(tripped, key=lambda r: r.extra[side])
+        least[side] = c.extra[side]
+        print(f"pair: least {side} {c.extra[side]:.4f} V at vdd {c.vdd} temp {c.temp:g} "
+              f"wcode {c.wcode} scode {c.scode} ({len(tripped)} conversions tripped)")
+        print(f"comp_{side}_trip_v = {c.extra[side]:.4f}")
+    print(f"comp_vds_trip_v = {min(least.values()):.4f}")
+
+
+def print_idle(env: Env, core: Conversion) -> None:
+    """Idle current after done: the core from the conversion's tail, the logic as kit cells
+    idle after a conversion of the same count at the same clock period."""
+    if core.status != "done":
+        raise ConversionFailed(f"idle point ended {core.status}")
+    logic = convert_logic_alone(env, core.vdd, core.temp, core.period, core.wcode, core.scode,
+                                core.count, tail=IDLE_TAIL)
+    if logic.status != "done":
+        raise ConversionFailed(f"logic idle run ended {logic.status}")
+    for what, c in (("core", core), ("logic", logic)):
+        print(f"idle: {what} at {c.vdd} V, {c.temp:g} C, count {c.count}: "
+              f"{c.extra['idle_early_na']:.3f} nA then {c.extra['idle_na']:.3f} nA")
+    print(f"idle_core_na = {core.extra['idle_na']:.3f}")
+    print(f"idle_logic_na = {logic.extra['idle_na']:.3f}")
+    print(f"idle_current_na = {core.extra['idle_na'] + logic.extra['idle_na']:.3f}")
 
 
 def model_counts(env: Env, wcode: int, scode: int) -> dict:
@@ -106,7 +150,9 @@ def main() -> int:
     env = Env.from_signoff()
     t = trimmer.trim(sim_measure(env))
     print_trim(env, t)
-    more = [Conversion(v, T, t.wcode, t.scode) for T in TEMPS if T != 27 for v in SUPPLIES]
+    idle = IDLE_POINT if env.process == IDLE_PROCESS else None
+    more = [Conversion(v, T, t.wcode, t.scode, idle_tail=IDLE_TAIL if (v, T) == idle else None)
+            for T in TEMPS if T != 27 for v in SUPPLIES]
     more += [Conversion(1.8, T, t.wcode, t.scode) for T in T_SLOPE]
     if env.process == MAIN_JOB_PROCESS:
         more.append(Conversion(1.8, READ_TEMP, t.wcode, t.scode, tag="main_job"))
@@ -129,6 +175,16 @@ def main() -> int:
     b_local = local_slope(pts[(1.8, T_SLOPE[0])], pts[(1.8, T_SLOPE[1])])
     print(f"b_local_per_k = {b_local:.5f}")
     print(f"supply_error_c = {supply_error_c(list(n27.values()), b_local):.4f}")
+    for name, T in (("cold", 0), ("hot", 70)):
+        if any(pts[(v, T)].overflow or pts[(v, T)].count < 1 for v in SUPPLIES):
+            print(f"supply_error_{name}: a {T} C point overflowed or read zero", file=sys.stderr)
+            continue
+        err = supply_error_c([counts[(v, T)] for v in SUPPLIES], b_local)
+        print(f"supply_error_{name}_c = {err:.4f}")
+        # the same from trip time over ring period, free of the count's quantum
+        cont = [(pts[(v, T)].extra["t_cmp"] - pts[(v, T)].extra["t_rst"]) / pts[(v, T)].period
+                for v in SUPPLIES]
+        print(f"supply_error_{name}_cont_c = {supply_error_c(cont, b_local):.4f}")
     print(f"cold_ratio = {counts[(1.62, 0)] / n27[1.8]:.3f}")
     for T in T_MODEL:
         n = counts[(1.8, T)]
@@ -138,6 +194,9 @@ def main() -> int:
             print(f"model_conversion_diff_c = {abs(math.log(n_model[T] / n)) / b_local:.4f}")
     if env.process == MAIN_JOB_PROCESS:
         print_main_job(env, t, pts[(1.8, READ_TEMP)], prefix="main_job_")
+    print_pair_vds(RUNS)
+    if idle:
+        print_idle(env, pts[idle])
     return 0
 
 

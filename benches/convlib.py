@@ -131,6 +131,7 @@ class Conversion:
     tag: str = ""
     stop_count: int | None = None   # a power of two: stop once the count reaches it (trim steps)
     extra: dict = field(default_factory=dict)
+    idle_tail: float | None = None  # run on this long past done for the idle current (s)
 
     @property
     def overflow(self) -> bool:
@@ -353,6 +354,51 @@ Bcmp cmp 0 V = {vdd} * (0.5 + 0.5 * tanh((v(vr) - {v_trip}) / 20u))
 
 KEYS_DONE = ["tdone", "done_v", "done_end", "ovf_end"] + [f"cnt{i}" for i in range(13)]
 
+# the comparator's input pair in the core: drain of the VC side, drain of the VREF side, tail
+PAIR_D_VC, PAIR_D_VREF, PAIR_S = "xcore.xcomp.d1", "xcore.xcomp.x", "xcore.xcomp.tl"
+IDLE_WINDOW = 20e-6     # idle current: mean i(vdd) over the tail's last 20 us, and the 20 us before
+
+
+def pair_vds_at_trip(half: float) -> str:
+    """Control lines: the input pair's V_DS (VC and VREF sides) as CMP rises after RSTCAP falls,
+    in a run that ended done without overflow."""
+    return f"""if dn > {half}
+if ov < {half}
+meas tran trst when v(rstcap)={half} fall=1
+meas tran tcmp when v(cmp)={half} rise=1 td=$&trst
+meas tran vdvc find v({PAIR_D_VC}) at=$&tcmp
+meas tran vdvr find v({PAIR_D_VREF}) at=$&tcmp
+meas tran vtl find v({PAIR_S}) at=$&tcmp
+let vds_vc = vdvc - vtl
+let vds_vref = vdvr - vtl
+echo "RESULT t_rst=$&trst"
+echo "RESULT t_cmp=$&tcmp"
+echo "RESULT vds_vc=$&vds_vc"
+echo "RESULT vds_vref=$&vds_vref"
+end
+end
+"""
+
+
+def idle_tail(tail: float) -> str:
+    """Control lines: on to `tail` past DONE, then the mean supply current (nA) over the last
+    IDLE_WINDOW (idle_na) and over the IDLE_WINDOW before it (idle_early_na)."""
+    if tail < 2 * IDLE_WINDOW:
+        raise ConversionFailed(f"idle tail {tail} s shorter than two windows")
+    return f"""let tend = tdone + {tail}
+let tw1 = tend - {IDLE_WINDOW}
+let tw0 = tend - {2 * IDLE_WINDOW}
+delete all
+stop when time > $&tend
+resume
+meas tran iw0 avg i(vdd) from=$&tw0 to=$&tw1
+meas tran iw1 avg i(vdd) from=$&tw1 to=$&tend
+let ie = -iw0 * 1e9
+let il = -iw1 * 1e9
+echo "RESULT idle_early_na=$&ie"
+echo "RESULT idle_na=$&il"
+"""
+
 
 def classify(c: "Conversion", r: dict, what: str) -> "Conversion":
     """Sets status and count from the RESULT values of KEYS_DONE; no DONE is a failed run,
@@ -381,7 +427,8 @@ def conversion_deck(env: Env, c: Conversion, measure_idd: bool = False) -> str:
            f'.model alsis_ctrl_vvp d_cosim simulation="ivlng" sim_args=["{COSIM_VVP}"] '
            f"delay=1e-10\n")
     saves = "v(done) v(ovf) v(rstcap) " + " ".join(f"v(cnt{i})" for i in range(13))
-    if measure_idd:
+    saves += f" v(cmp) v({PAIR_D_VC}) v({PAIR_D_VREF}) v({PAIR_S})"
+    if measure_idd or c.idle_tail:
         saves += " i(vdd)"
     idd = ""
     if measure_idd:
@@ -404,7 +451,8 @@ Xctrl vdd 0 clk rstn start cmp wc0 wc1 wc2 wc3 sc0 sc1 sc2 rstcap en enring {SEG
 .control
 set num_threads=1
 set xtrtol={XTRTOL}
-""" + run_to_done(saves, half, str(tmax), str(tstop), stop_bit) + read_after_done() + idd + ".endc\n.end\n"
+""" + run_to_done(saves, half, str(tmax), str(tstop), stop_bit) + read_after_done() + idd + \
+        pair_vds_at_trip(half) + (idle_tail(c.idle_tail) if c.idle_tail else "") + ".endc\n.end\n"
 
 
 def convert(env: Env, c: Conversion, measure_idd: bool = False) -> Conversion:
@@ -416,6 +464,10 @@ def convert(env: Env, c: Conversion, measure_idd: bool = False) -> Conversion:
     classify(c, results(log, *KEYS_DONE), tag)
     if measure_idd:
         c.idd_ua = results(log, "idd_ua")["idd_ua"]
+    if c.status == "done":
+        c.extra.update(results(log, "t_rst", "t_cmp", "vds_vc", "vds_vref"))
+    if c.idle_tail:
+        c.extra.update(results(log, "idle_early_na", "idle_na"))
     return c
 
 
@@ -435,12 +487,13 @@ def convert_many(env: Env, convs: list[Conversion]) -> list[Conversion]:
 
 
 def logic_deck(env: Env, vdd: float, temp: float, period: float, wcode: int, scode: int,
-               n_ramp: int) -> str:
+               n_ramp: int, tail: float | None = None) -> str:
     """The logic alone as kit cells, clocked by an ideal source of the ring's period through a
     kit clock buffer fed from VDD (standing in for the ring's edge stage, which charges the
     clock net from VDD in the core), CMP rising n_ramp periods after RSTCAP falls (halfway
     between two rising edges: the count must be n_ramp). Stops at DONE; prints the count and
-    the logic's supply current averaged from RSTCAP's fall to DONE."""
+    the logic's supply current averaged from RSTCAP's fall to DONE. With a tail, the clock drives
+    CLK directly, gated by ENRING as the ring is, and the run goes on idle (idle_tail)."""
     if not GATES.is_file():
         raise ConversionFailed(f"missing {GATES}: build the logic netlist first (make logic)")
     v, half = vdd, vdd / 2
@@ -448,13 +501,15 @@ def logic_deck(env: Env, vdd: float, temp: float, period: float, wcode: int, sco
     tmax = period / 10
     t_ramp = n_ramp * period
     saves = "v(done) v(ovf) v(rstcap) v(cmp) i(vdd) " + " ".join(f"v(cnt{i})" for i in range(13))
+    clock = "Xckbuf ck 0 0 vdd vdd clk sky130_fd_sc_hd__clkbuf_4\n"
+    if tail:
+        clock = f"Bckg clk 0 V = v(ck) * 0.5 * (1 + tanh((v(enring) - {half}) / 0.02))\n"
     return _prelude(env, f"ALSIS logic as kit cells, ideal clock T={period:.6g} s, vdd={v} "
                          f"temp={temp}", v, temp) + f"""{GATES_OPTIONS}
 .include {HD_SPICE}
 .include {GATES}
 {code_sources(v, wcode, scode)}{start_sources(v)}Vck ck 0 PULSE(0 {v} {T_START + W_START} 0.5n 0.5n {period / 2 - 0.5e-9:.6g} {period:.6g})
-Xckbuf ck 0 0 vdd vdd clk sky130_fd_sc_hd__clkbuf_4
-* CMP: an ideal ramp from RSTCAP's fall, crossing its level {t_ramp * 1e6:.4f} us later
+{clock}* CMP: an ideal ramp from RSTCAP's fall, crossing its level {t_ramp * 1e6:.4f} us later
 {ideal_comparator(v, f"{1e-9 / t_ramp:.6g}", "1e-9", 1.0)}Xctrl vdd 0 clk rstn start cmp wc0 wc1 wc2 wc3 sc0 sc1 sc2 rstcap en enring {SEG} {SEL} done ovf {CNT} alsis_ctrl_gates
 .control
 set num_threads=1
@@ -463,16 +518,20 @@ meas tran trel when v(rstcap)={half} fall=1
 meas tran iavg avg i(vdd) from=$&trel to=$&tdone
 let idd = -iavg * 1e6
 echo "RESULT idd_ua=$&idd"
-""" + read_after_done() + ".endc\n.end\n"
+""" + read_after_done() + (idle_tail(tail) if tail else "") + ".endc\n.end\n"
 
 
 def convert_logic_alone(env: Env, vdd: float, temp: float, period: float, wcode: int,
-                        scode: int, n_ramp: int) -> Conversion:
-    """Runs logic_deck; the Conversion carries the count and the logic's idd_ua."""
-    c = Conversion(vdd, temp, wcode, scode, period=period, tag="logic_gates")
-    log = run_ngspice(logic_deck(env, vdd, temp, period, wcode, scode, n_ramp),
+                        scode: int, n_ramp: int, tail: float | None = None) -> Conversion:
+    """Runs logic_deck; the Conversion carries the count and the logic's idd_ua (and with a
+    tail, idle_na and idle_early_na in extra)."""
+    c = Conversion(vdd, temp, wcode, scode, period=period, tag="logic_gates_idle" if tail else
+                   "logic_gates", idle_tail=tail)
+    log = run_ngspice(logic_deck(env, vdd, temp, period, wcode, scode, n_ramp, tail),
                       env.rundir / c.tag, "logic")
     r = results(log, *KEYS_DONE, "idd_ua")
     classify(c, r, c.tag)
     c.idd_ua = r["idd_ua"]
+    if tail:
+        c.extra.update(results(log, "idle_early_na", "idle_na"))
     return c
