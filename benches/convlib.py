@@ -6,8 +6,7 @@ from the RTL (d_cosim); logic_deck runs the logic alone as sky130_fd_sc_hd cells
 clock period.
 
 Each conversion first measures the ring period at its own supply and temperature, then runs
-until DONE rises, bounded at 1.2 * (N_SETTLE + 8192) ring periods after start (design review
-DR-9). It ends in one of three states:
+until DONE rises, bounded at 1.2 * (N_SETTLE + 8192) ring periods after start. It ends in one of three states:
   done      DONE high, OVF low: the count is read from the counter outputs
   overflow  DONE and OVF high: the counter stopped at 8191
   failed    no DONE within the bound, an ngspice error, or an unread value
@@ -39,7 +38,7 @@ GATES = ROOT / "build" / "logic" / "alsis_ctrl_gates.spice"
 HD_SPICE = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.ref" / \
     "sky130_fd_sc_hd" / "spice" / "sky130_fd_sc_hd.spice"
 
-N_SETTLE = 32          # upper bound of the logic's settle cycles (architecture, Logic)
+N_SETTLE = 32          # upper bound of the logic's settle cycles
 N_FULL = 8192          # 13-bit counter
 BOUND = 1.2            # stop bound, in units of (N_SETTLE + N_FULL) ring periods
 T_RSTN = 1e-6          # logic reset released here
