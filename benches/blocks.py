@@ -79,15 +79,17 @@ SEL_BITS = (N_SCODE - 1).bit_length()                     # the reference's bina
 
 
 def fixture(env: Env, vdd: float, temp: float, wcode: int, scode: int,
-            sense: bool = True) -> str:
-    """Supply, codes and the three blocks; VC, RST and EN are left to the deck."""
+            sense: bool = True, bias: tuple[float, float] | None = None) -> str:
+    """Supply, codes and the three blocks; VC, RST and EN are left to the deck. With `bias`
+    (VREF, NB) the reference stands as two ideal sources at its operating point."""
     seg = "".join(f"Vseg{i} seg{i} 0 {vdd if i <= wcode else 0}\n" for i in range(1, 11))
     sel = "".join(f"Vsel{i} sel{i} 0 {vdd * (scode >> i & 1)}\n" for i in range(SEL_BITS))
     segn = " ".join(f"seg{i}" for i in range(1, 11))
     seln = " ".join(f"sel{i}" for i in range(SEL_BITS))
     deck = (f".include {env.header}\n.temp {temp}\n.include {env.netlist}\n"
             f"Vdd vdd 0 {vdd}\nVen en 0 {vdd}\n" + seg + sel +
-            f"Xref vdd 0 en {seln} vref nb alsis_ref\n"
+            (f"Xref vdd 0 en {seln} vref nb alsis_ref\n" if bias is None else
+             f"Vref vref 0 {bias[0]:.9g}\nVnb nb 0 {bias[1]:.9g}\n") +
             f"Xcomp vdd 0 en vc vref nb cmp alsis_comp\n"
             "Ccmp cmp 0 5f\n")                    # one synchroniser flop input and its wire
     if sense:
@@ -118,6 +120,27 @@ def _table(log: str, tag: str) -> list[tuple[float, float]]:
     return [(float(a), float(b)) for a, b in re.findall(rf"^{tag} (\S+) (\S+)$", log, re.M)]
 
 
+def bias_point(env: Env, folder: Path, vdd: float, temp: float, wcode: int,
+               scode: int) -> tuple[float, float]:
+    """Vstack = VDD - VREF and NB at the operating point, the whole fixture."""
+    deck = "* ALSIS block run: Vstack and NB\n" + TOL_DC + \
+        fixture(env, vdd, temp, wcode, scode) + """\
+Vrst rst 0 0
+Vu vdd vc dc 0.8
+.control
+set num_threads=1
+op
+let vs = v(vdd) - v(vref)
+let vn = v(nb)
+echo "RESULT vstack=$&vs"
+echo "RESULT vnb=$&vn"
+.endc
+.end
+"""
+    r = results(spice(deck, folder, "bias"), "vstack", "vnb")
+    return r["vstack"], r["vnb"]
+
+
 def sweep(env: Env, folder: Path, vdd: float, temp: float, wcode: int, scode: int,
           du: float, u_lo: float = 0.0) -> tuple[model.VcTables, float]:
     """I_bank(u) on a grid of step du from u = u_lo to VDD + U_OVER, C_VC(u) from small-signal
@@ -135,15 +158,16 @@ ac lin 1 {F_AC} {F_AC}
 let c = -imag(i(vu)) / (2 * pi * {F_AC})
 echo "CV {grid[k]:.6g} $&c"
 """ for k in at_c)
-    deck = "* ALSIS block run: I_bank(u), C_VC(u), Vstack\n" + TOL_DC + \
-        fixture(env, vdd, temp, wcode, scode) + f"""\
+    vstack, vnb = bias_point(env, folder, vdd, temp, wcode, scode)
+    # the reference as sources at its operating point: from scratch, the small-signal loop's
+    # operating points with the reference's weak divider (below 1 nA at 0 C) fell back to a
+    # pseudo-transient at tt, 0 C
+    deck = "* ALSIS block run: I_bank(u), C_VC(u)\n" + TOL_DC + \
+        fixture(env, vdd, temp, wcode, scode, bias=(vdd - vstack, vnb)) + f"""\
 Vrst rst 0 0
 Vu vdd vc dc 0.8 ac 1
 .control
 set num_threads=1
-op
-let vs = v(vdd) - v(vref)
-echo "RESULT vstack=$&vs"
 dc Vu {u_lo} {umax} {du}
 setplot const
 let ib = -dc1.i(vu)
@@ -168,7 +192,6 @@ option itl1=300
         # itl1 = 300 for the sweep as well (see the docstring)
         log = spice(deck.replace(f"dc Vu {u_lo}", f"option itl1=300\ndc Vu {u_lo}", 1), folder,
                     "sweep_itl")
-    vstack = results(log, "vstack")["vstack"]
     ib, cv = _table(log, "IB"), _table(log, "CV")
     if len(ib) != n + 1 or len(cv) != len(at_c):
         raise ConversionFailed(f"sweep read {len(ib)}/{len(cv)} of {n + 1}/{len(at_c)} points")

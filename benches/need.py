@@ -23,16 +23,19 @@ TEMPS = (0, 27, 70)
 V_LO, V_HI = 1.62, 1.98
 CODES = range(16)
 DU = 0.005
-TOL = ".option gmin=1e-18 abstol=1e-18 reltol=1e-5 gshunt=1e-15 rshunt=1e15\n"
+TOL_BANK = ".option gmin=1e-18 abstol=1e-18 reltol=1e-5 gshunt=1e-15 rshunt=1e15\n"
+# the references alone: at the bank's tolerances the sixteen weak dividers found a wrong operating
+# point (Vstack 0.564 V for 0.622 V at code 4, tt, 27 C, 1.62 V, against a 600 us transient)
+TOL_REF = ".option gmin=1e-15\n"
 
 
-def head(env: Env, title: str, temp: float) -> str:
-    return f"* {title}\n.include {env.header}\n.temp {temp}\n.include {env.netlist}\n" + TOL
+def head(env: Env, title: str, temp: float, tol: str) -> str:
+    return f"* {title}\n.include {env.header}\n.temp {temp}\n.include {env.netlist}\n" + tol
 
 
 def bank(env: Env, temp: float, folder: Path) -> tuple[list[float], list[float]]:
     """I(u) of the bank at code 0 on a 2 V supply, u from 0.3 to 2.0 V."""
-    deck = head(env, f"bank I(u), {temp} C", temp) + f"""\
+    deck = head(env, f"bank I(u), {temp} C", temp, TOL_BANK) + f"""\
 Vb vb 0 2.0
 Vlo lo 0 0
 Vu vb vc 0.8
@@ -70,7 +73,7 @@ let b = vs[1]
 echo "RESULT lo{k}=$&a"
 echo "RESULT hi{k}=$&b"
 """ for k in CODES)
-    deck = head(env, f"Vstack at every code, {temp} C", temp) + \
+    deck = head(env, f"Vstack at every code, {temp} C", temp, TOL_REF) + \
         "Vdd vdd 0 1.8\nVhi hi vdd 0\nVlo lo 0 0\n" + "\n".join(lines) + f"""
 .control
 set num_threads=1
