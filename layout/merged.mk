@@ -1,9 +1,10 @@
 # The project's own extracted netlists (`extracted = "path"` in the sensor's configurations), from
 # Magic's flat extraction of each drawn block by layout/merge_parallel.py: dummies dropped, and in
 # the sensing cell and the reference every group of parallel devices on the same nets merged into
-# one instance with m (2048 bank fingers become a dozen instances, 70 sink units one a code). A
-# merged group shares one mismatch draw, so the comparator keeps its matched halves apart and the
-# mismatch population (signoff/alsis_mismatch.toml) takes the reference one instance a unit.
+# one instance with m (2048 bank fingers become a dozen instances, 186 sink units one a bit and
+# one for the base). A merged group shares one mismatch draw, so the comparator keeps its matched
+# halves apart and the mismatch population (signoff/alsis_mismatch.toml) takes the reference one
+# instance a unit.
 # `-D merged=` sets the block configuration's own `extracted` aside, so that signoff writes
 # Magic's netlist.
 MAGIC_X := build/extracted/magic
