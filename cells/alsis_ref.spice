@@ -213,7 +213,7 @@ XW3 S3 SEL3 CS VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=
 XE CS EN VSS VSS sky130_fd_pr__nfet_01v8 W=1.68 L=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ no sink current while idle
 
 * stack
-XD VDD VDD VREF VREF sky130_fd_pr__nfet_01v8 W=0.42 L=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ narrow, long: moderate inversion, its slope rises as the sink's current does; body on VREF (deep n-well)
+XD VDD VDD VREF VREF sky130_fd_pr__nfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ narrow, long: moderate inversion, so its slope rises with the sink current; W=0.5: at 0.42 the idle operating point (all pins at VDD) failed at ss; body on VREF (deep n-well)
 XPU VREF EN VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ VREF at VDD while idle
 
 * NB: comparator tail bias

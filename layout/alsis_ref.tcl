@@ -327,14 +327,14 @@ lappend CUTS2 [list nsubdiffcont [expr {$XA-9.8}] [expr {$y-0.085}] [expr {$XA+9
 # ---- XD in its own p-well over deep n-well, body tied to its source VREF
 set YD [expr {$YS + 8.0 + 5.3}]
 # hole 0.41 off XD's diffusion; dnwell 1.03 past the hole, nwell 0.4 past the dnwell
-set HX 10.7; set HY 1.97
+set HX 10.7; set HY 2.01
 r nwell [expr {$XA-10.9}] $YW [expr {$XB+$HX+1.43}] [expr {$YD-$HY}]
 r nwell [expr {$XA-10.9}] [expr {$YD-$HY}] [expr {$XB-$HX}] [expr {$YS+15.85}]
 r nwell [expr {$XB-$HX-1.43}] [expr {$YD-$HY-1.43}] [expr {$XB-$HX}] [expr {$YD+$HY+1.43}]
 r nwell [expr {$XB+$HX}] [expr {$YD-$HY-1.43}] [expr {$XB+$HX+1.43}] [expr {$YD+$HY+1.43}]
 r nwell [expr {$XB-$HX-1.43}] [expr {$YD+$HY}] [expr {$XB+$HX+1.43}] [expr {$YD+$HY+1.43}]
 r dnwell [expr {$XB-$HX-1.03}] [expr {$YD-$HY-1.03}] [expr {$XB+$HX+1.03}] [expr {$YD+$HY+1.03}]
-dev XD nfet 0.42 20 $XB $YD
+dev XD nfet 0.5 20 $XB $YD
 diode XD 1
 tobus [ear XD -1 1.415] VREF
 tobus [ear XD 1 2.115] VDD
