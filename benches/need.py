@@ -5,7 +5,7 @@ need = (Vs_hi - Vs_lo)/0.36 such that f(1.98)*t(1.98, Vs_hi) = f(1.62)*t(1.62, V
 t(V, Vs) = integral[Vs .. V] du/I(u) (the bank at code 0, C taken constant) and Vs_lo the
 code's Vstack at 1.62 V: the exact form of x + S_f*V_D*(1 - x). The code nearest the need at
 27 C stands for the trimmed one; need_dev_cold and need_dev_hot are its Vstack' less the need at
-0 and 70 C.
+0 and 70 C. Writes need_curve.csv (temperature, code, Vstack', need) to the run's folder.
 """
 from __future__ import annotations
 
@@ -119,6 +119,7 @@ def main() -> int:
             abort_all()
             raise f.exception()
     dev = {}
+    rows = []
     for t in TEMPS:
         us, ibs = jobs[("bank", t)].result()
         f_lo = 1 / jobs[("ring", t, V_LO)].result()
@@ -130,8 +131,10 @@ def main() -> int:
             slope = (hi - lo) / (V_HI - V_LO)
             nd = need(us, ibs, f_lo, f_hi, lo)
             dev[(t, k)] = slope - nd
+            rows.append(f"{t},{k},{slope:.5f},{nd:.5f}\n")
             print(f"vsa_t{t}_c{k} = {slope:.4f}")
             print(f"need_t{t}_c{k} = {nd:.4f}")
+    (env.rundir / "need_curve.csv").write_text("temp,scode,vsa,need\n" + "".join(rows))
     k27 = min(CODES, key=lambda k: abs(dev[(27, k)]))
     print(f"code_27 = {k27}")
     print(f"need_dev_27 = {dev[(27, k27)]:.4f}")

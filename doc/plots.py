@@ -9,6 +9,9 @@ Generator of the committed PNGs (never edit them by hand; rerun this script):
                                   temperature, without the noise term) against temperature, per
                                   corner and supply, with the specification's +-5 C limit and
                                   the +-3 C stretch drawn
+  doc/stack_slope_vs_scode.png   Vstack' (1.62..1.98 V) against the stack code at 0, 27 and
+                                  70 C beside the count's need, one panel a corner, from the
+                                  need bench's need_curve.csv
   doc/supply_slope_vs_scode.png  the count's net supply slope at 27 C (%/V, from 1.62 to
                                   1.98 V) against stack code 0..15 per corner, from
                                   stack_curve.csv, zero marked, and each corner's trimmed stack
@@ -89,13 +92,13 @@ class Stack:
     trimmed: int                              # the trim's stack code
 
 
-def find(folders: list[Path], name: str) -> dict[str, Path]:
-    """corner -> file, for every RUN_FOLDER/**/model/<corner>/<name> outside fault runs."""
+def find(folders: list[Path], name: str, bench: str = "model") -> dict[str, Path]:
+    """corner -> file, for every RUN_FOLDER/**/<bench>/<corner>/<name> outside fault runs."""
     out: dict[str, Path] = {}
     for folder in folders:
         if not folder.is_dir():
             raise PlotError(f"{folder}: no such run folder")
-        for p in sorted(folder.glob(f"**/model/*/{name}")):
+        for p in sorted(folder.glob(f"**/{bench}/*/{name}")):
             if "faults" in p.relative_to(folder).parts:
                 continue
             corner = p.parent.name
@@ -314,6 +317,30 @@ def plot_stack(stacks: list[Stack], label: str, out: Path) -> None:
     save(fig, out)
 
 
+def plot_need(paths: dict[str, Path], label: str, out: Path) -> None:
+    corners = order(paths)
+    fig, axes = plt.subplots(1, len(corners), figsize=(3.2 * len(corners), 3.2), sharey=True)
+    axes = list(axes) if len(corners) > 1 else [axes]
+    for ax, c in zip(axes, corners):
+        data = rows(paths[c], ("temp", "scode", "vsa", "need"))
+        for t, col in ((0, "tab:blue"), (27, "tab:green"), (70, "tab:red")):
+            pts = sorted((num(paths[c], n, r, "scode", int), num(paths[c], n, r, "vsa"),
+                          num(paths[c], n, r, "need")) for n, r in data
+                         if num(paths[c], n, r, "temp", int) == t)
+            if not pts:
+                raise SystemExit(f"plots: no {t} C rows in {paths[c]}")
+            ax.plot([p[0] for p in pts], [p[1] for p in pts], "o-", ms=3, color=col,
+                    label=f"{t} C")
+            ax.plot([p[0] for p in pts], [p[2] for p in pts], "--", color=col)
+        ax.set_title(c)
+        ax.set_xlabel("stack code")
+        ax.grid(alpha=0.3)
+    axes[0].set_ylabel("Vstack' (V/V); dashed: need")
+    axes[0].legend(fontsize=7)
+    label_run(fig, label)
+    save(fig, out)
+
+
 def run_root_of(path: Path, folders: list[Path]) -> Path:
     for f in folders:
         try:
@@ -359,6 +386,10 @@ def main(argv: list[str]) -> int:
     plot_count(curves, a.run, a.out / "count_vs_temp.png")
     plot_error(curves, a.run, a.out / "error_vs_temp.png")
     plot_stack(stacks, a.run, a.out / "supply_slope_vs_scode.png")
+    need_at = find(folders, "need_curve.csv", "need")
+    if not need_at:
+        raise SystemExit("plots: no need_curve.csv under the run folders")
+    plot_need(need_at, a.run, a.out / "stack_slope_vs_scode.png")
     for c in curves:
         worst = max((abs(e), v, t) for v in SUPPLIES for t, e in c.error[v].items())
         print(f"plots: {c.corner}: count {c.count[1.8][T_MIN]} / {c.count[1.8][27]} / "
@@ -367,7 +398,7 @@ def main(argv: list[str]) -> int:
     for st in stacks:
         print(f"plots: {st.corner}: stack code {st.trimmed} trimmed, slope "
               f"{st.slope[st.trimmed]:+.2f} %/V there ({st.path})")
-    print("plots: wrote count_vs_temp.png, error_vs_temp.png, supply_slope_vs_scode.png in "
+    print("plots: wrote count_vs_temp.png, error_vs_temp.png, supply_slope_vs_scode.png, stack_slope_vs_scode.png in "
           f"{a.out}")
     return 0
 
