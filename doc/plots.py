@@ -303,7 +303,7 @@ def plot_stack(stacks: list[Stack], label: str, out: Path) -> None:
         ax.plot([st.trimmed], [st.slope[st.trimmed]], linestyle="none", marker="o",
                 markersize=11, markerfacecolor="none", markeredgecolor=col, markeredgewidth=1.6)
     ax.axhline(0, color="#333333", linewidth=0.9)
-    ax.set_xlim(-0.3, 7.3)
+    ax.set_xlim(-0.3, SCODES[-1] + 0.3)
     ax.set_xticks(list(SCODES))
     ax.set_xlabel("stack code")
     ax.set_ylabel("net supply slope of the count (%/V)")
