@@ -62,6 +62,13 @@ def supply_error_c(n27: list[int], b_local: float) -> float:
     return math.log(max(n27) / min(n27)) / b_local
 
 
+def print_shape(name: str, n: list[float], b_local: float) -> None:
+    """The supply change split in two, as temperature: ends, ln N(1.98 V)/N(1.62 V) (signed);
+    bow, ln of the 1.8 V count over the ends' geometric mean (the curvature the ends miss)."""
+    print(f"supply_ends_{name}_c = {math.log(n[2] / n[0]) / b_local:+.4f}")
+    print(f"supply_bow_{name}_c = {math.log(n[1] / math.sqrt(n[0] * n[2])) / b_local:+.4f}")
+
+
 def after_trim(env: Env, t: trimmer.Trim, more: list[Conversion]) -> tuple[dict, dict]:
     """The trimmed die's 27 C counts at SUPPLIES, taken from the trim's log where it measured
     them and converted otherwise, beside the conversions `more`. Returns ({vdd: count at 27 C},
@@ -175,6 +182,7 @@ def main() -> int:
     b_local = local_slope(pts[(1.8, T_SLOPE[0])], pts[(1.8, T_SLOPE[1])])
     print(f"b_local_per_k = {b_local:.5f}")
     print(f"supply_error_c = {supply_error_c(list(n27.values()), b_local):.4f}")
+    print_shape("27", [n27[v] for v in SUPPLIES], b_local)
     for name, T in (("cold", 0), ("hot", 70)):
         if any(pts[(v, T)].overflow or pts[(v, T)].count < 1 for v in SUPPLIES):
             print(f"supply_error_{name}: a {T} C point overflowed or read zero", file=sys.stderr)
@@ -185,6 +193,7 @@ def main() -> int:
         cont = [(pts[(v, T)].extra["t_cmp"] - pts[(v, T)].extra["t_rst"]) / pts[(v, T)].period
                 for v in SUPPLIES]
         print(f"supply_error_{name}_cont_c = {supply_error_c(cont, b_local):.4f}")
+        print_shape(name, cont, b_local)
     print(f"cold_ratio = {counts[(1.62, 0)] / n27[1.8]:.3f}")
     for T in T_MODEL:
         n = counts[(1.8, T)]

@@ -22,7 +22,7 @@ from model import alsis_model as model  # noqa: E402
 TEMPS = (0, 27, 70)
 V_LO, V_HI = 1.62, 1.98
 CODES = range(16)
-DU = 0.005
+DU = 0.01
 TOL_BANK = ".option gmin=1e-18 abstol=1e-18 reltol=1e-5 gshunt=1e-15 rshunt=1e15\n"
 # the references alone: at the bank's tolerances the sixteen weak dividers found a wrong operating
 # point (Vstack 0.564 V for 0.622 V at code 4, tt, 27 C, 1.62 V, against a 600 us transient)

@@ -53,12 +53,10 @@ Xs15 vdd 0 en hs hs hs hs vrs15 nbs15 alsis_ref
 
 .control
 set num_threads=1
-* references: VDD over 1.55..2.05 V
-let lo = 1.55 - vddc
-let hi = 2.05 - vddc
-let vm = vddc - 0.02
-let vp = vddc + 0.02
-dc Vsw $&lo $&hi 0.005
+* references: VDD over 1.58..2.02 V, 20 mV steps (1.62, 1.8 and 1.98 V on the grid)
+let lo = 1.58 - vddc
+let hi = 2.02 - vddc
+dc Vsw $&lo $&hi 0.02
 let vv = v(vddx)
 let worst = 0
 let vsmax = 0
@@ -99,12 +97,12 @@ echo "inb_na = $&inbn"
 echo "inb_lo_na = $&inbln"
 echo "inb_hi_na = $&inbhn"
 echo "idd_off_na = $&ioffn"
-* settling from EN rising at 2 us
-tran 20n 150u 0 20n
-meas tran f0 find v(vrs0) at=149u
-meas tran f15 find v(vrs15) at=149u
-meas tran n0 min v(vrs0) from=2u to=150u
-meas tran n15 min v(vrs15) from=2u to=150u
+* settling from EN rising at 2 us: the weak divider charges the sink's gates in 100..150 us at tt
+tran 200n 500u 0 200n
+meas tran f0 find v(vrs0) at=499u
+meas tran f15 find v(vrs15) at=499u
+meas tran n0 min v(vrs0) from=2u to=500u
+meas tran n15 min v(vrs15) from=2u to=500u
 let u0 = 1000*(f0 - n0)
 let u15 = 1000*(f15 - n15)
 echo "under_c0_mv = $&u0"
