@@ -28,7 +28,7 @@ VDD_NOM = 1.8
 SUPPLIES = (1.62, 1.8, 1.98)
 WCODES = range(11)                  # width 2^k units, k = 0..10
 SCODES = range(btable.N_SCODE)      # Vstack' rises with the code
-W_START, S_START = 4, 8             # mid codes: the first measurement (stack: S_START - 1 and S_START)
+W_START, S_START = 4, 6             # the typical die's codes: the first measurement (stack: S_START - 1 and S_START)
 STOP_COUNT = 2048                   # a width-step conversion may stop here: 4x the window's top
 
 Reading = tuple[int, bool]
