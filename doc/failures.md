@@ -380,3 +380,66 @@ population's eight trims, the cross corners' trims and cold points); a conversio
 split. The rows that need them (count_min, no_overflow, supply_error and cold_ratio at each
 corner, the cross corners' cold ratio, the mismatch population's trimmed counts) are the
 specification's or its own budgets, and stay.
+
+## Reference over temperature
+
+**Vstack' nearly constant in temperature.** With the stack codes trimmed at 27 °C the count's
+supply error returned at 0 and 70 °C: 0.71 / 1.72 / 1.79 °C at 0 °C and 1.23 / 1.00 / 0.93 °C at
+70 °C (tt / ss / ff, conversion bench on the previous reference, rounded counts). The count's need,
+computed from the bank's I(u) and the ring's frequency at both supply ends, rises with the bank's
+V_D: 0.54 / 0.64 / 0.79 V/V at 0 / 27 / 70 °C at tt, about 1.4·V_D at every corner; the previous
+reference gave 0.58 / 0.59 / 0.62 at its trimmed code (its subthreshold divider's current rose 1.3×
+from 0 to 70 °C and its diode sat in moderate inversion). Attempts, each judged by the supply
+error at 0 and 70 °C of the code that zeroes it at 27 °C (a script on the bank's and ring's
+tables, not a bench):
+1. The same topology resized (divider pfet L = 16 to 60, diode L = 4 to 20, mirror ratios 2 to
+   512): the temperature ratio of Vstack' reached 1.13 at the slopes needed, against 1.46.
+2. A stack set by DIBL: a short pfet mirror in weak inversion whose output V_SD moves by
+   V_D·ln(I_out/I_in). Its V_D at a few nA of gate bias was 0.6 V and fell with temperature
+   instead of rising: the mirror's gate drive weakens DIBL. Dropped.
+3. A divider below threshold at every supply (a long pfet diode over two nfet diodes, a few nA,
+   current ×5 from 0 to 70 °C) over a diode in moderate inversion: its slope rises as the
+   current does. One pfet of L = 20 gave too much rise (supply error at 70 °C −1.1 °C at ss);
+   eight in series and a mirror of L = 2 units brought it to +0.01 / −0.05, −0.11 / −0.43 and
+   −0.35 / +0.22 °C at 0 / 70 °C (tt, ss, ff, the same script). Kept. On transistors (the
+   conversion bench, make test of int13) the ends hold: 4615 and 4634 counts at 1.62 and
+   1.98 V at tt, 0 °C (3573 and 3431 with the previous reference); the need bench puts the
+   trimmed code within 0.007 V/V of the need at 0 and 70 °C at tt, 0.060 at ss, 0.033 at ff.
+The ring side was weighed too: a need flat in temperature would want S_f to fall to 0.62× of
+its 0 °C value at 70 °C; the ring's falls to 0.91×.
+
+**The stack's slope rises within the supply range.** The script judged only the ends, 1.62 and
+1.98 V. The divider's current rises 18× over that range and the diode's slope with it:
+Vstack' 0.44 / 0.61 / 0.85 V/V at 1.62 / 1.8 / 1.98 V (tt, 27 °C, code 5), while the need falls
+as the ring's S_f does (1.5 to 1.0 per V). The 1.8 V count stands about 7 % above the ends at
+every temperature: supply_error 0.86 / 0.89 / 0.79 °C at 27 °C (0.60 / 0.62 / 0.59 before) and
+the rows at 0 and 70 °C miss by this bow, 0.8 to 1.5 °C. Not fixed: a sink whose supply slope
+does not grow across the range (fewer e-folds over 0.36 V, the rise with temperature kept by the
+diode's inversion) is the next step; pending `alsis:spec:supply_error_cold`, `_hot`,
+`ref_need_match`, `supply-error-fine`.
+
+**Sixteen references at the bank's tolerances.** At gmin 1e-18, abstol 1e-18, reltol 1e-5 with
+gshunt and rshunt, sixteen references in one DC run converged to Vstack 0.564 V at code 4, tt,
+27 °C, 1.62 V; a 600 µs transient of one reference gives 0.622 V, as the DC run at gmin 1e-15
+alone does. Fix: the need bench's reference runs at gmin 1e-15 only.
+
+**Small-signal operating points with the weak divider.** In the model bench's block sweep, the
+operating points of the C_VC loop (each from scratch) fell back to a pseudo-transient at tt, 0
+and 9 °C (seven sweeps of 38). Fix: the sweep takes Vstack and NB from one operating point of
+the whole fixture and then holds VREF and NB as sources.
+
+**Idle operating point at ss.** The disabled reference (EN low, VREF pulled to VDD) left XD, W =
+0.42 L = 20, with every pin at VDD; at ss the operating point failed ("timestep too small")
+in ref_vstack. W = 0.5 converges (L = 16 too).
+
+**Settling.** The mirror node carries the gates of 186 sink units and is charged by the
+divider's nA: VREF settles to 5 mV in 110..140 µs at tt against the 64 µs settle window
+(ref_settle, stretch). A conversion at 70 °C trips about 50 µs after the window ends, while
+VREF is still a few mV high. Not fixed: pending `ref-settle`.
+
+## Comparator headroom
+
+**icmr's sweep clipped the upper limit.** It stepped down from a fixed 1.75 V, while at ff,
+70 °C, 1.98 V the comparator decides up to 1.80 V. Fix: the staircase starts at VDD.
+ngspice's `meas` results vanish once `linearize` makes a new plot ("RHS invalid"): the
+reference's figures are read before it.
