@@ -22,13 +22,13 @@ counter. `doc/datasheet.md` is the datasheet.
 ```
                          VDD 1.62..1.98 V
    wcode[3:0] ──┐                                        ┌── count[12:0]
-   scode[2:0] ──┤   ┌──────────────────────────────────┐ ├── done
+   scode[3:0] ──┤   ┌──────────────────────────────────┐ ├── done
    start ───────┼──►│ alsis_ctrl  (rtl/alsis_ctrl.sv)  │─┴── overflow
    rst_n ───────┘   │ request latch, 2-flop syncs,     │
                     │ settle count, 13-bit counter,    │
                     │ width and stack decoders         │
                     └─┬──────┬──────┬────────┬─────▲──▲┘
-              RSTCAP,SEG1..10│   EN  SEL0..7 ENRING│  │CMP
+              RSTCAP,SEG1..10│   EN  SEL0..3 ENRING│  │CMP
                       │      │      │        │  CLK│  │
                 ┌─────▼──────┴┐ ┌───▼────────▼┐ ┌──┴──┴──────┐
                 │ alsis_sense │ │ alsis_ref   │ │ alsis_ring │

@@ -27,7 +27,7 @@ time. Leakage rises with temperature, so the count falls:
     count ≈ A·exp(−B·T)
 
 The supply dependence cancels by ratio: the stack code sets how fast Vstack rises with VDD,
-against the bank's DIBL and the ring's supply slope (the architecture, Principle). Two static
+against the bank's DIBL and the ring's supply slope. Two static
 trim codes set the die: the width code (bank width 2^k units) and the stack code.
 
 Status of this cut: all four analog blocks are drawn and every transistor figure below is from
@@ -38,13 +38,13 @@ them extracted. The core is not joined in one layout (see Open items).
 ```
                          VDD 1.62..1.98 V
    wcode[3:0] ──┐                                        ┌── count[12:0]
-   scode[2:0] ──┤   ┌──────────────────────────────────┐ ├── done
+   scode[3:0] ──┤   ┌──────────────────────────────────┐ ├── done
    start ───────┼──►│ alsis_ctrl  (rtl/alsis_ctrl.sv)  │─┴── overflow
    rst_n ───────┘   │ request latch, 2-flop syncs,     │
                     │ settle count, 13-bit counter,    │
                     │ width and stack decoders         │
                     └─┬──────┬──────┬────────┬─────▲──▲┘
-              RSTCAP,SEG1..10│   EN  SEL0..7 ENRING│  │CMP
+              RSTCAP,SEG1..10│   EN  SEL0..3 ENRING│  │CMP
                       │      │      │        │  CLK│  │
                 ┌─────▼──────┴┐ ┌───▼────────▼┐ ┌──┴──┴──────┐
                 │ alsis_sense │ │ alsis_ref   │ │ alsis_ring │
@@ -64,7 +64,7 @@ them extracted. The core is not joined in one layout (see Open items).
 | block | what it is | source |
 |---|---|---|
 | alsis_sense | off pfet_01v8 bank, two devices a unit, segments for width 2^k units (k = 0..10); 0.8 pF cap_mim_m3_1; two stacked nfet reset switches, VC to VSS | `cells/alsis_sense.spice` |
-| alsis_ref | diode-connected nfet over a sink whose current rises with VDD; the stack code picks the sink's mirror ratio (1.5 to 8.5); VREF = VDD − Vstack; NB biases the comparator | `cells/alsis_ref.spice` |
+| alsis_ref | diode-connected nfet in moderate inversion over a sink mirrored from a divider below threshold, whose current rises with VDD and with temperature; the stack code (binary, 16 codes) sets the sink's units, 36 + 10·code; VREF = VDD − Vstack; NB biases the comparator | `cells/alsis_ref.spice` |
 | alsis_comp | long-channel nfet pair, pfet mirror load, inverter output; OUT high once VC > VREF | `cells/alsis_comp.spice` |
 | alsis_ring | ring of two-stacked inverter stages, one a NAND with ENRING, and an edge-restoring output stage | `cells/alsis_ring.spice` |
 | alsis_ctrl | conversion control, 13-bit counter, synchronisers, code decoders (SystemVerilog) | `rtl/alsis_ctrl.sv` |
@@ -78,22 +78,22 @@ them extracted. The core is not joined in one layout (see Open items).
 | start | input | a rising edge requests a conversion. Caught by a latch with no clock, so a pulse shorter than a ring period is enough. Ignored during a conversion; a start held high past done does not restart: the next conversion needs the next rising edge |
 | rst_n | input | asynchronous reset, active low: everything idle, count, done and overflow cleared |
 | wcode[3:0] | input, static | bank width code 0..10 (width 2^k units); 11..15 act as 10. Set by the trim, held constant |
-| scode[2:0] | input, static | reference stack code 0..7. Set by the trim, held constant |
+| scode[3:0] | input, static | reference stack code 0..15, Vstack' rising with the code. Set by the trim, held constant |
 | count[12:0] | output | rising ring-clock edges from the reset release of VC to the comparator's trip. Valid while done is high; held until the next start |
 | done | output | high once a conversion has ended (trip or overflow); falls with the next rising start, before any clock edge |
 | overflow | output | high with done when the count passed 8191: the die is colder than the counter holds; count reads 8191 |
 
 Digital pins swing between VSS and VDD. The core's inner nets (RSTCAP, EN, ENRING, SEG1..SEG10,
-SEL0..SEL7, CLK, CMP) join the logic to the analog core (`top/alsis_core.spice`); VC and VREF
+SEL0..SEL3, CLK, CMP) join the logic to the analog core (`top/alsis_core.spice`); VC and VREF
 come out for benches only.
 
 ### Conversion sequence
 
 | phase | what happens | ring periods |
 |---|---|---|
-| idle | VC held at VSS, reference, comparator and ring off; only leakage flows | — |
+| idle | VC held at VSS, reference, comparator and ring off, the bank's segments parked at width code 0; only leakage flows | — |
 | request | rising start sets the request latch, which starts the ring; the request crosses two flops; the third rising edge sets busy and clears count, done, overflow | 3 |
-| settle | reference and comparator biased, VC still held | 32 |
+| settle | reference and comparator biased, the width code applied to the segments, VC still held | 32 |
 | ramp | VC released on a falling clock edge (the count rounds); the counter counts every rising edge until the comparator trips | N (the count) |
 | stop | the trip, seen through two flops (the counter's enable passes through the same two, so they add no count), ends the conversion: count held, done high, core powered down | about 2 |
 
@@ -176,8 +176,8 @@ current. The idle current (everything off, only leakage) was not measured.
 
 ## Trim
 
-The tester trims each die at 27 °C with the procedure of `model/trim.py` (the architecture, Trim
-and model; the specification's three steps, with step 1 repeated). The benches and the model run
+The tester trims each die at 27 °C with the procedure of `model/trim.py` (the
+specification's three steps, with step 1 repeated). The benches and the model run
 the same code.
 
 | step | what | conversions |
@@ -194,7 +194,7 @@ and B, kept by the host that reads the count. The host reads a count N as
 
 A count of 0 reads nothing. An overflow means the die is colder than the counter holds (below the
 range). δ centres the curvature of the exponential fit, so the error after trim spreads about
-zero over 0..70 °C instead of falling to one side of the trim point (design review DR-1). At
+zero over 0..70 °C instead of falling to one side of the trim point. At
 27 °C itself the die therefore reads about 27 + δ (δ is 1.75 to 2.18 °C in the table below).
 
 Trim figures at 27 °C: the trims of the transistor-level benches (`conversion` and `cross`,
@@ -236,8 +236,7 @@ entry taken out) and keeps the one with the least worst B error. The keys:
 table's entries of ln N27(scode) − ln N27(4) at the entry's width). The interpolations of B and
 δ in the key: linear (piecewise, between the neighbouring entries; the end segment beyond the
 ends) and line (one least-squares line through all entries). The trim_error row is judged the
-same way: at each corner the model bench drops that corner's entry before step 3 (design review
-DR-10).
+same way: at each corner the model bench drops that corner's entry before step 3.
 
 The table (`make btable`, commit 564be93): key **width**, interpolation **linear**. The model
 bench of the run at tt, ss and ff, and at sf and fs in the cross corners' configuration, rebuilt
@@ -260,7 +259,7 @@ Leave-one-out B error of each candidate (the table's header):
 | width_stack, linear | −0.89 % | +0.29 % | −2.56 % | −0.34 % | +3.61 % |
 | width_stack, line | −1.78 % | +0.10 % | −2.00 % | +1.40 % | +4.41 % |
 
-The architecture (Trim and model) asks B within about ±4 % for ±5 °C. The key is the width-only
+B must come within about ±4 % for ±5 °C. The key is the width-only
 one: on these five entries the stack code's reference moved the worst judged error from 1.09 to
 2.56 %. B rises with the key: a die whose bank leaks less per unit width (slow pfets) needs a
 wider bank and has a larger B.
@@ -296,7 +295,7 @@ from the table with the corner's own entry taken out.
 |---|---|---|---|---|
 | error after trim (°C) | 3.05 | 2.79 | 3.44 | ≤ 5 (specification); ≤ 3 stretch |
 | worst point | −3.04 at 1.8 V, 0 °C | −2.78 at 1.62 V, 0 °C | −3.43 at 1.62 V, 0 °C | |
-| curvature: the die's own best B and δ on its continuous 1.8 V counts (°C) | 2.44 | 2.16 | 2.39 | ±2.0 (architecture, Budgets) |
+| curvature: the die's own best B and δ on its continuous 1.8 V counts (°C) | 2.44 | 2.16 | 2.39 | ±2.0 (budget) |
 | interpolation: the table's B and δ against the die's own (°C) | 0.61 | 0.40 | 0.56 | ≤ 0.3 |
 | supply: continuous counts at 1.62 and 1.98 V against 1.8 V, as read (°C) | 1.15 | 1.57 | 1.40 | ≤ 0.5 at 0 and 70 °C |
 | quantisation: rounded against continuous counts (°C) | 0.37 | 0.46 | 0.23 | ≤ 0.9 |
@@ -311,7 +310,7 @@ from the table with the corner's own entry taken out.
 The error after trim is within the specification's ±5 °C at tt, ss and ff in the model. The
 ±3 °C stretch is met at ss and missed at tt (3.05 °C) and ff (3.44 °C); the worst point is at
 0 °C every time. The terms do not add to the total: each is its own worst over the grid, at its
-own point. Three terms are over the architecture's budgets: curvature (2.16 to 2.44 °C against
+own point. Three terms are over their budgets: curvature (2.16 to 2.44 °C against
 ±2.0), supply (1.15 to 1.57 °C, the worst over 0..70 °C, where the transistor-level supply
 error at 27 °C, which the stack code trims, is 0.59 to 0.62 °C) and interpolation. The
 untrimmed error at tt is the typical die read with its own table entry; at ss and ff it shows
@@ -373,7 +372,7 @@ What the project's pending list (`signoff/pending`) holds, in plain words:
   integrates the ring's period to about 0.3 % only (ALSIS design failures, "Model and conversion
   counts differ by 16 at 0 C").
 - **VREF floor at ff.** The project's own budget VREF ≥ 0.85 V at every stack code misses at ff:
-  0.821 V at code 7, 1.98 V, 70 °C. The architecture sets the floor at ss, 0 °C, 1.62 V, where it
+  0.821 V at code 7, 1.98 V, 70 °C. The floor is budgeted at ss, 0 °C, 1.62 V, where it
   holds (0.855 V); the comparator decides down to 0.2 V common mode at ff, and the code ff trims
   to leaves VREF near 1.0 V.
 - **Cold ratio at sf.** The project's budget of 14 misses at the kit's sf corner: 16.18 (7183
