@@ -56,8 +56,9 @@ end
 """
     log = run_ngspice(deck, folder, "bank")
     pts = [tuple(map(float, ln.split()[1:3])) for ln in log.splitlines() if ln.startswith("IB ")]
-    if len(pts) < 300:
-        raise ConversionFailed(f"bank sweep read {len(pts)} points")
+    want = round((2.0 - 0.3) / DU) + 1
+    if len(pts) != want:
+        raise ConversionFailed(f"bank sweep read {len(pts)} of {want} points")
     return [p[0] for p in pts], [p[1] for p in pts]
 
 
