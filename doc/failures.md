@@ -433,9 +433,10 @@ the whole fixture and then holds VREF and NB as sources.
 in ref_vstack. W = 0.5 converges (L = 16 too).
 
 **Settling.** The mirror node carries the gates of 186 sink units and is charged by the
-divider's nA: VREF settles to 5 mV in 110..140 µs at tt against the 64 µs settle window
-(ref_settle, stretch). A conversion at 70 °C trips about 50 µs after the window ends, while
-VREF is still a few mV high. Not fixed: pending `ref-settle`.
+divider's nA: VREF settles to 5 mV in 156..221 µs at tt and 471 µs at ss (0 °C, where the divider
+carries a few tenths of a nA) against the 64 µs settle window (ref_settle, stretch; clean-clone
+CI of 3af16dc). The settling is slowest where the conversions are longest: at 70 °C the divider
+carries five times its 27 °C current. Not fixed: pending `ref-settle`.
 
 ## Comparator headroom
 
@@ -443,3 +444,9 @@ VREF is still a few mV high. Not fixed: pending `ref-settle`.
 70 °C, 1.98 V the comparator decides up to 1.80 V. Fix: the staircase starts at VDD.
 ngspice's `meas` results vanish once `linearize` makes a new plot ("RHS invalid"): the
 reference's figures are read before it.
+
+**A bench that failed under its pending row.** In the clean-clone CI of 3af16dc the need bench
+ended failed at every corner ("bank sweep read 171 points"): its sweep had gone to 10 mV steps
+while its check still asked for at least 300 points. The row ref_need_match stood in
+`signoff/pending`, so the run ended SIGNOFF OPEN and CI green with the row unmeasured. Fix: the
+check asks for the sweep's own count of points; CI run again (cce8780).
