@@ -337,6 +337,7 @@ def plot_need(paths: dict[str, Path], label: str, out: Path) -> None:
         ax.grid(alpha=0.3)
     axes[0].set_ylabel("Vstack' (V/V); dashed: need")
     axes[0].legend(fontsize=7)
+    fig.tight_layout(rect=(0, 0.04, 1, 1))
     label_run(fig, label)
     save(fig, out)
 
