@@ -207,18 +207,27 @@ severity: BR and LR as graded in the design review of the ALSIS plan (serious, m
        the pair has no V_DS and the decision falls to the inverter.
      - serious
      - top of the common-mode range budgeted (VDD − Vstack,min + 50 mV inside it at every corner,
-       0 and 70 °C, both supply ends); pair V_DS ≥ 0.1 V at the trip.
-     - not built yet: ``icmr``'s upper limit at those points; V_DS at the trip in
-       ``conversion``.
+       0 and 70 °C, both supply ends); pair V_DS ≥ 0.1 V at the trip. The stack diode stays in
+       moderate inversion (Vstack 0.56 to 0.85 V over the codes).
+     - ``icmr`` (rows icmr_upper, icmr_upper_margin at tt, ss, ff, 0 and 70 °C, 1.62 and 1.98 V)
+       and ``conversion`` (row comp_vds_trip). Clean-clone CI of cce8780: least margin 0.142 V
+       (≥ 0); least pair V_DS at the trip 0.199 V (≥ 0.1).
    * - BR-2 PTAT the wrong target for Vstack′
      - V_D/T runs 1.45 to 1.70 mV/K over 0..70 °C, so a PTAT Vstack′ leaves 0.65 °C at 70 °C; a
        weak-inversion diode over a subthreshold sink gives a Vstack′ constant in T that the stack
        code no longer moves.
      - serious
-     - target the law x + S_f·V_D·(1 − x) from S_f(T), V_D(T) benched at 0, 27, 70 °C and tt, ss,
-       ff, within 0.02 V/V; the stack code acts on what sets Vstack′ in the chosen regime.
-     - not built yet: ``ref_vstack`` printing Vstack′ per code at 0, 27, 70 °C beside the law's
-       need; supply error at 0 and 70 °C with the 27 °C codes.
+     - the reference redesigned: a divider below threshold (current ×5 from 0 to 70 °C) mirrored
+       into a diode in moderate inversion, so Vstack′ rises with temperature as V_D does; the
+       stack code sets the sink's units (36 + 10·code), which move the diode's inversion.
+     - ``need`` (Vstack′ per code beside the need at 0, 27, 70 °C; row ref_need_match) and
+       ``conversion`` (rows supply_error_cold, supply_error_hot). Clean-clone CI of cce8780: ref_need_match
+       0.0064 / 0.0601 / 0.0334 V/V at tt / ss / ff (≤ 0.02: met at tt, pending at ss and ff); the
+       supply change's ends at 0 and 70 °C within 0.35 °C (but ss at 70 °C, −1.55 °C on 12 and 13
+       counts), and the 1.8 V count bows
+       0.47 to 0.90 °C above them, so supply_error_cold 0.83 / 1.02 / 0.96 and supply_error_hot
+       0.71 / 1.55 / 0.80 °C miss their 0.5 (pending; three attempts in ALSIS design failures,
+       "Vstack' nearly constant in temperature").
    * - BR-3 hub–site supply difference
      - with the ring at the hub, 10 mV between hub and site costs 0.15..0.19 °C after trim: 30 mV
        of array-driven drop at a far site reads 0.5 °C low.
@@ -238,9 +247,12 @@ severity: BR and LR as graded in the design review of the ALSIS plan (serious, m
      - idle, VC = 0 and the bank sees u = VDD: about 70 nA at tt, 70 °C, code 4, 3.5× the 20 nA
        budget per idle site.
      - moderate
-     - logic parks seg at code 0 outside a conversion.
-     - not built yet (seg follows wcode at all times): idle current from a transient at tt,
-       70 °C, parked and at code 4.
+     - the logic parks seg at code 0 outside a conversion and applies the width code when busy
+       rises, before the settle cycles.
+     - ``logic`` (segment lines at reset, idle, settle, ramp, after done and overflow, on the RTL,
+       the gates and the routed netlist) and ``conversion`` (row idle_current, a transient past
+       done at tt, 70 °C). Clean-clone CI of cce8780: idle current 8.87 nA (≤ 20; 49.4 nA with the
+       segments left at the width code, conversion bench before the change).
    * - BR-6 site latched at every start edge
      - a start with site = 2 while site 1 converts is ignored but latched: seg and the stack code
        switch mid-ramp and the hub waits on site 2's CMP until overflow.
@@ -252,9 +264,11 @@ severity: BR and LR as graded in the design review of the ALSIS plan (serious, m
    * - BR-7 eight stack codes too coarse
      - 8 codes over 0.34 to 0.75..0.86 V/V leave 0.47..0.56 °C at 27 °C, over the 0.3 °C budget.
      - moderate
-     - scode[3:0] and a matching select bus.
-     - not built yet (scode[2:0]): supply error at 27 °C ≤ 0.3 °C at tt, ss, ff; ``logic``
-       decoding all 16 codes.
+     - scode[3:0] and a four-line binary select bus; the sink's bits of 10, 20, 40, 80 units.
+     - ``logic`` (all 16 codes on sel) and ``conversion`` (stretch row supply_error_fine). Clean-clone CI of cce8780:
+       the net supply slope steps 6 to 8 %/V a code at tt; supply_error 0.86 / 0.89 / 0.79 °C at
+       tt / ss / ff misses the 0.3 stretch, held by the 1.8 V count's bow (see BR-2), not by the
+       step (pending ``supply-error-fine``).
    * - BR-8 CI time on 2 cores
      - 240 CPU-minutes on 2 cores is 120 min with both busy throughout, the limit itself, and
        one-core stages (flow, DRC, extraction) add to it.
@@ -263,8 +277,9 @@ severity: BR and LR as graded in the design review of the ALSIS plan (serious, m
        at least one.
      - CPU and wall time printed by ``.ci/run``. Clean-clone CI of 52562b9 on 8 cores: 23 min of wall time (aim
        30: met), 182.3 CPU-minutes (aim 160: missed, pending ``ci-time``), one-core stages about
-       3 min (aim 15: met). On 2 cores the CPU time alone is 91 min of CI's 120. No run
-       on two cores (taskset) yet.
+       3 min (aim 15: met). On 2 cores the CPU time alone is 91 min of CI's 120. Clean-clone CI of cce8780, with the
+       redesigned reference: 38 min of wall time and 284.0 CPU-minutes, both over their
+       aims (pending ``ci-time``). No run on two cores (taskset) yet.
    * - LR-1 two faults missing
      - no layout fault and no circuit fault that moves a model figure, neither in
        ``signoff/pending``; the dead comparator runs on the schematic only.
@@ -280,9 +295,12 @@ severity: BR and LR as graded in the design review of the ALSIS plan (serious, m
      - cells and RTL open with summaries of ports and sequence; comments cite the plan and its
        review; reasons run to paragraphs; the README and a configuration speak of "this issue".
      - style
-     - short lower-case labels, short reasons beside devices, design arguments in the datasheet,
-       no references to the plan, its review or issues.
-     - not built yet: a reading of cells, RTL, configurations and documents; no run covers it.
+     - cells, RTL, drawing scripts, model, benches and configurations rewritten: short labels,
+       short reasons beside devices, design arguments moved to the datasheet's Design notes; no
+       citation of the plan, its review or issues.
+     - a reading of the files; for the comments rewritten in cells, drawing scripts and model, the
+       netlists with comments stripped, the rebuilt GDS (strmcmp) and the Python ASTs compared
+       equal before and after. No run judges style.
    * - LR-3 CI takes 93 of 120 minutes
      - the clean-clone CI of eae9ff5 took 93 min on 8 cores (the first cut 28); each next block
        and mode adds to it, and on 2 cores it could not land.
@@ -292,13 +310,15 @@ severity: BR and LR as graded in the design review of the ALSIS plan (serious, m
      - Clean-clone CI of 52562b9: 23 min on 8 cores (aim 30, met), 182.3 CPU-minutes (aim 160, missed:
        pending ``ci-time``); the README's CI time table gives each configuration's checks and each
        bench's time. Three attempts recorded (ALSIS design failures, "CI took 93 minutes of its 120
-       on 8 cores").
+       on 8 cores"). Clean-clone CI of cce8780: 38 min and 284.0 CPU-minutes, the redesigned
+       reference's conversions slower (pending ``ci-time``).
    * - LR-4 energy and idle current computed
      - the datasheet's energies at 0 and 70 °C multiply the 27 °C current by the conversion time;
        no run measures the idle current, near 70 nA at 70 °C (BR-5).
      - budgets
      - ``supply`` at 0 and 70 °C (a make target if long); idle current from a transient.
-     - not built yet: ``supply`` at 0 and 70 °C; idle current from a transient.
+     - idle current from a transient: ``conversion`` (row idle_current, tt, 70 °C), Clean-clone CI of cce8780:
+       8.87 nA. Not built yet: the current of a conversion at 0 and 70 °C.
    * - LR-5 configurations CI never runs
      - ``dev_comp``, ``dev_ring_logic``, ``dev_sense_layout`` and ``dev_sense_ref`` stood in
        ``signoff/``, which CI runs whole, and ``make test`` never ran them.

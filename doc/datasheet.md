@@ -3,7 +3,7 @@
 ## Sources of the figures
 
 Every figure below comes from one run unless it names another: the clean-clone CI run (`.ci/run`,
-which runs `make test`) of commit @RUN@ on 2026-12-25, green, with all four analog blocks drawn
+which runs `make test`) of commit cce8780 on 2026-12-25, green, with all four analog blocks drawn
 and extracted (capacitance only) in every bench, the reference redesigned with sixteen stack
 codes. These are the figures of the README, Results. Figures marked "model" come from that run's
 model bench (`benches/model.py`: block simulations of the same extracted netlists, the

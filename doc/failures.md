@@ -450,3 +450,12 @@ ended failed at every corner ("bank sweep read 171 points"): its sweep had gone 
 while its check still asked for at least 300 points. The row ref_need_match stood in
 `signoff/pending`, so the run ended SIGNOFF OPEN and CI green with the row unmeasured. Fix: the
 check asks for the sweep's own count of points; CI run again (cce8780).
+
+**CI time with the redesigned reference.** The clean-clone CI of cce8780 took 2293 s (38 min) and
+284.0 CPU-minutes on 8 cores, against 23 min and 182.3 for 52562b9: the need bench and the
+sixteen-code reference benches are cheap (ref_vstack went from about 7 min to 16 s a corner once
+its DC ran at 20 mV steps and its settling at 200 ns steps), but every conversion of the core
+runs slower with the weak divider, and the mismatch population's conversions carry the 186
+sink units one instance each (its ngspice seconds rose about threefold in the make test of
+int13). Trims start at the typical die's stack codes, 5 and 6, so a typical trim measures two
+codes. Not within the aims: pending `ci-time`.
