@@ -55,7 +55,7 @@ import math
 import re
 from pathlib import Path
 
-from benches.convlib import ConversionFailed, Env, results, ring_period, run_ngspice
+from benches.convlib import SEL_BITS, ConversionFailed, Env, results, ring_period, run_ngspice
 from model import alsis_model as model
 from model.btable import N_SCODE
 
@@ -75,7 +75,6 @@ TOL_DC = ".option gmin=1e-18 abstol=1e-18 reltol=1e-5 gshunt=1e-15 rshunt=1e15\n
 TOL_TRAN = (".option gmin=1e-18 abstol=1e-15 reltol=1e-5 chgtol=1e-20 gshunt=1e-15 rshunt=1e15 "
             "itl1=300\n")
 TOL_REL = TOL_TRAN.rstrip("\n") + " method=gear\n"       # the reset release: see above
-SEL_BITS = (N_SCODE - 1).bit_length()                     # the reference's binary select lines
 
 
 def fixture(env: Env, vdd: float, temp: float, wcode: int, scode: int,

@@ -6,7 +6,8 @@ from the RTL (d_cosim); logic_deck runs the logic alone as sky130_fd_sc_hd cells
 clock period.
 
 Each conversion first measures the ring period at its own supply and temperature, then runs
-until DONE rises, bounded at 1.2 * (N_SETTLE + 8192) ring periods after start. It ends in one of three states:
+until DONE rises, bounded at 1.2 * (N_SETTLE + 8192) ring periods after start. It ends in one
+of three states:
   done      DONE high, OVF low: the count is read from the counter outputs
   overflow  DONE and OVF high: the counter stopped at 8191
   failed    no DONE within the bound, an ngspice error, or an unread value
@@ -29,6 +30,8 @@ import threading
 import time
 from dataclasses import dataclass, field
 from pathlib import Path
+
+from model.btable import N_SCODE
 
 ROOT = Path(__file__).resolve().parents[1]
 CORE = ROOT / "top" / "alsis_core.spice"
@@ -294,14 +297,15 @@ def _bits(value: int, n: int) -> list[int]:
 
 # the logic's bus nets, in its port order
 SEG = " ".join(f"seg{i}" for i in range(1, 11))
-SEL = " ".join(f"sel{i}" for i in range(4))
+SEL_BITS = (N_SCODE - 1).bit_length()       # the reference's binary select lines
+SEL = " ".join(f"sel{i}" for i in range(SEL_BITS))
 CNT = " ".join(f"cnt{i}" for i in range(13))
 
 
 def code_sources(vdd: float, wcode: int, scode: int) -> str:
     """Static sources on the logic's width and stack code pins wc0..3, sc0..3."""
     return ("".join(f"Vwc{i} wc{i} 0 {vdd * b}\n" for i, b in enumerate(_bits(wcode, 4))) +
-            "".join(f"Vsc{i} sc{i} 0 {vdd * b}\n" for i, b in enumerate(_bits(scode, 4))))
+            "".join(f"Vsc{i} sc{i} 0 {vdd * b}\n" for i, b in enumerate(_bits(scode, SEL_BITS))))
 
 
 def start_sources(vdd: float) -> str:

@@ -15,13 +15,14 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-from benches.convlib import (WORKERS, ConversionFailed, Env, abort_all, bench_main,  # noqa: E402
-                             results, ring_period, run_ngspice)
+from benches.convlib import (SEL_BITS, WORKERS, ConversionFailed, Env, abort_all,  # noqa: E402
+                             bench_main, results, ring_period, run_ngspice)
 from model import alsis_model as model  # noqa: E402
+from model.btable import N_SCODE  # noqa: E402
 
 TEMPS = (0, 27, 70)
 V_LO, V_HI = 1.62, 1.98
-CODES = range(16)
+CODES = range(N_SCODE)
 DU = 0.01
 TOL_BANK = ".option gmin=1e-18 abstol=1e-18 reltol=1e-5 gshunt=1e-15 rshunt=1e15\n"
 # the references alone: at the bank's tolerances the sixteen weak dividers found a wrong operating
@@ -33,8 +34,8 @@ def head(env: Env, title: str, temp: float, tol: str) -> str:
     return f"* {title}\n.include {env.header}\n.temp {temp}\n.include {env.netlist}\n" + tol
 
 
-def bank(env: Env, temp: float, folder: Path) -> tuple[list[float], list[float]]:
-    """I(u) of the bank at code 0 on a 2 V supply, u from 0.3 to 2.0 V."""
+def bank(env: Env, temp: float, folder: Path) -> model.VcTables:
+    """I(u) of the bank at code 0 on a 2 V supply, u from 0.3 to 2.0 V (C taken as 1)."""
     deck = head(env, f"bank I(u), {temp} C", temp, TOL_BANK) + f"""\
 Vb vb 0 2.0
 Vlo lo 0 0
@@ -59,14 +60,14 @@ end
     want = round((2.0 - 0.3) / DU) + 1
     if len(pts) != want:
         raise ConversionFailed(f"bank sweep read {len(pts)} of {want} points")
-    return [p[0] for p in pts], [p[1] for p in pts]
+    return model.VcTables([p[0] for p in pts], [1.0] * len(pts), [p[1] for p in pts])
 
 
 def stacks(env: Env, temp: float, folder: Path) -> dict:
     """Vstack at V_LO and V_HI for every code."""
     lines = []
     for k in CODES:
-        bits = " ".join("hi" if (k >> b) & 1 else "lo" for b in range(4))
+        bits = " ".join("hi" if (k >> b) & 1 else "lo" for b in range(SEL_BITS))
         lines.append(f"Xr{k} vdd 0 hi {bits} vref{k} nb{k} alsis_ref")
     meas = "".join(f"""let vs = v(vdd) - v(vref{k})
 let a = vs[0]
@@ -87,18 +88,16 @@ dc Vdd {V_LO} {V_HI} {V_HI - V_LO}
     return {k: (r[f"lo{k}"], r[f"hi{k}"]) for k in CODES}
 
 
-def ramp(us, ibs, vs, v):
-    """integral[vs .. v] du/I(u), trapezoids on the sweep's grid."""
-    tab = model.VcTables(us, [1.0] * len(us), ibs)
-    return model.ramp_time(tab, vs, v)
-
-
-def need(us, ibs, f_lo, f_hi, vs_lo) -> float:
-    target = ramp(us, ibs, vs_lo, V_LO) * f_lo / f_hi
-    a, b = vs_lo - 0.3, vs_lo + 0.6
+def need(tab: model.VcTables, f_lo: float, f_hi: float, vs_lo: float) -> float:
+    """The average Vstack' over V_LO..V_HI that keeps f*t; t = integral[Vs .. V] du/I(u)."""
+    target = model.ramp_time(tab, vs_lo, V_LO) * f_lo / f_hi
+    a, b = max(vs_lo - 0.3, tab.u[0]), vs_lo + 0.6           # within the bank's sweep
+    if not model.ramp_time(tab, b, V_HI) < target < model.ramp_time(tab, a, V_HI):
+        raise ConversionFailed(f"need outside {(a - vs_lo) / (V_HI - V_LO):.2f}.."
+                               f"{(b - vs_lo) / (V_HI - V_LO):.2f} V/V at Vs = {vs_lo:.4f} V")
     for _ in range(60):
         m = (a + b) / 2
-        if ramp(us, ibs, m, V_HI) > target:
+        if model.ramp_time(tab, m, V_HI) > target:
             a = m
         else:
             b = m
@@ -122,15 +121,15 @@ def main() -> int:
     dev = {}
     rows = []
     for t in TEMPS:
-        us, ibs = jobs[("bank", t)].result()
+        tab = jobs[("bank", t)].result()
         f_lo = 1 / jobs[("ring", t, V_LO)].result()
         f_hi = 1 / jobs[("ring", t, V_HI)].result()
         print(f"sf_avg_t{t} = {math.log(f_hi / f_lo) / (V_HI - V_LO):.4f}")
-        i1, i2 = (model.interp(u, us, ibs) for u in (0.75, 0.85))
+        i1, i2 = (tab.i_at(u) for u in (0.75, 0.85))
         print(f"vd_t{t} = {0.1 / math.log(i2 / i1):.4f}")
         for k, (lo, hi) in jobs[("stacks", t)].result().items():
             slope = (hi - lo) / (V_HI - V_LO)
-            nd = need(us, ibs, f_lo, f_hi, lo)
+            nd = need(tab, f_lo, f_hi, lo)
             dev[(t, k)] = slope - nd
             rows.append(f"{t},{k},{slope:.5f},{nd:.5f}\n")
             print(f"vsa_t{t}_c{k} = {slope:.4f}")
