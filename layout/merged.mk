@@ -2,9 +2,8 @@
 # Magic's flat extraction of each drawn block by layout/merge_parallel.py: dummies dropped, and in
 # the sensing cell and the reference every group of parallel devices on the same nets merged into
 # one instance with m (2048 bank fingers become a dozen instances, 186 sink units one a bit and
-# one for the base). A merged group shares one mismatch draw, so the comparator keeps its matched
-# halves apart and the mismatch population (signoff/alsis_mismatch.toml) takes the reference one
-# instance a unit.
+# one for the base), with mult = m. The kit scales a draw's spread by 1/sqrt(l*w*mult), so a merged
+# group draws the spread of its units' sum; the comparator keeps its devices apart, one draw each.
 # `-D merged=` sets the block configuration's own `extracted` aside, so that signoff writes
 # Magic's netlist.
 MAGIC_X := build/extracted/magic
