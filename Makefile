@@ -10,7 +10,7 @@ SIGNOFF ?= signoff
 export PYTHONUNBUFFERED := 1
 CONFIG := signoff/alsis.toml
 
-.PHONY: all convert test logic layout plots clean
+.PHONY: all convert readings test logic layout plots clean
 
 all: logic layout
 
@@ -40,10 +40,14 @@ include layout/merged.mk
 # The project's own extracted netlists (`signoff help drawn`, extracted = "path"; layout/merged.mk).
 .PHONY: extracted
 extracted: build/extracted/alsis_sense_merged.spice build/extracted/alsis_ref_merged.spice \
-	build/extracted/alsis_comp_units.spice build/extracted/alsis_ref_units.spice
+	build/extracted/alsis_comp_units.spice
 
 convert: logic layout extracted
 	$(SIGNOFF) sim dev/alsis_main.toml typical --corner tt
+
+# the mismatch population read in degrees by both read-outs (too long for the tests)
+readings: logic layout extracted
+	$(SIGNOFF) sim dev/alsis_readings.toml readings --corner tt --samples 8
 
 # The tests: every configuration in signoff/ side by side, each report printed whole (.ci/run
 # prints the pending list after them). The drawn blocks' own configurations (drc, lvs, pex and one row each) run their

@@ -1,8 +1,9 @@
 """Bench `conversion`: a die trimmed at 27 C by co-simulated conversions, then converted at
 1.62, 1.8 and 1.98 V by 0, 27 and 70 C (the 27 C counts are the trim's own), at 22 and 32 C for
 the local slope, and at tt once at 50 C for the main job's reading. The model's counts at the
-trimmed codes (the model bench's block runs) are compared with the 1.8 V conversions. At tt the
-70 C, 1.8 V conversion runs on idle past done, beside the logic as kit cells idle after one."""
+trimmed codes (the model bench's block runs) are compared with the 1.8 V conversions, and every
+point is read in degrees by both read-outs (print_readings). At tt the 70 C, 1.8 V conversion
+runs on idle past done, beside the logic as kit cells idle after one."""
 import concurrent.futures as cf
 import math
 import sys
@@ -132,25 +133,30 @@ def model_counts(env: Env, wcode: int, scode: int) -> dict:
         bl.pool.shutdown(wait=False, cancel_futures=True)
 
 
-def read_main_job(t: trimmer.Trim, c: Conversion) -> tuple[trimmer.Calibration, float]:
-    """Step 3 from the committed table (all entries, as the tester's) and the reading of c."""
+def read_main_job(t: trimmer.Trim, c: Conversion):
+    """Both calibrations from the committed table (all entries, as the tester's) and the
+    readings of c by each: (cal, arrhenius, reading, reading_arrhenius)."""
     if not t.in_window:
         raise ConversionFailed(f"no width code put the count in the window ({t.count})")
     if c.status != "done":
         raise ConversionFailed(f"the conversion at {c.temp:g} C ended {c.status}")
-    cal = trimmer.calibrate(t.count, t.wcode, t.scode)
-    return cal, trimmer.reading(c.count, cal)
+    cal, arr = trimmer.calibrate_both(t.count, t.wcode, t.scode)
+    return cal, arr, trimmer.reading(c.count, cal), trimmer.reading_arrhenius(c.count, arr)
 
 
 def print_main_job(env: Env, t: trimmer.Trim, c: Conversion, prefix: str = "") -> None:
-    cal, reading = read_main_job(t, c)
+    cal, arr, reading, reading_arr = read_main_job(t, c)
     print(f"main job: process {env.process} trimmed at 27 C: wcode {t.wcode} scode {t.scode} "
-          f"N27 {t.count}; B {cal.b:.5f} /K, delta {cal.delta:+.3f} C from the table")
+          f"N27 {t.count}; B {cal.b:.5f} /K, delta {cal.delta:+.3f} C; E {arr.e:.1f} K, "
+          f"delta {arr.delta:+.3f} C from the table")
     print(f"main job: conversion at {c.temp:g} C, {c.vdd} V: count {c.count}, "
-          f"done at {c.t_done * 1e3:.4f} ms; reads {reading:.2f} C")
+          f"done at {c.t_done * 1e3:.4f} ms; reads {reading:.2f} C (exponential), "
+          f"{reading_arr:.2f} C (Arrhenius)")
     print(f"{prefix}count = {c.count}")
     print(f"{prefix}reading_c = {reading:.3f}")
     print(f"{prefix}reading_error_c = {reading - c.temp:+.3f}")
+    print(f"{prefix}reading_arrhenius_c = {reading_arr:.3f}")
+    print(f"{prefix}reading_arrhenius_error_c = {reading_arr - c.temp:+.3f}")
 
 
 def main() -> int:
@@ -195,6 +201,8 @@ def main() -> int:
         print(f"supply_error_{name}_cont_c = {supply_error_c(cont, b_local):.4f}")
         print_shape(name, cont, b_local)
     print(f"cold_ratio = {counts[(1.62, 0)] / n27[1.8]:.3f}")
+    print_readings(env, t, {k: (None if k[1] != 27 and pts[k].overflow else n)
+                            for k, n in counts.items()})
     for T in T_MODEL:
         n = counts[(1.8, T)]
         print(f"model_count = {n_model[T]}")

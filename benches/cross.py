@@ -1,13 +1,13 @@
 """Bench `cross`: a die at the kit's cross corners (sf, fs), trimmed at 27 C as the tester trims
 it, then read at the ends of the range: do the codes reach the window, does the trimmed die
-overflow cold or count too few hot. A failed conversion ends it non-zero with no figure."""
+overflow cold or count too few hot, and how far do its points read off by either read-out. A failed conversion ends it non-zero with no figure."""
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from benches.convlib import Conversion, Env, bench_main  # noqa: E402
-from benches.conversion import (T_SLOPE, after_trim, local_slope, print_trim,  # noqa: E402
-                                sim_measure, supply_error_c)
+from benches.conversion import (T_SLOPE, after_trim, local_slope, print_readings,  # noqa: E402
+                                print_trim, sim_measure, supply_error_c)
 from model import trim as trimmer  # noqa: E402
 
 ENDS = ((1.62, 0), (1.98, 70))   # (vdd, temp): the highest count of the nine points, the lowest
@@ -35,6 +35,9 @@ def main() -> int:
     print(f"supply_error_c = {supply_error_c(list(n27.values()), b_local):.4f}")
     # N(0 C, 1.62 V) / N(27 C, 1.8 V)
     print(f"cold_ratio = {pts[ENDS[0]].count / n27[1.8]:.3f}")
+    points = {(v, 27): n for v, n in n27.items()}
+    points.update({(v, T): None if pts[(v, T)].overflow else pts[(v, T)].count for v, T in ENDS})
+    print_readings(env, t, points)
     return 0
 
 

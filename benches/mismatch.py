@@ -1,26 +1,49 @@
 """Bench `mismatch`: one die of the mismatch population (kit tt_mm, a fixed seed a sample),
-trimmed at 27 C as the tester trims it; a failed conversion ends it non-zero with no figure."""
+trimmed at 27 C as the tester trims it; a failed conversion ends it non-zero with no figure.
+With --read (bench `readings`, make readings) the die is also converted at 0 and 70 C at both
+supply ends, and its six points are read in degrees by both read-outs (the committed table,
+all entries, as the tester's)."""
 import os
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from benches import convlib  # noqa: E402
-from benches.convlib import Conversion, Env, bench_main  # noqa: E402
+from benches.convlib import Conversion, ConversionFailed, Env, bench_main  # noqa: E402
 from benches.conversion import (T_SLOPE, after_trim, local_slope, sim_measure,  # noqa: E402
                                 supply_error_c)
 from model import trim as trimmer  # noqa: E402
 
+READ_POINTS = [(v, T) for T in (0, 70) for v in (1.62, 1.98)]
+
+
+def print_readings(t: trimmer.Trim, counts: dict) -> None:
+    """Each point read by both read-outs; the worst |reading - T| of each."""
+    cal, arr = trimmer.calibrate_both(t.count, t.wcode, t.scode)
+    worst = {"exp": 0.0, "arr": 0.0}
+    for (v, T), n in sorted(counts.items(), key=lambda kv: (kv[0][1], kv[0][0])):
+        r_exp, r_arr = trimmer.reading(n, cal), trimmer.reading_arrhenius(n, arr)
+        worst["exp"] = max(worst["exp"], abs(r_exp - T))
+        worst["arr"] = max(worst["arr"], abs(r_arr - T))
+        print(f"reading: vdd {v} temp {T:g} count {n} exponential {r_exp:.3f} C "
+              f"arrhenius {r_arr:.3f} C")
+    print(f"reading_error_c = {worst['exp']:.4f}")
+    print(f"reading_error_arrhenius_c = {worst['arr']:.4f}")
+
 
 def main() -> int:
     convlib.BACKGROUND = True
+    read = "--read" in sys.argv[1:]
     env = Env.from_signoff()
     t = trimmer.trim(sim_measure(env))
     seed = os.environ.get("SIGNOFF_SEED", "none")
     print(f"trim: process {env.process} seed {seed} wcode {t.wcode} scode {t.scode} "
           f"count {t.count} in_window {t.in_window}")
     # counts the trim already measured at its codes come from its log
-    n27, pts = after_trim(env, t, [Conversion(1.8, T, t.wcode, t.scode) for T in T_SLOPE])
+    more = [Conversion(1.8, T, t.wcode, t.scode) for T in T_SLOPE]
+    if read:
+        more += [Conversion(v, T, t.wcode, t.scode) for v, T in READ_POINTS]
+    n27, pts = after_trim(env, t, more)
     b_local = local_slope(pts[(1.8, T_SLOPE[0])], pts[(1.8, T_SLOPE[1])])
     print(f"wcode = {t.wcode}")
     print(f"scode = {t.scode}")
@@ -28,8 +51,18 @@ def main() -> int:
     print(f"b_local_per_k = {b_local:.5f}")
     # ln-spread of the 27 C counts over 1.62..1.98 V, over the local slope from 22 and 32 C
     print(f"supply_error_c = {supply_error_c(list(n27.values()), b_local):.4f}")
+    if read:
+        if not t.in_window:
+            raise ConversionFailed(f"no width code put the count in the window ({t.count})")
+        counts = {(v, 27): n27[v] for v in (1.62, 1.98)}
+        for k in READ_POINTS:
+            c = pts[k]
+            if c.status != "done" or c.count < 1:
+                raise ConversionFailed(f"the point at {k[0]} V, {k[1]} C ended {c.status}")
+            counts[k] = c.count
+        print_readings(t, counts)
     return 0
 
 
 if __name__ == "__main__":
-    bench_main(main, "mismatch")
+    bench_main(main, "mismatch", (ValueError, OSError))

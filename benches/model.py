@@ -29,6 +29,10 @@ resolution).
      quantisation_c   rounded counts (and the rounded N27 of the trim) against continuous ones
      noise_c          three sigma of the trip's jitter as temperature (noise_sigma_c is one sigma)
    b_error_pct is the table's B against the die's own.
+4a. The Arrhenius read-out (step 3a) the same way, leave-one-out: error_arrhenius_c with the
+   terms arr_curvature_c, arr_interpolation_c, arr_supply_c, arr_quantisation_c, arr_noise_c
+   (the jitter at each noise point over the read-out's local slope E/(T + 273.15)^2), and
+   e_error_pct, the table's E against the die's own.
 5. error_untrimmed_c: the die read with the typical die's codes and calibration (the committed
    table's tt entry: its codes, N27, B and delta), no trim. resolution_c: 1/(B·N) at 70 C, 1.8 V.
 The model against co-simulated conversions is the conversion bench's (model_count_*,
@@ -182,6 +186,12 @@ def own_fit(die: Die, n27: int) -> tuple[float, float, float]:
     return model.fit_b_delta(pts, n27)
 
 
+def own_fit_e(die: Die, n27: int) -> tuple[float, float, float]:
+    """The die's own best E and delta of the Arrhenius read-out, rounded counts."""
+    pts = [(t, die.count(v, t)) for v in SUPPLIES for t in T_READ]
+    return model.fit_e_delta(pts, n27)
+
+
 def stack_curve(bl: Blocks, die: Die, folder: Path) -> list[float]:
     """The die's 27 C counts at every stack code (trimmed width; Vstack of each code from the
     reference, t_comp at each code's slope; I_bank and C_VC of the trimmed codes' sweep), its
@@ -271,8 +281,9 @@ def run(env: Env, bl: Blocks, entry_only: bool) -> int:
 
     # 3. the table entry
     b_own, d_own, e_own = own_fit(die, n27)
+    ea_own, da_own, ea_err = own_fit_e(die, n27)
     ln_s = stack_curve(bl, die, env.rundir)
-    entry = btable.Entry(env.process, t.wcode, t.scode, n27, b_own, d_own, ln_s)
+    entry = btable.Entry(env.process, t.wcode, t.scode, n27, b_own, d_own, ea_own, da_own, ln_s)
     with open(env.rundir / "btable_entry.csv", "w", newline="") as fh:
         w = csv.writer(fh)
         w.writerow(btable.FIELDS)
@@ -283,6 +294,9 @@ def run(env: Env, bl: Blocks, entry_only: bool) -> int:
     print(f"b_own_per_k = {b_own:.6f}")
     print(f"delta_own_c = {d_own:.4f}")
     print(f"error_own_c = {e_own:.4f}")
+    print(f"e_own_k = {ea_own:.2f}")
+    print(f"delta_e_own_c = {da_own:.4f}")
+    print(f"error_arrhenius_own_c = {ea_err:.4f}")
     mismatches = compare_entry(entry, table)
     if table is None:
         raise ConversionFailed("no committed B table to judge this die by (make btable)")
@@ -356,8 +370,48 @@ def run(env: Env, bl: Blocks, entry_only: bool) -> int:
     print(f"error_untrimmed_c = {untrimmed:.4f}")
     print(f"count_70c = {n70}")
     print(f"resolution_c = {resolution:.4f}")
+    arrhenius(env, die, t, table, n27, nz, ea_own)
 
     return 0
+
+
+def arrhenius(env: Env, die: Die, t: trimmer.Trim, table: btable.Table, n27: int, nz: dict,
+              e_own: float) -> None:
+    """4a: the Arrhenius read-out, leave-one-out, and its terms (each a worst over the grid)."""
+    rd = trimmer.reading_arrhenius
+    cal = trimmer.calibrate_arrhenius(n27, t.wcode, t.scode, table, exclude=env.process)
+    n27x = die.exact(1.8, 27)
+    cal_x = trimmer.Arrhenius.of(n27x, cal.e, cal.delta, cal.key)
+    e_c, d_c, curvature = model.fit_e_delta([(T, die.exact(1.8, T)) for T in T_READ], n27x)
+    own_x = trimmer.Arrhenius.of(n27x, e_c, d_c, cal.key)
+    interp = max(abs(rd(die.exact(1.8, T), cal_x) - rd(die.exact(1.8, T), own_x)) for T in T_READ)
+    supply = max(abs(rd(die.exact(v, T), cal_x) - rd(die.exact(1.8, T), cal_x))
+                 for v in SUPPLIES for T in T_READ)
+    quant = max(abs(rd(die.count(v, T), cal) - rd(die.exact(v, T), cal_x))
+                for v in SUPPLIES for T in T_READ)
+    errs = {(v, T): rd(die.count(v, T), cal) - T for v in SUPPLIES for T in T_READ}
+    (v_w, t_w), e_w = max(errs.items(), key=lambda kv: abs(kv[1]))
+    sigma = max(model.jitter_temp(f.result(), die.point(v, T), v, cal.e / (T + trimmer.KELVIN) ** 2)
+                for (v, T), f in nz.items())
+    with open(env.rundir / "model_curves_arrhenius.csv", "w", newline="") as fh:
+        w = csv.writer(fh)
+        w.writerow(["process", "vdd", "temp", "count", "reading_c", "error_c"])
+        for v in SUPPLIES:
+            for T in T_READ:
+                w.writerow([env.process, v, T, die.count(v, T),
+                            f"{rd(die.count(v, T), cal):.3f}", f"{errs[(v, T)]:.3f}"])
+    print(f"arrhenius: key {cal.key:.5f} E {cal.e:.2f} K delta {cal.delta:+.4f} C from the table; "
+          f"worst at vdd {v_w} temp {t_w}: {e_w:+.4f} C")
+    print(f"e_table_k = {cal.e:.2f}")
+    print(f"delta_e_table_c = {cal.delta:.4f}")
+    print(f"e_error_pct = {100 * (cal.e / e_own - 1):.3f}")
+    print(f"arr_curvature_c = {curvature:.4f}")
+    print(f"arr_interpolation_c = {interp:.4f}")
+    print(f"arr_supply_c = {supply:.4f}")
+    print(f"arr_quantisation_c = {quant:.4f}")
+    print(f"arr_noise_c = {NOISE_SIGMAS * sigma:.4f}")
+    print(f"error_arrhenius_no_noise_c = {abs(e_w):.4f}")
+    print(f"error_arrhenius_c = {abs(e_w) + NOISE_SIGMAS * sigma:.4f}")
 
 
 if __name__ == "__main__":

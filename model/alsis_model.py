@@ -184,3 +184,39 @@ def fit_b_delta(points: Sequence[tuple[float, float]], n27: float,
     b = (lo + hi) / 2
     worst, delta = spread(b)
     return b, delta, worst
+
+
+# ---- E and delta of ln count = a + E/(T + 273.15) (the reading itself is model/trim.reading_arrhenius)
+
+def _golden(f, lo: float, hi: float, iters: int = 60) -> float:
+    for _ in range(iters):
+        m1, m2 = lo + 0.382 * (hi - lo), lo + 0.618 * (hi - lo)
+        if f(m1) < f(m2):
+            hi = m2
+        else:
+            lo = m1
+    return (lo + hi) / 2
+
+
+def fit_e_delta(points: Sequence[tuple[float, float]], n27: float,
+                e_lo: float = 3000.0, e_hi: float = 15000.0) -> tuple[float, float, float]:
+    """The E (kelvin) and delta that make the worst |reading - T| least over (T, count) points,
+    with a = ln n27 - E/(27 + delta + 273.15). The reading is 1/T = ln(n/n27)/E + 1/(T27 + delta)
+    in kelvin: for each E, delta is found by golden section; E is scanned, then refined.
+    Returns (E, delta, worst error)."""
+    xs = [(t, math.log(n / n27)) for t, n in points]
+
+    def worst(e, d):
+        c = 1 / (27 + d + KELVIN)
+        return max(abs(1 / (x / e + c) - KELVIN - t) for t, x in xs)
+
+    def best_d(e):
+        d = _golden(lambda d: worst(e, d), -10.0, 10.0)
+        return worst(e, d), d
+
+    step = 50.0
+    grid = [e_lo + k * step for k in range(int((e_hi - e_lo) / step) + 1)]
+    e0 = min(grid, key=lambda e: best_d(e)[0])
+    e = _golden(lambda e: best_d(e)[0], e0 - step, e0 + step)
+    err, d = best_d(e)
+    return e, d, err

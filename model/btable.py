@@ -1,22 +1,24 @@
 """ALSIS B table: trim step 3's B and delta against the room-temperature count referred to unit
-width and stack code.
+width and stack code, and beside them the Arrhenius read-out's E and delta.
 
 One entry a process (tt, ss, ff, sf, fs), each from the model bench at that process
 (benches/model.py): the die trimmed there by model/trim.py steps 1, 2, 1', its count N27 at
 27 C and 1.8 V, and the B and delta that make its worst reading error over 0..70 C at 1.62,
-1.8 and 1.98 V least (model/alsis_model.fit_b_delta). The die's own count at every stack code
+1.8 and 1.98 V least (model/alsis_model.fit_b_delta), and likewise its E and delta for
+ln N = a + E/(T + 273.15) (fit_e_delta). The die's own count at every stack code
 (ln N27(s) - ln N27(S_REF), same width) is kept with it, for the stack code's reference.
 
 Key: the room count referred to unit width and stack code,
     key = ln N27 + wcode·ln 2 - stack_ln[scode]
 with stack_ln[s] the mean over the table's entries of ln N27(s) - ln N27(S_REF): the count the
-die would read at width code 0 and stack code S_REF. B and delta are interpolated in the key.
+die would read at width code 0 and stack code S_REF. B and delta are interpolated in the key;
+E and its delta too, with a key and an interpolation of their own.
 
 Generator:  python3 model/btable.py ENTRY.csv ... > model/btable.csv
 reads the entries the model bench wrote (btable_entry.csv in each run's folder; `make btable`
 runs the five), scores every candidate key and interpolation leave-one-out (each process read
 with its own entry taken out: the B error at tt, ss and ff, where trim_error is judged), and
-writes the table with the best one named in its header.
+writes the table with the best one named in its header (for E: the E error, leave-one-out).
 """
 from __future__ import annotations
 
@@ -29,7 +31,7 @@ from pathlib import Path
 
 TABLE = Path(__file__).resolve().parent / "btable.csv"
 N_SCODE = 16                       # stack codes 0..15, the reference's four-line binary select
-FIELDS = ["process", "wcode", "scode", "n27", "b_per_k", "delta_c"] + \
+FIELDS = ["process", "wcode", "scode", "n27", "b_per_k", "delta_c", "e_k", "delta_e_c"] + \
     [f"ln_s{s}" for s in range(N_SCODE)]
 JUDGED = ("tt", "ss", "ff")        # the processes trim_error is judged at
 S_REF = 8                          # stack code the key refers a count to: mid-span
@@ -43,17 +45,20 @@ class Entry:
     n27: int
     b: float
     delta: float
+    e: float                     # K, ln N = a + E/(T + 273.15)
+    delta_e: float
     ln_s: list[float]            # ln N27(s) - ln N27(S_REF), every stack code, at the entry's width
 
     def row(self) -> list[str]:
         return [self.process, str(self.wcode), str(self.scode), str(self.n27),
-                f"{self.b:.6f}", f"{self.delta:.4f}"] + [f"{x:.5f}" for x in self.ln_s]
+                f"{self.b:.6f}", f"{self.delta:.4f}", f"{self.e:.2f}", f"{self.delta_e:.4f}"] + \
+            [f"{x:.5f}" for x in self.ln_s]
 
     @classmethod
     def from_row(cls, r: dict) -> "Entry":
         return cls(r["process"], int(r["wcode"]), int(r["scode"]), int(r["n27"]),
-                   float(r["b_per_k"]), float(r["delta_c"]),
-                   [float(r[f"ln_s{s}"]) for s in range(N_SCODE)])
+                   float(r["b_per_k"]), float(r["delta_c"]), float(r["e_k"]),
+                   float(r["delta_e_c"]), [float(r[f"ln_s{s}"]) for s in range(N_SCODE)])
 
 
 # ---- keys: how a die's room count is referred before B is looked up
@@ -106,6 +111,8 @@ class Table:
     entries: list[Entry]
     key: str = "width_stack"
     interp: str = "linear"
+    e_key: str = "width_stack"
+    e_interp: str = "linear"
 
     def without(self, process: str | None) -> list[Entry]:
         return [e for e in self.entries if e.process != process]
@@ -121,6 +128,17 @@ class Table:
         ks = [keyf(e.n27, e.wcode, e.scode, used) for e in used]
         return k, f(k, ks, [e.b for e in used]), f(k, ks, [e.delta for e in used])
 
+    def lookup_e(self, n27: float, wcode: int, scode: int,
+                 exclude: str | None = None) -> tuple[float, float, float]:
+        """(key, E, delta) of the Arrhenius read-out, with `exclude`'s entry taken out."""
+        used = self.without(exclude)
+        if len(used) < 2:
+            raise ValueError("fewer than two table entries left")
+        keyf, f = KEYS[self.e_key], INTERPS[self.e_interp]
+        k = keyf(n27, wcode, scode, used)
+        ks = [keyf(e.n27, e.wcode, e.scode, used) for e in used]
+        return k, f(k, ks, [e.e for e in used]), f(k, ks, [e.delta_e for e in used])
+
     def entry(self, process: str) -> Entry:
         for e in self.entries:
             if e.process == process:
@@ -129,7 +147,8 @@ class Table:
 
 
 def read(path: Path = TABLE) -> Table:
-    """The committed table: header lines '# key: NAME' and '# interpolation: NAME', then CSV."""
+    """The committed table: header lines '# key: NAME', '# interpolation: NAME', '# e key: NAME'
+    and '# e interpolation: NAME', then CSV."""
     if not path.is_file():
         raise FileNotFoundError(f"no B table at {path}")
     meta, body = {}, []
@@ -143,10 +162,11 @@ def read(path: Path = TABLE) -> Table:
     rows = list(csv.DictReader(body))
     if not rows or list(rows[0].keys()) != FIELDS:
         raise ValueError(f"{path}: columns are not {FIELDS}")
-    key, interp = meta.get("key"), meta.get("interpolation")
-    if key not in KEYS or interp not in INTERPS:
-        raise ValueError(f"{path}: header names no known key ({key}) or interpolation ({interp})")
-    return Table([Entry.from_row(r) for r in rows], key, interp)
+    names = [meta.get(k) for k in ("key", "interpolation", "e key", "e interpolation")]
+    if names[0] not in KEYS or names[1] not in INTERPS or names[2] not in KEYS \
+            or names[3] not in INTERPS:
+        raise ValueError(f"{path}: header names no known keys or interpolations ({names})")
+    return Table([Entry.from_row(r) for r in rows], *names)
 
 
 def loo_b_error(entries: list[Entry], key: str, interp: str) -> dict[str, float]:
@@ -156,21 +176,35 @@ def loo_b_error(entries: list[Entry], key: str, interp: str) -> dict[str, float]
             for e in entries}
 
 
-def generate(entries: list[Entry]) -> tuple[str, list[str]]:
-    """The table's text and a report of every candidate's leave-one-out B errors."""
+def loo_e_error(entries: list[Entry], key: str, interp: str) -> dict[str, float]:
+    """Relative E error of each process read with its own entry left out."""
+    t = Table(entries, e_key=key, e_interp=interp)
+    return {e.process: t.lookup_e(e.n27, e.wcode, e.scode, exclude=e.process)[1] / e.e - 1
+            for e in entries}
+
+
+def _choose(entries: list[Entry], loo, what: str) -> tuple[tuple[str, str], list[str]]:
     report, score = [], {}
     for key in KEYS:
         for interp in INTERPS:
-            errs = loo_b_error(entries, key, interp)
+            errs = loo(entries, key, interp)
             score[(key, interp)] = max(abs(errs[p]) for p in JUDGED if p in errs)
-            report.append(f"# candidate key {key}, interpolation {interp}: leave-one-out B "
+            report.append(f"# candidate key {key}, interpolation {interp}: leave-one-out {what} "
                           "error " + ", ".join(f"{p} {100 * x:+.2f} %" for p, x in errs.items()))
-    key, interp = min(score, key=score.get)
+    return min(score, key=score.get), report
+
+
+def generate(entries: list[Entry]) -> tuple[str, list[str]]:
+    """The table's text and a report of every candidate's leave-one-out B and E errors."""
+    (key, interp), report_b = _choose(entries, loo_b_error, "B")
+    (e_key, e_interp), report_e = _choose(entries, loo_e_error, "E")
+    report = report_b + report_e
     out = io.StringIO()
     out.write("# ALSIS B table, trim step 3. Generated by\n"
               "# model/btable.py from the model bench's entries (make btable); do not edit by hand.\n"
-              f"# key: {key}\n# interpolation: {interp}\n")
-    out.write("# chosen by the least worst leave-one-out B error at tt, ss and ff:\n")
+              f"# key: {key}\n# interpolation: {interp}\n"
+              f"# e key: {e_key}\n# e interpolation: {e_interp}\n")
+    out.write("# each chosen by the least worst leave-one-out error at tt, ss and ff:\n")
     for line in report:
         out.write(line + "\n")
     w = csv.writer(out, lineterminator="\n")

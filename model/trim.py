@@ -7,6 +7,9 @@ Steps:
   3   B and delta from the B table (model/btable.py) against the room count referred to unit
       width and stack code; A from the measured count: ln A = ln N27 + B·(27 + delta). The die
       then reads T = (ln A - ln N)/B (calibrate, reading)
+  3a  the Arrhenius read-out on the same trim: E and its delta from the same table; a from the
+      measured count: a = ln N27 - E/(27 + delta + 273.15). The die then reads
+      T = E/(ln N - a) - 273.15 (calibrate_arrhenius, reading_arrhenius)
 
 The caller supplies `measure(points) -> readings`: points are (vdd, wcode, scode) tuples, all
 at 27 C; each reading is (count, over). The tester reads a die; a bench simulates. Points
@@ -24,6 +27,7 @@ from typing import Callable, Sequence
 from model import btable
 
 N_LOW, N_HIGH = 256, 512            # trimmed count window at 27 C, 1.8 V
+KELVIN = 273.15
 VDD_NOM = 1.8
 SUPPLIES = (1.62, 1.8, 1.98)
 WCODES = range(11)                  # width 2^k units, k = 0..10
@@ -174,3 +178,40 @@ def reading(n: int, cal: Calibration) -> float:
     if n < 1:
         raise ValueError("a count of 0 reads no temperature")
     return (cal.ln_a - math.log(n)) / cal.b
+
+
+@dataclass
+class Arrhenius:
+    """Step 3a's result: ln N = a + E/(T + 273.15)."""
+    a: float
+    e: float
+    delta: float
+    key: float
+
+    @classmethod
+    def of(cls, n27: float, e: float, delta: float, key: float) -> "Arrhenius":
+        """a from the count N27 at 27 C: a = ln N27 - E/(27 + delta + 273.15)."""
+        return cls(math.log(n27) - e / (27 + delta + KELVIN), e, delta, key)
+
+
+def calibrate_arrhenius(n27: int, wcode: int, scode: int, table: btable.Table | None = None,
+                        exclude: str | None = None) -> Arrhenius:
+    """Step 3a: E and delta from the table at the die's key; a from N27."""
+    table = table or btable.read()
+    key, e, delta = table.lookup_e(n27, wcode, scode, exclude=exclude)
+    return Arrhenius.of(n27, e, delta, key)
+
+
+def calibrate_both(n27: int, wcode: int, scode: int, table: btable.Table | None = None,
+                   exclude: str | None = None) -> tuple[Calibration, Arrhenius]:
+    """Both read-outs of one trim."""
+    table = table or btable.read()
+    return (calibrate(n27, wcode, scode, table, exclude),
+            calibrate_arrhenius(n27, wcode, scode, table, exclude))
+
+
+def reading_arrhenius(n: float, cal: Arrhenius) -> float:
+    """The temperature (C) a count reads: T = E/(ln N - a) - 273.15."""
+    if n < 1:
+        raise ValueError("a count of 0 reads no temperature")
+    return cal.e / (math.log(n) - cal.a) - KELVIN
