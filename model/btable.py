@@ -80,7 +80,7 @@ def key_width_stack(n27: float, wcode: int, scode: int, entries: list[Entry]) ->
 KEYS = {"width": key_width, "width_stack": key_width_stack}
 
 
-# ---- interpolations of B and delta in the key
+# ---- interpolations of B and delta (E and its delta) in the key
 
 def interp_linear(k: float, ks: list[float], ys: list[float]) -> float:
     """Piecewise linear between the neighbouring entries; beyond the ends, the end segment."""
@@ -103,7 +103,30 @@ def interp_line(k: float, ks: list[float], ys: list[float]) -> float:
     return ym + slope * (k - km)
 
 
-INTERPS = {"linear": interp_linear, "line": interp_line}
+def interp_quadratic(k: float, ks: list[float], ys: list[float]) -> float:
+    """The least-squares quadratic through all entries."""
+    n = len(ks)
+    if n < 3:
+        raise ValueError("a quadratic needs three entries at least")
+    km = sum(ks) / n
+    xs = [x - km for x in ks]
+    s = [sum(x ** p for x in xs) for p in range(5)]
+    t = [sum(y * x ** p for x, y in zip(xs, ys)) for p in range(3)]
+    m = [[s[0], s[1], s[2]], [s[1], s[2], s[3]], [s[2], s[3], s[4]]]
+    det = _det3(m)
+    c = [_det3([[t[r] if j == i else m[r][j] for j in range(3)] for r in range(3)]) / det
+         for i in range(3)]
+    x = k - km
+    return c[0] + c[1] * x + c[2] * x * x
+
+
+def _det3(m: list[list[float]]) -> float:
+    return (m[0][0] * (m[1][1] * m[2][2] - m[1][2] * m[2][1])
+            - m[0][1] * (m[1][0] * m[2][2] - m[1][2] * m[2][0])
+            + m[0][2] * (m[1][0] * m[2][1] - m[1][1] * m[2][0]))
+
+
+INTERPS = {"linear": interp_linear, "line": interp_line, "quadratic": interp_quadratic}
 
 
 @dataclass
