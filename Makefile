@@ -40,7 +40,7 @@ include layout/merged.mk
 # The project's own extracted netlists (`signoff help drawn`, extracted = "path"; layout/merged.mk).
 .PHONY: extracted
 extracted: build/extracted/alsis_sense_merged.spice build/extracted/alsis_ref_merged.spice \
-	build/extracted/alsis_comp_units.spice
+	build/extracted/alsis_comp_units.spice build/extracted/alsis_comp_merged.spice
 
 convert: logic layout extracted
 	$(SIGNOFF) sim dev/alsis_main.toml typical --corner tt

@@ -144,6 +144,25 @@ def read_main_job(t: trimmer.Trim, c: Conversion):
     return cal, arr, trimmer.reading(c.count, cal), trimmer.reading_arrhenius(c.count, arr)
 
 
+def print_readings(env: Env, t: trimmer.Trim, counts: dict) -> None:
+    """Each point {(vdd, temp): count} read by both read-outs, step 3 with this process's own
+    table entry left out; the worst |reading - T| of each. An overflowed or zero count fails."""
+    cal, arr = trimmer.calibrate_both(t.count, t.wcode, t.scode, exclude=env.process)
+    worst = {"exp": 0.0, "arr": 0.0}
+    for (v, T), n in sorted(counts.items(), key=lambda kv: (kv[0][1], kv[0][0])):
+        if n is None or n < 1 or n >= 8191:
+            raise ConversionFailed(f"the point at {v} V, {T:g} C reads no temperature ({n})")
+        r_exp, r_arr = trimmer.reading(n, cal), trimmer.reading_arrhenius(n, arr)
+        worst["exp"] = max(worst["exp"], abs(r_exp - T))
+        worst["arr"] = max(worst["arr"], abs(r_arr - T))
+        print(f"reading: vdd {v} temp {T:g} count {n} exponential {r_exp:.3f} C "
+              f"arrhenius {r_arr:.3f} C")
+    print(f"reading: B {cal.b:.5f} /K delta {cal.delta:+.3f} C; E {arr.e:.1f} K delta "
+          f"{arr.delta:+.3f} C (table without {env.process})")
+    print(f"reading_error_c = {worst['exp']:.4f}")
+    print(f"reading_error_arrhenius_c = {worst['arr']:.4f}")
+
+
 def print_main_job(env: Env, t: trimmer.Trim, c: Conversion, prefix: str = "") -> None:
     cal, arr, reading, reading_arr = read_main_job(t, c)
     print(f"main job: process {env.process} trimmed at 27 C: wcode {t.wcode} scode {t.scode} "
@@ -218,4 +237,4 @@ def main() -> int:
 
 
 if __name__ == "__main__":
-    bench_main(main, "conversion")
+    bench_main(main, "conversion", (ValueError, OSError))

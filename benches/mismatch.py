@@ -1,5 +1,6 @@
 """Bench `mismatch`: one die of the mismatch population (kit tt_mm, a fixed seed a sample),
-trimmed at 27 C as the tester trims it; a failed conversion ends it non-zero with no figure.
+trimmed at 27 C as the tester trims it; its supply error as temperature by the B its read-out
+takes from the table. A failed conversion ends it non-zero with no figure.
 With --read (bench `readings`, make readings) the die is also converted at 0 and 70 C at both
 supply ends, and its six points are read in degrees by both read-outs (the committed table,
 all entries, as the tester's)."""
@@ -10,8 +11,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from benches import convlib  # noqa: E402
 from benches.convlib import Conversion, ConversionFailed, Env, bench_main  # noqa: E402
-from benches.conversion import (T_SLOPE, after_trim, local_slope, sim_measure,  # noqa: E402
-                                supply_error_c)
+from benches.conversion import after_trim, sim_measure, supply_error_c  # noqa: E402
 from model import trim as trimmer  # noqa: E402
 
 READ_POINTS = [(v, T) for T in (0, 70) for v in (1.62, 1.98)]
@@ -40,17 +40,15 @@ def main() -> int:
     print(f"trim: process {env.process} seed {seed} wcode {t.wcode} scode {t.scode} "
           f"count {t.count} in_window {t.in_window}")
     # counts the trim already measured at its codes come from its log
-    more = [Conversion(1.8, T, t.wcode, t.scode) for T in T_SLOPE]
-    if read:
-        more += [Conversion(v, T, t.wcode, t.scode) for v, T in READ_POINTS]
+    more = [Conversion(v, T, t.wcode, t.scode) for v, T in READ_POINTS] if read else []
     n27, pts = after_trim(env, t, more)
-    b_local = local_slope(pts[(1.8, T_SLOPE[0])], pts[(1.8, T_SLOPE[1])])
+    cal = trimmer.calibrate(t.count, t.wcode, t.scode)
     print(f"wcode = {t.wcode}")
     print(f"scode = {t.scode}")
     print(f"count_trimmed = {t.count}")
-    print(f"b_local_per_k = {b_local:.5f}")
-    # ln-spread of the 27 C counts over 1.62..1.98 V, over the local slope from 22 and 32 C
-    print(f"supply_error_c = {supply_error_c(list(n27.values()), b_local):.4f}")
+    print(f"b_table_per_k = {cal.b:.5f}")
+    # ln-spread of the 27 C counts over 1.62..1.98 V, as temperature by the B the die reads with
+    print(f"supply_error_c = {supply_error_c(list(n27.values()), cal.b):.4f}")
     if read:
         if not t.in_window:
             raise ConversionFailed(f"no width code put the count in the window ({t.count})")

@@ -205,13 +205,13 @@ ff (2.00 % against 2.19 %). Each model bench of the run rebuilt its entry and fo
 ### Arrhenius read-out
 
     ln N = a + E/(T + 273.15)
-    a = ln N27 − E/300.15
+    a = ln N27 − E/(27 + δE + 273.15)
     T = E/(ln N − a) − 273.15      (°C)
 
-Step 3 looks E up in the E table at the key and takes a from the measured N27. The tester stores
-the codes, a and E; the host reads N by the last line. E table: an entry a process, the die
-trimmed there (codes and N27 as in the B table) and the E with the least worst error over
-0..70 °C at the three supplies; interpolated in the key as B is.
+Step 3a looks E and δE up in the same table at a key of their own and takes a from the measured
+N27. The tester stores the codes, a and E; the host reads N by the last line. Each entry holds
+the E and δE with the least worst error over 0..70 °C at the three supplies (own fit); the key
+and interpolation are the candidates' least worst leave-one-out E error at tt, ss, ff.
 
 | process | E (K) | E error, leave-one-out |
 |---|---|---|

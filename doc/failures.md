@@ -274,6 +274,17 @@ entries' mean of ln N27(scode) − ln N27(4)), leave-one-out B error at tt / ss 
 The width key keeps the least worst error at tt, ss and ff (2.00 % against 2.19 %). Not fixed:
 pending `trim-error-3c`.
 
+**E outside ±0.5 % leave-one-out.** Seen: the Arrhenius read-out's E from the table with the
+corner's own entry left out stands −0.78 / −2.54 / −0.93 % from the die's own best E at tt / ss /
+ff (model bench, `make btable` of bd67672; the budget is ±0.5 %, about 0.5 °C at 70 °C each 1 %).
+Cause: five entries, one a kit corner; leaving ss out leaves only sf beyond it, and E falls
+with the room count along a curve, not a line (E 5850 / 6156 / 7200 / 8149 / 8563 K at fs / ff /
+tt / ss / sf). Attempts, each judged leave-one-out at tt / ss / ff (a script on the table's
+entries): 1. the generator's four key and interpolation candidates: best width_stack, linear
+(above); 2. a least-squares quadratic in the key: +1.71 / −1.20 / −0.44 %; 3. E through the ratio
+E/(B·300.15²) (1.030..1.050 over the entries) times the table's B: −0.72 / −3.39 / +1.18 %. Not
+fixed; the read-out still meets ±2.0 °C at the three corners. Pending `arr-e-error`.
+
 ## Ring oscillator layout
 
 Met drawing `layout/alsis_ring.tcl` against `signoff run signoff/alsis_ring.toml`.
