@@ -10,8 +10,8 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-from benches.convlib import (Conversion, ConversionFailed, Env, bench_main,  # noqa: E402
-                             convert_logic_alone, convert_many)
+from benches.convlib import (T_START, Conversion, ConversionFailed, Env,  # noqa: E402
+                             bench_main, convert_logic_alone, convert_many)
 from model import trim as trimmer  # noqa: E402
 
 SUPPLIES = (1.62, 1.8, 1.98)
@@ -22,6 +22,7 @@ READ_TEMP = 50.0        # the main job: one conversion off every grid point, rea
 MAIN_JOB_PROCESS = "tt"
 IDLE_PROCESS, IDLE_POINT = "tt", (1.8, 70)
 IDLE_TAIL = 50e-6       # idle current: mean over the last 20 us of 50 us past done
+ENERGY_PROCESS = "tt"   # the core's supply current and charge of the 1.8 V conversions
 RUNS: list[Conversion] = []     # every conversion of the bench, for the comparator's V_DS
 
 
@@ -35,9 +36,12 @@ def sim_measure(env: Env):
     """The trim's measure(): simulated conversions at 27 C, each stopped once its count reaches
     trimmer.STOP_COUNT (a reading the trim takes as "too high", as it takes an overflow): the
     first width step at sf reads ~26000 counts, which would otherwise run to 8192."""
+    energy = env.process == ENERGY_PROCESS
+
     def measure(points):
-        convs = converted(env, [Conversion(v, 27, w, s, stop_count=trimmer.STOP_COUNT)
-                                   for v, w, s in points])
+        convs = converted(env, [Conversion(v, 27, w, s, stop_count=trimmer.STOP_COUNT,
+                                           measure_idd=energy and v == 1.8)
+                                for v, w, s in points])
         return [(c.count, c.over) for c in convs]
     return measure
 
@@ -122,6 +126,22 @@ def print_idle(env: Env, core: Conversion) -> None:
     print(f"idle_current_na = {core.extra['idle_na'] + logic.extra['idle_na']:.3f}")
 
 
+def print_energy(t: trimmer.Trim, pts: dict) -> None:
+    """The analog core's supply current (reset release to done) and charge (start to done) in
+    the 1.8 V conversions at the trimmed codes, 0, 27 and 70 C; the logic draws nothing here."""
+    at27 = [c for c in RUNS if (c.vdd, c.temp, c.wcode, c.scode) == (1.8, 27, t.wcode, t.scode)
+            and c.status == "done" and "q_conv_nc" in c.extra]
+    for T, c in ((0, pts.get((1.8, 0))), (27, at27[0] if at27 else None), (70, pts.get((1.8, 70)))):
+        if c is None or c.status != "done" or "q_conv_nc" not in c.extra:
+            raise ConversionFailed(f"no measured supply current at {T} C, 1.8 V")
+        t_conv = c.t_done - T_START
+        print(f"energy: core at {T} C, 1.8 V, count {c.count}: {c.idd_ua:.4f} uA from reset "
+              f"release to done, {c.extra['q_conv_nc']:.4f} nC from start to done in "
+              f"{t_conv * 1e3:.4f} ms, {1.8 * c.extra['q_conv_nc']:.4f} nJ")
+        print(f"idd_core_ua = {c.idd_ua:.4f}")
+        print(f"energy_core_nj = {1.8 * c.extra['q_conv_nc']:.4f}")
+
+
 def model_counts(env: Env, wcode: int, scode: int) -> dict:
     """The model's counts at 1.8 V, T_MODEL, from the model bench's block simulations."""
     from benches.model import Blocks          # noqa: E402 (the model bench's block runs)
@@ -183,7 +203,9 @@ def main() -> int:
     t = trimmer.trim(sim_measure(env))
     print_trim(env, t)
     idle = IDLE_POINT if env.process == IDLE_PROCESS else None
-    more = [Conversion(v, T, t.wcode, t.scode, idle_tail=IDLE_TAIL if (v, T) == idle else None)
+    energy = env.process == ENERGY_PROCESS
+    more = [Conversion(v, T, t.wcode, t.scode, idle_tail=IDLE_TAIL if (v, T) == idle else None,
+                       measure_idd=energy and v == 1.8)
             for T in TEMPS if T != 27 for v in SUPPLIES]
     more += [Conversion(1.8, T, t.wcode, t.scode) for T in T_SLOPE]
     if env.process == MAIN_JOB_PROCESS:
@@ -233,6 +255,8 @@ def main() -> int:
     print_pair_vds(RUNS)
     if idle:
         print_idle(env, pts[idle])
+    if env.process == ENERGY_PROCESS:
+        print_energy(t, pts)
     return 0
 
 

@@ -134,6 +134,8 @@ class Conversion:
     stop_count: int | None = None   # a power of two: stop once the count reaches it (trim steps)
     extra: dict = field(default_factory=dict)
     idle_tail: float | None = None  # run on this long past done for the idle current (s)
+    measure_idd: bool = False       # mean supply current from reset release to done, and the
+                                    # charge from start to done (q_conv_nc)
 
     @property
     def overflow(self) -> bool:
@@ -431,6 +433,7 @@ def conversion_deck(env: Env, c: Conversion, measure_idd: bool = False) -> str:
            f"delay=1e-10\n")
     saves = "v(done) v(ovf) v(rstcap) " + " ".join(f"v(cnt{i})" for i in range(13))
     saves += f" v(cmp) v({PAIR_D_VC}) v({PAIR_D_VREF}) v({PAIR_S})"
+    measure_idd = measure_idd or c.measure_idd
     if measure_idd or c.idle_tail:
         saves += " i(vdd)"
     idd = ""
@@ -439,6 +442,9 @@ def conversion_deck(env: Env, c: Conversion, measure_idd: bool = False) -> str:
 meas tran iavg avg i(vdd) from=$&trel to=$&tdone
 let idd = -iavg * 1e6
 echo "RESULT idd_ua=$&idd"
+meas tran qconv integ i(vdd) from={T_START} to=$&tdone
+let qnc = -qconv * 1e9
+echo "RESULT q_conv_nc=$&qnc"
 """
     half = v / 2
     stop_bit = None
@@ -465,8 +471,10 @@ def convert(env: Env, c: Conversion, measure_idd: bool = False) -> Conversion:
     c.period = ring_period(env, c.vdd, c.temp, folder)
     log = run_ngspice(conversion_deck(env, c, measure_idd), folder, "conversion")
     classify(c, results(log, *KEYS_DONE), tag)
-    if measure_idd:
-        c.idd_ua = results(log, "idd_ua")["idd_ua"]
+    if measure_idd or c.measure_idd:
+        r = results(log, "idd_ua", "q_conv_nc")
+        c.idd_ua = r["idd_ua"]
+        c.extra["q_conv_nc"] = r["q_conv_nc"]
     if c.status == "done":
         c.extra.update(results(log, "t_rst", "t_cmp", "vds_vc", "vds_vref"))
     if c.idle_tail:
