@@ -395,10 +395,10 @@ def arrhenius(env: Env, die: Die, t: trimmer.Trim, table: btable.Table, n27: int
                 for (v, T), f in nz.items())
     with open(env.rundir / "model_curves_arrhenius.csv", "w", newline="") as fh:
         w = csv.writer(fh)
-        w.writerow(["process", "vdd", "temp", "count", "reading_c", "error_c"])
+        w.writerow(["process", "vdd", "temp", "count_exact", "count", "reading_c", "error_c"])
         for v in SUPPLIES:
             for T in T_READ:
-                w.writerow([env.process, v, T, die.count(v, T),
+                w.writerow([env.process, v, T, f"{die.exact(v, T):.3f}", die.count(v, T),
                             f"{rd(die.count(v, T), cal):.3f}", f"{errs[(v, T)]:.3f}"])
     print(f"arrhenius: key {cal.key:.5f} E {cal.e:.2f} K delta {cal.delta:+.4f} C from the table; "
           f"worst at vdd {v_w} temp {t_w}: {e_w:+.4f} C")

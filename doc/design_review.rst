@@ -296,8 +296,9 @@ severity: BR and LR as graded in the design review of the ALSIS plan (serious, m
        review; reasons run to paragraphs; the README and a configuration speak of "this issue".
      - style
      - cells, RTL, drawing scripts, model, benches and configurations rewritten: short labels,
-       short reasons beside devices, design arguments moved to the datasheet's Design notes; no
-       citation of the plan, its review or issues.
+       short reasons beside devices; no citation of the plan, its review or issues. The datasheet
+       rewritten as a reference manual (under 20 kB), design history kept in the design failures
+       note, each entry what was seen, its cause and its fix.
      - a reading of the files; for the comments rewritten in cells, drawing scripts and model, the
        netlists with comments stripped, the rebuilt GDS (strmcmp) and the Python ASTs compared
        equal before and after. No run judges style.

@@ -1,4 +1,4 @@
-"""Generates the datasheet's three model plots from the model bench's files of a run.
+"""Generates the datasheet's model plots from the model bench's files of a run.
 
 Generator of the committed PNGs (never edit them by hand; rerun this script):
   doc/count_vs_temp.png          count against temperature, 0..70 C, log scale, one curve per
@@ -9,6 +9,9 @@ Generator of the committed PNGs (never edit them by hand; rerun this script):
                                   temperature, without the noise term) against temperature, per
                                   corner and supply, with the specification's +-5 C limit and
                                   the +-3 C stretch drawn
+  doc/error_arrhenius_vs_temp.png  the same for the Arrhenius read-out, from
+                                  model_curves_arrhenius.csv, with the +-2 C row and the
+                                  +-1.5 C stretch drawn
   doc/stack_slope_vs_scode.png   Vstack' (1.62..1.98 V) against the stack code at 0, 27 and
                                   70 C beside the count's need, one panel a corner, from the
                                   need bench's need_curve.csv
@@ -64,6 +67,7 @@ SCODES = range(16)               # model/btable.N_SCODE
 N_MAX = 8191                     # the 13-bit counter's full count
 COUNT_MIN = 5                    # the specification's least count at every corner
 LIMIT_C, STRETCH_C = 5.0, 3.0    # error after trim: limit and stretch (specification)
+ARR_LIMIT_C, ARR_STRETCH_C = 2.0, 1.5  # the Arrhenius read-out's row and stretch
 CURVES = ("process", "vdd", "temp", "count_exact", "count", "reading_c", "error_c")
 STACK = ("scode", "count_1v62", "count_1v80", "count_1v98", "net_slope_pct_per_v")
 COLOUR = {"tt": "#1f4e9c", "ss": "#c0392b", "ff": "#1e8449", "sf": "#8e44ad", "fs": "#d68910"}
@@ -264,7 +268,9 @@ def plot_count(curves: list[Curves], label: str, out: Path) -> None:
     save(fig, out)
 
 
-def plot_error(curves: list[Curves], label: str, out: Path) -> None:
+def plot_error(curves: list[Curves], label: str, out: Path,
+               limits=((LIMIT_C, "limit ±5 °C"), (STRETCH_C, "stretch ±3 °C")),
+               readout: str = "") -> None:
     fig, ax = plt.subplots(figsize=SIZE_IN)
     temps = list(range(T_MIN, T_MAX + 1))
     worst = 0.0
@@ -274,18 +280,17 @@ def plot_error(curves: list[Curves], label: str, out: Path) -> None:
             worst = max(worst, max(abs(x) for x in e))
             ax.plot(temps, e, color=COLOUR.get(c.corner), linestyle=STYLE[v], linewidth=1.2,
                     label=f"{c.corner}, {v:g} V")
-    for y, style, name in ((LIMIT_C, "-", "limit ±5 °C"), (STRETCH_C, (0, (4, 3)),
-                                                            "stretch ±3 °C")):
+    for (y, name), style in zip(limits, ("-", (0, (4, 3)))):
         for sign in (1, -1):
             ax.axhline(sign * y, color="#555555", linewidth=0.9, linestyle=style)
         ax.text(T_MIN + 0.5, y, name, ha="left", va="bottom", fontsize=7, color="#444444")
     ax.axhline(0, color="#bbbbbb", linewidth=0.6)
-    span = max(6.0, math.ceil(worst + 1))
+    span = max(limits[0][0] + 1, math.ceil(worst + 1))
     ax.set_xlim(T_MIN, T_MAX)
     ax.set_ylim(-span, span)
     ax.set_xlabel("temperature (°C)")
     ax.set_ylabel("reading − temperature (°C)")
-    ax.set_title("ALSIS error after the one-point trim at 27 °C (model, without noise)",
+    ax.set_title(f"ALSIS error after the one-point trim at 27 °C{readout} (model, without noise)",
                  fontsize=10)
     ax.grid(True, linewidth=0.3, color="#dddddd")
     ax.legend(fontsize=6.5, ncol=len(curves), loc="lower center", frameon=False)
@@ -386,6 +391,13 @@ def main(argv: list[str]) -> int:
     a.out.mkdir(parents=True, exist_ok=True)
     plot_count(curves, a.run, a.out / "count_vs_temp.png")
     plot_error(curves, a.run, a.out / "error_vs_temp.png")
+    arr_at = find(folders, "model_curves_arrhenius.csv")
+    missing = [c for c in need if c not in arr_at]
+    if missing:
+        raise SystemExit(f"plots: no model_curves_arrhenius.csv for {', '.join(missing)}")
+    plot_error([read_curves(c, arr_at[c]) for c in order(need)], a.run,
+               a.out / "error_arrhenius_vs_temp.png",
+               ((ARR_LIMIT_C, "limit ±2 °C"), (ARR_STRETCH_C, "stretch ±1.5 °C")), ", Arrhenius")
     plot_stack(stacks, a.run, a.out / "supply_slope_vs_scode.png")
     need_at = find(folders, "need_curve.csv", "need")
     if not need_at:
@@ -399,7 +411,8 @@ def main(argv: list[str]) -> int:
     for st in stacks:
         print(f"plots: {st.corner}: stack code {st.trimmed} trimmed, slope "
               f"{st.slope[st.trimmed]:+.2f} %/V there ({st.path})")
-    print("plots: wrote count_vs_temp.png, error_vs_temp.png, supply_slope_vs_scode.png, stack_slope_vs_scode.png in "
+    print("plots: wrote count_vs_temp.png, error_vs_temp.png, error_arrhenius_vs_temp.png, "
+          "supply_slope_vs_scode.png, stack_slope_vs_scode.png in "
           f"{a.out}")
     return 0
 
