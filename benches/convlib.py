@@ -62,9 +62,9 @@ BACKGROUND = False
 XTRTOL = 7
 # Time-step control with the logic as kit cells. The kit's cell netlists carry no junction or
 # wiring capacitance, so the flops' inner nodes hold far less charge than ngspice's default
-# chgtol (1e-14 C). Clocked by an ideal source, whose edges are breakpoints, the default
-# trapezoidal run is right: busy set on the third rising edge after start, reset released on a
-# falling edge, 40 edges counted of 40 (tt, 1.8 V, 27 C, 75 periods in 108 s with KLU).
+# chgtol (1e-14 C). Clocked by an ideal source, whose edges are breakpoints, one step of 2 to
+# 14 ns still crossed a whole edge, and the counter lost 8 of 352 counts at tt, 1.8 V, 27 C:
+# logic_deck adds breakpoints after every edge (STEP).
 # Clocked by the ring, whose edges are no breakpoints, every setting tried went wrong within
 # 60 us at ss, 0 C, 1.62 V (flops toggling with no edge, or at the time step's rate): default,
 # tmax 10 ns, gear (also maxord 2, tmax 20 ns, trtol 1); see ALSIS design failures, "Gate-level
@@ -489,52 +489,177 @@ def convert_many(env: Env, convs: list[Conversion]) -> list[Conversion]:
             raise
 
 
+# Steps of the logic as kit cells: breakpoints every STEP for SPAN after each clock edge, where
+# the cells draw their charge (99 % within 1.5 ns at tt, 27 C); the step control sees no
+# transition of cells with no junction or wiring capacitance, and without these breakpoints one
+# step crossed a whole edge and the counter lost counts. STEP_CHECK is the convergence run's.
+STEP, STEP_CHECK, SPAN = 100e-12, 50e-12, 2e-9
+N_WINDOW = 32           # counts the logic runs at most; the rest scale by its charge per count
+
+
+def step_source(period: float, step: float, t_end: float) -> str:
+    """A source whose breakpoints hold the step to `step` for SPAN after each rising and falling
+    edge of the clock, from the first edge to t_end."""
+    n, t0 = round(SPAN / step), T_START + W_START
+    pts = [(t0 + k * period / 2 + j * step, 1e-3 * (j % 2))
+           for k in range(int((t_end - t0) / (period / 2)) + 1) for j in range(n + 1)]
+    return (f"Vstep stp 0 PWL(0 0 {' '.join(f'{t:.9e} {y:g}' for t, y in pts)})\n"
+            "Rstep stp 0 1k\n")
+
+
+Q_KEYS = ["q_start", "q_rel", "q_ws", "q_done", "t_rel", "t_ws"]
+
+
 def logic_deck(env: Env, vdd: float, temp: float, period: float, wcode: int, scode: int,
-               n_ramp: int, tail: float | None = None) -> str:
+               n_ramp: int, tail: float | None = None, step: float = STEP,
+               marks: tuple = ()) -> str:
     """The logic alone as kit cells, clocked by an ideal source of the ring's period through a
     kit clock buffer fed from VDD (standing in for the ring's edge stage, which charges the
     clock net from VDD in the core), CMP rising n_ramp periods after RSTCAP falls (halfway
     between two rising edges: the count must be n_ramp). Stops at DONE; prints the count and
-    the logic's supply current averaged from RSTCAP's fall to DONE. With a tail, the clock drives
-    CLK directly, gated by ENRING as the ring is, and the run goes on idle (idle_tail)."""
+    the charge drawn from VDD (pC) at start, at RSTCAP's fall, at DONE, a quarter period before
+    the first counting edge (q_ws) and k whole periods later (q_wK, for k in marks). With
+    a tail, the clock drives CLK directly, gated by ENRING as the ring is, and the run goes on
+    idle (idle_tail)."""
     if not GATES.is_file():
         raise ConversionFailed(f"missing {GATES}: build the logic netlist first (make logic)")
+    if n_ramp < 1:
+        raise ConversionFailed(f"logic run of {n_ramp} counts")
     v, half = vdd, vdd / 2
-    tstop = T_START + BOUND * (N_SETTLE + N_FULL) * period
-    tmax = period / 10
-    t_ramp = n_ramp * period
-    saves = "v(done) v(ovf) v(rstcap) v(cmp) i(vdd) " + " ".join(f"v(cnt{i})" for i in range(13))
+    per = float(f"{period:.6g}")
+    tck0 = T_START + W_START
+    t_bound = T_START + BOUND * (N_SETTLE + 8 + n_ramp) * per
+    tstop = t_bound + (tail + 1e-6 if tail else 0)
+    t_ramp = n_ramp * per
+    saves = "v(done) v(ovf) v(rstcap) v(cmp) v(qpc) " + " ".join(f"v(cnt{i})" for i in range(13))
+    if tail:
+        saves += " i(vdd)"
     clock = "Xckbuf ck 0 0 vdd vdd clk sky130_fd_sc_hd__clkbuf_4\n"
     if tail:
         clock = f"Bckg clk 0 V = v(ck) * 0.5 * (1 + tanh((v(enring) - {half}) / 0.02))\n"
-    return _prelude(env, f"ALSIS logic as kit cells, ideal clock T={period:.6g} s, vdd={v} "
+    at_marks = "".join(f"let t_w{k} = t_ws + {k * per}\nmeas tran q_w{k} find v(qpc) at=$&t_w{k}\n"
+                       for k in marks)
+    pc = "".join(f"echo \"RESULT {k}=$&{k}\"\n"
+                 for k in ["q_start", "q_rel", "q_ws", "q_done"] + [f"q_w{k}" for k in marks])
+    return _prelude(env, f"ALSIS logic as kit cells, ideal clock T={per:.6g} s, vdd={v} "
                          f"temp={temp}", v, temp) + f"""{GATES_OPTIONS}
 .include {HD_SPICE}
 .include {GATES}
-{code_sources(v, wcode, scode)}{start_sources(v)}Vck ck 0 PULSE(0 {v} {T_START + W_START} 0.5n 0.5n {period / 2 - 0.5e-9:.6g} {period:.6g})
-{clock}* CMP: an ideal ramp from RSTCAP's fall, crossing its level {t_ramp * 1e6:.4f} us later
+{code_sources(v, wcode, scode)}{start_sources(v)}Vck ck 0 PULSE(0 {v} {tck0} 0.5n 0.5n {per / 2 - 0.5e-9:.6g} {per:.6g})
+{clock}{step_source(per, step, t_bound)}* charge meter: VDD's current into 1 nF, held off zero to set no step; qpc in pC
+Fq q 0 Vdd 1
+Cq q 0 1n
+Rq q 0 1e18
+.ic v(q)=1000
+Bq qpc 0 V = (v(q) - 1000) * 1000
+* CMP: an ideal ramp from RSTCAP's fall, crossing its level {t_ramp * 1e6:.4f} us later
 {ideal_comparator(v, f"{1e-9 / t_ramp:.6g}", "1e-9", 1.0)}Xctrl vdd 0 clk rstn start cmp wc0 wc1 wc2 wc3 sc0 sc1 sc2 sc3 rstcap en enring {SEG} {SEL} done ovf {CNT} alsis_ctrl_gates
 .control
 set num_threads=1
-""" + run_to_done(saves, half, f"{tmax:.6g}", f"{tstop:.6g}") + f"""\
-meas tran trel when v(rstcap)={half} fall=1
-meas tran iavg avg i(vdd) from=$&trel to=$&tdone
-let idd = -iavg * 1e6
-echo "RESULT idd_ua=$&idd"
-""" + read_after_done() + (idle_tail(tail) if tail else "") + ".endc\n.end\n"
+""" + run_to_done(saves, half, f"{per / 10:.6g}", f"{tstop:.6g}") + f"""\
+meas tran t_rel when v(rstcap)={half} fall=1
+meas tran t_c1 when v(cnt0)={half} rise=1
+let e1 = floor((t_c1 - {tck0}) / {per} + 0.5)
+let t_ws = {tck0} + e1 * {per} - {per / 4}
+meas tran q_start find v(qpc) at={T_START}
+meas tran q_rel find v(qpc) at=$&t_rel
+meas tran q_ws find v(qpc) at=$&t_ws
+{at_marks}let q_done = v(qpc)[n-1]
+echo "RESULT t_rel=$&t_rel"
+echo "RESULT t_ws=$&t_ws"
+{pc}""" + read_after_done() + (idle_tail(tail) if tail else "") + ".endc\n.end\n"
 
 
 def convert_logic_alone(env: Env, vdd: float, temp: float, period: float, wcode: int,
-                        scode: int, n_ramp: int, tail: float | None = None) -> Conversion:
-    """Runs logic_deck; the Conversion carries the count and the logic's idd_ua (and with a
-    tail, idle_na and idle_early_na in extra)."""
-    c = Conversion(vdd, temp, wcode, scode, period=period, tag="logic_gates_idle" if tail else
-                   "logic_gates", idle_tail=tail)
-    log = run_ngspice(logic_deck(env, vdd, temp, period, wcode, scode, n_ramp, tail),
+                        scode: int, n_ramp: int, tail: float | None = None, step: float = STEP,
+                        tag: str | None = None, marks: tuple = ()) -> Conversion:
+    """Runs logic_deck; the Conversion carries the count, the charges of Q_KEYS (pC; times in s)
+    in extra, and idd_ua, the mean current from RSTCAP's fall to DONE (with a tail, also
+    idle_na and idle_early_na in extra)."""
+    c = Conversion(vdd, temp, wcode, scode, period=period, idle_tail=tail,
+                   tag=tag or ("logic_gates_idle" if tail else "logic_gates"))
+    log = run_ngspice(logic_deck(env, vdd, temp, period, wcode, scode, n_ramp, tail, step, marks),
                       env.rundir / c.tag, "logic")
-    r = results(log, *KEYS_DONE, "idd_ua")
+    r = results(log, *KEYS_DONE)
+    if r["done_v"] < vdd / 2:
+        raise ConversionFailed(f"{c.tag}: no done within {BOUND}*(N_settle+8+{n_ramp}) periods")
     classify(c, r, c.tag)
-    c.idd_ua = r["idd_ua"]
+    c.extra.update(results(log, *Q_KEYS, *[f"q_w{k}" for k in marks]))
+    c.idd_ua = (c.extra["q_done"] - c.extra["q_rel"]) / (c.t_done - c.extra["t_rel"]) * 1e-6
     if tail:
         c.extra.update(results(log, "idle_early_na", "idle_na"))
     return c
+
+
+N_CHECK = 8             # counts of the convergence run's window
+N_AFTER = 4             # counts run past a window: CMP and its synchroniser stay out of it
+TOL = 0.02              # convergence: the two runs' charge before counting and per count
+
+
+@dataclass
+class LogicCharge:
+    count: int          # the conversion's count N
+    m: int              # counts the logic's ramp asked for
+    m_read: int         # counts the logic read back
+    k: int              # the same, convergence run
+    k_read: int
+    q_pc: float         # start to DONE, scaled to N counts
+    t_s: float
+    q_ramp_pc: float    # RSTCAP's fall to DONE, scaled to N counts
+    t_ramp_s: float
+    w: int              # counts of the window
+    q_count_pc: float   # per count, over the window
+    q_pre_pc: float     # start to a quarter period before the first counting edge
+    dev_pre: float      # convergence run against the main run
+    dev_count: float
+
+    @property
+    def idd_ua(self) -> float:
+        return self.q_pc / self.t_s * 1e-6
+
+    @property
+    def idd_ramp_ua(self) -> float:
+        return self.q_ramp_pc / self.t_ramp_s * 1e-6
+
+
+def logic_charge(env: Env, vdd: float, temp: float, period: float, wcode: int, scode: int,
+                 count: int, tag: str = "logic") -> LogicCharge:
+    """The logic's charge over a conversion of `count` counts at `period`: a run of
+    m = min(count, N_WINDOW + N_AFTER) counts at STEP, its charge per count over its first
+    w = m - N_AFTER counts scaling the rest, Q = Q_m + (count - m) q. A run of N_CHECK + N_AFTER
+    counts at STEP_CHECK must agree within TOL on the charge before counting and per count over
+    N_CHECK counts. A count read back that differs from its ramp's is returned, not raised: the
+    caller judges it."""
+    m = min(count, N_WINDOW + N_AFTER)
+    w = m - N_AFTER
+    if w < 1:
+        raise ConversionFailed(f"{tag}: a conversion of {count} counts leaves no window")
+    k = min(w, N_CHECK)
+    runs = ((m, STEP, tag, (k, w)), (k + N_AFTER, STEP_CHECK, f"{tag}_check", (k,)))
+    with cf.ThreadPoolExecutor(max_workers=2) as pool:
+        futs = [pool.submit(convert_logic_alone, env, vdd, temp, period, wcode, scode, r,
+                            step=st, tag=tg, marks=tuple(sorted(set(mk))))
+                for r, st, tg, mk in runs]
+        try:
+            main, check = [f.result() for f in futs]
+        except BaseException:
+            abort_all()
+            raise
+    for c, (r, _, tg, _) in zip((main, check), runs):
+        if c.status != "done":
+            raise ConversionFailed(f"{tg}: {c.status} for a ramp of {r} counts")
+    x, y = main.extra, check.extra
+    pre = [e["q_ws"] - e["q_start"] for e in (x, y)]
+    per_count = [(e[f"q_w{k}"] - e["q_ws"]) / k for e in (x, y)]
+    dev_pre, dev_count = (abs(b / a - 1) for a, b in (pre, per_count))
+    if max(dev_pre, dev_count) > TOL:
+        raise ConversionFailed(f"{tag}: not converged in the step, {dev_pre:.2%} before counting, "
+                               f"{dev_count:.2%} per count ({STEP:g} against {STEP_CHECK:g} s)")
+    q_count = (x[f"q_w{w}"] - x["q_ws"]) / w
+    more = count - m
+    return LogicCharge(count, m, main.count, k + N_AFTER, check.count,
+                       x["q_done"] - x["q_start"] + more * q_count,
+                       main.t_done - T_START + more * period,
+                       x["q_done"] - x["q_rel"] + more * q_count,
+                       main.t_done - x["t_rel"] + more * period,
+                       w, q_count, pre[0], dev_pre, dev_count)

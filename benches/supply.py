@@ -5,7 +5,10 @@ currents that the bank does not carry).
 
   core   the analog core in one conversion, logic co-simulated (it draws nothing from VDD)
   logic  the logic alone as kit cells at that conversion's ring period, through a kit clock
-         buffer fed from VDD, CMP placed as many periods after release as the core counted
+         buffer fed from VDD: a run of 36 counts, whose charge per count over its first 32
+         scales the rest to the core's count, and a run of 12 counts at half the step that must
+         agree within 2 % (logic_charge; the energy bench's method). count_diff is the counts
+         read back against those the two runs' ramps ask for
 The logic is not clocked by the ring here: no ring-clocked gate-level run integrated correctly
 (ALSIS design failures, "Gate-level logic did not convert in SPICE"); bench edges replays the
 loaded ring's clock into the logic instead."""
@@ -14,7 +17,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from benches.convlib import (Conversion, ConversionFailed, Env, bench_main,  # noqa: E402
-                             convert, convert_logic_alone)
+                             convert, logic_charge)
 from model import trim as trimmer  # noqa: E402
 
 VDD, TEMP = 1.8, 27
@@ -26,16 +29,18 @@ def main() -> int:
     core = convert(env, Conversion(VDD, TEMP, WCODE, SCODE, tag="core_idd"), measure_idd=True)
     if core.status != "done":
         raise ConversionFailed(f"supply conversion ended {core.status}")
-    logic = convert_logic_alone(env, VDD, TEMP, core.period, WCODE, SCODE, core.count)
-    if logic.status != "done":
-        raise ConversionFailed(f"logic run ended {logic.status}")
+    logic = logic_charge(env, VDD, TEMP, core.period, WCODE, SCODE, core.count)
     print(f"codes: wcode {WCODE} scode {SCODE}")
+    print(f"logic: {logic.m_read} counts of {logic.m} and {logic.k_read} of {logic.k} read back, "
+          f"{logic.q_count_pc:.5f} pC a count; step check {logic.dev_pre:.2%} before counting, "
+          f"{logic.dev_count:.2%} per count")
     print(f"idd_core_ua = {core.idd_ua:.4f}")
-    print(f"idd_logic_ua = {logic.idd_ua:.4f}")
-    print(f"idd_ua = {core.idd_ua + logic.idd_ua:.4f}")
+    print(f"idd_logic_ua = {logic.idd_ramp_ua:.4f}")
+    print(f"idd_ua = {core.idd_ua + logic.idd_ramp_ua:.4f}")
     print(f"count_cosim = {core.count}")
-    print(f"count_gates = {logic.count}")
-    print(f"count_diff = {abs(logic.count - core.count)}")
+    print(f"count_gates = {logic.m_read}")
+    print(f"count_ramp = {logic.m}")
+    print(f"count_diff = {max(abs(logic.m_read - logic.m), abs(logic.k_read - logic.k))}")
     return 0
 
 
