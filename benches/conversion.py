@@ -115,7 +115,7 @@ def print_idle(env: Env, core: Conversion) -> None:
     if core.status != "done":
         raise ConversionFailed(f"idle point ended {core.status}")
     logic = convert_logic_alone(env, core.vdd, core.temp, core.period, core.wcode, core.scode,
-                                core.count, tail=IDLE_TAIL)
+                                core.count, tail=IDLE_TAIL, step=None)
     if logic.status != "done":
         raise ConversionFailed(f"logic idle run ended {logic.status}")
     for what, c in (("core", core), ("logic", logic)):

@@ -528,7 +528,8 @@ def logic_deck(env: Env, vdd: float, temp: float, period: float, wcode: int, sco
     the charge drawn from VDD (pC) at start, at RSTCAP's fall, at DONE, a quarter period before
     the first counting edge (q_ws) and k whole periods later (q_wK, for k in marks). With
     a tail, the clock drives CLK directly, gated by ENRING as the ring is, and the run goes on
-    idle (idle_tail)."""
+    idle (idle_tail). step None sets no breakpoints after the edges (the charge is then not
+    converged in the step)."""
     if not GATES.is_file():
         raise ConversionFailed(f"missing {GATES}: build the logic netlist first (make logic)")
     if n_ramp < 1:
@@ -554,7 +555,7 @@ def logic_deck(env: Env, vdd: float, temp: float, period: float, wcode: int, sco
 .include {HD_SPICE}
 .include {GATES}
 {code_sources(v, wcode, scode)}{start_sources(v)}Vck ck 0 PULSE(0 {v} {tck0} 0.5n 0.5n {per / 2 - 0.5e-9:.6g} {per:.6g})
-{clock}{step_source(per, step, t_bound)}* charge meter: VDD's current into 1 nF, held off zero to set no step; qpc in pC
+{clock}{step_source(per, step, t_bound) if step else ""}* charge meter: VDD's current into 1 nF, held off zero to set no step; qpc in pC
 Fq q 0 Vdd 1
 Cq q 0 1n
 Rq q 0 1e18
