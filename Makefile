@@ -1,5 +1,6 @@
 # ALSIS: leakage-current temperature sensor hard macro on SKY130.
 #   make convert   the main job: a typical die trimmed at 27 C, one conversion at 50 C read in C
+#   make energy    the logic's charge and current over a conversion at 0, 27 and 70 C
 #   make test      the sign-off run of every configuration in signoff/
 #   make logic     the logic's co-simulation model and gate-level SPICE netlist (build/logic)
 #   make flow      the logic hardened by OpenROAD-flow-scripts and its checks (build/flow)
@@ -44,6 +45,12 @@ extracted: build/extracted/alsis_sense_merged.spice build/extracted/alsis_ref_me
 
 convert: logic layout extracted
 	$(SIGNOFF) sim dev/alsis_main.toml typical --corner tt
+
+# The logic's charge and mean current over a conversion at 0, 27 and 70 C, tt (bench energy,
+# dev/alsis_energy.toml), outside the sign-off for its length.
+.PHONY: energy
+energy: logic layout extracted
+	$(SIGNOFF) sim dev/alsis_energy.toml energy --corner tt
 
 # The tests: every configuration in signoff/ side by side, each report printed whole (.ci/run
 # prints the pending list after them). The drawn blocks' own configurations (drc, lvs, pex and one row each) run their

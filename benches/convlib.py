@@ -489,12 +489,10 @@ def convert_many(env: Env, convs: list[Conversion]) -> list[Conversion]:
             raise
 
 
-# Steps of the logic as kit cells: breakpoints every STEP for SPAN after each clock edge, where
-# the cells draw their charge (99 % within 1.5 ns at tt, 27 C); the step control sees no
-# transition of cells with no junction or wiring capacitance, and without these breakpoints one
-# step crossed a whole edge and the counter lost counts. STEP_CHECK is the convergence run's.
+# the logic's breakpoints: every STEP for SPAN after each clock edge, where the cells draw their
+# charge (99 % within 1.5 ns at tt, 27 C); STEP_CHECK is the convergence run's
 STEP, STEP_CHECK, SPAN = 100e-12, 50e-12, 2e-9
-N_WINDOW = 32           # counts the logic runs at most; the rest scale by its charge per count
+N_WINDOW = 32           # counts that give the charge per count; the rest scale by it
 
 
 def step_source(period: float, step: float, t_end: float) -> str:
