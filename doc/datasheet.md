@@ -173,8 +173,10 @@ Codes and N27 (ext.: benches `conversion`, `cross`; model: the same steps on mod
 | sf (cross) | 10, 1, 352 | 10, 1, 350 |
 | fs (cross) | 0, 15, 466 | 0, 15, 466 |
 
-Both read-outs take the same codes, N27 and key = ln N27 + wcode·ln 2 (the room count referred
-to unit width). A count of 0 reads nothing; an overflow reads below range.
+Both read-outs take the same codes and N27. Key: the room count referred to unit width,
+k = ln N27 + wcode·ln 2, for B and δ; referred also to stack code 8, k − s(scode), for E and δE
+(s: the entries' mean of ln N27(scode) − ln N27(8)). A count of 0 reads nothing; an overflow
+reads below range.
 
 ### Exponential read-out
 
@@ -182,25 +184,9 @@ to unit width). A count of 0 reads nothing; an overflow reads below range.
     ln A = ln N27 + B·(27 + δ)
     T = (ln A − ln N)/B = 27 + δ + ln(N27/N)/B      (°C)
 
-Step 3 looks B and δ up in the B table at the key. The tester stores the codes, ln A and B; the
+Step 3 looks B and δ up in the table at the key. The tester stores the codes, ln A and B; the
 host reads N by the last line. δ centres the curvature error about zero over 0..70 °C, so at
 27 °C the die reads about 27 + δ.
-
-B table (`make btable`, committed in 936bea4): an entry a process, the die trimmed there and the
-B and δ with the least worst error over 0..70 °C at the three supplies; linear in the key
-between entries, the end segments extended. Of four candidates (key also referred to stack
-code; linear or one least-squares line) it has the least worst leave-one-out B error at tt, ss,
-ff (2.00 % against 2.19 %). Each model bench of the run rebuilt its entry and found it equal.
-
-| process | wcode | scode | N27 | B (1/K) | δ (°C) | key | B error, leave-one-out |
-|---|---|---|---|---|---|---|---|
-| tt | 4 | 5 | 430 | 0.077295 | 1.7786 | 8.836 | −1.33 % |
-| ss | 7 | 11 | 376 | 0.086174 | 1.4248 | 10.782 | −2.00 % |
-| ff | 1 | 2 | 487 | 0.066312 | 1.7874 | 6.881 | −0.12 % |
-| sf | 10 | 1 | 350 | 0.091830 | 1.6716 | 12.789 | +3.82 % |
-| fs | 0 | 15 | 466 | 0.062063 | 1.1525 | 6.144 | +0.17 % |
-
-±5 °C asks B within about ±4 %; B rises with the key.
 
 ### Arrhenius read-out
 
@@ -208,18 +194,28 @@ ff (2.00 % against 2.19 %). Each model bench of the run rebuilt its entry and fo
     a = ln N27 − E/(27 + δE + 273.15)
     T = E/(ln N − a) − 273.15      (°C)
 
-Step 3a looks E and δE up in the same table at a key of their own and takes a from the measured
-N27. The tester stores the codes, a and E; the host reads N by the last line. Each entry holds
-the E and δE with the least worst error over 0..70 °C at the three supplies (own fit); the key
-and interpolation are the candidates' least worst leave-one-out E error at tt, ss, ff.
+Step 3a looks E and δE up in the same table and takes a from N27. The tester stores the codes,
+a and E; the host reads N by the last line.
 
-| process | E (K) | E error, leave-one-out |
-|---|---|---|
-| tt | not yet run | not yet run |
-| ss | not yet run | not yet run |
-| ff | not yet run | not yet run |
-| sf | not yet run | not yet run |
-| fs | not yet run | not yet run |
+### The table
+
+Entries from `make btable` at bd67672, the table generated from them at 2f37763: an entry a process, the die trimmed there, the B,
+δ and E, δE with the least worst error over 0..70 °C at the three supplies. B, δ, E and δE are
+each a least-squares quadratic in their key over the entries, the end segments extended; of six
+candidates (two keys; piecewise linear, one line or a quadratic) each has the least worst
+leave-one-out error at tt, ss, ff (B 0.70 % against 2.00 % for the linear; E 1.71 % against
+2.54 %). Each model bench of the run rebuilt its entry and found it equal.
+
+| process | codes | N27 | B (1/K) | δ (°C) | B error, leave-one-out | E (K) | δE (°C) | E error, leave-one-out |
+|---|---|---|---|---|---|---|---|---|
+| tt | 4, 5 | 430 | 0.077295 | 1.779 | +0.48 % | 7200.1 | −0.165 | +1.71 % |
+| ss | 7, 11 | 376 | 0.086174 | 1.425 | −0.70 % | 8149.1 | −0.176 | −1.20 % |
+| ff | 1, 2 | 487 | 0.066312 | 1.787 | +0.62 % | 6155.8 | −0.131 | −0.44 % |
+| sf | 10, 1 | 350 | 0.091830 | 1.672 | +2.03 % | 8562.6 | −0.562 | +3.11 % |
+| fs | 0, 15 | 466 | 0.062063 | 1.153 | −1.24 % | 5850.5 | −0.558 | +0.40 % |
+
+±5 °C asks B within about ±4 %; each 1 % of E is about 0.5 °C at 70 °C (budget ±0.5 %, missed
+at tt and ss: open items).
 
 ### Error after trim
 

@@ -185,9 +185,31 @@ of i(vdd) does not converge in the time step: trapezoidal −0.077 / 0.223 / 0.1
 a largest step of T/10, T/30, T/100, T/200; gear 0.239 / 0.176 / 0.176 µA at T/10, T/30, T/100,
 but gear at T/30 counted 280 for 264, and with 1 fF on every node (cshunt) gear counted 298 and
 the trapezoidal runs reached no DONE by 2.8 ms. The core's current, mostly bias, reads within
-1 % (2.935 / 2.927 µA trapezoidal, 2.894 / 2.909 µA gear). Not fixed: the bench keeps the
-trapezoidal T/10 run, whose count is right (pending `supply-logic-current`); the converged
-0.18 µA, or the largest read, 0.25 µA, would put supply_current near 3.1 to 3.2 µA, within 6.7.
+1 % (2.935 / 2.927 µA trapezoidal, 2.894 / 2.909 µA gear). Cause found since: the kit cells
+carry no junction or wiring capacitance, so the step control sees none of their transitions and
+one 2 to 14 ns step crossed a whole clock edge; and the mean of the sampled i(vdd) is not the
+charge the integration rule moved (the same run's meter read 23.64 pC where the sampled mean gave
+3.23 pC). Fix: breakpoints every 100 ps for 2 ns after each clock edge, and the charge read from
+a meter in the same transient (VDD's current into 1 nF); the logic runs 36 counts and its charge
+per count scales the rest, a 12-count run at 50 ps agreeing within 2 % (0.43 / 0.46 % at tt,
+27 C). The supply bench then reads 0.1996 µA for the logic (`signoff sim` of the supply bench at
+56121c3). Whole conversions with the breakpoints agree with the scaling within 0.20 % (432 and
+352 counts, 1694 and 1303 s each: too long for the tests).
+
+**Logic lost 8 of 352 counts in SPICE (supply_count_match).** Seen: the logic as kit cells over a
+whole conversion at tt, 27 C, codes 4 and 15, counted 344 where the co-simulated core counted 352
+(clean-clone CI of cce8780). Cause: the same steps crossing a clock edge; the carry into bit 3
+failed at 23 to 24. With the breakpoints above the run counted 352 of 352 (1303 s, outside the
+tests). The supply bench keeps its whole-conversion count run at ngspice's own steps (344), a
+listed miss (pending `supply-count-match`).
+
+**Breakpoints of a repeating source dropped every other edge.** Seen: a periodic breakpoint
+source (PWL with r=0) lost 8 counts again and took 648 s. Cause: it skipped the rising-edge
+breakpoints in alternate periods. Fix: one explicit PWL over the run's edges.
+
+**The step check's window caught CMP.** Seen: the check run's charge per count stood 3.57 % from
+the main run's. Cause: its window ended where CMP rose, and the synchroniser's toggles fell in
+it. Fix: each window ends 4 counts before its ramp's.
 
 ## Sensing cell layout
 
