@@ -5,8 +5,11 @@ to ±5 °C after a one-point trim at 27 °C, from 1.62 to 1.98 V, with no bandga
 reference, small and frugal enough to repeat at several sites. A bank of off pfets charges a MIM
 capacitor from ground; a comparator trips when the capacitor reaches VREF = VDD − Vstack; a ring
 oscillator clocks a 13-bit counter for the charge time. Leakage rises with temperature, so the
-count falls: count ≈ A·exp(−B·T). The supply dependence is cancelled by ratio: the stack code
-picks how fast Vstack rises with VDD, against the bank's DIBL and the ring's supply slope.
+count falls. Two read-outs share one trim: the specification's exponential, ln N = ln A − B·T,
+and an Arrhenius one, ln N = a + E/(T + 273.15), whose curvature error is a sixth of the
+exponential's or less.
+The supply dependence is cancelled by ratio: the stack code picks how fast Vstack rises with VDD,
+against the bank's DIBL and the ring's supply slope.
 
 All four analog blocks are drawn (`layout/`, Magic with the kit's device generators), each with
 its own sign-off (drc, lvs, pex and one row), and every bench simulates them extracted
@@ -17,9 +20,8 @@ stack codes (a binary bus) set a supply slope that rises with temperature as the
 does, so the codes trimmed at 27 °C hold the count's change between 1.62 and 1.98 V at 0 and
 70 °C too; the count at 1.8 V still bows above both ends (see Supply compensation over
 temperature). Between conversions the logic parks the bank at width code 0. Not built yet: the
-core joined in one layout (`signoff/pending`, `layout-core`), and past the specification, a
-second read-out on the same trim and several sites on one counter. `doc/datasheet.md` is the
-datasheet.
+core joined in one layout (`signoff/pending`, `layout-core`), and past the specification,
+several sites on one counter. `doc/datasheet.md` is the datasheet.
 
 ## Block diagram
 
@@ -57,16 +59,16 @@ the logic bench's gate-level run.
 ## Results
 
 Every figure in this section comes from one run unless it names another: a clean clone's
-`.ci/run` of commit cce8780 on 2026-12-25 (TERM unset, an empty HOME, CI=true, 8 cores),
+`.ci/run` of commit 797e4e6 on 2026-12-25 (TERM unset, an empty HOME, CI=true, 8 cores),
 green. Every drawn block, the comparator's configuration, the cross corners and the mismatch
 population signed off (SIGNOFF PASS); the sensor ended SIGNOFF OPEN: its 16 specification rows
-met and its 3 faults caught, and what failed stands in `signoff/pending`: the project's own
+met and its 4 faults caught, and what failed stands in `signoff/pending`: the project's own
 rows supply_error_cold and supply_error_hot (the 1.8 V count's bow, see Supply compensation over
-temperature) and ref_need_match at ss and ff. It took 2293 s (38 min) of wall time
-and 284.0 CPU-minutes (the `ci:` lines). Also open: the core's layout; the project's stretch
-rows supply_error_fine, trim_error_3c, trip_count_match at 0 °C, ref_vref_min at ff, ref_settle,
-supply_count_match and cross_cold_ratio at sf; the supply bench's logic current, which does not
-converge in the time step; and CI's time.
+temperature) and ref_need_match at ss and ff. It took 1662 s (27 min) of wall time
+and 216.5 CPU-minutes (the `ci:` lines). Also open: the core's layout; the project's stretch
+rows supply_error_fine, trim_error_3c, btable_e_error at tt and ss, arr_error_supply,
+trip_count_match at 0 °C, ref_vref_min at ff, ref_settle, supply_count_match and
+cross_cold_ratio at sf; and CI's CPU time.
 
 **The sensor** (`signoff/alsis.toml`: the specification's locked rows, then the project's own,
 marked stretch, which gate nothing). The conversion rows hold at 1.62, 1.8 and 1.98 V by 0, 27
@@ -80,18 +82,18 @@ conversion at 50 °C, 1.8 V on the trimmed die, read in degrees. Table written b
 
 | row | limit | unit | tt | ss | ff |
 |---|---|---|---|---|---|
-| trimmed_count | ≥ 256 and ≤ 512 | counts | 432 |  |  |
-| count_min | ≥ 5 | counts | 21 .. 4940 (8 points) | 12 .. 5408 (9 points) | 36 .. 3952 (9 points) |
+| trimmed_count | ≥ 256 and ≤ 512 | counts | 431 |  |  |
+| count_min | ≥ 5 | counts | 21 .. 4941 (8 points) | 12 .. 5425 (9 points) | 36 .. 3950 (9 points) |
 | no_overflow | ≤ 0 | conversions | 0 | 0 | 0 |
-| supply_error | ≤ 2.5 | degC | 0.8557 | 0.8864 | 0.7899 |
-| supply_current | ≤ 6.7 | uA | 2.184 |  |  |
-| offset_sigma | ≤ 4 | mV | 1.983 (sigma of 30 samples) |  |  |
+| supply_error | ≤ 2.5 | degC | 0.8272 | 0.8864 | 0.7915 |
+| supply_current | ≤ 6.7 | uA | 2.439 |  |  |
+| offset_sigma | ≤ 4 | mV | 1.988 (sigma of 30 samples) |  |  |
 | comparator_icmr | ≤ 0.8 | V |  | 0.37 |  |
-| trip_agreement | ≤ 3 | % | 0 °C: 0.0649; 27 °C: 0.0146; 70 °C: 0.0397 |  |  |
-| trim_error | ≤ 5 | degC | 3.369 | 3.049 | 3.26 |
-| trim_error_3c (stretch) | ≤ 3 | degC | 3.369 | 3.049 | 3.26 |
+| trip_agreement | ≤ 3 | % | 0 °C: 0.0651; 27 °C: 0.0146; 70 °C: 0.0397 |  |  |
+| trim_error | ≤ 5 | degC | 3.2 | 3.107 | 3.448 |
+| trim_error_3c (stretch) | ≤ 3 | degC | 3.2 | 3.107 | 3.448 |
 | untrimmed_error (stretch) | printed | degC | 2.762 | 25.35 | 29.94 |
-| resolution (stretch) | ≤ 2 | degC/count | 0.596 |  |  |
+| resolution (stretch) | ≤ 2 | degC/count | 0.5853 |  |  |
 | logic_failures | ≤ 0 | checks | 0 |  |  |
 | flow_setup_slack | ≥ 0 | ns | 9.42 |  |  |
 | flow_hold_slack | ≥ 0 | ns | 0.2119 |  |  |
@@ -129,31 +131,42 @@ conversion at 50 °C, 1.8 V on the trimmed die, read in degrees. Table written b
 | flow_routed_failures (stretch) | ≤ 0 | checks | 0 |  |  |
 | ref_need_match | ≤ 0.02 | V/V | 0.0064 | 0.0601 | 0.0334 |
 | typical_count (stretch) | printed | counts | 78 |  |  |
-| typical_reading (stretch) | printed | degC | 50.92 |  |  |
-| typical_reading_error (stretch) | ≥ -5 and ≤ 5 | degC | 0.917 |  |  |
-| cold_ratio (stretch) | ≤ 14 | ratio | 10.68 | 13.37 | 7.736 |
-| supply_error_cold | ≤ 0.5 | degC | 0.8295 | 1.019 | 0.9586 |
-| supply_error_cold_counts (stretch) | printed | degC | 0.838 | 1.032 | 0.9662 |
-| supply_error_hot | ≤ 0.5 | degC | 0.7072 | 1.546 | 0.8046 |
-| supply_error_hot_counts (stretch) | printed | degC | 0.5728 | 1.707 | 0.78 |
-| supply_error_fine (stretch) | ≤ 0.3 | degC | 0.8557 | 0.8864 | 0.7899 |
-| comp_vds_trip | ≥ 0.1 | V | 0.2254 | 0.2523 | 0.1988 |
-| idle_current | ≤ 20 | nA | 8.869 |  |  |
+| typical_reading (stretch) | printed | degC | 50.73 |  |  |
+| typical_reading_error (stretch) | ≥ -5 and ≤ 5 | degC | 0.729 |  |  |
+| cold_ratio (stretch) | ≤ 14 | ratio | 10.71 | 13.37 | 7.734 |
+| supply_error_cold | ≤ 0.5 | degC | 0.8295 | 1.018 | 0.9578 |
+| supply_error_cold_counts (stretch) | printed | degC | 0.8405 | 1.033 | 0.9609 |
+| supply_error_hot | ≤ 0.5 | degC | 0.708 | 1.568 | 0.8032 |
+| supply_error_hot_counts (stretch) | printed | degC | 0.5728 | 1.707 | 0.7816 |
+| supply_error_fine (stretch) | ≤ 0.3 | degC | 0.8272 | 0.8864 | 0.7915 |
+| comp_vds_trip | ≥ 0.1 | V | 0.2254 | 0.2507 | 0.1988 |
+| idle_current | ≤ 20 | nA | 8.868 |  |  |
+| energy_core (stretch) | printed | nJ | 0.4908 .. 39.42 (3 points) |  |  |
 | supply_count_match (stretch) | ≤ 1 | counts | 8 |  |  |
-| trip_count_match (stretch) | ≤ 1 | counts | 0 .. 17 (3 points) |  |  |
+| trip_count_match (stretch) | ≤ 1 | counts | 0 .. 18 (3 points) |  |  |
 | icmr_upper (stretch) | printed | V | 0 °C: 1.28; 0 °C: 1.71; 70 °C: 1.33; 70 °C: 1.76 | 0 °C: 1.25; 0 °C: 1.68; 70 °C: 1.31; 70 °C: 1.73 | 0 °C: 1.31; 0 °C: 1.71; 70 °C: 1.37; 70 °C: 1.8 |
 | icmr_upper_margin | ≥ 0 | V | 0 °C: 0.1634; 0 °C: 0.3773; 70 °C: 0.2795; 70 °C: 0.5355 | 0 °C: 0.1421; 0 °C: 0.3525; 70 °C: 0.2606; 70 °C: 0.4971 | 0 °C: 0.1866; 0 °C: 0.3757; 70 °C: 0.3203; 70 °C: 0.5872 |
 | btable_current | ≤ 0 | fields | 0 | 0 | 0 |
-| btable_b_error (stretch) | ≥ -4 and ≤ 4 | % | -1.329 | -2.003 | -0.118 |
-| model_conversion_match (stretch) | ≤ 0.5 | degC | 0 .. 0.0424 (2 points) | 0 .. 0.0164 (2 points) | 0 .. 0.0366 (2 points) |
-| model_interp_check (stretch) | ≤ 0.1 | degC | 0.0427 | 0.0429 | 0.0498 |
+| btable_b_error (stretch) | ≥ -4 and ≤ 4 | % | 0.48 | -0.703 | 0.617 |
+| model_conversion_match (stretch) | ≤ 0.5 | degC | 0 .. 0.0449 (2 points) | 0 .. 0.0184 (2 points) | 0 .. 0.0293 (2 points) |
+| model_interp_check (stretch) | ≤ 0.1 | degC | 0.041 | 0.0423 | 0.0499 |
 | error_curvature (stretch) | printed | degC | 2.357 | 2.092 | 2.365 |
-| error_interpolation (stretch) | printed | degC | 1.003 | 0.7663 | 0.9647 |
-| error_supply (stretch) | printed | degC | 0.919 | 1.102 | 1.017 |
-| error_quantisation (stretch) | printed | degC | 0.2792 | 0.4071 | 0.1652 |
-| error_noise (stretch) | ≤ 0.3 | degC | 0.0098 | 0.0165 | 0.0109 |
+| error_interpolation (stretch) | printed | degC | 0.885 | 0.2143 | 1.235 |
+| error_supply (stretch) | printed | degC | 0.9025 | 1.088 | 1.01 |
+| error_quantisation (stretch) | printed | degC | 0.2742 | 0.4018 | 0.164 |
+| error_noise (stretch) | ≤ 0.3 | degC | 0.0096 | 0.0152 | 0.0108 |
+| trim_error_arrhenius | ≤ 2 | degC | 1.377 | 1.315 | 1.266 |
+| trim_error_arrhenius_fine (stretch) | ≤ 1.5 | degC | 1.377 | 1.315 | 1.266 |
+| btable_e_error (stretch) | ≥ -0.5 and ≤ 0.5 | % | 1.71 | -1.202 | -0.443 |
+| arr_error_curvature (stretch) | printed | degC | 0.3653 | 0.1321 | 0.3688 |
+| arr_error_interpolation (stretch) | printed | degC | 1.036 | 0.2707 | 0.8867 |
+| arr_error_supply (stretch) | ≤ 0.3 | degC | 0.9395 | 1.301 | 1.136 |
+| arr_error_quantisation (stretch) | printed | degC | 0.338 | 0.5029 | 0.2075 |
+| arr_error_noise (stretch) | printed | degC | 0.012 | 0.0121 | 0.0139 |
+| reading_error | ≤ 5 | degC | 3.166 | 2.865 | 3.414 |
+| reading_error_arrhenius | ≤ 2 | degC | 1.308 | 1.289 | 1.246 |
 
-Rows with several points at one corner, by temperature (the conversion bench at tt, 1.8 V, trimmed codes): trip_count_match 17 / 2 / 0 counts at 0 / 27 / 70 °C (pending `trip-count-match-0C`), model_conversion_match 0.0424 / 0.0000 °C at 0 / 70 °C; the trip bench's trip_agreement as shown. The main job: 78 counts at 50 °C read as 50.92 °C.
+Rows with several points at one corner, by temperature (the conversion bench at tt, 1.8 V, trimmed codes): trip_count_match 18 / 1 / 0 counts at 0 / 27 / 70 °C (pending `trip-count-match-0C`), model_conversion_match 0.0449 / 0.0000 °C at 0 / 70 °C; the trip bench's trip_agreement as shown. The main job: 78 counts at 50 °C read as 50.73 °C.
 
 ### Supply compensation over temperature
 
@@ -174,30 +187,92 @@ count above their geometric mean (°C):
 
 | corner | ends 0 °C | bow 0 °C | ends 27 °C | bow 27 °C | ends 70 °C | bow 70 °C |
 |---|---|---|---|---|---|---|
-| tt | +0.072 | +0.793 | +0.061 | +0.825 | -0.340 | +0.537 |
-| ss | -0.236 | +0.901 | -0.032 | +0.871 | -1.546 | +0.471 |
-| ff | -0.282 | +0.817 | +0.062 | +0.759 | +0.283 | +0.663 |
+| tt | +0.075 | +0.792 | +0.061 | +0.797 | -0.342 | +0.537 |
+| ss | -0.202 | +0.917 | -0.064 | +0.855 | -1.568 | +0.472 |
+| ff | -0.283 | +0.816 | +0.062 | +0.760 | +0.280 | +0.663 |
 
-The ends stay within 0.35 °C at every point but ss at 70 °C (−1.55 °C, on 12 and 13 counts); the
-bow of the 1.8 V count, 0.47 to 0.90 °C at every point, is what holds supply_error at 27 °C and
+The ends stay within 0.35 °C at every point but ss at 70 °C (−1.57 °C, on 12 and 13 counts); the
+bow of the 1.8 V count, 0.47 to 0.92 °C at every point, is what holds supply_error at 27 °C and
 the rows supply_error_cold and supply_error_hot (pending) over their limits: the sink's
 current rises 18× across the supply range and Vstack' with it (0.44 / 0.61 / 0.85 V/V at 1.62 /
 1.8 / 1.98 V, tt, 27 °C), while the need falls with the ring's S_f (ALSIS design failures,
 "The stack's slope rises within the supply range").
 
+### Readings
+
+Each point of the conversion bench (tt, ss, ff: 1.62, 1.8, 1.98 V by 0, 27, 70 °C) and of the
+cross bench (sf, fs: the three supplies at 27 °C, 0 °C at 1.62 V, 70 °C at 1.98 V) read in degrees
+by both read-outs, on transistors with the blocks extracted, step 3 with the corner's own table
+entry left out; the worst |reading − T| (°C):
+
+| corner | bench | exponential | Arrhenius | B (1/K), E (K) from the table |
+|---|---|---|---|---|
+| tt | conversion | 3.17 | 1.31 | 0.07768, 7324.3 |
+| ss | conversion | 2.86 | 1.29 | 0.08558, 8052.0 |
+| ff | conversion | 3.41 | 1.25 | 0.06673, 6129.7 |
+| sf | cross | 3.87 | 1.05 | 0.09369, 8828.8 |
+| fs | cross | 3.37 | 1.38 | 0.06129, 5873.6 |
+
+The mismatch population read the same way (`make readings` at 15c1b07, 2026-12-25: `signoff sim
+dev/alsis_readings.toml readings --corner tt --samples 8`, 26.7 min of wall time, 138.8
+CPU-minutes on 6 cores): each die of the kit's tt_mm models trimmed at 27 °C, converted at 0 and
+70 °C at 1.62 and 1.98 V, its six points read with the committed table, all entries, as the
+tester's. Worst |reading − T| of each die (°C), and where:
+
+| die | width, stack, N27 | exponential (≤ 5) | Arrhenius (≤ 2.0) |
+|---|---|---|---|
+| 1 | 4, 5, 392 | 2.70 (70 °C, 1.62 V) | 0.70 (27 °C, 1.62 V) |
+| 2 | 4, 4, 453 | 2.52 (27 °C, 1.62 V) | 0.73 (27 °C, 1.62 V) |
+| 3 | 4, 4, 379 | 3.05 (70 °C, 1.62 V) | 1.02 (70 °C, 1.62 V) |
+| 4 | 4, 4, 463 | 2.76 (70 °C, 1.62 V) | 0.77 (27 °C, 1.62 V) |
+| 5 | 4, 5, 403 | 3.04 (70 °C, 1.62 V) | 1.09 (70 °C, 1.62 V) |
+| 6 | 4, 4, 434 | 2.86 (70 °C, 1.62 V) | 0.79 (70 °C, 1.62 V) |
+| 7 | 4, 4, 406 | 2.96 (70 °C, 1.62 V) | 0.91 (70 °C, 1.62 V) |
+| 8 | 4, 6, 457 | 2.54 (27 °C, 1.98 V) | 0.75 (27 °C, 1.98 V) |
+
+Every die meets both limits. At 27 °C the ends of the supply range read 0.7 to 0.8 °C high by
+the Arrhenius read-out: the 1.8 V count's bow (Supply compensation over temperature), which the
+trim's count at 1.8 V does not see.
+
+### Energy
+
+The energy of a conversion, start to done, at tt, 1.8 V, the trimmed codes: the analog core's
+charge from the conversion bench's own 1.8 V conversions (the logic co-simulated draws nothing),
+the logic's from `make energy` at bccb313 (2026-12-25: the logic as kit cells at each
+temperature's ring period, 36 counts at 100 ps breakpoints after every clock edge, the charge per
+count scaling the rest, a 12-count run at 50 ps within 0.84 % of it; codes 4 and 5, counts 4940 /
+432 / 22). Energy is VDD times charge.
+
+| temperature | count | start to done | analog core: mean current (release to done), charge, energy | logic: charge, energy | macro energy |
+|---|---|---|---|---|---|
+| 0 °C | 4941 | 9.772 ms | 2.243 µA, 21.902 nC, 39.42 nJ | 2.0514 nC, 3.693 nJ | 43.12 nJ |
+| 27 °C | 431 | 0.986 ms | 2.169 µA, 2.119 nC, 3.81 nJ | 0.1980 nC, 0.356 nJ | 4.17 nJ |
+| 70 °C | 22 | 0.137 ms | 2.140 µA, 0.273 nC, 0.49 nJ | 0.0257 nC, 0.046 nJ | 0.54 nJ |
+
+Idle, after done: idle_current above (tt, 70 °C).
+
 ## Commands
 
 The main job: a typical die trimmed at 27 °C (steps 1, 2, 1′ by co-simulated conversions of the
-extracted blocks, step 3 from the B table), then one conversion at 50 °C read in degrees beside
-the simulated temperature (`dev/alsis_main.toml`):
+extracted blocks, steps 3 and 3a from the table), then one conversion at 50 °C read in degrees
+by both read-outs beside the simulated temperature (`dev/alsis_main.toml`):
 
     make convert
+
+Its run (`make convert` at 0e26d69, 2026-12-25, 79 s of wall time on 6 cores): the die trimmed
+to width code 4, stack code 5, N27 = 431; 78 counts at 50 °C read 50.73 °C by the exponential
+read-out and 49.75 °C by the Arrhenius one.
 
 The tests: every configuration in `signoff/` side by side, each report printed whole (`.ci/run`
 installs what else it uses, calls this, and prints its wall and CPU time, then the pending
 list):
 
     make test
+
+The mismatch population read in degrees by both read-outs (`dev/alsis_readings.toml`, too long
+for the tests):
+
+    make readings
 
 `make test` needs `signoff`, the project's sign-off command (on this machine's PATH), and
 ngspice, Icarus Verilog, Verilator, Yosys, OpenROAD with OpenROAD-flow-scripts, Magic, netgen and
@@ -215,11 +290,13 @@ corner's B table entry):
 
 | row | limit | unit | sf | fs |
 |---|---|---|---|---|
-| cross_trimmed_count | ≥ 256 and ≤ 512 | counts | 352 | 466 |
-| cross_count_min (stretch) | ≥ 5 | counts | 9 .. 5953 (2 points) | 37 .. 2857 (2 points) |
+| cross_trimmed_count | ≥ 256 and ≤ 512 | counts | 350 | 466 |
+| cross_count_min (stretch) | ≥ 5 | counts | 9 .. 5954 (2 points) | 38 .. 2859 (2 points) |
 | cross_no_overflow (stretch) | ≤ 0 | conversions | 0 | 0 |
-| cross_supply_error (stretch) | ≤ 2.5 | degC | 0.6922 | 1.395 |
-| cross_cold_ratio (stretch) | ≤ 14 | ratio | 16.91 | 6.131 |
+| cross_supply_error (stretch) | ≤ 2.5 | degC | 0.6604 | 1.426 |
+| cross_cold_ratio (stretch) | ≤ 14 | ratio | 17.01 | 6.135 |
+| cross_reading_error (stretch) | ≤ 5 | degC | 3.869 | 3.369 |
+| cross_reading_error_arrhenius (stretch) | ≤ 2 | degC | 1.048 | 1.377 |
 | cross_wcode (stretch) | printed | code | 10 | 0 |
 | cross_scode (stretch) | printed | code | 1 | 15 |
 | cross_btable_current | ≤ 0 | fields | 0 | 0 |
@@ -229,14 +306,15 @@ cold ratio misses the project's budget of 14 (pending `cross-cold-ratio-sf`): it
 B is past the 0.085 /K the budget assumes.
 
 **Mismatch** (`signoff/alsis_mismatch.toml`: eight dice of the kit's tt_mm models, signoff's
-fixed seed a sample, every reference sink unit its own instance; each die trimmed at 27 °C by
-`model/trim.py`):
+fixed seed a sample; the kit draws each instance's mismatch with a spread of 1/sqrt(l·w·mult), so
+the reference's sink bits and the comparator's fingers run merged, one draw a group; each die
+trimmed at 27 °C by `model/trim.py`; its supply error as temperature by the table's B):
 
 | sample | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 |
 |---|---|---|---|---|---|---|---|---|
-| width, stack | 4, 3 | 4, 5 | 4, 6 | 4, 6 | 4, 5 | 4, 5 | 4, 4 | 4, 6 |
-| count_trimmed (256..512) | 394 | 452 | 384 | 461 | 404 | 433 | 409 | 461 |
-| mismatch_supply_error (°C, ≤ 2.5, stretch) | 0.782 | 0.785 | 0.802 | 0.768 | 0.791 | 0.792 | 0.813 | 0.824 |
+| width, stack | 4, 5 | 4, 4 | 4, 4 | 4, 4 | 4, 5 | 4, 4 | 4, 4 | 4, 6 |
+| count_trimmed (256..512) | 392 | 453 | 379 | 463 | 403 | 434 | 406 | 457 |
+| mismatch_supply_error (°C, ≤ 2.5, stretch) | 0.820 | 0.851 | 0.925 | 0.890 | 0.865 | 0.892 | 0.926 | 0.873 |
 
 **The drawn blocks**, each by its own configuration (`signoff/alsis_sense.toml`,
 `alsis_comp.toml`, `alsis_ref.toml`, `alsis_ring.toml`: drc and lvs clean, pex, and one row on
@@ -265,16 +343,18 @@ At ss, 70 °C, off the sign-off corners, it falls below the 0.3 MHz budget of ro
 
 **Trim step 3, the B table** (`model/btable.csv`, generated by `model/btable.py` from the model
 bench's entries at tt, ss, ff, sf and fs; `make btable` rebuilds it; every model bench compares
-its own rebuilt entry with the committed one, row btable_current). Key: the room count referred
-to unit width, ln N27 + wcode·ln 2; B and δ piecewise linear in the key.
+its own rebuilt entry with the committed one, row btable_current). B and δ: a least-squares
+quadratic in the room count referred to unit width, ln N27 + wcode·ln 2; E and δE: a quadratic
+in the room count referred to unit width and stack code 8; each chosen among six candidates by
+the least worst leave-one-out error at tt, ss and ff.
 
-| process | width, stack | N27 | B (1/K) | δ (°C) |
-|---|---|---|---|---|
-| tt | 4, 5 | 430 | 0.077295 | 1.779 |
-| ss | 7, 11 | 376 | 0.086174 | 1.425 |
-| ff | 1, 2 | 487 | 0.066312 | 1.787 |
-| sf | 10, 1 | 350 | 0.091830 | 1.672 |
-| fs | 0, 15 | 466 | 0.062063 | 1.153 |
+| process | width, stack | N27 | B (1/K) | δ (°C) | E (K) | δE (°C) |
+|---|---|---|---|---|---|---|
+| tt | 4, 5 | 430 | 0.077295 | 1.779 | 7200.1 | -0.165 |
+| ss | 7, 11 | 376 | 0.086174 | 1.425 | 8149.1 | -0.176 |
+| ff | 1, 2 | 487 | 0.066312 | 1.787 | 6155.8 | -0.131 |
+| sf | 10, 1 | 350 | 0.091830 | 1.672 | 8562.6 | -0.561 |
+| fs | 0, 15 | 466 | 0.062063 | 1.153 | 5850.5 | -0.558 |
 
 **Net supply slope of the count**, ln(N(1.98 V)/N(1.62 V))/0.36 V at 27 °C, for each stack code
 the trim measured (the trims of `conversion` at tt, ss, ff and `cross` at sf, fs, at the width
@@ -286,29 +366,33 @@ of step 1), %/V, and the code each trim kept:
 | 1 |  |  |  | -2.73 |  |
 | 2 |  |  | +1.20 |  |  |
 | 3 |  |  | -6.87 |  |  |
-| 5 | +1.38 | +26.74 | -21.48 | -40.22 | +46.13 |
-| 6 | -4.94 | +22.35 | -29.12 | -47.70 | +41.64 |
+| 5 | +1.38 | +26.01 | -21.48 | -40.22 | +46.13 |
+| 6 | -4.94 | +21.60 | -29.12 | -47.70 | +41.64 |
 | 10 |  | +3.13 |  |  |  |
-| 11 |  | -0.80 |  |  |  |
+| 11 |  | -1.59 |  |  |  |
 | 15 |  |  |  |  | +6.33 |
-| trimmed (width, stack, count) | 4, 5, 432 | 7, 11, 377 | 1, 2, 488 | 10, 1, 352 | 0, 15, 466 |
+| trimmed (width, stack, count) | 4, 5, 431 | 7, 11, 377 | 1, 2, 488 | 10, 1, 350 | 0, 15, 466 |
 
 ### CI time
 
 The aim: at most 30 minutes of wall time on 8 cores, 160 CPU-minutes in all and 15 minutes
-of one-core stages. This run: 38 min of wall time and 284.0 CPU-minutes, both missed
-(pending `ci-time`: on 2 cores that is at least 142 minutes of CI's 120); one-core stages
-about 3.7 min (met: the logic, layouts and extractions before the tests 15 s,
-the flow bench 107 s, the four blocks' drc, lvs and pex 101 s). The previous clean-clone
-run, 52562b9, took 23 min and 182.3 CPU-minutes.
+of one-core stages. This run: 27 min of wall time (met) and 216.5 CPU-minutes (missed,
+pending `ci-time`: on 2 cores that is at least 108 minutes of CI's 120); one-core stages
+about 3.0 min (met: the logic, layouts and extractions before the tests 10 s,
+the flow bench 106 s, the four blocks' drc, lvs and pex 67 s). The clean-clone run of
+cce8780 took 38 min and 284.0 CPU-minutes; that of 52562b9, before the reference's redesign,
+23 min and 182.3.
 
-The redesigned reference costs most of the difference: its 186 sink units, each its own
-instance in the mismatch population, and its weak divider make every conversion of the core
-slower, and the mismatch population's ngspice seconds rose about threefold; the trims now start
-at the typical die's stack codes, 5 and 6. 77 % of the ngspice seconds below are
-conversions of the whole core (the conversion bench's trims and cold points at tt, ss, ff,
-the mismatch population's eight trims, the cross corners'). Three attempts on CI time are
-recorded in ALSIS design failures, "CI took 93 minutes of its 120 on 8 cores".
+The mismatch population runs the reference's sink bits and the comparator's fingers merged (the
+kit draws each instance's mismatch with a spread of 1/sqrt(l·w·mult)), about half its ngspice
+seconds; the cross corners and the mismatch population take their supply error as temperature by
+the table's B, with no conversions at 22 and 32 °C. Added: the Arrhenius read-out's fault (a
+model run at tt) and the supply bench's converged logic runs. 66 % of the ngspice seconds
+below are conversions of the whole core (the conversion bench's trims and cold points at tt, ss,
+ff, the mismatch population's eight trims, the cross corners'); a conversion costs about 56
+accepted and 24 rejected time steps a ring period, set by the ring's edges (an ideal reference in
+place of alsis_ref costs the same a period). Attempts are recorded in ALSIS design failures, "CI
+took 93 minutes of its 120 on 8 cores" and "CI time with the redesigned reference".
 
 Each configuration's checks, and each bench's wall span at each corner (first to last file
 written in its run folder; runs overlap and wait for core slots, so the spans add to more than
@@ -316,49 +400,50 @@ the wall time). Written by `doc/ci_times.py` from the run's folders (generated):
 
 | configuration | verdict | check seconds |
 |---|---|---|
-| alsis | OPEN | spec 1366, faults 401 |
-| alsis_comp | PASS | drc 18, lvs 2, pex 2, spec 32 |
-| alsis_cross | PASS | spec 1116, faults 122 |
-| alsis_mismatch | PASS | spec 2278 |
-| alsis_ref | PASS | drc 16, lvs 4, pex 4, spec 61, faults 4 |
-| alsis_ring | PASS | drc 16, lvs 2, pex 2, spec 38 |
-| alsis_sense | PASS | drc 19, lvs 9, pex 8, spec 18 |
+| alsis | OPEN | spec 1240, faults 316 |
+| alsis_comp | PASS | drc 11, lvs 2, pex 2, spec 30 |
+| alsis_cross | PASS | spec 1296, faults 177 |
+| alsis_mismatch | PASS | spec 1652 |
+| alsis_ref | PASS | drc 10, lvs 3, pex 3, spec 46, faults 4 |
+| alsis_ring | PASS | drc 9, spec 35 |
+| alsis_sense | PASS | drc 13, lvs 6, pex 5, spec 9 |
 
 | configuration | bench or fault | corner: wall span / ngspice seconds | ngspice seconds |
 |---|---|---|---|
-| alsis | comp_cin | ff: 0 / 0; ss: 0 / 0; tt: 0 / 0 | 1 |
+| alsis | comp_cin | ff: 1 / 1; ss: 1 / 1; tt: 1 / 1 | 2 |
 | alsis | comp_current | tt: 1 / 1 | 1 |
-| alsis | comp_delay | ff: 2 / 2; ss: 3 / 3; tt: 3 / 3 | 8 |
-| alsis | comp_noise | ff: 5 / 5; ss: 7 / 7; tt: 6 / 6 | 18 |
-| alsis | comp_wake | ff: 7 / 7; ss: 7 / 7; tt: 6 / 6 | 21 |
-| alsis | conversion | ff: 1276 / 1412; ss: 1186 / 1774; tt: 581 / 1426 | 4612 |
-| alsis | edges | ss: 918 / 906 | 906 |
-| alsis | flow | tt: 107 / 0 | 0 |
-| alsis | icmr | 13 samples: 12..26 / 12..26 | 208 |
-| alsis | logic | tt: 3 / 0 | 0 |
-| alsis | model | ff: 1032 / 351; ss: 1080 / 336; tt: 1017 / 184 | 871 |
-| alsis | need | ff: 396 / 11; ss: 71 / 13; tt: 221 / 11 | 35 |
-| alsis | offset | 30 samples: 1..2 / 1..2 | 45 |
-| alsis | ref_vstack | ff: 13 / 13; ss: 11 / 11; tt: 16 / 16 | 40 |
-| alsis | ring_f | ff: 10 / 10; ss: 16 / 16; tt: 12 / 12 | 38 |
-| alsis | sense_cvc | ff: 2 / 2; ss: 2 / 2; tt: 1 / 1 | 5 |
-| alsis | sense_ibank | ff: 2 / 2; ss: 1 / 1; tt: 2 / 2 | 5 |
-| alsis | supply | tt: 524 / 500 | 500 |
-| alsis | trip | tt_temp_0: 33 / 26; tt_temp_27: 81 / 23; tt_temp_70: 186 / 31 | 80 |
-| alsis | fault btable_typical_b | btable_typical_b: 227 / 0 | 0 |
-| alsis | fault comparator_never_trips | comparator_never_trips: 50 / 0 | 0 |
-| alsis | fault counter_enable_undelayed | counter_enable_undelayed: 4 / 0 | 0 |
-| alsis_comp | icmr | ss: 29 / 29 | 29 |
-| alsis_cross | cross | fs: 508 / 603; sf: 1082 / 1342 | 1945 |
-| alsis_cross | model | fs: 1054 / 212; sf: 1103 / 252 | 465 |
-| alsis_cross | fault sense_mim_narrow | sense_mim_narrow: 121 / 333 | 333 |
-| alsis_mismatch | mismatch | tt_sample_1: 2223 / 1091; tt_sample_2: 2132 / 754; tt_sample_3: 1953 / 893; tt_sample_4: 2049 / 752; tt_sample_5: 2078 / 669; tt_sample_6: 2264 / 949; tt_sample_7: 2168 / 905; tt_sample_8: 2059 / 781 | 6794 |
-| alsis_ref | ref_vstack | ss: 57 / 57 | 57 |
+| alsis | comp_delay | ff: 3 / 3; ss: 3 / 3; tt: 3 / 3 | 9 |
+| alsis | comp_noise | ff: 5 / 5; ss: 8 / 8; tt: 6 / 6 | 19 |
+| alsis | comp_wake | ff: 6 / 6; ss: 7 / 7; tt: 6 / 6 | 19 |
+| alsis | conversion | ff: 949 / 1368; ss: 1231 / 1732; tt: 923 / 1364 | 4464 |
+| alsis | edges | ss: 821 / 705 | 705 |
+| alsis | flow | tt: 106 / 0 | 0 |
+| alsis | icmr | 13 samples: 13..23 / 13..23 | 245 |
+| alsis | logic | tt: 2 / 0 | 0 |
+| alsis | model | ff: 981 / 315; ss: 1067 / 311; tt: 945 / 170 | 796 |
+| alsis | need | ff: 33 / 9; ss: 187 / 9; tt: 324 / 9 | 26 |
+| alsis | offset | 30 samples: 1..2 / 1..2 | 35 |
+| alsis | ref_vstack | ff: 18 / 18; ss: 22 / 22; tt: 27 / 27 | 67 |
+| alsis | ring_f | ff: 12 / 12; ss: 19 / 19; tt: 13 / 13 | 44 |
+| alsis | sense_cvc | ff: 2 / 2; ss: 3 / 3; tt: 2 / 2 | 6 |
+| alsis | sense_ibank | ff: 2 / 2; ss: 2 / 2; tt: 2 / 2 | 6 |
+| alsis | supply | tt: 548 / 1174 | 1174 |
+| alsis | trip | tt_temp_0: 36 / 36; tt_temp_27: 34 / 34; tt_temp_70: 122 / 33 | 103 |
+| alsis | fault arrhenius_celsius | arrhenius_celsius: 78 / 0 | 0 |
+| alsis | fault btable_typical_b | btable_typical_b: 132 / 0 | 0 |
+| alsis | fault comparator_never_trips | comparator_never_trips: 61 / 0 | 0 |
+| alsis | fault counter_enable_undelayed | counter_enable_undelayed: 3 / 0 | 0 |
+| alsis_comp | icmr | ss: 27 / 27 | 27 |
+| alsis_cross | cross | fs: 814 / 513; sf: 1285 / 1233 | 1745 |
+| alsis_cross | model | fs: 1073 / 175; sf: 1057 / 182 | 358 |
+| alsis_cross | fault sense_mim_narrow | sense_mim_narrow: 177 / 344 | 344 |
+| alsis_mismatch | mismatch | tt_sample_1: 1326 / 166; tt_sample_2: 1607 / 316; tt_sample_3: 1636 / 360; tt_sample_4: 1639 / 305; tt_sample_5: 1602 / 186; tt_sample_6: 1537 / 297; tt_sample_7: 1632 / 387; tt_sample_8: 1574 / 200 | 2217 |
+| alsis_ref | ref_vstack | ss: 43 / 43 | 43 |
 | alsis_ref | fault ref_diode_on_source | ref_diode_on_source: 4 / 0 | 0 |
-| alsis_ring | ring_f | ff: 25 / 25; ss: 36 / 36; tt: 30 / 30 | 90 |
-| alsis_sense | sense_cvc | ff: 8 / 8; ss: 10 / 10; tt: 8 / 8 | 26 |
+| alsis_ring | ring_f | ff: 25 / 25; ss: 34 / 34; tt: 29 / 28 | 87 |
+| alsis_sense | sense_cvc | ff: 4 / 4; ss: 4 / 4; tt: 4 / 4 | 11 |
 
-ngspice seconds in all: 17133 (285.6 CPU-minutes).
+ngspice seconds in all: 12553 (209.2 CPU-minutes).
 
 ## Layout of the project
 
@@ -369,9 +454,9 @@ ngspice seconds in all: 17133 (285.6 CPU-minutes).
 | `rtl/` | `alsis_ctrl.sv` (conversion control and counter), its d_cosim wrapper, its test bench, the wrapper that runs that bench on the synthesised netlist; `logic.mk` |
 | `flow/` | Yosys synthesis to kit cells and the gate-level SPICE writer; the logic's OpenROAD-flow-scripts configuration and its per-corner timing script |
 | `layout/` | one Magic drawing script a drawn block (`alsis_sense.tcl`, `alsis_comp.tcl`, `alsis_ref.tcl`, `alsis_ring.tcl`); `merged.mk` and `merge_parallel.py`, the project's extracted netlists (dummies dropped, parallel fingers merged) |
-| `model/` | `trim.py` (the tester's trim, steps 1, 2, 1′ and 3, and the reading), `alsis_model.py` (the conversion model), `btable.py` and `btable.csv` (trim step 3's table and its generator) |
+| `model/` | `trim.py` (the tester's trim, steps 1, 2, 1′, 3 and 3a, and the readings by both read-outs), `alsis_model.py` (the conversion model, the B and E fits), `btable.py` and `btable.csv` (trim step 3's table, B and E, and its generator) |
 | `benches/` | ngspice decks and command benches; `convlib.py` runs conversions (one ngspice a core of the CPU affinity), `blocks.py` the block simulations that feed the model |
 | `signoff/` | the configurations `make test` runs: `alsis.toml` (the sensor), `alsis_cross.toml` (cross corners), `alsis_mismatch.toml` (mismatch population), `alsis_sense.toml`, `alsis_comp.toml`, `alsis_ref.toml`, `alsis_ring.toml` (each drawn block); the locked limits, block parts, `pending` |
-| `dev/` | working configurations outside the sign-off, the main job's among them |
+| `dev/` | working configurations outside the sign-off: the main job's (`make convert`) and the mismatch population's readings (`make readings`) |
 | `tests/faults/` | deliberate test bugs, applied by the sign-off run to a copy of the project |
 | `doc/` | `datasheet.md`, `failures.md` (design failures, cause and fix), `design_review.rst` (the review's findings, one row each), `results_table.py` and `ci_times.py` (generators of the tables above), `plots.py`, `layout_png.py` and the pictures they generate |

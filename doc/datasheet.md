@@ -266,16 +266,6 @@ code 5) while the need falls: the 1.8 V count bows about 7 % above the ends.
 Model bench: die trimmed on model counts, exponential read-out, B table leave-one-out, 0..70 °C
 by 1 K; error without the noise term.
 
-Model counts at the trimmed codes, 1.62 / 1.8 / 1.98 V:
-
-| corner | 0 °C | 27 °C | 70 °C |
-|---|---|---|---|
-| tt | 4601 / 4923 / 4616 | 402 / 430 / 404 | 21 / 22 / 21 |
-| ss | 5019 / 5416 / 4935 | 348 / 376 / 347 | 13 / 13 / 12 |
-| ff | 3761 / 3942 / 3685 | 461 / 487 / 463 | 36 / 38 / 37 |
-
-Conversions (ext.) at tt: 4615 / 4940 / 4634, 403 / 432 / 405 and 22 / 22 / 21.
-
 ## Layout and area
 
 Magic and the kit's device generators; each block signed off by its own configuration (drc,
@@ -289,10 +279,7 @@ lvs, pex, one row); pictures from the GDS by `doc/layout_png.py`.
 | alsis_ring | 2785 | stages in slices 0 4 1 3 2, each under its MIM; edge stage beside stage 2 |
 | alsis_ctrl | 4692 (core) | sky130_fd_sc_hd, OpenROAD-flow-scripts, bench `flow` |
 
-Drawn blocks 11231 µm² (computed); the macro's area waits for the core's layout. The extracted
-ring runs 8 to 9 % slower than its schematic (README, More results, "The ring oscillator,
-extracted beside its schematic"), below the 0.3 MHz budget at ss, 70 °C, off the sign-off
-corners.
+Drawn blocks 11231 µm² (computed); the macro's area waits for the core's layout.
 
 Logic (bench `flow`): SDC clock 300 ns, a quarter of the ring's fastest period (1.208 µs at ff,
 1.98 V, 0 °C, schematic); setup slack 9.42 ns (ss, 1.60 V, −40 and 100 °C), hold slack 0.215 ns

@@ -246,6 +246,13 @@ while its check still asked for 300 points; with ref_need_match in `signoff/pend
 ended SIGNOFF OPEN and CI green with the row unmeasured. Fix: the check asks for the sweep's own
 count of points; CI run again (cce8780).
 
+**The table's entry check failed after a netlist change.** Seen: the clean-clone CI of 56121c3
+was stopped red after 22 minutes: cross_btable_current found 3 fields of the sf entry rebuilt
+apart from the committed table (ln_s0, ln_s1, ln_s11 in the fifth digit), and tt 2. Cause: the
+sensor's configurations took the comparator with its fingers merged after `make btable` had
+run on the comparator one instance a finger; t_comp at each stack code moved. Fix: `make btable`
+again (797e4e6: ln_s of tt and sf in the fifth digit; B, δ, E and the key choices unchanged).
+
 ## Cross corners
 
 **The sf die's cold ratio is past its budget.** Seen: the cross bench at sf (commit b3e7a60,
