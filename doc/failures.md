@@ -310,9 +310,11 @@ Cause: five entries, one a kit corner; leaving ss out leaves only sf beyond it, 
 with the room count along a curve, not a line (E 5850 / 6156 / 7200 / 8149 / 8563 K at fs / ff /
 tt / ss / sf). Attempts, each judged leave-one-out at tt / ss / ff (a script on the table's
 entries): 1. the generator's four key and interpolation candidates: best width_stack, linear
-(above); 2. a least-squares quadratic in the key: +1.71 / −1.20 / −0.44 %; 3. E through the ratio
-E/(B·300.15²) (1.030..1.050 over the entries) times the table's B: −0.72 / −3.39 / +1.18 %. Not
-fixed; the read-out still meets ±2.0 °C at the three corners. Pending `arr-e-error`.
+(above); 2. a least-squares quadratic in the key: +1.71 / −1.20 / −0.44 %, the least worst, now a
+candidate of the generator and kept (2f37763; for B too, 0.70 % against 2.00 %); 3. E through
+the ratio E/(B·300.15²) (1.030..1.050 over the entries) times the table's B: −0.72 / −3.39 /
++1.18 %. Not fixed; the read-out meets ±2.0 °C at the three corners (1.38 / 1.32 / 1.27 °C,
+clean-clone CI of 797e4e6). Pending `arr-e-error`.
 
 ## Ring oscillator layout
 
