@@ -242,7 +242,13 @@ severity: BR and LR as graded in the design review of the ALSIS plan (serious, m
      - serious
      - the mode's row at ±2.0 °C with its own budget (supply residual ≤ 0.3 °C, E within ±0.5 %
        leave-one-out); a half-period bit toward ±1.5 °C.
-     - not built yet: ``model`` printing every Arrhenius term per corner.
+     - ``model`` (rows trim_error_arrhenius ≤ 2.0, its ±1.5 stretch, btable_e_error, and each
+       term), ``conversion`` and ``cross`` (reading_error_arrhenius on transistors), fault
+       ``arrhenius_celsius``. Clean-clone CI of 797e4e6: 1.38 / 1.32 / 1.27 °C at tt / ss / ff
+       (±1.5 met, no half-period bit needed); on transistors 1.31 / 1.29 / 1.25 °C and 1.05 /
+       1.38 °C at sf / fs; E +1.71 / −1.20 / −0.44 % (±0.5 % missed at tt and ss, pending
+       ``arr-e-error``); supply term 0.94..1.30 °C (0.3 missed, pending ``arr-supply``: the 1.8 V
+       count's bow, BR-2). The mismatch population (``make readings``): 0.70..1.09 °C.
    * - BR-5 idle bank leaks
      - idle, VC = 0 and the bank sees u = VDD: about 70 nA at tt, 70 °C, code 4, 3.5× the 20 nA
        budget per idle site.
@@ -279,7 +285,8 @@ severity: BR and LR as graded in the design review of the ALSIS plan (serious, m
        30: met), 182.3 CPU-minutes (aim 160: missed, pending ``ci-time``), one-core stages about
        3 min (aim 15: met). On 2 cores the CPU time alone is 91 min of CI's 120. Clean-clone CI of cce8780, with the
        redesigned reference: 38 min of wall time and 284.0 CPU-minutes, both over their
-       aims (pending ``ci-time``). No run on two cores (taskset) yet.
+       aims; clean-clone CI of 797e4e6 (mismatch on merged groups): 27 min (met) and 216.5
+       CPU-minutes (pending ``ci-time``). No run on two cores (taskset) yet.
    * - LR-1 two faults missing
      - no layout fault and no circuit fault that moves a model figure, neither in
        ``signoff/pending``; the dead comparator runs on the schematic only.
@@ -312,14 +319,18 @@ severity: BR and LR as graded in the design review of the ALSIS plan (serious, m
        pending ``ci-time``); the README's CI time table gives each configuration's checks and each
        bench's time. Three attempts recorded (ALSIS design failures, "CI took 93 minutes of its 120
        on 8 cores"). Clean-clone CI of cce8780: 38 min and 284.0 CPU-minutes, the redesigned
-       reference's conversions slower (pending ``ci-time``).
+       reference's conversions slower; of 797e4e6: 27 min and 216.5 (pending ``ci-time``).
    * - LR-4 energy and idle current computed
      - the datasheet's energies at 0 and 70 °C multiply the 27 °C current by the conversion time;
        no run measures the idle current, near 70 nA at 70 °C (BR-5).
      - budgets
      - ``supply`` at 0 and 70 °C (a make target if long); idle current from a transient.
-     - idle current from a transient: ``conversion`` (row idle_current, tt, 70 °C), Clean-clone CI of cce8780:
-       8.87 nA. Not built yet: the current of a conversion at 0 and 70 °C.
+     - idle current from a transient: ``conversion`` (row idle_current, tt, 70 °C). The core's
+       charge of the 1.8 V conversions at 0, 27, 70 °C (``conversion``, row energy_core) and the
+       logic's as kit cells (``make energy``, converged: breakpoints after each clock edge, a
+       charge meter, 36 counts scaled). Clean-clone CI of 797e4e6: 8.87 nA idle; 43.1 / 4.17 /
+       0.54 nJ a conversion at 0 / 27 / 70 °C (logic 3.69 / 0.356 / 0.046 nJ, ``make energy`` at
+       bccb313).
    * - LR-5 configurations CI never runs
      - ``dev_comp``, ``dev_ring_logic``, ``dev_sense_layout`` and ``dev_sense_ref`` stood in
        ``signoff/``, which CI runs whole, and ``make test`` never ran them.

@@ -93,24 +93,25 @@ at 1.62, 1.8, 1.98 V by 0, 27, 70 °C, codes trimmed at 27 °C.
 ## Electrical characteristics
 
 Run, for every figure from here on unless another is named: the clean-clone CI (`.ci/run`,
-`make test`) of cce8780, 2026-12-25, green. From: ext. = transistor-level bench on the four
+`make test`) of 797e4e6, 2026-12-25, green. From: ext. = transistor-level bench on the four
 blocks extracted (capacitance only); model = the model bench (the trip model on block runs of
 the extracted netlists); computed = printed by no bench. Typical is tt; min and max over tt,
 ss, ff and, where given, 1.62..1.98 V and 0..70 °C.
 
 | parameter | conditions | from | min | typ | max | unit | limit |
 |---|---|---|---|---|---|---|---|
-| trimmed count | 27 °C, 1.8 V, trimmed codes | ext. | 377 (ss) | 432 | 488 (ff) | counts | 256..512 at typical |
-| count at 0 °C | largest of 1.62 / 1.8 / 1.98 V | ext. | 3952 (ff) | 4940 | 5408 (ss) | counts | no overflow (8191) |
+| trimmed count | 27 °C, 1.8 V, trimmed codes | ext. | 377 (ss) | 431 | 488 (ff) | counts | 256..512 at typical |
+| count at 0 °C | largest of 1.62 / 1.8 / 1.98 V | ext. | 3950 (ff) | 4941 | 5425 (ss) | counts | no overflow (8191) |
 | count at 70 °C | least of 1.62 / 1.8 / 1.98 V | ext. | 12 (ss) | 21 | 36 (ff) | counts | ≥ 5 |
 | overflows | 9 points a corner | ext. | | 0 | 0 | conversions | 0 |
-| cold ratio N(0 °C, 1.62 V)/N(27 °C, 1.8 V) | trimmed codes | ext. | 7.74 (ff) | 10.68 | 13.37 (ss) | | ≤ 14 (stretch) |
-| supply error | count change 1.62 → 1.98 V at 27 °C, as temperature | ext. | | 0.856 | 0.886 (ss) | °C | ≤ 2.5; ≤ 0.3 stretch |
-| supply error at 0 °C / 70 °C | 27 °C codes, counts before rounding | ext. | | 0.830 / 0.707 | 1.019 / 1.546 (ss) | °C | ≤ 0.5 (missed) |
-| supply current | mean over a conversion, tt, 27 °C, 1.8 V, codes 4 and 15 | ext. | | 2.184 | | µA | ≤ 6.7 |
-| of which analog core / logic | same conversion; logic not converged | ext. | | 2.239 / -0.054 | | µA | |
+| cold ratio N(0 °C, 1.62 V)/N(27 °C, 1.8 V) | trimmed codes | ext. | 7.73 (ff) | 10.71 | 13.37 (ss) | | ≤ 14 (stretch) |
+| supply error | count change 1.62 → 1.98 V at 27 °C, as temperature | ext. | | 0.827 | 0.886 (ss) | °C | ≤ 2.5; ≤ 0.3 stretch |
+| supply error at 0 °C / 70 °C | 27 °C codes, counts before rounding | ext. | | 0.830 / 0.708 | 1.018 / 1.568 (ss) | °C | ≤ 0.5 (missed) |
+| reading error, exponential / Arrhenius | the 9 points read, step 3 leave-one-out | ext. | | 3.17 / 1.31 | 3.41 (ff) / 1.31 (tt) | °C | ≤ 5 / ≤ 2.0 |
+| supply current | mean, release to done, tt, 27 °C, 1.8 V, codes 4 and 15 | ext. | | 2.439 | | µA | ≤ 6.7 |
+| of which analog core / logic | same conversion; logic as kit cells, 36 counts scaled | ext. | | 2.240 / 0.200 | | µA | |
 | ring / comparator / reference | block benches, tt, 27 °C, 1.8 V, code 15 | ext. | | 1.733 / 0.301 / 0.288 | | µA | 2.0 / 1.5 / 1.5 |
-| comparator offset, sigma | 30 mismatch samples, tt | ext. | | 1.983 | | mV | ≤ 4 |
+| comparator offset, sigma | 30 mismatch samples, tt | ext. | | 1.988 | | mV | ≤ 4 |
 | comparator input common mode, lowest | decides ±10 mV; ss, 0 °C, 1.62 V | ext. | | | 0.37 | V | ≤ 0.8 |
 | comparator noise, as temperature | one sigma, block bench | ext. | 1.642 (ss) | 1.759 | 1.972 (ff) | mK | ≤ 100 (stretch) |
 | ring frequency | tt 27 °C 1.8 V; ss 0 °C 1.62 V; ff 70 °C 1.98 V | ext. | 0.320 (ss) | 0.475 | 0.629 (ff) | MHz | 0.3..1 (stretch) |
@@ -122,35 +123,38 @@ ss, ff and, where given, 1.62..1.98 V and 0..70 °C.
 | idle current | after done, tt, 70 °C, 1.8 V: analog core / logic | ext. | | 7.06 / 1.80 | | nA | ≤ 20 (8.87 in all) |
 | reference settling | block bench, to 5 mV, codes 0 and 15 | ext. | 60.6 (ff) | 221 | 471 (ss) | µs | ≤ 64 (stretch; missed) |
 | bank B = ln(I(70 °C)/I(0 °C))/70 | u = 0.8 V | ext. | 0.0631 (ff) | 0.0743 | 0.0829 (ss) | 1/K | ≤ 0.085 |
-| model against transistor trip time | tt, 1.8 V, 0 / 27 / 70 °C | model, ext. | | 0.0649 / 0.0146 / 0.0397 | | % | ≤ 3 |
-| model against conversion count | tt, 1.8 V, trimmed codes, 0 / 27 / 70 °C | model, ext. | | 17 / 2 / 0 | | counts | ≤ 1 (stretch; 0.04 °C at 0 °C) |
+| model against transistor trip time | tt, 1.8 V, 0 / 27 / 70 °C | model, ext. | | 0.0651 / 0.0146 / 0.0397 | | % | ≤ 3 |
+| model against conversion count | tt, 1.8 V, trimmed codes, 0 / 27 / 70 °C | model, ext. | | 18 / 1 / 0 | | counts | ≤ 1 (stretch; 0.045 °C at 0 °C) |
 | logic checks failed | RTL; gate-level; routed netlist | logic benches | | 0; 0; 0 | | checks | 0 |
 
-**Mismatch** (bench `mismatch`, ext.): eight dice of the kit's tt mismatch models, each sink
-unit its own instance, trimmed by steps 1, 2, 1′: counts 384 to 461, width code 4 on every die,
-stack codes 3 to 6, supply error 0.77 to 0.82 °C.
+**Mismatch** (bench `mismatch`, ext.): eight dice of the kit's tt mismatch models (sink bits and
+comparator fingers merged, the kit's spread 1/sqrt(l·w·mult)), trimmed by steps 1, 2, 1′: counts
+379 to 463, width code 4 on every die, stack codes 4 to 6, supply error 0.82 to 0.93 °C (by the
+table's B). Read at 0, 27, 70 °C and both supply ends (`make readings` at 15c1b07): worst
+2.52 to 3.05 °C exponential, 0.70 to 1.09 °C Arrhenius.
 
 **Cross corners** (bench `cross`, ext.):
 
-| corner | width, stack | supply error | 0 °C, 1.62 V | 70 °C, 1.98 V |
-|---|---|---|---|---|
-| fs | 0, 15 | 1.395 °C | 2857 (cold ratio 6.13) | 37 |
-| sf | 10, 1 | 0.692 °C | 5953, no overflow (cold ratio 16.91) | 9 |
+| corner | width, stack | supply error (table's B) | 0 °C, 1.62 V | 70 °C, 1.98 V | reading error, exp. / Arr. |
+|---|---|---|---|---|---|
+| fs | 0, 15 | 1.426 °C | 2859 (cold ratio 6.14) | 38 | 3.37 / 1.38 °C |
+| sf | 10, 1 | 0.660 °C | 5954, no overflow (cold ratio 17.01) | 9 | 3.87 / 1.05 °C |
 
 ### Conversion time and energy
 
-tt, 1.8 V, trimmed codes; time (N + 38) ring periods; energy VDD × current × time.
+tt, 1.8 V, trimmed codes, start to done. Analog core: the conversion bench's 1.8 V conversions
+(charge integrated; mean current from release to done). Logic: `make energy` at bccb313, the
+logic as kit cells at each ring period, 36 counts with breakpoints after every clock edge, the
+charge per count scaling the rest (a 12-count run at half the step within 0.84 %). Energy =
+VDD × charge.
 
-| temperature | count N | ring period | conversion time | current | energy |
-|---|---|---|---|---|---|
-| 0 °C | 4940 | 1.973 µs (conversion's ring) | 9.82 ms, computed | 2.184 µA, taken from 27 °C | 39 nJ, computed |
-| 27 °C | 432 | 2.107 µs (1/0.4746 MHz, ring_f) | 990 µs, computed | 2.184 µA, measured (supply) | 3.9 nJ, computed |
-| 70 °C | 22 | 2.306 µs (conversion's ring) | 138 µs, computed | 2.184 µA, taken from 27 °C | 0.54 nJ, computed |
+| temperature | count | time | core current | core energy | logic energy | energy |
+|---|---|---|---|---|---|---|
+| 0 °C | 4941 | 9.772 ms | 2.243 µA | 39.42 nJ | 3.69 nJ | 43.1 nJ |
+| 27 °C | 431 | 0.986 ms | 2.169 µA | 3.81 nJ | 0.356 nJ | 4.17 nJ |
+| 70 °C | 22 | 0.137 ms | 2.140 µA | 0.491 nJ | 0.046 nJ | 0.54 nJ |
 
-Measured: the 27 °C current only (supply bench: the core's mean from release to done plus the
-logic as kit cells). Not measured: the current at 0 and 70 °C; those rows take the 27 °C one.
-Idle current: the conversion bench's 70 °C run 50 µs past done, mean of its last 20 µs, plus
-the logic as kit cells.
+Idle, after done: 8.87 nA (table above).
 
 ## Trim
 
@@ -167,10 +171,10 @@ Codes and N27 (ext.: benches `conversion`, `cross`; model: the same steps on mod
 
 | corner | width, stack, count: conversions | width, stack, count: model |
 |---|---|---|
-| tt | 4, 5, 432 | 4, 5, 430 |
+| tt | 4, 5, 431 | 4, 5, 430 |
 | ss | 7, 11, 377 | 7, 11, 376 |
 | ff | 1, 2, 488 | 1, 2, 487 |
-| sf (cross) | 10, 1, 352 | 10, 1, 350 |
+| sf (cross) | 10, 1, 350 | 10, 1, 350 |
 | fs (cross) | 0, 15, 466 | 0, 15, 466 |
 
 Both read-outs take the same codes and N27. Key: the room count referred to unit width,
@@ -224,28 +228,31 @@ the error adds three sigma of noise. Each term is its own worst, at its own poin
 
 | figure (°C unless given) | tt | ss | ff | limit or budget |
 |---|---|---|---|---|
-| error after trim, exponential | 3.37 | 3.05 | 3.26 | ≤ 5; ≤ 3 stretch |
-| error after trim, Arrhenius | not yet run | not yet run | not yet run | ≤ 5; ≤ 3 stretch |
-| worst point, exponential | −3.36 at 1.8 V, 0 °C | +3.03 at 1.98 V, 38 °C | −3.25 at 1.8 V, 0 °C | |
+| error after trim, exponential | 3.20 | 3.11 | 3.45 | ≤ 5; ≤ 3 stretch |
+| worst point | −3.19 at 1.8 V, 70 °C | +3.09 at 1.98 V, 34 °C | −3.44 at 1.8 V, 70 °C | |
 | curvature: own best B, δ, continuous 1.8 V counts | 2.36 | 2.09 | 2.37 | ±2.0 |
-| curvature, Arrhenius: own best E | not yet run | not yet run | not yet run | |
-| interpolation: table's B, δ against own | 1.00 | 0.77 | 0.96 | ≤ 0.3 |
-| supply: 1.62, 1.98 against 1.8 V, continuous | 0.92 | 1.10 | 1.02 | ≤ 0.5 at 0, 70 °C |
-| quantisation: rounded against continuous | 0.28 | 0.41 | 0.17 | ≤ 0.9 |
-| noise, one / three sigma | 0.0033 / 0.0098 | 0.0055 / 0.017 | 0.0036 / 0.011 | ≤ 0.1 sigma |
-| own best B, δ over all supplies | 2.76 | 2.53 | 2.75 | |
-| 14, 50 °C simulated against the grid | 0.043 | 0.043 | 0.050 | ≤ 0.1 (stretch) |
+| interpolation: table's B, δ against own | 0.89 | 0.21 | 1.24 | ≤ 0.3 |
+| supply: 1.62, 1.98 against 1.8 V, continuous | 0.90 | 1.09 | 1.01 | ≤ 0.5 at 0, 70 °C |
+| quantisation: rounded against continuous | 0.27 | 0.40 | 0.16 | ≤ 0.9 |
+| error after trim, Arrhenius | 1.38 | 1.32 | 1.27 | ≤ 2.0; ≤ 1.5 stretch |
+| worst point | −1.37 at 1.8 V, 68 °C | +1.30 at 1.98 V, 63 °C | −1.25 at 1.8 V, 0 °C | |
+| curvature: own best E, δE | 0.37 | 0.13 | 0.37 | |
+| interpolation: table's E, δE against own | 1.04 | 0.27 | 0.89 | E ±0.5 % |
+| supply | 0.94 | 1.30 | 1.14 | ≤ 0.3 |
+| quantisation | 0.34 | 0.50 | 0.21 | |
+| noise, three sigma (exp. / Arr.) | 0.010 / 0.012 | 0.015 / 0.012 | 0.011 / 0.014 | ≤ 0.1 sigma |
+| own best over all supplies (exp. / Arr.) | 2.76 / 0.83 | 2.53 / 0.86 | 2.75 / 0.88 | |
+| 14, 50 °C simulated against the grid | 0.041 | 0.042 | 0.050 | ≤ 0.1 (stretch) |
 | untrimmed: tt die's codes and constants | 2.76 | 25.3 | 29.9 | printed |
-| count at 70 °C, 1.8 V | 22 | 13 | 38 | |
-| resolution at 70 °C, 1.8 V, 1/(B·N) (°C/count) | 0.60 | 0.91 | 0.40 | ≤ 2 at tt (stretch) |
+| resolution at 70 °C, 1.8 V, 1/(B·N) (°C/count) | 0.59 (22) | 0.90 (13) | 0.39 (38) | ≤ 2 at tt (stretch) |
 
-Main job (conversion bench, tt, ext.): the trimmed die (432 counts; B 0.07732 /K, δ +1.778 °C)
-at 50 °C, 1.8 V: 78 counts, read as 50.92 °C (+0.92 °C) by the exponential read-out; by the
-Arrhenius read-out not yet run.
+Main job (conversion bench, tt, ext.): the trimmed die (431 counts; B 0.07748 /K, δ +1.666 °C;
+E 7251.5 K, δE −0.092 °C, all entries) at 50 °C, 1.8 V: 78 counts, read as 50.73 °C (+0.73 °C)
+by the exponential read-out and 49.75 °C (−0.25 °C) by the Arrhenius one.
 
 ## Typical curves
 
-By `doc/plots.py` from the clean-clone CI of cce8780.
+By `doc/plots.py` from the clean-clone CI of 797e4e6.
 
 ![Net supply slope of the count at 27 °C against stack code, per corner](supply_slope_vs_scode.png)
 
@@ -255,16 +262,17 @@ the net slope by 6 to 8 %/V at tt.
 ![Vstack' against stack code at 0, 27 and 70 °C beside the count's need, per corner](stack_slope_vs_scode.png)
 
 Need bench (ext.): Vstack' over 1.62..1.98 V at every code (solid), the count's need (dashed).
-At tt the code nearest the need at 27 °C stays within 0.007 V/V of it at 0 and 70 °C. Inside
-the range Vstack' rises with VDD (0.44 / 0.61 / 0.85 V/V at 1.62 / 1.8 / 1.98 V, tt, 27 °C,
-code 5) while the need falls: the 1.8 V count bows about 7 % above the ends.
+Inside the range Vstack' rises with VDD (0.44 / 0.61 / 0.85 V/V at 1.62 / 1.8 / 1.98 V, tt,
+27 °C, code 5) while the need falls: the 1.8 V count bows about 7 % above the ends.
 
 ![Count against temperature, per corner and supply](count_vs_temp.png)
 
 ![Error after the one-point trim against temperature, per corner and supply](error_vs_temp.png)
 
-Model bench: die trimmed on model counts, exponential read-out, B table leave-one-out, 0..70 °C
-by 1 K; error without the noise term.
+![The same, Arrhenius read-out](error_arrhenius_vs_temp.png)
+
+Model bench: die trimmed on model counts, table leave-one-out, 0..70 °C by 1 K; error without
+the noise term.
 
 ## Layout and area
 
@@ -296,18 +304,17 @@ violation; routed netlist 609 checks, 0 failures.
 
 ## Open items
 
-Pending keys (`signoff/pending`); figures from the clean-clone CI of cce8780.
+Pending keys (`signoff/pending`); figures from the clean-clone CI of 797e4e6.
 
-- `alsis:spec:supply_error_cold`, `_hot`: 0.83 / 1.02 / 0.96 °C at 0 °C, 0.71 / 1.55 / 0.80 °C at 70 °C (tt / ss / ff), limit 0.5: the 1.8 V count's bow; three attempts in ALSIS design failures, "Vstack' nearly constant in temperature".
-- `supply-error-fine`: the same bow, 0.79 to 0.89 °C at 27 °C, stretch 0.3.
+- `alsis:spec:supply_error_cold`, `_hot`: 0.83 / 1.02 / 0.96 °C at 0 °C, 0.71 / 1.57 / 0.80 °C at 70 °C (tt / ss / ff), limit 0.5: the 1.8 V count's bow.
+- `supply-error-fine`, `arr-supply`: the same bow at 27 °C (0.79 to 0.89 °C) and in the Arrhenius supply term (0.94 to 1.30 °C).
 - `alsis:spec:ref_need_match`: within 0.02 V/V at tt, not at ss, ff.
-- `ref-settle`: VREF to 5 mV in 156 to 221 µs at tt, 471 µs at ss, against 64 µs.
-- `trim-error-3c`: 3.05 to 3.37 °C in the model against the ±3 °C stretch.
+- `arr-e-error`: E +1.71 / −1.20 % leave-one-out at tt / ss, budget ±0.5 %.
+- `trim-error-3c`: 3.11 to 3.45 °C in the model against the ±3 °C stretch.
+- `ref-settle`: VREF to 5 mV in 221 µs at tt, 471 µs at ss, against 64 µs.
 - `layout-core`: the core is not drawn as a whole.
-- `trip-count-match-0C`: model 4923 against conversion 4940 counts at tt, 0 °C (limit 1).
+- `trip-count-match-0C`: model 4923 against conversion 4941 counts at tt, 0 °C (limit 1).
 - `ref-vref-min-ff`: lowest VREF 0.757 V at ff, code 15, 1.98 V, 70 °C, against 0.85 V.
-- `cross-cold-ratio-sf`: cold ratio 16.91 at sf against 14, no overflow.
-- `supply-logic-current`: the logic's part of the supply current, −0.054 µA, not converged.
-- `supply-count-match`: logic as kit cells 344 counts against 352 co-simulated; not investigated.
-- `ci-time`: wall and CPU time over their aims (README, More results, "CI time").
-- No key: the current of a conversion at 0 and 70 °C is not measured.
+- `cross-cold-ratio-sf`: cold ratio 17.01 at sf against 14, no overflow.
+- `supply-count-match`: logic as kit cells 344 counts against 352 over a whole conversion at ngspice's own steps (352 with breakpoints, outside the tests).
+- `ci-time`: 216.5 CPU-minutes against 160 (README, More results, "CI time").

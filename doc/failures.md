@@ -389,7 +389,16 @@ corner at 20 mV DC steps and 200 ns settling steps), but every conversion of the
 slower with the weak divider, and the mismatch population carries the 186 sink units one
 instance each (its ngspice seconds about threefold in the make test of int13). Trims start at
 stack codes 5 and 6, so a typical trim measures two codes. Not within the aims: pending
-`ci-time`.
+`ci-time`. Attempt (797e4e6): the mismatch population on the reference's
+sink bits and the comparator's fingers merged (the kit scales each draw by 1/sqrt(l·w·mult), so
+a merged group draws its units' sum): 49.6 CPU-minutes for its 8 dice against about 108; the
+comparator's fingers merged in every sensor configuration; no 22 and 32 °C conversions in the
+cross and mismatch benches (supply error as temperature by the table's B). Measured and not kept
+on a 27 °C conversion: KLU 5 % faster; device bypass 40 % faster but 441 counts for 432; gear
+twice the time; an ideal reference in place of alsis_ref the same time a ring period (56
+accepted and 24 rejected steps: the ring's edges). Result: 1662 s (27 min, within 30) and 216.5
+CPU-minutes (not within 160, nor the 182.3 of 52562b9), with the Arrhenius fault's model run and
+the supply bench's converged logic runs added.
 
 ## Reference over temperature
 
