@@ -394,7 +394,7 @@ sink bits and the comparator's fingers merged (the kit scales each draw by 1/sqr
 a merged group draws its units' sum): 49.6 CPU-minutes for its 8 dice against about 108; the
 comparator's fingers merged in every sensor configuration; no 22 and 32 °C conversions in the
 cross and mismatch benches (supply error as temperature by the table's B). Measured and not kept
-on a 27 °C conversion: KLU 5 % faster; device bypass 40 % faster but 441 counts for 432; gear
+on a 27 °C conversion: KLU 5 % faster; device bypass 38 % faster but 441 counts for 432; gear
 twice the time; an ideal reference in place of alsis_ref the same time a ring period (56
 accepted and 24 rejected steps: the ring's edges). Result: 1662 s (27 min, within 30) and 216.5
 CPU-minutes (not within 160, nor the 182.3 of 52562b9), with the Arrhenius fault's model run and
