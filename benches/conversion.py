@@ -164,10 +164,10 @@ def read_main_job(t: trimmer.Trim, c: Conversion):
     return cal, arr, trimmer.reading(c.count, cal), trimmer.reading_arrhenius(c.count, arr)
 
 
-def print_readings(env: Env, t: trimmer.Trim, counts: dict) -> None:
-    """Each point {(vdd, temp): count} read by both read-outs, step 3 with this process's own
-    table entry left out; the worst |reading - T| of each. An overflowed or zero count fails."""
-    cal, arr = trimmer.calibrate_both(t.count, t.wcode, t.scode, exclude=env.process)
+def print_readings(t: trimmer.Trim, counts: dict, exclude: str | None = None) -> None:
+    """Each point {(vdd, temp): count} read by both read-outs, step 3 with `exclude`'s table
+    entry left out; the worst |reading - T| of each. An overflowed or zero count fails."""
+    cal, arr = trimmer.calibrate_both(t.count, t.wcode, t.scode, exclude=exclude)
     worst = {"exp": 0.0, "arr": 0.0}
     for (v, T), n in sorted(counts.items(), key=lambda kv: (kv[0][1], kv[0][0])):
         if n is None or n < 1 or n >= 8191:
@@ -178,7 +178,7 @@ def print_readings(env: Env, t: trimmer.Trim, counts: dict) -> None:
         print(f"reading: vdd {v} temp {T:g} count {n} exponential {r_exp:.3f} C "
               f"arrhenius {r_arr:.3f} C")
     print(f"reading: B {cal.b:.5f} /K delta {cal.delta:+.3f} C; E {arr.e:.1f} K delta "
-          f"{arr.delta:+.3f} C (table without {env.process})")
+          f"{arr.delta:+.3f} C (table without {exclude or 'any entry'})")
     print(f"reading_error_c = {worst['exp']:.4f}")
     print(f"reading_error_arrhenius_c = {worst['arr']:.4f}")
 
@@ -242,8 +242,8 @@ def main() -> int:
         print(f"supply_error_{name}_cont_c = {supply_error_c(cont, b_local):.4f}")
         print_shape(name, cont, b_local)
     print(f"cold_ratio = {counts[(1.62, 0)] / n27[1.8]:.3f}")
-    print_readings(env, t, {k: (None if k[1] != 27 and pts[k].overflow else n)
-                            for k, n in counts.items()})
+    print_readings(t, {k: (None if k[1] != 27 and pts[k].overflow else n)
+                       for k, n in counts.items()}, env.process)
     for T in T_MODEL:
         n = counts[(1.8, T)]
         print(f"model_count = {n_model[T]}")

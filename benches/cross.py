@@ -37,7 +37,7 @@ def main() -> int:
     print(f"cold_ratio = {pts[ENDS[0]].count / n27[1.8]:.3f}")
     points = {(v, 27): n for v, n in n27.items()}
     points.update({(v, T): None if pts[(v, T)].overflow else pts[(v, T)].count for v, T in ENDS})
-    print_readings(env, t, points)
+    print_readings(t, points, env.process)
     return 0
 
 

@@ -11,24 +11,11 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from benches import convlib  # noqa: E402
 from benches.convlib import Conversion, ConversionFailed, Env, bench_main  # noqa: E402
-from benches.conversion import after_trim, sim_measure, supply_error_c  # noqa: E402
+from benches.conversion import (after_trim, print_readings, sim_measure,  # noqa: E402
+                                supply_error_c)
 from model import trim as trimmer  # noqa: E402
 
 READ_POINTS = [(v, T) for T in (0, 70) for v in (1.62, 1.98)]
-
-
-def print_readings(t: trimmer.Trim, counts: dict) -> None:
-    """Each point read by both read-outs; the worst |reading - T| of each."""
-    cal, arr = trimmer.calibrate_both(t.count, t.wcode, t.scode)
-    worst = {"exp": 0.0, "arr": 0.0}
-    for (v, T), n in sorted(counts.items(), key=lambda kv: (kv[0][1], kv[0][0])):
-        r_exp, r_arr = trimmer.reading(n, cal), trimmer.reading_arrhenius(n, arr)
-        worst["exp"] = max(worst["exp"], abs(r_exp - T))
-        worst["arr"] = max(worst["arr"], abs(r_arr - T))
-        print(f"reading: vdd {v} temp {T:g} count {n} exponential {r_exp:.3f} C "
-              f"arrhenius {r_arr:.3f} C")
-    print(f"reading_error_c = {worst['exp']:.4f}")
-    print(f"reading_error_arrhenius_c = {worst['arr']:.4f}")
 
 
 def main() -> int:

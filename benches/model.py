@@ -241,6 +241,31 @@ def compare_entry(entry: btable.Entry, table: btable.Table | None) -> int:
     return len(diff)
 
 
+def error_terms(die: Die, rd, cal, cal_x, own_x) -> tuple[float, float, float, dict]:
+    """The reading's terms by the read-out rd (a worst over the grid each) and its errors:
+    interpolation (the table's constants against the die's own, continuous 1.8 V counts), supply
+    (continuous counts at 1.62 and 1.98 V against 1.8 V), quantisation (rounded against
+    continuous), and every rounded count's reading less T."""
+    interp = max(abs(rd(die.exact(1.8, T), cal_x) - rd(die.exact(1.8, T), own_x)) for T in T_READ)
+    supply = max(abs(rd(die.exact(v, T), cal_x) - rd(die.exact(1.8, T), cal_x))
+                 for v in SUPPLIES for T in T_READ)
+    quant = max(abs(rd(die.count(v, T), cal) - rd(die.exact(v, T), cal_x))
+                for v in SUPPLIES for T in T_READ)
+    errs = {(v, T): rd(die.count(v, T), cal) - T for v in SUPPLIES for T in T_READ}
+    return interp, supply, quant, errs
+
+
+def write_curves(path: Path, process: str, die: Die, rd, cal, errs: dict) -> None:
+    """Every grid point: supply, temperature, exact and rounded count, reading and error."""
+    with open(path, "w", newline="") as fh:
+        w = csv.writer(fh)
+        w.writerow(["process", "vdd", "temp", "count_exact", "count", "reading_c", "error_c"])
+        for v in SUPPLIES:
+            for T in T_READ:
+                w.writerow([process, v, T, f"{die.exact(v, T):.3f}", die.count(v, T),
+                            f"{rd(die.count(v, T), cal):.3f}", f"{errs[(v, T)]:.3f}"])
+
+
 def main() -> int:
     env = Env.from_signoff()
     entry_only = "--entry-only" in sys.argv[1:]
@@ -314,13 +339,7 @@ def run(env: Env, bl: Blocks, entry_only: bool) -> int:
     cal_x = trimmer.Calibration.of(n27x, cal.b, cal.delta, cal.key)
     b_c, d_c, curvature = model.fit_b_delta([(T, die.exact(1.8, T)) for T in T_READ], n27x)
     own_x = trimmer.Calibration.of(n27x, b_c, d_c, cal.key)
-    interp = max(abs(trimmer.reading(die.exact(1.8, T), cal_x) -
-                     trimmer.reading(die.exact(1.8, T), own_x)) for T in T_READ)
-    supply = max(abs(trimmer.reading(die.exact(v, T), cal_x) -
-                     trimmer.reading(die.exact(1.8, T), cal_x)) for v in SUPPLIES for T in T_READ)
-    quant = max(abs(trimmer.reading(die.count(v, T), cal) - trimmer.reading(die.exact(v, T), cal_x))
-                for v in SUPPLIES for T in T_READ)
-    errs = {(v, T): trimmer.reading(die.count(v, T), cal) - T for v in SUPPLIES for T in T_READ}
+    interp, supply, quant, errs = error_terms(die, trimmer.reading, cal, cal_x, own_x)
     (v_w, t_w), e_w = max(errs.items(), key=lambda kv: abs(kv[1]))
 
     # noise at the grid temperatures, over the band a decision sees: 1/t_trip .. 1/(2 t_comp)
@@ -334,14 +353,7 @@ def run(env: Env, bl: Blocks, entry_only: bool) -> int:
         print(f"noise: vdd {v} temp {T} vn_uv {f.result() * 1e6:.2f} "
               f"sigma_mc {sig[(v, T)] * 1e3:.3f}")
 
-    with open(env.rundir / "model_curves.csv", "w", newline="") as fh:
-        w = csv.writer(fh)
-        w.writerow(["process", "vdd", "temp", "count_exact", "count", "reading_c", "error_c"])
-        for v in SUPPLIES:
-            for T in T_READ:
-                w.writerow([env.process, v, T, f"{die.exact(v, T):.3f}", die.count(v, T),
-                            f"{trimmer.reading(die.count(v, T), cal):.3f}",
-                            f"{errs[(v, T)]:.3f}"])
+    write_curves(env.rundir / "model_curves.csv", env.process, die, trimmer.reading, cal, errs)
 
     # interpolation check: T_CHECK simulated apart, against the cubic in 1/T
     chk = bl.points([(1.8, T, t.wcode, t.scode) for T in T_CHECK])
@@ -384,22 +396,11 @@ def arrhenius(env: Env, die: Die, t: trimmer.Trim, table: btable.Table, n27: int
     cal_x = trimmer.Arrhenius.of(n27x, cal.e, cal.delta, cal.key)
     e_c, d_c, curvature = model.fit_e_delta([(T, die.exact(1.8, T)) for T in T_READ], n27x)
     own_x = trimmer.Arrhenius.of(n27x, e_c, d_c, cal.key)
-    interp = max(abs(rd(die.exact(1.8, T), cal_x) - rd(die.exact(1.8, T), own_x)) for T in T_READ)
-    supply = max(abs(rd(die.exact(v, T), cal_x) - rd(die.exact(1.8, T), cal_x))
-                 for v in SUPPLIES for T in T_READ)
-    quant = max(abs(rd(die.count(v, T), cal) - rd(die.exact(v, T), cal_x))
-                for v in SUPPLIES for T in T_READ)
-    errs = {(v, T): rd(die.count(v, T), cal) - T for v in SUPPLIES for T in T_READ}
+    interp, supply, quant, errs = error_terms(die, rd, cal, cal_x, own_x)
     (v_w, t_w), e_w = max(errs.items(), key=lambda kv: abs(kv[1]))
     sigma = max(model.jitter_temp(f.result(), die.point(v, T), v, cal.e / (T + trimmer.KELVIN) ** 2)
                 for (v, T), f in nz.items())
-    with open(env.rundir / "model_curves_arrhenius.csv", "w", newline="") as fh:
-        w = csv.writer(fh)
-        w.writerow(["process", "vdd", "temp", "count_exact", "count", "reading_c", "error_c"])
-        for v in SUPPLIES:
-            for T in T_READ:
-                w.writerow([env.process, v, T, f"{die.exact(v, T):.3f}", die.count(v, T),
-                            f"{rd(die.count(v, T), cal):.3f}", f"{errs[(v, T)]:.3f}"])
+    write_curves(env.rundir / "model_curves_arrhenius.csv", env.process, die, rd, cal, errs)
     print(f"arrhenius: key {cal.key:.5f} E {cal.e:.2f} K delta {cal.delta:+.4f} C from the table; "
           f"worst at vdd {v_w} temp {t_w}: {e_w:+.4f} C")
     print(f"e_table_k = {cal.e:.2f}")

@@ -140,27 +140,26 @@ class Table:
     def without(self, process: str | None) -> list[Entry]:
         return [e for e in self.entries if e.process != process]
 
-    def lookup(self, n27: float, wcode: int, scode: int,
-               exclude: str | None = None) -> tuple[float, float, float]:
-        """(key, B, delta) for a die's count and codes, with `exclude`'s entry taken out."""
+    def _lookup(self, n27: float, wcode: int, scode: int, exclude: str | None, key: str,
+                interp: str, fields: tuple[str, str]) -> tuple[float, float, float]:
         used = self.without(exclude)
         if len(used) < 2:
             raise ValueError("fewer than two table entries left")
-        keyf, f = KEYS[self.key], INTERPS[self.interp]
+        keyf, f = KEYS[key], INTERPS[interp]
         k = keyf(n27, wcode, scode, used)
         ks = [keyf(e.n27, e.wcode, e.scode, used) for e in used]
-        return k, f(k, ks, [e.b for e in used]), f(k, ks, [e.delta for e in used])
+        return (k, *(f(k, ks, [getattr(e, name) for e in used]) for name in fields))
+
+    def lookup(self, n27: float, wcode: int, scode: int,
+               exclude: str | None = None) -> tuple[float, float, float]:
+        """(key, B, delta) for a die's count and codes, with `exclude`'s entry taken out."""
+        return self._lookup(n27, wcode, scode, exclude, self.key, self.interp, ("b", "delta"))
 
     def lookup_e(self, n27: float, wcode: int, scode: int,
                  exclude: str | None = None) -> tuple[float, float, float]:
         """(key, E, delta) of the Arrhenius read-out, with `exclude`'s entry taken out."""
-        used = self.without(exclude)
-        if len(used) < 2:
-            raise ValueError("fewer than two table entries left")
-        keyf, f = KEYS[self.e_key], INTERPS[self.e_interp]
-        k = keyf(n27, wcode, scode, used)
-        ks = [keyf(e.n27, e.wcode, e.scode, used) for e in used]
-        return k, f(k, ks, [e.e for e in used]), f(k, ks, [e.delta_e for e in used])
+        return self._lookup(n27, wcode, scode, exclude, self.e_key, self.e_interp,
+                            ("e", "delta_e"))
 
     def entry(self, process: str) -> Entry:
         for e in self.entries:
