@@ -274,6 +274,11 @@ for the tests):
 
     make readings
 
+The logic's charge and current over a conversion at 0, 27 and 70 °C (`dev/alsis_energy.toml`,
+too long for the tests; figures under Energy):
+
+    make energy
+
 `make test` needs `signoff`, the project's sign-off command (on this machine's PATH), and
 ngspice, Icarus Verilog, Verilator, Yosys, OpenROAD with OpenROAD-flow-scripts, Magic, netgen and
 KLayout. The last line of each `signoff run` decides: only SIGNOFF PASS is signed off. What is
