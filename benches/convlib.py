@@ -420,7 +420,7 @@ def classify(c: "Conversion", r: dict, what: str) -> "Conversion":
     return c
 
 
-def conversion_deck(env: Env, c: Conversion, measure_idd: bool = False) -> str:
+def conversion_deck(env: Env, c: Conversion) -> str:
     """One conversion of the analog core with the logic co-simulated from the RTL (d_cosim).
     The logic as kit cells is not clocked by the ring here: see GATES_OPTIONS."""
     v = c.vdd
@@ -433,11 +433,10 @@ def conversion_deck(env: Env, c: Conversion, measure_idd: bool = False) -> str:
            f"delay=1e-10\n")
     saves = "v(done) v(ovf) v(rstcap) " + " ".join(f"v(cnt{i})" for i in range(13))
     saves += f" v(cmp) v({PAIR_D_VC}) v({PAIR_D_VREF}) v({PAIR_S})"
-    measure_idd = measure_idd or c.measure_idd
-    if measure_idd or c.idle_tail:
+    if c.measure_idd or c.idle_tail:
         saves += " i(vdd)"
     idd = ""
-    if measure_idd:
+    if c.measure_idd:
         idd = f"""meas tran trel when v(rstcap)={v / 2} fall=1
 meas tran iavg avg i(vdd) from=$&trel to=$&tdone
 let idd = -iavg * 1e6
@@ -464,14 +463,14 @@ set xtrtol={XTRTOL}
         pair_vds_at_trip(half) + (idle_tail(c.idle_tail) if c.idle_tail else "") + ".endc\n.end\n"
 
 
-def convert(env: Env, c: Conversion, measure_idd: bool = False) -> Conversion:
+def convert(env: Env, c: Conversion) -> Conversion:
     """Runs one conversion and classifies it; raises ConversionFailed on a failed run."""
     tag = c.tag or f"v{c.vdd:.2f}_t{c.temp:g}_w{c.wcode}_s{c.scode}_cosim"
     folder = env.rundir / tag
     c.period = ring_period(env, c.vdd, c.temp, folder)
-    log = run_ngspice(conversion_deck(env, c, measure_idd), folder, "conversion")
+    log = run_ngspice(conversion_deck(env, c), folder, "conversion")
     classify(c, results(log, *KEYS_DONE), tag)
-    if measure_idd or c.measure_idd:
+    if c.measure_idd:
         r = results(log, "idd_ua", "q_conv_nc")
         c.idd_ua = r["idd_ua"]
         c.extra["q_conv_nc"] = r["q_conv_nc"]

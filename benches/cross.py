@@ -1,6 +1,7 @@
 """Bench `cross`: a die at the kit's cross corners (sf, fs), trimmed at 27 C as the tester trims
 it, then read at the ends of the range: do the codes reach the window, does the trimmed die
-overflow cold or count too few hot, and how far do its points read off by either read-out. A failed conversion ends it non-zero with no figure."""
+overflow cold or count too few hot, and how far do its points read off by either read-out. A
+failed conversion ends it non-zero with no figure."""
 import sys
 from pathlib import Path
 

@@ -31,8 +31,8 @@ WCODE, SCODE = 4, 5
 
 
 def point(env: Env, temp: float):
-    core = convert(env, Conversion(VDD, temp, WCODE, SCODE, tag=f"core_{temp:g}C"),
-                   measure_idd=True)
+    core = convert(env, Conversion(VDD, temp, WCODE, SCODE, tag=f"core_{temp:g}C",
+                                   measure_idd=True))
     if core.status != "done":
         raise ConversionFailed(f"conversion at {temp:g} C ended {core.status}")
     logic = logic_charge(env, VDD, temp, core.period, WCODE, SCODE, core.count,

@@ -30,7 +30,7 @@ WCODE, SCODE = trimmer.W_START, max(trimmer.SCODES)
 
 def main() -> int:
     env = Env.from_signoff()
-    core = convert(env, Conversion(VDD, TEMP, WCODE, SCODE, tag="core_idd"), measure_idd=True)
+    core = convert(env, Conversion(VDD, TEMP, WCODE, SCODE, tag="core_idd", measure_idd=True))
     if core.status != "done":
         raise ConversionFailed(f"supply conversion ended {core.status}")
     with cf.ThreadPoolExecutor(max_workers=2) as pool:

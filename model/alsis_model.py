@@ -161,6 +161,17 @@ def jitter_temp(v_n: float, p: Point, vdd: float, b: float) -> float:
 
 # ---- B and delta of count = A·exp(-B·T) (the reading itself is model/trim.reading)
 
+def _golden(f, lo: float, hi: float, iters: int = 60) -> float:
+    """Golden-section search for the least of f over lo..hi."""
+    for _ in range(iters):
+        m1, m2 = lo + 0.382 * (hi - lo), lo + 0.618 * (hi - lo)
+        if f(m1) < f(m2):
+            hi = m2
+        else:
+            lo = m1
+    return (lo + hi) / 2
+
+
 def fit_b_delta(points: Sequence[tuple[float, float]], n27: float,
                 b_lo: float = 0.03, b_hi: float = 0.15) -> tuple[float, float, float]:
     """The B and delta that make the worst |reading - T| least over (T, count) points, with
@@ -174,29 +185,12 @@ def fit_b_delta(points: Sequence[tuple[float, float]], n27: float,
     step = 1e-4
     grid = [b_lo + k * step for k in range(int((b_hi - b_lo) / step) + 1)]
     best = min(grid, key=lambda b: spread(b)[0])
-    lo, hi = best - step, best + step
-    for _ in range(60):                       # golden-section refinement of the scan's best
-        m1, m2 = lo + 0.382 * (hi - lo), lo + 0.618 * (hi - lo)
-        if spread(m1)[0] < spread(m2)[0]:
-            hi = m2
-        else:
-            lo = m1
-    b = (lo + hi) / 2
+    b = _golden(lambda b: spread(b)[0], best - step, best + step)   # refines the scan's best
     worst, delta = spread(b)
     return b, delta, worst
 
 
-# ---- E and delta of ln count = a + E/(T + 273.15) (the reading itself is model/trim.reading_arrhenius)
-
-def _golden(f, lo: float, hi: float, iters: int = 60) -> float:
-    for _ in range(iters):
-        m1, m2 = lo + 0.382 * (hi - lo), lo + 0.618 * (hi - lo)
-        if f(m1) < f(m2):
-            hi = m2
-        else:
-            lo = m1
-    return (lo + hi) / 2
-
+# ---- E and delta of ln count = a + E/(T + 273.15) (the reading: model/trim.reading_arrhenius)
 
 def fit_e_delta(points: Sequence[tuple[float, float]], n27: float,
                 e_lo: float = 3000.0, e_hi: float = 15000.0) -> tuple[float, float, float]:
