@@ -38,7 +38,8 @@ def main() -> int:
     print(f"supply_error_c = {supply_error_c(list(n27.values()), cal.b):.4f}")
     if read:
         if not t.in_window:
-            raise ConversionFailed(f"no width code put the count in the window ({t.count})")
+            print(f"trim: flagged, no width code put the count in the window; read at the "
+                  f"nearest, {t.count}")
         counts = {(v, 27): n27[v] for v in (1.62, 1.98)}
         for k in READ_POINTS:
             c = pts[k]

@@ -400,6 +400,17 @@ accepted and 24 rejected steps: the ring's edges). Result: 1662 s (27 min, withi
 CPU-minutes (not within 160, nor the 182.3 of 52562b9), with the Arrhenius fault's model run and
 the supply bench's converged logic runs added.
 
+**Where a conversion's time goes.** Seen: the typical 27 °C conversion (tt, 1.8 V, codes 4 and
+5, 431 counts) takes 32 s of CPU: 34 868 time points and 176 739 Newton
+iterations, five a point. Measured on that deck (the conversion bench's deck at e36118d, run alone with ngspice): with an ideal
+clock in place of the ring, 21 197 points and 52 476 iterations, 9 s; with the ring's edge stage
+replaced by an ideal inverter, 160 233 iterations: the ring's five slow stages cost three
+quarters of a conversion. Tolerances move the count before they save time: chgtol 1e-13 426
+counts in 24 s, xtrtol 12 425 in 22 s, chgtol 1e-15 432 in 38 s, reltol 5e-4 430 in 46 s;
+abstol 1e-12..1e-15, vntol 1e-5, itl4 30, newtrunc, KLU changed neither count nor time by more
+than 5 %. Not kept: the count's numerical spread at the default settings is about one count in
+431, and every setting that saves time moves it further. Pending `ci-time`.
+
 ## Reference over temperature
 
 **Vstack' nearly constant in temperature.** Seen: with the stack codes trimmed at 27 °C, the
