@@ -57,6 +57,14 @@ readings: logic layout extracted
 energy: logic layout extracted
 	$(SIGNOFF) sim dev/alsis_energy.toml energy --corner tt
 
+# The count step between adjacent width codes over 200 mismatch dice of the extracted sensing cell
+# (bench steps, dev/alsis_steps.toml), outside the sign-off; then each pair's figures from its rows.
+# Four runs at a time: one single-thread ngspice a die.
+.PHONY: steps
+steps: layout extracted
+	$(SIGNOFF) sim -j 4 dev/alsis_steps.toml steps --corner tt --samples 200 --out build/steps
+	python3 benches/steps.py --table build/steps/spec/values.csv
+
 # The tests: every configuration in signoff/ side by side, each report printed whole (.ci/run
 # prints the pending list after them). The drawn blocks' own configurations (drc, lvs, pex and one row each) run their
 # one-core tools beside the sensor's simulations; every ngspice of a command bench holds one core

@@ -344,3 +344,38 @@ severity: BR and LR as graded in the design review of the ALSIS plan (serious, m
      - documents
      - this table, one row a finding.
      - this table; no run.
+   * - SR-1 square-law divider through a weak-inversion diode
+     - the need falls from about 0.72 to 0.50 V/V across 1.62..1.98 V (tt, 27 °C), so Vstack must
+       rise about 0.22 V over the range; through a weak-inversion diode the sink must rise about
+       450×, and a square law rises 21×: about 3.6 °C of supply error.
+     - serious
+     - no topology named; the target is Vstack′ against the need at 1.62, 1.8 and 1.98 V, 0, 27
+       and 70 °C, tt, ss, ff, within 0.02 V/V, shown on the need bench before anything is drawn.
+     - ``need`` (row ref_need_match) and ``conversion`` (supply_error, supply_error_cold,
+       supply_error_hot). Not met: the built reference's slope rises across the supply range while
+       the need falls, so the 1.8 V count bows above the ends (pending
+       ``alsis:spec:supply_error_cold``, ``_hot``, ``ref_need_match``; three attempts in ALSIS
+       design failures, "Vstack' nearly constant in temperature").
+   * - SR-2 diode far below threshold lifts VREF over the input range
+     - ss, 0 °C, 1.62 V: a diode 65 mV below threshold at 1.98 V leaves VREF ≥ 1.29 V against
+       the comparator's upper limit of 1.25 V; the pair's V_DS at the trip about −0.04 V.
+     - serious
+     - any new reference keeps VREF 50 mV inside the upper limit and the pair's V_DS ≥ 0.1 V at
+       every corner and temperature (BR-1's rows); the diode stays in moderate inversion.
+     - ``icmr`` (rows icmr_upper, icmr_upper_margin) and ``conversion`` (row comp_vds_trip), as
+       for BR-1.
+   * - SR-4 idle sites leak through the shared segment bus
+     - tt, 70 °C, site 0 at width code 4: every idle site has segments 1..4 on with VC at VSS,
+       about 73 nA a site against 20 nA.
+     - moderate
+     - each site gates its segment lines with its own EN inside the site; the idle-site row is
+       measured while another site converts.
+     - not built yet: belongs to the site and four sites on one counter. The single-site logic
+       parks the bus at width code 0 outside a conversion (BR-5).
+   * - SR-5 site select read three ring periods after start
+     - ss, 0 °C, 1.62 V: site 2 set, start pulsed, site 3 set 2 µs later; busy rises 7 to 9 µs
+       after start and site 3 is converted.
+     - moderate
+     - the select is captured with the request, by start's edge while idle; a logic-bench case
+       changes it one period after start.
+     - not built yet: belongs to four sites on one counter.
