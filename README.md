@@ -378,6 +378,34 @@ of step 1), %/V, and the code each trim kept:
 | 15 |  |  |  |  | +6.33 |
 | trimmed (width, stack, count) | 4, 5, 431 | 7, 11, 377 | 1, 2, 488 | 10, 1, 350 | 0, 15, 466 |
 
+**Width steps under mismatch** (`make steps`, `dev/alsis_steps.toml`: 200 dice of the kit's
+tt_mm models, signoff's fixed seed a die; each die's extracted sensing cell, loaded by the
+comparator, at u = 0.72 V, 27 °C, 1.8 V, with its bank current and C_VC at every width code of
+one run; 3142d2b, 63 s of wall time on 4 workers, 3.2 CPU-minutes). The count ratio of codes
+k and k + 1 is (C_k/I_k)/(C_k+1/I_k+1); a die whose count at code k falls anywhere in an octave
+has no code in 256..512 over a share max(0, log2 r − 1) of it, the gap, averaged here over the
+dice. Pairs that a trim at tt, ss, ff, sf or fs uses are marked:
+
+| codes | count ratio | current ratio | steps over 2.2× | gap | used by |
+|---|---|---|---|---|---|
+| 0-1 | 2.101 ± 0.563 | 2.112 ± 0.566 | 34.0 % | 15.07 % | fs, ff |
+| 1-2 | 2.015 ± 0.331 | 2.028 ± 0.334 | 26.5 % | 8.83 % | ff |
+| 2-3 | 2.006 ± 0.237 | 2.021 ± 0.239 | 18.0 % | 6.42 % |  |
+| 3-4 | 1.971 ± 0.153 | 1.994 ± 0.154 | 9.5 % | 3.43 % | tt |
+| 4-5 | 1.947 ± 0.108 | 1.988 ± 0.110 | 2.0 % | 1.63 % | tt |
+| 5-6 | 1.926 ± 0.073 | 1.996 ± 0.075 | 0 | 0.41 % |  |
+| 6-7 | 1.872 ± 0.052 | 1.990 ± 0.055 | 0 | 0.03 % | ss |
+| 7-8 | 1.776 ± 0.032 | 1.991 ± 0.035 | 0 | 0 | ss |
+| 8-9 | 1.608 ± 0.030 | 1.985 ± 0.027 | 0 | 0 |  |
+| 9-10 | 1.355 ± 0.073 | 1.963 ± 0.022 | 0 | 0 | sf |
+
+The budget, under 1 % at every used pair, is missed at the four lowest (pending `steps-window`,
+with the options analysed in ALSIS design failures, "Width steps over 2x under mismatch"): one
+unit's current spreads by 0.33 in ln I, and the drains' capacitance brings the count step below
+2 only from code 5 up. A die left with no code in the window keeps the code whose count lies
+nearer it in ln N and is flagged (`in_window` false); bench `trim_check` tests that on made-up
+dice just above 512 and just below 256 (row trim_check_failures).
+
 ### CI time
 
 The aim: at most 30 minutes of wall time on 8 cores, 160 CPU-minutes in all and 15 minutes

@@ -57,6 +57,31 @@ conversions stop at 2048 counts (`model/trim.py` STOP_COUNT, four times the wind
 as "too high"; the sign-off grid's conversions never stop. A test conversion at fs, width 1,
 stopped at 64 counts: status stopped, count 64.
 
+**Width steps over 2x under mismatch.** Seen: a tt_mm die (27 C, 1.8 V, stack code 5) counted 518
+at width code 4 and 230 at code 5; no code put it in 256..512. `make steps` (200 tt_mm dice of the
+extracted cell, 3142d2b): count ratio 2.10 ± 0.56 at codes 0-1, 2.02 ± 0.33 at 1-2, 1.97 ± 0.15
+at 3-4, 1.95 ± 0.11 at 4-5; the share of the octave no code covers 15.1 / 8.8 / 3.4 / 1.6 % at
+those pairs, 0.03 % or less from 6-7 up (budget 1 % at every pair a corner's trim uses). Cause:
+one unit's current has a sigma of 0.33 in ln I (two fingers W 0.64 L 0.15 in weak inversion), so
+a step of few units spreads by ±0.34 in log2; the gap share is s·φ(m/s) + m·Φ(m/s) for a
+log2 step 1 + m ± s, under 1 % only for s < 0.025 at m = 0. Analysed, none built:
+1. Larger units at L 0.15, wider fingers: the kit's spread scales as 1/sqrt(W·L·mult), so only
+   the current per µm, which falls from 21.7 pA/µm at W 0.64 to about 4 at W 5 (a nominal
+   device sweep, tt), helps: 5.2× the gate area for sigma/2.3, gaps 7.5 / 3.6 / 0.9 / 0.2 %,
+   with V_D 0.45 to 0.30 V and B at tt 0.075 to 0.087 /K (past the 0.085 budget at ss). Longer
+   L: 0.027 pA a device at L 0.25 against 13.9 at 0.15, and no DIBL left.
+2. A count step below 2x from capacitance each segment adds: 1.47× at 0-1, 1.24× at 1-2,
+   1.07× at 3-4, 1.036× at 4-5 (about 0.86 pF of switched MIM on the segments' drains) meets
+   1 % everywhere but takes 0.95 octave of the code range, which has 1.41 octaves of slack (fs
+   466 counts at code 0, sf 350 at code 10): sf would count about 675 at code 10, or fs dice
+   would fall below 256 at code 0.
+3. That capacitance switched out again at codes 8-10, whose steps are 1.78 / 1.61 / 1.35 from
+   the drains alone: recovers about 0.98 octave, but pair 9-10 (sigma 0.073, from the segment
+   switch's drop at u = 0.72 V) needs stronger switches first. Not measured.
+Not fixed: pending `steps-window`. The trim keeps the width code whose count lies nearer the
+window in ln N and flags the die (`in_window` false); row trim_check_failures checks it on
+made-up dice just above 512 and just below 256.
+
 ## Comparator
 
 Met by the comparator's benches (the cell's comments give them): a pull-down of X to VSS while
