@@ -5,9 +5,8 @@
 XIP ENB EN VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ L=0.5: pA while idle
 XIN ENB EN VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* divider in weak inversion: a long pfet diode over two nfet diodes, ~2 nA at 27 C
-XPS PT ENB VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ enable switch
-XPC1 P1 A PT VDD sky130_fd_pr__pfet_01v8 W=0.42 L=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 8 x L=20 in series: a weak pfet keeps the sink's rise with temperature near x5 over 0..70 C
+* divider in weak inversion, always on: a long pfet diode over two nfet diodes, ~2 nA at 27 C
+XPC1 P1 A VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 8 x L=20 in series: a weak pfet keeps the sink's rise with temperature near x5 over 0..70 C
 XPC2 P2 A P1 VDD sky130_fd_pr__pfet_01v8 W=0.42 L=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XPC3 P3 A P2 VDD sky130_fd_pr__pfet_01v8 W=0.42 L=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XPC4 P4 A P3 VDD sky130_fd_pr__pfet_01v8 W=0.42 L=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -15,9 +14,24 @@ XPC5 P5 A P4 VDD sky130_fd_pr__pfet_01v8 W=0.42 L=20 ad=0.1218 as=0.1218 pd=1.42
 XPC6 P6 A P5 VDD sky130_fd_pr__pfet_01v8 W=0.42 L=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XPC7 P7 A P6 VDD sky130_fd_pr__pfet_01v8 W=0.42 L=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XPC8 A A P7 VDD sky130_fd_pr__pfet_01v8 W=0.42 L=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XN1 A A N VSS sky130_fd_pr__nfet_01v8 W=0.42 L=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ third diode: puts the divider below threshold at 1.98 V
-XNC N N VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ mirror input, one sink unit; L=2 keeps the gate load small for settling
-XNPD N ENB VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ sink off while idle: VREF settles from above
+XN1 A A NQ VSS sky130_fd_pr__nfet_01v8 W=0.42 L=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ third diode: puts the divider below threshold at 1.98 V
+XNC NQ NQ VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ mirror input, one sink unit; its gate carries no sink, so A stays where the divider put it
+
+* helper: N driven from A by five copies of XN1 at five times the divider's current
+XHC1 VDD A HD VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ cascode, lvt, two of W=2: holds the copies' V_DS near 0.15 V whatever VDD
+XHC2 VDD A HD VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XH1 HD A N VSS sky130_fd_pr__nfet_01v8 W=0.42 L=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ unit copies of XN1: narrow-width Vth as XN1's
+XH2 HD A N VSS sky130_fd_pr__nfet_01v8 W=0.42 L=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XH3 HD A N VSS sky130_fd_pr__nfet_01v8 W=0.42 L=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XH4 HD A N VSS sky130_fd_pr__nfet_01v8 W=0.42 L=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XH5 HD A N VSS sky130_fd_pr__nfet_01v8 W=0.42 L=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XHB1 N N VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ helper's load, five units: the one in the sink array's centre
+XHB2 N N VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=2.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ L=2.3: the copies' low V_DS costs them ~5 %, so the load gives up as much
+XHB3 N N VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=2.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XHB4 N N VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=2.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XHB5 N N VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=2.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XCC EN N EN EN sky130_fd_pr__pfet_01v8 W=3.6 L=2 ad=1.044 as=1.044 pd=7.78 ps=7.78 $ well on EN: gives N back the charge its sinks' sources take when EN rises
+XCA VSS A VSS VSS sky130_fd_pr__nfet_01v8 W=20 L=5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ ~0.9 pF on A: a kick of a few fC moves it by a few mV at most
 
 * sink: 36 + 10 code units, one instance a unit; bits switched at the source
 XK1 VREF N CS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ base, always on: code 0 trims the sf corner (~39 units)

@@ -25,9 +25,10 @@ proc dev {inst kind w l x y {rot 0}} {
     global GEN DEV
     set key $kind/$w/$l
     if {![info exists GEN($key)]} {
-        set p [sky130::sky130_fd_pr__${kind}_01v8_defaults]
+        set gen [expr {$kind eq "nlvt" ? "nfet_01v8_lvt" : "${kind}_01v8"}]
+        set p [sky130::sky130_fd_pr__${gen}_defaults]
         dict set p w $w; dict set p l $l; dict set p nf 1; dict set p guard 0
-        set GEN($key) [magic::gencell_makecell sky130::sky130_fd_pr__${kind}_01v8 {*}$p]
+        set GEN($key) [magic::gencell_makecell sky130::sky130_fd_pr__$gen {*}$p]
         load alsis_ref
     }
     box 0 0 0 0
@@ -38,7 +39,7 @@ proc dev {inst kind w l x y {rot 0}} {
 # generator geometry: s/d pads at x = +-(l/2 + 0.145), 0.23 wide, +-w/2 tall;
 # gate m1 strips at +-(w/2 + g0 .. w/2 + g0 + 0.23), g0 = 0.16 (nfet) or 0.205 (pfet)
 proc pdx {l} {expr {$l/2.0 + 0.145}}
-proc g0 {kind} {expr {$kind eq "nfet" ? 0.16 : 0.205}}
+proc g0 {kind} {expr {$kind eq "pfet" ? 0.205 : 0.16}}
 # ear: m1 from a pad outward (0.615 or len) with a via1 at its end; returns the via's x y
 proc ear {inst side {len 0.615}} {
     global DEV; lassign $DEV($inst) x y w l kind
@@ -243,37 +244,85 @@ foreach n {C 0 1 2 3} {
 set YNR [expr {$YN + 2.1}]
 set BY [expr {$YNR + 2.0}]
 set i 0
-foreach n {VSS NB N A ENB EN PT VDD VREF} {set BUS($n) [expr {$BY + 0.8*$i}]; incr i}
+foreach n {VSS ENB EN NB N HD VSS2 A VDD VREF} {set BUS($n) [expr {$BY + 0.8*$i}]; incr i}
+# A, the divider's slow node, between quiet lines; row 3, over the buses: risers from below stop
+# at or under N, those from above at or over N
+set YNR3 [expr {$BUS(VREF) + 2.0}]
 # pin (via at x y) to bus: m2 riser and via2
 proc tobus {xy net} {global BUS; lassign $xy x y; m2v $x $y $BUS($net); v2 $x $BUS($net)}
-dev XN1 nfet 0.42 4 5.5 $YNR
-diode XN1 -1
-tobus [ear XN1 -1] A
-set a [ear XN1 1]; tobus $a N
-m2v [lindex $a 0] $YN [lindex $a 1]  ;# the array's N line
-dev XNPD nfet 0.42 0.5 11.0 $YNR
-tobus [ear XNPD -1] N
-tobus [ear XNPD 1] VSS
-tobus [gv XNPD 1] ENB
-dev XNB nfet 1 4 17.0 $YNR
+# row 1: NB, the divider's nfets (XN1's riser to A shared with XPC0's and XH2's; NQ only
+# between XN1 and XNC), the helper's load and the kick compensation
+dev XNB nfet 1 4 5.5 $YNR
 diode XNB -1
 tobus [ear XNB -1] NB
 tobus [ear XNB 1] VSS
-dev XNBPD nfet 0.42 0.5 22.5 $YNR
+dev XNBPD nfet 0.42 0.5 10.0 $YNR
 tobus [ear XNBPD -1] NB
 tobus [ear XNBPD 1] VSS
 tobus [gv XNBPD 1] ENB
-dev XIN nfet 0.42 0.5 26.0 $YNR
+dev XIN nfet 0.42 0.5 12.9 $YNR
 tobus [ear XIN -1] ENB
 tobus [ear XIN 1] VSS
 tobus [gv XIN 1] EN
+dev XN1 nfet 0.42 4 18.73 $YNR
+diode XN1 -1
+tobus [ear XN1 -1] A
+ear XN1 1
+dev XNC nfet 0.42 2 22.93 $YNR
+diode XNC -1
+ear XNC -1
+tobus [ear XNC 1] VSS
+# the helper's load: drain (and gate) left, the first one also joins the array's N line
+set x 29.6
+foreach d {XHB2 XHB3 XHB4 XHB5} {
+    dev $d nfet 0.42 2.3 $x $YNR
+    diode $d -1
+    set a [ear $d -1]; tobus $a N
+    if {$d eq "XHB2"} {m2v [lindex $a 0] $YN [lindex $a 1]}
+    tobus [ear $d 1] VSS
+    set x [expr {$x + 4.1}]
+}
+# XCC in its own n-well on EN, an n-tap right of it
+set xc 47.0
+dev XCC pfet 3.6 2 $xc $YNR
+tobus [ear XCC -1] EN
+set a [ear XCC 1]; tobus $a EN
+tobus [gv XCC 1] N
+set tx [expr {$xc + 2.45}]
+r nwell [expr {$xc-2.2}] [expr {$YNR-1.9}] [expr {$tx+0.5}] [expr {$YNR+1.9}]
+r nsubdiff [expr {$tx-0.2}] [expr {$YNR-1.0}] [expr {$tx+0.2}] [expr {$YNR+1.0}]
+r locali [expr {$tx-0.12}] [expr {$YNR-0.9}] [expr {$tx+0.12}] [expr {$YNR+0.9}]
+r metal1 [expr {$xc+1.7}] [expr {$YNR-0.16}] [expr {$tx+0.16}] [expr {$YNR+0.16}]
+lappend CUTS [list nsubdiffcont [expr {$tx-0.085}] [expr {$YNR-0.8}] [expr {$tx+0.085}] [expr {$YNR+0.8}]]
+lappend CUTS [list mcon [expr {$tx-0.085}] [expr {$YNR-0.085}] [expr {$tx+0.085}] [expr {$YNR+0.085}]]
+# row 3: the helper, five copies of XN1 sharing their ears pairwise, and its lvt cascode;
+# x chosen clear of the risers that cross the row; XH2's gate shares XPC0's riser to A
+set x 11.4
+set i 0
+foreach d {XH1 XH2 XH3 XH4 XH5} dx {0 -0.47 0 0 0} {
+    dev $d nfet 0.42 4 $x $YNR3
+    set l [expr {$i % 2 ? "N" : "HD"}]; set rt [expr {$i % 2 ? "HD" : "N"}]
+    tobus [ear $d -1] $l
+    tobus [ear $d 1] $rt
+    tobus [gv $d -1 $dx] A
+    set x [expr {$x + 5.2}]; incr i
+}
+set x [expr {$x - 5.2 + 4.4}]
+foreach d {XHC1 XHC2} side {1 -1} {
+    dev $d nlvt 2 0.5 $x $YNR3
+    tobus [ear $d $side] VDD
+    tobus [ear $d [expr {-$side}]] HD
+    tobus [gv $d -1] A
+    set x [expr {$x + 1.7}]
+}
 # VREF from the array's V0 track, EN from XE's gate
 m2v $XV(0) $YV $BUS(VREF); v2 $XV(0) $BUS(VREF)
 m2v $PORTX(E) $YSW $BUS(EN); v2 $PORTX(E) $BUS(EN)
 
 # ---- n-well: XIP XPU XPS, the divider's 8 pfets (XPC) and the NB stack (XNS) side by side
 set XA 8.13; set XB [expr {$XA + 23.5}]
-set YW [expr {$BUS(VREF) + 1.0}]
+set YT [expr {$YNR3 + 1.9}]
+set YW [expr {$YT + 0.8}]
 set YP [expr {$YW + 2.3}]
 set YS [expr {$YP + 2.2}]
 dev XIP pfet 0.42 0.5 4.0 $YP
@@ -284,11 +333,6 @@ dev XPU pfet 0.42 0.5 7.0 $YP
 tobus [ear XPU -1] VDD
 tobus [ear XPU 1] VREF
 tobus [gv XPU -1] EN
-dev XPS pfet 0.84 0.15 13.5 $YP
-tobus [ear XPS -1] VDD
-tobus [ear XPS 1] PT
-tobus [gv XPS -1] ENB
-r metal1 13.34 [expr {$YP+0.625}] 13.66 [expr {$YP+0.945}]  ;# the unused top gate strip, to the m1 minimum area
 # stacks: rows 2.0 apart, gates joined between rows; series links on m2, alternating sides
 proc stack {name n x} {
     global YS
@@ -304,7 +348,7 @@ proc stack {name n x} {
     }
 }
 stack XPC 8 $XA
-tobus [ear XPC0 -1] PT
+tobus [ear XPC0 -1] VDD
 tobus [gv XPC0 -1 8.0] A
 diode XPC7 -1
 stack XNS 5 $XB
@@ -346,8 +390,16 @@ lappend CUTS2 [list psubdiffcont [expr {$XB-10.25}] [expr {$YD-1.41}] [expr {$XB
 lappend CUTS2 [list mcon [expr {$xs-0.085}] [expr {$YD-1.41}] [expr {$xs+0.085}] [expr {$YD-1.24}]]
 
 # ---- p-tap ring on VSS around the block
-set RX0 [expr {$XA - 11.85}]; set RX1 [expr {$XB + 13.35}]
+set RX0 [expr {$XA - 11.85}]; set RX1 [expr {$XB + 19.9}]
 set RY0 [expr {$YCS - 0.85}]; set RY1 [expr {$YD + $HY + 2.4}]
+# XCA, A's capacitor, right of the array: gate up to A at the strip's end, both pads to the ring
+set xa [expr {$XDR + 5.54}]
+set ya [expr {($YLB + $YLT)/2.0}]
+dev XCA nfet 20 5 $xa $ya
+set p1 [expr {$xa - [pdx 5]}]; set p2 [expr {$xa + [pdx 5]}]
+v1 $p1 $ya; v1 $p2 $ya; m2h $ya $p1 $p2
+r metal1 $p2 [expr {$ya-0.2}] $RX1 [expr {$ya+0.2}]
+tobus [gv XCA 1 2.4] A
 foreach {x1 y1 x2 y2} [list $RX0 $RY0 $RX1 $RY0  $RX0 $RY1 $RX1 $RY1  $RX0 $RY0 $RX0 $RY1  $RX1 $RY0 $RX1 $RY1] {
     r psubdiff [expr {$x1-0.3}] [expr {$y1-0.3}] [expr {$x2+0.3}] [expr {$y2+0.3}]
     r locali [expr {$x1-0.225}] [expr {$y1-0.225}] [expr {$x2+0.225}] [expr {$y2+0.225}]
@@ -356,7 +408,7 @@ foreach {x1 y1 x2 y2} [list $RX0 $RY0 $RX1 $RY0  $RX0 $RY1 $RX1 $RY1  $RX0 $RY0 
     lappend CUTS2 [list mcon [expr {$x1-0.085}] [expr {$y1-0.085}] [expr {$x2+0.085}] [expr {$y2+0.085}]]
 }
 # the dummy lines are p-taps across the ring, joined by a p-tap down each vref channel
-foreach y [list $YLB $YLT] {
+foreach y [list $YLB $YLT $YT] {
     r psubdiff $RX0 [expr {$y-0.3}] $RX1 [expr {$y+0.3}]
     r locali $RX0 [expr {$y-0.225}] $RX1 [expr {$y+0.225}]
     r metal1 $RX0 [expr {$y-0.225}] $RX1 [expr {$y+0.225}]
@@ -370,9 +422,11 @@ for {set k 0} {$k <= $NC/2} {incr k} {
 }
 # XE's source and the VSS bus to the ring
 r metal1 [expr {$xe-0.16}] [expr {$YSW+0.32}] $RX1 [expr {$YSW+0.64}]
-m3h $BUS(VSS) $RX0 $RX1
-foreach x [list $RX0 $RX1] {v1 $x $BUS(VSS); v2 $x $BUS(VSS)}
-foreach n {NB N A ENB EN PT VDD VREF} {m3h $BUS($n) [expr {$RX0+0.8}] [expr {$RX1-0.8}]}
+foreach n {VSS VSS2} {
+    m3h $BUS($n) $RX0 $RX1
+    foreach x [list $RX0 $RX1] {v1 $x $BUS($n); v2 $x $BUS($n)}
+}
+foreach n {NB N HD A ENB EN VDD VREF} {m3h $BUS($n) [expr {$RX0+0.8}] [expr {$RX1-0.8}]}
 
 # ---- contacts and vias last, so that no later paint erases them
 foreach c [concat $CUTS2 $CUTS] {lassign $c t x1 y1 x2 y2; r $t $x1 $y1 $x2 $y2}

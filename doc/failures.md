@@ -486,10 +486,30 @@ had every pin at VDD, and at ss the operating point failed ("timestep too small"
 Fix: W 0.5 (L 16 converges too).
 
 **Settling.** Seen: VREF settles to 5 mV in 156..221 µs at tt and 471 µs at ss (0 °C) against
-the 64 µs settle window (`ref_settle`, stretch; clean-clone CI of 3af16dc). Cause: the mirror
-node carries the gates of 186 sink units and is charged by the divider's nA, a few tenths of a
-nA at ss, 0 °C. Slowest where conversions are longest; at 70 °C the divider carries five times
-its 27 °C current. Not fixed: pending `ref-settle`.
+the 64 µs settle window (`ref_settle`, stretch; clean-clone CI of 3af16dc); the conversion
+bench's own decks, rerun with VREF saved, put a 70 °C trip 2.2 mV (tt) and 17 mV (ss) above DC
+VREF. Cause: the mirror node carries the gates of 186 sink units and is charged by the divider's
+nA, a few tenths of a nA at ss, 0 °C; the divider's own node A carries the gates of the long
+pfet (8 × L 20). Judged by VREF less its DC value at the reset release, 32 ring periods after EN
+(bench `ref_release`, codes 0 and 15, 0 and 70 °C, 1.62 and 1.98 V; limit 1 mV). Attempts:
+1. A follower (five copies of XN1, biased by five sink units) drives the sink's gates, the whole
+   divider still switched by EN (schematic, probe decks): the follower charges the gates in a
+   few µs, but A starts from ground and its pfet gates charge from the divider's 0.07..0.1 nA:
+   VREF 600 mV off 30 µs after EN and 10..20 mV off at 150 µs, tt and ss, 0 °C, 1.62 V.
+2. The divider always on (A and its mirror input never move), the follower on the sink's gates
+   N, also always on. At EN the sinks' sources fall from about 0.35 V to ground and VREF from
+   VDD, kicking N by 50..100 mV; the follower's current, 5× the divider's, is what the 20 nA
+   idle budget leaves (the idle reference: 7.5 nA at tt, 70 °C, 1.8 V), too little at 0 °C:
+   12 mV at the release (extracted; 0.8 mV on the schematic with a compensating capacitor).
+   The drawing had put A's and NQ's lines beside EN's and ENB's: their edges moved A by 7 mV,
+   which recovers with A's own slow constant.
+3. Buses reordered (A between quiet lines, NQ only between XN1 and XNC), a pfet capacitor from
+   EN to N (XCC, well on EN) giving back the sources' charge, and 0.9 pF on A (XCA): 1.20 /
+   1.49 / 0.98 mV at tt / ss / ff (extracted, 0 °C, 1.62 V; every 70 °C point and every 1.98 V
+   point within 0.22 mV). The kick grows with the units on CS, 36 at code 0 and 186 at code
+   15, while XCC is fixed: XCC W 3.4 gives −1.22 / +1.56 mV at codes 0 / 15 (ss), W 4.0 −2.02 /
+   +0.37; W 3.6 kept. Not met: pending `alsis:spec:ref_release_error`; next, a compensation
+   per code bit (switched with its SEL line).
 
 ## Comparator headroom
 
