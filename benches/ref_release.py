@@ -4,7 +4,8 @@ stack code.
 EN rises at T_EN on a reference that has been idle (its operating point with EN low); the
 release comes N_SETTLE ring periods later (the ring's period at the same supply and
 temperature). The DC value is a second reference with EN held high. Points: 0 and 70 C, 1.62
-and 1.98 V. Prints each point's error and the worst, error_mv.
+and 1.98 V. Prints each point's error and the worst, error_mv, and the power-up wait at the
+slowest point (0 C, 1.62 V).
 """
 from __future__ import annotations
 
@@ -47,6 +48,27 @@ tran 100n {t_rel + 2e-6} 0 100n
 """)
 
 
+def powerup(env: Env, temp: float, vdd: float) -> float:
+    """Time from VDD's ramp (10 us) until the divider's node A is within 0.5 mV of its value
+    5 ms later, EN low: the wait before a first conversion."""
+    folder = env.rundir / f"powerup_t{temp}_v{vdd}"
+    deck = (f"* power-up, {temp} C, {vdd} V\n.include {env.header}\n.temp {temp}\n"
+            f".include {env.netlist}\n.option gmin=1e-15\n"
+            f"Vdd vdd 0 pwl(0 0 10u {vdd})\nXr vdd 0 0 0 0 0 0 vr nb alsis_ref\n" + """
+.control
+set num_threads=1
+tran 1u 6m 0 2u uic
+meas tran af find v(xr.a) at=6m
+let lo = af - 0.0005
+meas tran tp when v(xr.a)=$&lo cross=last
+echo "RESULT tp=$&tp"
+.endc
+.end
+""")
+    log = run_ngspice(deck, folder, "powerup")
+    return results(log, "tp")["tp"]
+
+
 def point(env: Env, temp: float, vdd: float) -> dict:
     folder = env.rundir / f"t{temp}_v{vdd}"
     period = ring_period(env, vdd, temp, folder)
@@ -60,11 +82,13 @@ def main() -> int:
     env = Env.from_signoff()
     pool = cf.ThreadPoolExecutor(max_workers=WORKERS)
     jobs = {(t, v): pool.submit(point, env, t, v) for t in TEMPS for v in VDDS}
+    jobs["powerup"] = pool.submit(powerup, env, TEMPS[0], VDDS[0])
     cf.wait(list(jobs.values()), return_when=cf.FIRST_EXCEPTION)
     for f in jobs.values():
         if f.done() and f.exception():
             abort_all()
             raise f.exception()
+    print(f"powerup_us_t{TEMPS[0]}_v{VDDS[0]} = {jobs.pop('powerup').result() * 1e6:.0f}")
     worst = 0.0
     for (t, v), f in jobs.items():
         r = f.result()

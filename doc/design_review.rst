@@ -364,6 +364,15 @@ severity: BR and LR as graded in the design review of the ALSIS plan (serious, m
        every corner and temperature (BR-1's rows); the diode stays in moderate inversion.
      - ``icmr`` (rows icmr_upper, icmr_upper_margin) and ``conversion`` (row comp_vds_trip), as
        for BR-1.
+   * - SR-3 a settle window long enough for ss costs CI 22 CPU-minutes
+     - 471 µs at ss, 0 °C, 1.62 V is 150 ring periods against 32; over about 150 conversions in
+       CI that adds about 22 CPU-minutes.
+     - moderate
+     - the reference settles within the present window; VREF within 1 mV of DC at the release.
+     - ``ref_release`` (row ref_release_error, tt, ss, ff, 0 and 70 °C, 1.62 and 1.98 V, codes 0
+       and 15): the divider always on, a follower on the sink's gates, XCC and XCA (ALSIS design
+       failures, "Settling"). Within 0.22 mV at 70 °C and at 1.98 V; not met at 0 °C, 1.62 V
+       (pending ``alsis:spec:ref_release_error``). The window stays 32 periods.
    * - SR-4 idle sites leak through the shared segment bus
      - tt, 70 °C, site 0 at width code 4: every idle site has segments 1..4 on with VC at VSS,
        about 73 nA a site against 20 nA.
@@ -379,3 +388,23 @@ severity: BR and LR as graded in the design review of the ALSIS plan (serious, m
      - the select is captured with the request, by start's edge while idle; a logic-bench case
        changes it one period after start.
      - not built yet: belongs to four sites on one counter.
+   * - LR-7 VREF still moves when a hot conversion trips
+     - the conversion bench's decks rerun with VREF saved: at 70 °C, 1.8 V the trip comes about
+       130 µs after EN with VREF 2.2 mV (tt) and 17.3 mV (ss) above DC, about 0.35 °C at ss; the
+       model takes VREF from DC.
+     - moderate
+     - the reference settles within the present window; a row holds VREF within 1 mV of DC at
+       the release.
+     - ``ref_release`` as for SR-3: every 70 °C point within 0.16 mV of DC at the release. The
+       70 °C counts and supply_error_hot before and after stand in the README (Reference settling).
+   * - LR-8 a width step above 2× leaves a die with no code in the trim window
+     - a tt_mm die counted 518 at width code 4 and 230 at code 5 (27 °C, 1.8 V): no code in
+       256..512, trim step 1 not met.
+     - moderate
+     - ``make steps`` over every adjacent pair of codes 0..10; the share of the octave no code
+       covers below 1 % for every pair a trim uses; the trim keeps the nearer code in ln N and
+       flags the die, with a test in both directions.
+     - ``make steps`` (200 tt_mm dice, README "Width steps under mismatch"); ``trim_check`` (row
+       trim_check_failures: just above 512, just below 256, the window's edges). Not met: 15.1 /
+       8.8 / 3.4 / 1.6 % at pairs 0-1 / 1-2 / 3-4 / 4-5 (pending ``steps-window``; options in
+       ALSIS design failures, "Width steps over 2x under mismatch").
