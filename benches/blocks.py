@@ -71,7 +71,7 @@ DU_C = 0.04                  # C_VC's grid in u, V: the trip bench's model trip 
                              # 806.85 us every 2.5 mV (0.04 %; the transient read 807.16 us)
 T_EDGE = 10e-9               # RST fall time
 T_VCREL = 1e-6               # VC_rel is read this long after the release
-TOL_DC = ".option gmin=1e-18 abstol=1e-18 reltol=1e-5 gshunt=1e-15 rshunt=1e15\n"
+TOL_DC = ".option gmin=1e-18 abstol=1e-18 reltol=1e-5 gshunt=1e-15 rshunt=1e15 itl1=300\n"
 TOL_TRAN = (".option gmin=1e-18 abstol=1e-15 reltol=1e-5 chgtol=1e-20 gshunt=1e-15 rshunt=1e15 "
             "itl1=300\n")
 TOL_REL = TOL_TRAN.rstrip("\n") + " method=gear\n"       # the reset release: see above
