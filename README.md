@@ -378,6 +378,35 @@ of step 1), %/V, and the code each trim kept:
 | 15 |  |  |  |  | +6.33 |
 | trimmed (width, stack, count) | 4, 5, 431 | 7, 11, 377 | 1, 2, 488 | 10, 1, 350 | 0, 15, 466 |
 
+**Reference settling** (bench `ref_release`, `benches/ref_release.py`, the extracted block:
+VREF at the reset release, 32 ring periods after EN, less its DC value; codes 0 and 15; limit
+1 mV). The divider now runs while idle and a follower at five times its current drives the
+sink's gates, so only the sinks' own kick at EN is left to settle (ALSIS design failures,
+"Settling"). Worst |error| at each point (mV; clean-clone CI of fd5ca50):
+
+| corner | 0 °C, 1.62 V | 0 °C, 1.98 V | 70 °C, 1.62 V | 70 °C, 1.98 V |
+|---|---|---|---|---|
+| tt | @tt0l | @tt0h | @tt7l | @tt7h |
+| ss | @ss0l | @ss0h | @ss7l | @ss7h |
+| ff | @ff0l | @ff0h | @ff7l | @ff7h |
+
+Missed at 0 °C, 1.62 V at tt and ss (pending `alsis:spec:ref_release_error`): the kick grows
+with the units on the sink's source line (36 at code 0, 186 at code 15) and the compensation
+XCC is fixed. The divider's node A settles @pu µs after power-up at tt, 0 °C, 1.62 V (to
+0.5 mV). The 70 °C conversions at the trimmed codes, before (counts: the conversion bench's
+decks of e36118d rerun; supply_error_hot: clean-clone CI of 797e4e6) and after (clean-clone CI
+of fd5ca50):
+
+| corner | counts at 1.62 / 1.8 / 1.98 V, before | after | supply_error_hot, before | after |
+|---|---|---|---|---|
+| tt | 21 / 22 / 21 | 21 / 22 / 21 | 0.708 °C | 0.727 °C |
+| ss | 14 / 13 / 12 | 13 / 13 / 12 | 1.568 °C | 0.947 °C |
+| ff | 36 / 38 / 37 | 36 / 38 / 37 | 0.803 °C | 0.844 °C |
+
+At ss the 70 °C trip no longer comes while VREF is still 17 mV high; at tt and ff
+supply_error_hot moves by 0.02 and 0.04 °C, with the follower's offset (VREF within −1.4 to
++3.3 mV of the previous reference's over 0..70 °C and the supply range, schematic).
+
 **Width steps under mismatch** (`make steps`, `dev/alsis_steps.toml`: 200 dice of the kit's
 tt_mm models, signoff's fixed seed a die; each die's extracted sensing cell, loaded by the
 comparator, at u = 0.72 V, 27 °C, 1.8 V, with its bank current and C_VC at every width code of
