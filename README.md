@@ -59,16 +59,17 @@ the logic bench's gate-level run.
 ## Results
 
 Every figure in this section comes from one run unless it names another: a clean clone's
-`.ci/run` of commit 797e4e6 on 2026-12-25 (TERM unset, an empty HOME, CI=true, 8 cores),
+`.ci/run` of commit 920b2ce on 2026-12-25 (TERM unset, an empty HOME, CI=true, 8 cores),
 green. Every drawn block, the comparator's configuration, the cross corners and the mismatch
 population signed off (SIGNOFF PASS); the sensor ended SIGNOFF OPEN: its 16 specification rows
 met and its 4 faults caught, and what failed stands in `signoff/pending`: the project's own
 rows supply_error_cold and supply_error_hot (the 1.8 V count's bow, see Supply compensation over
-temperature) and ref_need_match at ss and ff. It took 1662 s (27 min) of wall time
-and 216.5 CPU-minutes (the `ci:` lines). Also open: the core's layout; the project's stretch
-rows supply_error_fine, trim_error_3c, btable_e_error at tt and ss, arr_error_supply,
-trip_count_match at 0 °C, ref_vref_min at ff, ref_settle, supply_count_match and
-cross_cold_ratio at sf; and CI's CPU time.
+temperature), ref_need_match at ss and ff, and ref_release_error at tt and ss (0 °C, 1.62 V;
+see More results, Reference settling). It took 2124 s (35 min) of wall time and 277.4
+CPU-minutes (the `ci:` lines). Also open: the core's layout; the project's stretch rows
+supply_error_fine, trim_error_3c, btable_e_error at ss and ff, arr_error_supply,
+trip_count_match at 0 °C, ref_vref_min at ff, supply_count_match and cross_cold_ratio at sf;
+the width steps under mismatch; and CI's time.
 
 **The sensor** (`signoff/alsis.toml`: the specification's locked rows, then the project's own,
 marked stretch, which gate nothing). The conversion rows hold at 1.62, 1.8 and 1.98 V by 0, 27
@@ -83,17 +84,17 @@ conversion at 50 °C, 1.8 V on the trimmed die, read in degrees. Table written b
 | row | limit | unit | tt | ss | ff |
 |---|---|---|---|---|---|
 | trimmed_count | ≥ 256 and ≤ 512 | counts | 431 |  |  |
-| count_min | ≥ 5 | counts | 21 .. 4941 (8 points) | 12 .. 5425 (9 points) | 36 .. 3950 (9 points) |
+| count_min | ≥ 5 | counts | 21 .. 4953 (8 points) | 12 .. 5420 (8 points) | 36 .. 3966 (9 points) |
 | no_overflow | ≤ 0 | conversions | 0 | 0 | 0 |
-| supply_error | ≤ 2.5 | degC | 0.8272 | 0.8864 | 0.7915 |
-| supply_current | ≤ 6.7 | uA | 2.439 |  |  |
+| supply_error | ≤ 2.5 | degC | 0.7985 | 0.8824 | 0.8194 |
+| supply_current | ≤ 6.7 | uA | 2.454 |  |  |
 | offset_sigma | ≤ 4 | mV | 1.988 (sigma of 30 samples) |  |  |
 | comparator_icmr | ≤ 0.8 | V |  | 0.37 |  |
-| trip_agreement | ≤ 3 | % | 0 °C: 0.0651; 27 °C: 0.0146; 70 °C: 0.0397 |  |  |
-| trim_error | ≤ 5 | degC | 3.2 | 3.107 | 3.448 |
-| trim_error_3c (stretch) | ≤ 3 | degC | 3.2 | 3.107 | 3.448 |
-| untrimmed_error (stretch) | printed | degC | 2.762 | 25.35 | 29.94 |
-| resolution (stretch) | ≤ 2 | degC/count | 0.5853 |  |  |
+| trip_agreement | ≤ 3 | % | 0 °C: 0.0953; 27 °C: 0.0098; 70 °C: 0.029 |  |  |
+| trim_error | ≤ 5 | degC | 3.195 | 3.091 | 3.46 |
+| trim_error_3c (stretch) | ≤ 3 | degC | 3.195 | 3.091 | 3.46 |
+| untrimmed_error (stretch) | printed | degC | 2.769 | 25.32 | 29.87 |
+| resolution (stretch) | ≤ 2 | degC/count | 0.585 |  |  |
 | logic_failures | ≤ 0 | checks | 0 |  |  |
 | flow_setup_slack | ≥ 0 | ns | 9.42 |  |  |
 | flow_hold_slack | ≥ 0 | ns | 0.2119 |  |  |
@@ -101,7 +102,7 @@ conversion at 50 °C, 1.8 V on the trimmed die, read in degrees. Table written b
 | flow_electrical | ≤ 0 | violations | 0 |  |  |
 | sense_area (stretch) | printed | um2 | 1947 |  |  |
 | comparator_area (stretch) | printed | um2 | 2184 |  |  |
-| reference_area (stretch) | printed | um2 | 4315 |  |  |
+| reference_area (stretch) | printed | um2 | 5138 |  |  |
 | logic_area (stretch) | printed | um2 | 4692 |  |  |
 | sense_ib0_t27 (stretch) | printed | pA | 33.11 | 4.609 | 259.3 |
 | sense_vd (stretch) | printed | V | 0.4576 | 0.543 | 0.412 |
@@ -110,17 +111,17 @@ conversion at 50 °C, 1.8 V on the trimmed die, read in degrees. Table written b
 | sense_cvc (stretch) | printed | fF | 888 | 1093 | 798.1 |
 | sense_idle_load (stretch) | ≤ 10 | % | 6.248 | 5.595 | 7.247 |
 | sense_injection (stretch) | ≤ 0.2 | % | 0.1195 | 0.1057 | 0.1373 |
-| ref_vref_min (stretch) | ≥ 0.85 | V | 0.9976 | 0.9825 | 0.7568 |
-| ref_slope_lo (stretch) | printed | V/V | 0.4439 | 0.3953 | 0.5473 |
-| ref_slope_hi (stretch) | printed | V/V | 0.851 | 0.6577 | 1.171 |
+| ref_vref_min (stretch) | ≥ 0.85 | V | 0.9985 | 0.9828 | 0.7558 |
+| ref_slope_lo (stretch) | printed | V/V | 0.4414 | 0.3929 | 0.5467 |
+| ref_slope_hi (stretch) | printed | V/V | 0.8457 | 0.6524 | 1.17 |
 | ref_inb (stretch) | ≥ 40 and ≤ 300 | nA | 110 | 62.38 | 171 |
-| ref_current (stretch) | ≤ 1.5 | uA | 0.2884 |  |  |
-| ref_settle (stretch) | ≤ 64 | us | 221.5 | 471.2 | 60.58 |
+| ref_current (stretch) | ≤ 1.5 | uA | 0.2906 |  |  |
+| ref_settle (stretch) | ≤ 64 | us | 14.43 | 36.41 | 4.625 |
 | comp_delay_slow (stretch) | ≤ 0.5 | % | 0.04197 | 0.03677 | 0.05027 |
 | comp_current (stretch) | ≤ 1500 | nA | 301.4 |  |  |
 | comp_noise_temp (stretch) | ≤ 100 | mK | 1.759 | 1.642 | 1.972 |
 | comp_cin (stretch) | printed | fF | 45.76 | 51.19 | 45.21 |
-| comp_wake (stretch) | ≤ 10 | % | 0.07903 | 0.165 | 0.129 |
+| comp_wake (stretch) | ≤ 10 | % | 0.0851 | 0.2074 | 0.1858 |
 | ring_f_mhz (stretch) | ≥ 0.3 and ≤ 1 | MHz | 0.4746 | 0.3195 | 0.629 |
 | ring_sf (stretch) | printed | 1/V | 1.186 | 1.579 | 0.9217 |
 | ring_idd (stretch) | ≤ 2 | uA | 1.733 |  |  |
@@ -129,44 +130,46 @@ conversion at 50 °C, 1.8 V on the trimmed die, read in degrees. Table written b
 | edges_missed (stretch) | ≤ 0 | edges |  | 0 |  |
 | logic_gates_failures | ≤ 0 | checks | 0 |  |  |
 | flow_routed_failures (stretch) | ≤ 0 | checks | 0 |  |  |
-| ref_need_match | ≤ 0.02 | V/V | 0.0064 | 0.0601 | 0.0334 |
+| ref_need_match | ≤ 0.02 | V/V | 0.0107 | 0.0573 | 0.0343 |
+| ref_release_error | ≤ 1 | mV | 1.197 | 1.492 | 0.9797 |
+| trim_check_failures | ≤ 0 | cases | 0 |  |  |
 | typical_count (stretch) | printed | counts | 78 |  |  |
-| typical_reading (stretch) | printed | degC | 50.73 |  |  |
-| typical_reading_error (stretch) | ≥ -5 and ≤ 5 | degC | 0.729 |  |  |
-| cold_ratio (stretch) | ≤ 14 | ratio | 10.71 | 13.37 | 7.734 |
-| supply_error_cold | ≤ 0.5 | degC | 0.8295 | 1.018 | 0.9578 |
-| supply_error_cold_counts (stretch) | printed | degC | 0.8405 | 1.033 | 0.9609 |
-| supply_error_hot | ≤ 0.5 | degC | 0.708 | 1.568 | 0.8032 |
-| supply_error_hot_counts (stretch) | printed | degC | 0.5728 | 1.707 | 0.7816 |
-| supply_error_fine (stretch) | ≤ 0.3 | degC | 0.8272 | 0.8864 | 0.7915 |
-| comp_vds_trip | ≥ 0.1 | V | 0.2254 | 0.2507 | 0.1988 |
-| idle_current | ≤ 20 | nA | 8.868 |  |  |
-| energy_core (stretch) | printed | nJ | 0.4908 .. 39.42 (3 points) |  |  |
+| typical_reading (stretch) | printed | degC | 50.71 |  |  |
+| typical_reading_error (stretch) | ≥ -5 and ≤ 5 | degC | 0.708 |  |  |
+| cold_ratio (stretch) | ≤ 14 | ratio | 10.71 | 13.29 | 7.73 |
+| supply_error_cold | ≤ 0.5 | degC | 0.8542 | 0.9856 | 0.9217 |
+| supply_error_cold_counts (stretch) | printed | degC | 0.8644 | 1 | 0.9355 |
+| supply_error_hot | ≤ 0.5 | degC | 0.7267 | 0.9466 | 0.8443 |
+| supply_error_hot_counts (stretch) | printed | degC | 0.5742 | 0.8848 | 0.78 |
+| supply_error_fine (stretch) | ≤ 0.3 | degC | 0.7985 | 0.8824 | 0.8194 |
+| comp_vds_trip | ≥ 0.1 | V | 0.225 | 0.2508 | 0.1984 |
+| idle_current | ≤ 20 | nA | 18.59 |  |  |
+| energy_core (stretch) | printed | nJ | 0.5105 .. 39.55 (3 points) |  |  |
 | supply_count_match (stretch) | ≤ 1 | counts | 8 |  |  |
-| trip_count_match (stretch) | ≤ 1 | counts | 0 .. 18 (3 points) |  |  |
+| trip_count_match (stretch) | ≤ 1 | counts | 0 .. 17 (2 points) |  |  |
 | icmr_upper (stretch) | printed | V | 0 °C: 1.28; 0 °C: 1.71; 70 °C: 1.33; 70 °C: 1.76 | 0 °C: 1.25; 0 °C: 1.68; 70 °C: 1.31; 70 °C: 1.73 | 0 °C: 1.31; 0 °C: 1.71; 70 °C: 1.37; 70 °C: 1.8 |
-| icmr_upper_margin | ≥ 0 | V | 0 °C: 0.1634; 0 °C: 0.3773; 70 °C: 0.2795; 70 °C: 0.5355 | 0 °C: 0.1421; 0 °C: 0.3525; 70 °C: 0.2606; 70 °C: 0.4971 | 0 °C: 0.1866; 0 °C: 0.3757; 70 °C: 0.3203; 70 °C: 0.5872 |
+| icmr_upper_margin | ≥ 0 | V | 0 °C: 0.1631; 0 °C: 0.3759; 70 °C: 0.2799; 70 °C: 0.5355 | 0 °C: 0.1419; 0 °C: 0.3514; 70 °C: 0.2608; 70 °C: 0.4967 | 0 °C: 0.1862; 0 °C: 0.3741; 70 °C: 0.321; 70 °C: 0.5877 |
 | btable_current | ≤ 0 | fields | 0 | 0 | 0 |
-| btable_b_error (stretch) | ≥ -4 and ≤ 4 | % | 0.48 | -0.703 | 0.617 |
-| model_conversion_match (stretch) | ≤ 0.5 | degC | 0 .. 0.0449 (2 points) | 0 .. 0.0184 (2 points) | 0 .. 0.0293 (2 points) |
-| model_interp_check (stretch) | ≤ 0.1 | degC | 0.041 | 0.0423 | 0.0499 |
-| error_curvature (stretch) | printed | degC | 2.357 | 2.092 | 2.365 |
-| error_interpolation (stretch) | printed | degC | 0.885 | 0.2143 | 1.235 |
-| error_supply (stretch) | printed | degC | 0.9025 | 1.088 | 1.01 |
-| error_quantisation (stretch) | printed | degC | 0.2742 | 0.4018 | 0.164 |
-| error_noise (stretch) | ≤ 0.3 | degC | 0.0096 | 0.0152 | 0.0108 |
-| trim_error_arrhenius | ≤ 2 | degC | 1.377 | 1.315 | 1.266 |
-| trim_error_arrhenius_fine (stretch) | ≤ 1.5 | degC | 1.377 | 1.315 | 1.266 |
-| btable_e_error (stretch) | ≥ -0.5 and ≤ 0.5 | % | 1.71 | -1.202 | -0.443 |
-| arr_error_curvature (stretch) | printed | degC | 0.3653 | 0.1321 | 0.3688 |
-| arr_error_interpolation (stretch) | printed | degC | 1.036 | 0.2707 | 0.8867 |
-| arr_error_supply (stretch) | ≤ 0.3 | degC | 0.9395 | 1.301 | 1.136 |
-| arr_error_quantisation (stretch) | printed | degC | 0.338 | 0.5029 | 0.2075 |
-| arr_error_noise (stretch) | printed | degC | 0.012 | 0.0121 | 0.0139 |
-| reading_error | ≤ 5 | degC | 3.166 | 2.865 | 3.414 |
-| reading_error_arrhenius | ≤ 2 | degC | 1.308 | 1.289 | 1.246 |
+| btable_b_error (stretch) | ≥ -4 and ≤ 4 | % | 0.478 | -0.71 | 0.634 |
+| model_conversion_match (stretch) | ≤ 0.5 | degC | 0 .. 0.0424 (2 points) | 0 .. 0.0163 (2 points) | 0 .. 0.0437 (2 points) |
+| model_interp_check (stretch) | ≤ 0.1 | degC | 0.0373 | 0.0424 | 0.0263 |
+| error_curvature (stretch) | printed | degC | 2.354 | 2.094 | 2.361 |
+| error_interpolation (stretch) | printed | degC | 0.8856 | 0.2041 | 1.239 |
+| error_supply (stretch) | printed | degC | 0.917 | 1.058 | 0.9667 |
+| error_quantisation (stretch) | printed | degC | 0.2611 | 0.3962 | 0.1813 |
+| error_noise (stretch) | ≤ 0.3 | degC | 0.0096 | 0.0152 | 0.0107 |
+| trim_error_arrhenius | ≤ 2 | degC | 1.26 | 1.244 | 1.454 |
+| trim_error_arrhenius_fine (stretch) | ≤ 1.5 | degC | 1.26 | 1.244 | 1.454 |
+| btable_e_error (stretch) | ≥ -0.5 and ≤ 0.5 | % | -0.147 | 0.532 | -1.146 |
+| arr_error_curvature (stretch) | printed | degC | 0.3623 | 0.131 | 0.3651 |
+| arr_error_interpolation (stretch) | printed | degC | 0.8882 | 0.3149 | 1.086 |
+| arr_error_supply (stretch) | ≤ 0.3 | degC | 0.9665 | 1.286 | 1.162 |
+| arr_error_quantisation (stretch) | printed | degC | 0.3275 | 0.4952 | 0.2301 |
+| arr_error_noise (stretch) | printed | degC | 0.0122 | 0.012 | 0.0138 |
+| reading_error | ≤ 5 | degC | 3.185 | 2.848 | 3.425 |
+| reading_error_arrhenius | ≤ 2 | degC | 1.213 | 0.9395 | 1.447 |
 
-Rows with several points at one corner, by temperature (the conversion bench at tt, 1.8 V, trimmed codes): trip_count_match 18 / 1 / 0 counts at 0 / 27 / 70 °C (pending `trip-count-match-0C`), model_conversion_match 0.0449 / 0.0000 °C at 0 / 70 °C; the trip bench's trip_agreement as shown. The main job: 78 counts at 50 °C read as 50.73 °C.
+Rows with several points at one corner, by temperature (the conversion bench at tt, 1.8 V, trimmed codes): trip_count_match 17 / 0 / 0 counts at 0 / 27 / 70 °C (pending `trip-count-match-0C`), model_conversion_match 0.0424 / 0.0000 °C at 0 / 70 °C; the trip bench's trip_agreement as shown. The main job: 78 counts at 50 °C read as 50.71 °C.
 
 ### Supply compensation over temperature
 
@@ -177,9 +180,9 @@ Vstack' / need (V/V) at each temperature:
 
 | corner | code | 0 °C | 27 °C | 70 °C | worst dev. at 0, 70 °C |
 |---|---|---|---|---|---|
-| tt | 5 | 0.520 / 0.526 | 0.611 / 0.617 | 0.764 / 0.770 | 0.0064 |
-| ss | 11 | 0.599 / 0.564 | 0.716 / 0.711 | 0.908 / 0.848 | 0.0601 |
-| ff | 2 | 0.475 / 0.458 | 0.547 / 0.555 | 0.669 / 0.703 | 0.0334 |
+| tt | 5 | 0.515 / 0.526 | 0.607 / 0.617 | 0.763 / 0.771 | 0.0107 |
+| ss | 11 | 0.595 / 0.564 | 0.711 / 0.711 | 0.906 / 0.849 | 0.0573 |
+| ff | 2 | 0.471 / 0.458 | 0.544 / 0.555 | 0.669 / 0.703 | 0.0343 |
 
 The conversions at the trimmed codes (bench `conversion`, counts before rounding at 0 and 70 °C,
 rounded at 27 °C), as temperature: the ends, ln N(1.98 V)/N(1.62 V), and the bow of the 1.8 V
@@ -187,12 +190,12 @@ count above their geometric mean (°C):
 
 | corner | ends 0 °C | bow 0 °C | ends 27 °C | bow 27 °C | ends 70 °C | bow 70 °C |
 |---|---|---|---|---|---|---|
-| tt | +0.075 | +0.792 | +0.061 | +0.797 | -0.342 | +0.537 |
-| ss | -0.202 | +0.917 | -0.064 | +0.855 | -1.568 | +0.472 |
-| ff | -0.283 | +0.816 | +0.062 | +0.760 | +0.280 | +0.663 |
+| tt | +0.128 | +0.790 | +0.091 | +0.753 | +0.055 | +0.699 |
+| ss | -0.147 | +0.912 | -0.032 | +0.867 | -0.452 | +0.721 |
+| ff | -0.224 | +0.810 | +0.124 | +0.757 | +0.325 | +0.682 |
 
-The ends stay within 0.35 °C at every point but ss at 70 °C (−1.57 °C, on 12 and 13 counts); the
-bow of the 1.8 V count, 0.47 to 0.92 °C at every point, is what holds supply_error at 27 °C and
+The ends stay within 0.46 °C at every point (ss at 70 °C: −0.45 °C, on 13 and 12 counts); the
+bow of the 1.8 V count, 0.68 to 0.91 °C at every point, is what holds supply_error at 27 °C and
 the rows supply_error_cold and supply_error_hot (pending) over their limits: the sink's
 current rises 18× across the supply range and Vstack' with it (0.44 / 0.61 / 0.85 V/V at 1.62 /
 1.8 / 1.98 V, tt, 27 °C), while the need falls with the ring's S_f (ALSIS design failures,
@@ -207,11 +210,11 @@ entry left out; the worst |reading − T| (°C):
 
 | corner | bench | exponential | Arrhenius | B (1/K), E (K) from the table |
 |---|---|---|---|---|
-| tt | conversion | 3.17 | 1.31 | 0.07768, 7324.3 |
-| ss | conversion | 2.86 | 1.29 | 0.08558, 8052.0 |
-| ff | conversion | 3.41 | 1.25 | 0.06673, 6129.7 |
-| sf | cross | 3.87 | 1.05 | 0.09369, 8828.8 |
-| fs | cross | 3.37 | 1.38 | 0.06129, 5873.6 |
+| tt | conversion | 3.19 | 1.21 | 0.07770, 7192.8 |
+| ss | conversion | 2.85 | 0.94 | 0.08560, 8063.3 |
+| ff | conversion | 3.43 | 1.45 | 0.06679, 6102.8 |
+| sf | cross | 3.81 | 1.98 | 0.09374, 8459.9 |
+| fs | cross | 3.42 | 1.80 | 0.06136, 5937.0 |
 
 The mismatch population read the same way (`make readings` at 15c1b07, 2026-12-25: `signoff sim
 dev/alsis_readings.toml readings --corner tt --samples 8`, 26.7 min of wall time, 138.8
@@ -245,11 +248,13 @@ count scaling the rest, a 12-count run at 50 ps within 0.84 % of it; codes 4 and
 
 | temperature | count | start to done | analog core: mean current (release to done), charge, energy | logic: charge, energy | macro energy |
 |---|---|---|---|---|---|
-| 0 °C | 4941 | 9.772 ms | 2.243 µA, 21.902 nC, 39.42 nJ | 2.0514 nC, 3.693 nJ | 43.12 nJ |
-| 27 °C | 431 | 0.986 ms | 2.169 µA, 2.119 nC, 3.81 nJ | 0.1980 nC, 0.356 nJ | 4.17 nJ |
-| 70 °C | 22 | 0.137 ms | 2.140 µA, 0.273 nC, 0.49 nJ | 0.0257 nC, 0.046 nJ | 0.54 nJ |
+| 0 °C | 4953 | 9.797 ms | 2.244 µA, 21.970 nC, 39.55 nJ | 2.0514 nC, 3.693 nJ | 43.24 nJ |
+| 27 °C | 431 | 0.986 ms | 2.171 µA, 2.127 nC, 3.83 nJ | 0.1980 nC, 0.356 nJ | 4.18 nJ |
+| 70 °C | 22 | 0.137 ms | 2.168 µA, 0.284 nC, 0.51 nJ | 0.0257 nC, 0.046 nJ | 0.56 nJ |
 
-Idle, after done: idle_current above (tt, 70 °C).
+Idle, after done: idle_current above (tt, 70 °C): 16.78 nA in the analog core, most of it the
+reference's divider and follower, which stay on (see More results, Reference settling), and
+1.80 nA in the logic.
 
 ## Commands
 
@@ -295,13 +300,13 @@ corner's B table entry):
 
 | row | limit | unit | sf | fs |
 |---|---|---|---|---|
-| cross_trimmed_count | ≥ 256 and ≤ 512 | counts | 350 | 466 |
-| cross_count_min (stretch) | ≥ 5 | counts | 9 .. 5954 (2 points) | 38 .. 2859 (2 points) |
+| cross_trimmed_count | ≥ 256 and ≤ 512 | counts | 351 | 468 |
+| cross_count_min (stretch) | ≥ 5 | counts | 9 .. 5950 (2 points) | 38 .. 2861 (2 points) |
 | cross_no_overflow (stretch) | ≤ 0 | conversions | 0 | 0 |
-| cross_supply_error (stretch) | ≤ 2.5 | degC | 0.6604 | 1.426 |
-| cross_cold_ratio (stretch) | ≤ 14 | ratio | 17.01 | 6.135 |
-| cross_reading_error (stretch) | ≤ 5 | degC | 3.869 | 3.369 |
-| cross_reading_error_arrhenius (stretch) | ≤ 2 | degC | 1.048 | 1.377 |
+| cross_supply_error (stretch) | ≤ 2.5 | degC | 0.6905 | 1.494 |
+| cross_cold_ratio (stretch) | ≤ 14 | ratio | 16.95 | 6.113 |
+| cross_reading_error (stretch) | ≤ 5 | degC | 3.812 | 3.42 |
+| cross_reading_error_arrhenius (stretch) | ≤ 2 | degC | 1.979 | 1.796 |
 | cross_wcode (stretch) | printed | code | 10 | 0 |
 | cross_scode (stretch) | printed | code | 1 | 15 |
 | cross_btable_current | ≤ 0 | fields | 0 | 0 |
@@ -317,9 +322,9 @@ trimmed at 27 °C by `model/trim.py`; its supply error as temperature by the tab
 
 | sample | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 |
 |---|---|---|---|---|---|---|---|---|
-| width, stack | 4, 5 | 4, 4 | 4, 4 | 4, 4 | 4, 5 | 4, 4 | 4, 4 | 4, 6 |
-| count_trimmed (256..512) | 392 | 453 | 379 | 463 | 403 | 434 | 406 | 457 |
-| mismatch_supply_error (°C, ≤ 2.5, stretch) | 0.820 | 0.851 | 0.925 | 0.890 | 0.865 | 0.892 | 0.926 | 0.873 |
+| width, stack | 4, 4 | 4, 5 | 4, 6 | 4, 5 | 4, 5 | 4, 5 | 4, 6 | 4, 5 |
+| count_trimmed (256..512) | 400 | 455 | 381 | 465 | 402 | 438 | 406 | 461 |
+| mismatch_supply_error (°C, ≤ 2.5, stretch) | 0.871 | 0.847 | 0.883 | 0.856 | 0.832 | 0.852 | 0.857 | 0.835 |
 
 **The drawn blocks**, each by its own configuration (`signoff/alsis_sense.toml`,
 `alsis_comp.toml`, `alsis_ref.toml`, `alsis_ring.toml`: drc and lvs clean, pex, and one row on
@@ -329,7 +334,7 @@ the extracted block alone; pictures generated from each GDS by `doc/layout_png.p
 |---|---|---|---|---|---|---|
 | alsis_sense (bank of 2048 fingers in 34 rows, 0.8 pF MIM over the upper rows) | 1947 | sense_idle_load_block | 6.248 | 5.595 | 7.247 | `doc/alsis_sense_layout.png` |
 | alsis_comp (pair and mirror ABBA with dummies) | 2184 | comp_icmr_block |  | 0.37 |  | `doc/alsis_comp_layout.png` |
-| alsis_ref (186 sink units in 8 columns of 24, bits spread point-symmetric about the mirror input in a ring of dummies; the eight pfets of the divider side by side; the diode in its own p-well over deep n-well) | 4315 | ref_vref_min_block |  | 0.9825 |  | `doc/alsis_ref_layout.png` |
+| alsis_ref (186 sink units in 8 columns of 24, bits spread point-symmetric about the centre in a ring of dummies; the eight pfets of the divider side by side; the diode in its own p-well over deep n-well; the follower's nfets in a row over the buses, A's capacitor right of the array) | 5138 | ref_vref_min_block |  | 0.9828 |  | `doc/alsis_ref_layout.png` |
 | alsis_ring (five stages in slices 0 4 1 3 2 and the edge stage, a 0.2 pF MIM over each stage) | 2785 | ring_f_block | 0.4746 | 0.3195 | 0.629 | `doc/alsis_ring_layout.png` |
 
 **The ring oscillator, extracted beside its schematic** (`signoff sim signoff/alsis_ring.toml
@@ -351,15 +356,17 @@ bench's entries at tt, ss, ff, sf and fs; `make btable` rebuilds it; every model
 its own rebuilt entry with the committed one, row btable_current). B and δ: a least-squares
 quadratic in the room count referred to unit width, ln N27 + wcode·ln 2; E and δE: a quadratic
 in the room count referred to unit width and stack code 8; each chosen among six candidates by
-the least worst leave-one-out error at tt, ss and ff.
+the least worst leave-one-out error, B's at tt, ss and ff, E's at all five (at the three alone
+the E key flipped between candidates 0.07 % apart and left sf and fs 2.7 °C off, clean-clone CI
+of fd5ca50).
 
 | process | width, stack | N27 | B (1/K) | δ (°C) | E (K) | δE (°C) |
 |---|---|---|---|---|---|---|
-| tt | 4, 5 | 430 | 0.077295 | 1.779 | 7200.1 | -0.165 |
-| ss | 7, 11 | 376 | 0.086174 | 1.425 | 8149.1 | -0.176 |
-| ff | 1, 2 | 487 | 0.066312 | 1.787 | 6155.8 | -0.131 |
-| sf | 10, 1 | 350 | 0.091830 | 1.672 | 8562.6 | -0.561 |
-| fs | 0, 15 | 466 | 0.062063 | 1.153 | 5850.5 | -0.558 |
+| tt | 4, 5 | 431 | 0.077332 | 1.760 | 7203.4 | -0.181 |
+| ss | 7, 11 | 377 | 0.086205 | 1.425 | 8019.8 | -0.706 |
+| ff | 1, 2 | 488 | 0.066356 | 1.772 | 6172.3 | -0.155 |
+| sf | 10, 1 | 350 | 0.091846 | 1.676 | 8562.6 | -0.561 |
+| fs | 0, 15 | 467 | 0.062127 | 1.146 | 5817.8 | -0.640 |
 
 **Net supply slope of the count**, ln(N(1.98 V)/N(1.62 V))/0.36 V at 27 °C, for each stack code
 the trim measured (the trims of `conversion` at tt, ss, ff and `cross` at sf, fs, at the width
@@ -367,35 +374,35 @@ of step 1), %/V, and the code each trim kept:
 
 | stack code | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|
-| 0 |  |  |  | +8.26 |  |
-| 1 |  |  |  | -2.73 |  |
-| 2 |  |  | +1.20 |  |  |
-| 3 |  |  | -6.87 |  |  |
-| 5 | +1.38 | +26.01 | -21.48 | -40.22 | +46.13 |
-| 6 | -4.94 | +21.60 | -29.12 | -47.70 | +41.64 |
-| 10 |  | +3.13 |  |  |  |
-| 11 |  | -1.59 |  |  |  |
-| 15 |  |  |  |  | +6.33 |
-| trimmed (width, stack, count) | 4, 5, 431 | 7, 11, 377 | 1, 2, 488 | 10, 1, 350 | 0, 15, 466 |
+| 0 |  |  |  | +9.29 |  |
+| 1 |  |  |  | -1.64 |  |
+| 2 |  |  | +2.39 |  |  |
+| 3 |  |  | -5.61 |  |  |
+| 5 | +2.06 | +27.41 | -20.78 | -38.91 | +47.12 |
+| 6 | -4.23 | +22.29 | -27.66 | -47.70 | +43.66 |
+| 10 |  | +4.68 |  |  |  |
+| 11 |  | -0.79 |  |  |  |
+| 15 |  |  |  |  | +10.10 |
+| trimmed (width, stack, count) | 4, 5, 431 | 7, 11, 378 | 1, 2, 489 | 10, 1, 351 | 0, 15, 468 |
 
 **Reference settling** (bench `ref_release`, `benches/ref_release.py`, the extracted block:
 VREF at the reset release, 32 ring periods after EN, less its DC value; codes 0 and 15; limit
 1 mV). The divider now runs while idle and a follower at five times its current drives the
 sink's gates, so only the sinks' own kick at EN is left to settle (ALSIS design failures,
-"Settling"). Worst |error| at each point (mV; clean-clone CI of fd5ca50):
+"Settling"). Worst |error| at each point (mV; clean-clone CI of 920b2ce):
 
 | corner | 0 °C, 1.62 V | 0 °C, 1.98 V | 70 °C, 1.62 V | 70 °C, 1.98 V |
 |---|---|---|---|---|
-| tt | @tt0l | @tt0h | @tt7l | @tt7h |
-| ss | @ss0l | @ss0h | @ss7l | @ss7h |
-| ff | @ff0l | @ff0h | @ff7l | @ff7h |
+| tt | 1.20 | 0.21 | 0.15 | 0.07 |
+| ss | 1.49 | 0.22 | 0.15 | 0.07 |
+| ff | 0.98 | 0.21 | 0.14 | 0.06 |
 
 Missed at 0 °C, 1.62 V at tt and ss (pending `alsis:spec:ref_release_error`): the kick grows
 with the units on the sink's source line (36 at code 0, 186 at code 15) and the compensation
-XCC is fixed. The divider's node A settles @pu µs after power-up at tt, 0 °C, 1.62 V (to
-0.5 mV). The 70 °C conversions at the trimmed codes, before (counts: the conversion bench's
+XCC is fixed. After power-up the divider's node A takes 1.83 / 2.53 / 1.27 ms at tt / ss / ff
+(0 °C, 1.62 V) to come within 0.5 mV of its final value: the wait before a first conversion. The 70 °C conversions at the trimmed codes, before (counts: the conversion bench's
 decks of e36118d rerun; supply_error_hot: clean-clone CI of 797e4e6) and after (clean-clone CI
-of fd5ca50):
+of 920b2ce):
 
 | corner | counts at 1.62 / 1.8 / 1.98 V, before | after | supply_error_hot, before | after |
 |---|---|---|---|---|
@@ -405,7 +412,8 @@ of fd5ca50):
 
 At ss the 70 °C trip no longer comes while VREF is still 17 mV high; at tt and ff
 supply_error_hot moves by 0.02 and 0.04 °C, with the follower's offset (VREF within −1.4 to
-+3.3 mV of the previous reference's over 0..70 °C and the supply range, schematic).
++3.3 mV of the previous reference's over 0..70 °C and the supply range: a DC probe deck of both
+schematics at tt, ss, ff, codes 0 and 15, not a bench).
 
 **Width steps under mismatch** (`make steps`, `dev/alsis_steps.toml`: 200 dice of the kit's
 tt_mm models, signoff's fixed seed a die; each die's extracted sensing cell, loaded by the
@@ -438,12 +446,17 @@ dice just above 512 and just below 256 (row trim_check_failures).
 ### CI time
 
 The aim: at most 30 minutes of wall time on 8 cores, 160 CPU-minutes in all and 15 minutes
-of one-core stages. This run: 27 min of wall time (met) and 216.5 CPU-minutes (missed,
-pending `ci-time`: on 2 cores that is at least 108 minutes of CI's 120); one-core stages
-about 3.0 min (met: the logic, layouts and extractions before the tests 10 s,
-the flow bench 106 s, the four blocks' drc, lvs and pex 67 s). The clean-clone run of
-cce8780 took 38 min and 284.0 CPU-minutes; that of 52562b9, before the reference's redesign,
-23 min and 182.3.
+of one-core stages. This run: 35 min of wall time and 277.4 CPU-minutes (both missed, pending
+`ci-time`: on 2 cores that is at least 139 minutes, over CI's 120); one-core stages about 4 min
+(met: the flow bench 137 s, the four blocks' drc, lvs and pex 91 s, the logic, layouts and
+extractions before the tests). The clean-clone run of fd5ca50, the same but for the B table's E key, took 33 min and
+255.4 CPU-minutes; that of 797e4e6 27 min and 216.5; cce8780 38 min and 284.0; 52562b9,
+before the reference's redesign, 23 min and 182.3. On this machine the typical 27 °C
+conversion deck of fd5ca50 runs in 43.3 s, and 41.8 s and 42.5 s in two runs with the previous
+reference's extracted netlist in its place (35 113 and 35 118 time points): the reference adds
+at most about 4 % to a conversion. The conversion bench's ngspice seconds at tt were 1760 in the
+run of fd5ca50 and 1883 in this one, on the same decks: the machine's speed moves the figures
+by as much as the design does.
 
 The mismatch population runs the reference's sink bits and the comparator's fingers merged (the
 kit draws each instance's mismatch with a spread of 1/sqrt(l·w·mult)), about half its ngspice
@@ -462,50 +475,52 @@ the wall time). Written by `doc/ci_times.py` from the run's folders (generated):
 
 | configuration | verdict | check seconds |
 |---|---|---|
-| alsis | OPEN | spec 1240, faults 316 |
-| alsis_comp | PASS | drc 11, lvs 2, pex 2, spec 30 |
-| alsis_cross | PASS | spec 1296, faults 177 |
-| alsis_mismatch | PASS | spec 1652 |
-| alsis_ref | PASS | drc 10, lvs 3, pex 3, spec 46, faults 4 |
-| alsis_ring | PASS | drc 9, spec 35 |
-| alsis_sense | PASS | drc 13, lvs 6, pex 5, spec 9 |
+| alsis | OPEN | spec 1789, faults 321 |
+| alsis_comp | PASS | drc 14, lvs 3, pex 3, spec 36 |
+| alsis_cross | PASS | spec 1478, faults 182 |
+| alsis_mismatch | PASS | spec 2080 |
+| alsis_ref | PASS | drc 15, lvs 4, pex 4, spec 50, faults 5 |
+| alsis_ring | PASS | drc 13, lvs 2, pex 2, spec 43 |
+| alsis_sense | PASS | drc 16, lvs 8, pex 7, spec 14 |
 
 | configuration | bench or fault | corner: wall span / ngspice seconds | ngspice seconds |
 |---|---|---|---|
-| alsis | comp_cin | ff: 1 / 1; ss: 1 / 1; tt: 1 / 1 | 2 |
+| alsis | comp_cin | ff: 1 / 1; ss: 0 / 0; tt: 1 / 1 | 2 |
 | alsis | comp_current | tt: 1 / 1 | 1 |
-| alsis | comp_delay | ff: 3 / 3; ss: 3 / 3; tt: 3 / 3 | 9 |
-| alsis | comp_noise | ff: 5 / 5; ss: 8 / 8; tt: 6 / 6 | 19 |
-| alsis | comp_wake | ff: 6 / 6; ss: 7 / 7; tt: 6 / 6 | 19 |
-| alsis | conversion | ff: 949 / 1368; ss: 1231 / 1732; tt: 923 / 1364 | 4464 |
-| alsis | edges | ss: 821 / 705 | 705 |
-| alsis | flow | tt: 106 / 0 | 0 |
-| alsis | icmr | 13 samples: 13..23 / 13..23 | 245 |
-| alsis | logic | tt: 2 / 0 | 0 |
-| alsis | model | ff: 981 / 315; ss: 1067 / 311; tt: 945 / 170 | 796 |
-| alsis | need | ff: 33 / 9; ss: 187 / 9; tt: 324 / 9 | 26 |
-| alsis | offset | 30 samples: 1..2 / 1..2 | 35 |
-| alsis | ref_vstack | ff: 18 / 18; ss: 22 / 22; tt: 27 / 27 | 67 |
-| alsis | ring_f | ff: 12 / 12; ss: 19 / 19; tt: 13 / 13 | 44 |
-| alsis | sense_cvc | ff: 2 / 2; ss: 3 / 3; tt: 2 / 2 | 6 |
-| alsis | sense_ibank | ff: 2 / 2; ss: 2 / 2; tt: 2 / 2 | 6 |
-| alsis | supply | tt: 548 / 1174 | 1174 |
-| alsis | trip | tt_temp_0: 36 / 36; tt_temp_27: 34 / 34; tt_temp_70: 122 / 33 | 103 |
-| alsis | fault arrhenius_celsius | arrhenius_celsius: 78 / 0 | 0 |
-| alsis | fault btable_typical_b | btable_typical_b: 132 / 0 | 0 |
-| alsis | fault comparator_never_trips | comparator_never_trips: 61 / 0 | 0 |
-| alsis | fault counter_enable_undelayed | counter_enable_undelayed: 3 / 0 | 0 |
-| alsis_comp | icmr | ss: 27 / 27 | 27 |
-| alsis_cross | cross | fs: 814 / 513; sf: 1285 / 1233 | 1745 |
-| alsis_cross | model | fs: 1073 / 175; sf: 1057 / 182 | 358 |
-| alsis_cross | fault sense_mim_narrow | sense_mim_narrow: 177 / 344 | 344 |
-| alsis_mismatch | mismatch | tt_sample_1: 1326 / 166; tt_sample_2: 1607 / 316; tt_sample_3: 1636 / 360; tt_sample_4: 1639 / 305; tt_sample_5: 1602 / 186; tt_sample_6: 1537 / 297; tt_sample_7: 1632 / 387; tt_sample_8: 1574 / 200 | 2217 |
-| alsis_ref | ref_vstack | ss: 43 / 43 | 43 |
+| alsis | comp_delay | ff: 3 / 3; ss: 4 / 4; tt: 3 / 3 | 10 |
+| alsis | comp_noise | ff: 6 / 6; ss: 9 / 9; tt: 6 / 6 | 22 |
+| alsis | comp_wake | ff: 11 / 11; ss: 11 / 11; tt: 9 / 9 | 30 |
+| alsis | conversion | ff: 1122 / 1925; ss: 1350 / 2426; tt: 1776 / 1883 | 6235 |
+| alsis | edges | ss: 877 / 876 | 876 |
+| alsis | flow | tt: 137 / 0 | 0 |
+| alsis | icmr | 13 samples: 18..34 / 18..34 | 327 |
+| alsis | logic | tt: 3 / 0 | 0 |
+| alsis | model | ff: 1517 / 410; ss: 1522 / 401; tt: 1105 / 269 | 1080 |
+| alsis | need | ff: 31 / 13; ss: 478 / 12; tt: 93 / 12 | 37 |
+| alsis | offset | 30 samples: 1..2 / 1..2 | 44 |
+| alsis | ref_release | ff: 173 / 11; ss: 162 / 13; tt: 101 / 9 | 33 |
+| alsis | ref_vstack | ff: 31 / 31; ss: 30 / 30; tt: 29 / 29 | 90 |
+| alsis | ring_f | ff: 14 / 14; ss: 23 / 23; tt: 17 / 17 | 54 |
+| alsis | sense_cvc | ff: 2 / 2; ss: 3 / 3; tt: 3 / 3 | 7 |
+| alsis | sense_ibank | ff: 2 / 2; ss: 3 / 3; tt: 2 / 2 | 7 |
+| alsis | supply | tt: 568 / 1217 | 1217 |
+| alsis | trim_check | tt: 0 / 0 | 0 |
+| alsis | trip | tt_temp_0: 213 / 26; tt_temp_27: 62 / 34; tt_temp_70: 57 / 54 | 114 |
+| alsis | fault arrhenius_celsius | arrhenius_celsius: 124 / 0 | 0 |
+| alsis | fault btable_typical_b | btable_typical_b: 111 / 0 | 0 |
+| alsis | fault comparator_never_trips | comparator_never_trips: 30 / 0 | 0 |
+| alsis | fault counter_enable_undelayed | counter_enable_undelayed: 4 / 0 | 0 |
+| alsis_comp | icmr | ss: 33 / 33 | 33 |
+| alsis_cross | cross | fs: 676 / 755; sf: 1464 / 1699 | 2454 |
+| alsis_cross | model | fs: 1231 / 237; sf: 1281 / 266 | 503 |
+| alsis_cross | fault sense_mim_narrow | sense_mim_narrow: 182 / 396 | 396 |
+| alsis_mismatch | mismatch | tt_sample_1: 1979 / 356; tt_sample_2: 2036 / 272; tt_sample_3: 1776 / 232; tt_sample_4: 2027 / 271; tt_sample_5: 2068 / 366; tt_sample_6: 1824 / 260; tt_sample_7: 1966 / 244; tt_sample_8: 1818 / 272 | 2272 |
+| alsis_ref | ref_vstack | ss: 46 / 46 | 46 |
 | alsis_ref | fault ref_diode_on_source | ref_diode_on_source: 4 / 0 | 0 |
-| alsis_ring | ring_f | ff: 25 / 25; ss: 34 / 34; tt: 29 / 28 | 87 |
-| alsis_sense | sense_cvc | ff: 4 / 4; ss: 4 / 4; tt: 4 / 4 | 11 |
+| alsis_ring | ring_f | ff: 33 / 33; ss: 42 / 42; tt: 37 / 37 | 112 |
+| alsis_sense | sense_cvc | ff: 6 / 6; ss: 7 / 7; tt: 6 / 6 | 20 |
 
-ngspice seconds in all: 12553 (209.2 CPU-minutes).
+ngspice seconds in all: 16021 (267.0 CPU-minutes).
 
 ## Layout of the project
 

@@ -44,7 +44,7 @@ the supply dependence cancels. The four analog blocks are drawn, not yet joined 
 | block | what it is | source |
 |---|---|---|
 | alsis_sense | off pfet bank, unit two W 0.64 L 0.15 devices (B ≤ 0.085 /K at ss), 2^k units (k = 0..10); 0.8 pF MIM; two stacked nfet reset switches | `cells/alsis_sense.spice` |
-| alsis_ref | nfet diode in moderate inversion over a sink of 36 + 10·scode units, mirrored from a subthreshold divider rising with VDD and temperature; NB biases the comparator | `cells/alsis_ref.spice` |
+| alsis_ref | nfet diode in moderate inversion over a sink of 36 + 10·scode units, mirrored from a subthreshold divider rising with VDD and temperature; the divider always on, a follower at five times its current on the sink's gates, so VREF settles within the settle window; NB biases the comparator | `cells/alsis_ref.spice` |
 | alsis_comp | long-channel nfet pair, pfet mirror load, inverter output; OUT high once VC > VREF | `cells/alsis_comp.spice` |
 | alsis_ring | five two-stacked stages (one a NAND with ENRING), L = 18 nfet stacks into 0.2 pF MIMs: the nfet sets the supply slope; an edge-restoring stage | `cells/alsis_ring.spice` |
 | alsis_ctrl | conversion control, 13-bit counter, synchronisers, code decoders | `rtl/alsis_ctrl.sv` |
@@ -70,7 +70,7 @@ the logic to the core (`top/alsis_core.spice`); VC and VREF come out for benches
 
 | phase | what happens | ring periods |
 |---|---|---|
-| idle | VC at VSS; reference, comparator, ring off; bank at width code 0 | — |
+| idle | VC at VSS; comparator, ring and the reference's sink off, its divider and follower on (holding the sink's gates at their operating point); bank at width code 0 | — |
 | request | start sets the request latch and starts the ring; the third rising edge sets busy, clears count, done, overflow | 3 |
 | settle | reference and comparator biased, width code applied, VC held | 32 |
 | ramp | VC released on a falling edge; every rising edge counted until the trip | N |
@@ -85,6 +85,7 @@ Start to done: about N + 38 ring periods (computed).
 | supply VDD | 1.62 | 1.8 | 1.98 | V | |
 | die temperature, specified | 0 | | 70 | °C | |
 | trim temperature | | 27 | | °C | one point, 1.62, 1.8 and 1.98 V |
+| power-up to the first start | 3 | | | ms | the reference's divider settles (node A within 0.5 mV: 2.53 ms at ss, 0 °C, 1.62 V; bench `ref_release`) |
 | process | | | | | sky130A tt, ss, ff; sf and fs in the cross-corner bench |
 
 Block benches: tt, 27 °C, 1.8 V; ss, 0 °C, 1.62 V; ff, 70 °C, 1.98 V. Conversions: each process
@@ -93,24 +94,24 @@ at 1.62, 1.8, 1.98 V by 0, 27, 70 °C, codes trimmed at 27 °C.
 ## Electrical characteristics
 
 Run, for every figure from here on unless another is named: the clean-clone CI (`.ci/run`,
-`make test`) of 797e4e6, 2026-12-25, green. From: ext. = transistor-level bench on the four
+`make test`) of 920b2ce, 2026-12-25, green. From: ext. = transistor-level bench on the four
 blocks extracted (capacitance only); model = the model bench (the trip model on block runs of
 the extracted netlists); computed = printed by no bench. Typical is tt; min and max over tt,
 ss, ff and, where given, 1.62..1.98 V and 0..70 °C.
 
 | parameter | conditions | from | min | typ | max | unit | limit |
 |---|---|---|---|---|---|---|---|
-| trimmed count | 27 °C, 1.8 V, trimmed codes | ext. | 377 (ss) | 431 | 488 (ff) | counts | 256..512 at typical |
-| count at 0 °C | largest of 1.62 / 1.8 / 1.98 V | ext. | 3950 (ff) | 4941 | 5425 (ss) | counts | no overflow (8191) |
+| trimmed count | 27 °C, 1.8 V, trimmed codes | ext. | 378 (ss) | 431 | 489 (ff) | counts | 256..512 at typical |
+| count at 0 °C | largest of 1.62 / 1.8 / 1.98 V | ext. | 3966 (ff) | 4953 | 5420 (ss) | counts | no overflow (8191) |
 | count at 70 °C | least of 1.62 / 1.8 / 1.98 V | ext. | 12 (ss) | 21 | 36 (ff) | counts | ≥ 5 |
 | overflows | 9 points a corner | ext. | | 0 | 0 | conversions | 0 |
-| cold ratio N(0 °C, 1.62 V)/N(27 °C, 1.8 V) | trimmed codes | ext. | 7.73 (ff) | 10.71 | 13.37 (ss) | | ≤ 14 (stretch) |
-| supply error | count change 1.62 → 1.98 V at 27 °C, as temperature | ext. | | 0.827 | 0.886 (ss) | °C | ≤ 2.5; ≤ 0.3 stretch |
-| supply error at 0 °C / 70 °C | 27 °C codes, counts before rounding | ext. | | 0.830 / 0.708 | 1.018 / 1.568 (ss) | °C | ≤ 0.5 (missed) |
-| reading error, exponential / Arrhenius | the 9 points read, step 3 leave-one-out | ext. | | 3.17 / 1.31 | 3.41 (ff) / 1.31 (tt) | °C | ≤ 5 / ≤ 2.0 |
-| supply current | mean, release to done, tt, 27 °C, 1.8 V, codes 4 and 15 | ext. | | 2.439 | | µA | ≤ 6.7 |
-| of which analog core / logic | same conversion; logic as kit cells, 36 counts scaled | ext. | | 2.240 / 0.200 | | µA | |
-| ring / comparator / reference | block benches, tt, 27 °C, 1.8 V, code 15 | ext. | | 1.733 / 0.301 / 0.288 | | µA | 2.0 / 1.5 / 1.5 |
+| cold ratio N(0 °C, 1.62 V)/N(27 °C, 1.8 V) | trimmed codes | ext. | 7.73 (ff) | 10.72 | 13.29 (ss) | | ≤ 14 (stretch) |
+| supply error | count change 1.62 → 1.98 V at 27 °C, as temperature | ext. | | 0.799 | 0.882 (ss) | °C | ≤ 2.5; ≤ 0.3 stretch |
+| supply error at 0 °C / 70 °C | 27 °C codes, counts before rounding | ext. | | 0.854 / 0.727 | 0.986 / 0.947 (ss) | °C | ≤ 0.5 (missed) |
+| reading error, exponential / Arrhenius | the 9 points read, step 3 leave-one-out | ext. | | 3.19 / 1.21 | 3.43 (ff) / 1.45 (ff) | °C | ≤ 5 / ≤ 2.0 |
+| supply current | mean, release to done, tt, 27 °C, 1.8 V, codes 4 and 15 | ext. | | 2.454 | | µA | ≤ 6.7 |
+| of which analog core / logic | same conversion; logic as kit cells, 36 counts scaled | ext. | | 2.255 / 0.200 | | µA | |
+| ring / comparator / reference | block benches, tt, 27 °C, 1.8 V, code 15 | ext. | | 1.733 / 0.301 / 0.291 | | µA | 2.0 / 1.5 / 1.5 |
 | comparator offset, sigma | 30 mismatch samples, tt | ext. | | 1.988 | | mV | ≤ 4 |
 | comparator input common mode, lowest | decides ±10 mV; ss, 0 °C, 1.62 V | ext. | | | 0.37 | V | ≤ 0.8 |
 | comparator noise, as temperature | one sigma, block bench | ext. | 1.642 (ss) | 1.759 | 1.972 (ff) | mK | ≤ 100 (stretch) |
@@ -120,16 +121,18 @@ ss, ff and, where given, 1.62..1.98 V and 0..70 °C.
 | lowest VREF over the stack codes | ss, 0 °C, 1.62 V (tt, 27 °C, 1.8 V; ff, 70 °C, 1.98 V) | ext. | 0.982 | 0.998 (tt) | | V | ≥ 0.85 at ss; 0.757 at ff |
 | comparator common-mode margin at the top | upper limit less highest VREF and 50 mV; 0, 70 °C, 1.62, 1.98 V | ext. | 0.142 (ss, 0 °C, 1.62 V) | | | V | ≥ 0 |
 | input pair V_DS at the trip | least over the conversions | ext. | 0.199 (ff) | 0.225 | | V | ≥ 0.1 |
-| idle current | after done, tt, 70 °C, 1.8 V: analog core / logic | ext. | | 7.06 / 1.80 | | nA | ≤ 20 (8.87 in all) |
-| reference settling | block bench, to 5 mV, codes 0 and 15 | ext. | 60.6 (ff) | 221 | 471 (ss) | µs | ≤ 64 (stretch; missed) |
+| idle current | after done, tt, 70 °C, 1.8 V: analog core / logic | ext. | | 16.78 / 1.80 | | nA | ≤ 20 (18.59 in all) |
+| of which the reference's divider and follower | idle, 70 °C, 1.8 V (at 1.98 V: 22.8 tt, 31.5 ff); an operating point of the extracted block, a probe deck, not a bench | ext. | | 10.1 | 14.5 (ff) | nA | |
+| reference settling | block bench, to 5 mV, code 15 | ext. | 4.6 (ff) | 14.4 | 36.4 (ss) | µs | ≤ 64 (stretch) |
+| VREF at the reset release, less DC | 32 ring periods after EN; 0, 70 °C; 1.62, 1.98 V; codes 0 and 15 | ext. | 0.98 (ff) | 1.20 | 1.49 (ss) | mV | ≤ 1 (missed at 0 °C, 1.62 V) |
 | bank B = ln(I(70 °C)/I(0 °C))/70 | u = 0.8 V | ext. | 0.0631 (ff) | 0.0743 | 0.0829 (ss) | 1/K | ≤ 0.085 |
-| model against transistor trip time | tt, 1.8 V, 0 / 27 / 70 °C | model, ext. | | 0.0651 / 0.0146 / 0.0397 | | % | ≤ 3 |
-| model against conversion count | tt, 1.8 V, trimmed codes, 0 / 27 / 70 °C | model, ext. | | 18 / 1 / 0 | | counts | ≤ 1 (stretch; 0.045 °C at 0 °C) |
+| model against transistor trip time | tt, 1.8 V, 0 / 27 / 70 °C | model, ext. | | 0.0953 / 0.0098 / 0.0290 | | % | ≤ 3 |
+| model against conversion count | tt, 1.8 V, trimmed codes, 0 / 27 / 70 °C | model, ext. | | 17 / 0 / 0 | | counts | ≤ 1 (stretch; 0.042 °C at 0 °C) |
 | logic checks failed | RTL; gate-level; routed netlist | logic benches | | 0; 0; 0 | | checks | 0 |
 
 **Mismatch** (bench `mismatch`, ext.): eight dice of the kit's tt mismatch models (sink bits and
 comparator fingers merged, the kit's spread 1/sqrt(l·w·mult)), trimmed by steps 1, 2, 1′: counts
-379 to 463, width code 4 on every die, stack codes 4 to 6, supply error 0.82 to 0.93 °C (by the
+381 to 465, width code 4 on every die, stack codes 4 to 6, supply error 0.83 to 0.88 °C (by the
 table's B). Read at 0, 27, 70 °C and both supply ends (`make readings` at 15c1b07): worst
 2.52 to 3.05 °C exponential, 0.70 to 1.09 °C Arrhenius.
 
@@ -137,8 +140,8 @@ table's B). Read at 0, 27, 70 °C and both supply ends (`make readings` at 15c1b
 
 | corner | width, stack | supply error (table's B) | 0 °C, 1.62 V | 70 °C, 1.98 V | reading error, exp. / Arr. |
 |---|---|---|---|---|---|
-| fs | 0, 15 | 1.426 °C | 2859 (cold ratio 6.14) | 38 | 3.37 / 1.38 °C |
-| sf | 10, 1 | 0.660 °C | 5954, no overflow (cold ratio 17.01) | 9 | 3.87 / 1.05 °C |
+| fs | 0, 15 | 1.494 °C | 2861 (cold ratio 6.11) | 38 | 3.42 / 1.80 °C |
+| sf | 10, 1 | 0.691 °C | 5950, no overflow (cold ratio 16.95) | 9 | 3.81 / 1.98 °C |
 
 ### Conversion time and energy
 
@@ -150,11 +153,12 @@ VDD × charge.
 
 | temperature | count | time | core current | core energy | logic energy | energy |
 |---|---|---|---|---|---|---|
-| 0 °C | 4941 | 9.772 ms | 2.243 µA | 39.42 nJ | 3.69 nJ | 43.1 nJ |
-| 27 °C | 431 | 0.986 ms | 2.169 µA | 3.81 nJ | 0.356 nJ | 4.17 nJ |
-| 70 °C | 22 | 0.137 ms | 2.140 µA | 0.491 nJ | 0.046 nJ | 0.54 nJ |
+| 0 °C | 4953 | 9.797 ms | 2.244 µA | 39.55 nJ | 3.69 nJ | 43.2 nJ |
+| 27 °C | 431 | 0.986 ms | 2.171 µA | 3.83 nJ | 0.356 nJ | 4.18 nJ |
+| 70 °C | 22 | 0.137 ms | 2.168 µA | 0.510 nJ | 0.046 nJ | 0.56 nJ |
 
-Idle, after done: 8.87 nA (table above).
+Idle, after done: 18.59 nA (table above), most of it the reference's divider and follower,
+which stay on so that VREF settles within the settle window.
 
 ## Trim
 
@@ -166,6 +170,10 @@ At 27 °C by `model/trim.py`, which the benches and the model run.
 | 2 | that width, 1.62 / 1.8 / 1.98 V at stack codes 5 and 6; jump to the zero of the line through g(s) = ln N(1.98 V)/N(1.62 V), walk until two measured codes straddle it; keep the one with least ln(max/min) | 6 to 15 |
 | 1′ | step 1 again at that stack code | 1 or more |
 | 3 | the read-out's constants from N27 (27 °C, 1.8 V) and the codes | none |
+
+Where no width code puts N(1.8 V) in 256..512 (a width step above 2× on a mismatch die), step 1
+keeps the code whose count lies nearest the window in ln N and flags the die (`in_window`
+false); bench `trim_check` covers both directions (row trim_check_failures).
 
 Codes and N27 (ext.: benches `conversion`, `cross`; model: the same steps on model counts):
 
@@ -203,23 +211,26 @@ a and E; the host reads N by the last line.
 
 ### The table
 
-Entries from `make btable` at bd67672, the table generated from them at 2f37763: an entry a process, the die trimmed there, the B,
-δ and E, δE with the least worst error over 0..70 °C at the three supplies. B, δ, E and δE are
-each a least-squares quadratic in their key over the entries, the end segments extended; of six
-candidates (two keys; piecewise linear, one line or a quadratic) each has the least worst
-leave-one-out error at tt, ss, ff (B 0.70 % against 2.00 % for the linear; E 1.71 % against
-2.54 %). Each model bench of the run rebuilt its entry and found it equal.
+Entries from `make btable` at d975557 with the block runs' DC decks at itl1 = 300 (committed
+with the table at fd5ca50), the table generated from them at 920b2ce: an entry a process, the
+die trimmed there, the B, δ and E, δE with the least worst error over 0..70 °C at the three
+supplies. B, δ, E and δE are each a least-squares quadratic in their key over the entries, the
+end segments extended; of six candidates (two keys; piecewise linear, one line or a quadratic)
+B's has the least worst leave-one-out error at tt, ss, ff (0.71 % against 2.00 % for the
+linear), E's the least worst at all five entries (2.03 % against 2.14 % for a quadratic in the
+unit-width key, which at tt, ss, ff alone led by 1.08 % against 1.15 %). Each model bench of the
+run rebuilt its entry and found it equal.
 
 | process | codes | N27 | B (1/K) | δ (°C) | B error, leave-one-out | E (K) | δE (°C) | E error, leave-one-out |
 |---|---|---|---|---|---|---|---|---|
-| tt | 4, 5 | 430 | 0.077295 | 1.779 | +0.48 % | 7200.1 | −0.165 | +1.71 % |
-| ss | 7, 11 | 376 | 0.086174 | 1.425 | −0.70 % | 8149.1 | −0.176 | −1.20 % |
-| ff | 1, 2 | 487 | 0.066312 | 1.787 | +0.62 % | 6155.8 | −0.131 | −0.44 % |
-| sf | 10, 1 | 350 | 0.091830 | 1.672 | +2.03 % | 8562.6 | −0.562 | +3.11 % |
-| fs | 0, 15 | 466 | 0.062063 | 1.153 | −1.24 % | 5850.5 | −0.558 | +0.40 % |
+| tt | 4, 5 | 431 | 0.077332 | 1.760 | +0.48 % | 7203.4 | −0.181 | −0.15 % |
+| ss | 7, 11 | 377 | 0.086205 | 1.425 | −0.71 % | 8019.8 | −0.706 | +0.53 % |
+| ff | 1, 2 | 488 | 0.066356 | 1.772 | +0.63 % | 6172.3 | −0.155 | −1.15 % |
+| sf | 10, 1 | 350 | 0.091846 | 1.676 | +2.05 % | 8562.6 | −0.561 | −1.21 % |
+| fs | 0, 15 | 467 | 0.062127 | 1.146 | −1.26 % | 5817.8 | −0.640 | +2.03 % |
 
 ±5 °C asks B within about ±4 %; each 1 % of E is about 0.5 °C at 70 °C (budget ±0.5 %, missed
-at tt and ss: open items).
+at ss and ff: open items).
 
 ### Error after trim
 
@@ -228,31 +239,31 @@ the error adds three sigma of noise. Each term is its own worst, at its own poin
 
 | figure (°C unless given) | tt | ss | ff | limit or budget |
 |---|---|---|---|---|
-| error after trim, exponential | 3.20 | 3.11 | 3.45 | ≤ 5; ≤ 3 stretch |
-| worst point | −3.19 at 1.8 V, 70 °C | +3.09 at 1.98 V, 34 °C | −3.44 at 1.8 V, 70 °C | |
-| curvature: own best B, δ, continuous 1.8 V counts | 2.36 | 2.09 | 2.37 | ±2.0 |
-| interpolation: table's B, δ against own | 0.89 | 0.21 | 1.24 | ≤ 0.3 |
-| supply: 1.62, 1.98 against 1.8 V, continuous | 0.90 | 1.09 | 1.01 | ≤ 0.5 at 0, 70 °C |
-| quantisation: rounded against continuous | 0.27 | 0.40 | 0.16 | ≤ 0.9 |
-| error after trim, Arrhenius | 1.38 | 1.32 | 1.27 | ≤ 2.0; ≤ 1.5 stretch |
-| worst point | −1.37 at 1.8 V, 68 °C | +1.30 at 1.98 V, 63 °C | −1.25 at 1.8 V, 0 °C | |
-| curvature: own best E, δE | 0.37 | 0.13 | 0.37 | |
-| interpolation: table's E, δE against own | 1.04 | 0.27 | 0.89 | E ±0.5 % |
-| supply | 0.94 | 1.30 | 1.14 | ≤ 0.3 |
-| quantisation | 0.34 | 0.50 | 0.21 | |
+| error after trim, exponential | 3.19 | 3.09 | 3.46 | ≤ 5; ≤ 3 stretch |
+| worst point | −3.19 at 1.8 V, 70 °C | +3.08 at 1.98 V, 36 °C | −3.45 at 1.8 V, 70 °C | |
+| curvature: own best B, δ, continuous 1.8 V counts | 2.35 | 2.09 | 2.36 | ±2.0 |
+| interpolation: table's B, δ against own | 0.89 | 0.20 | 1.24 | ≤ 0.3 |
+| supply: 1.62, 1.98 against 1.8 V, continuous | 0.92 | 1.06 | 0.97 | ≤ 0.5 at 0, 70 °C |
+| quantisation: rounded against continuous | 0.26 | 0.40 | 0.18 | ≤ 0.9 |
+| error after trim, Arrhenius | 1.26 | 1.24 | 1.45 | ≤ 2.0; ≤ 1.5 stretch |
+| worst point | −1.25 at 1.8 V, 68 °C | +1.23 at 1.98 V, 61 °C | −1.44 at 1.8 V, 0 °C | |
+| curvature: own best E, δE | 0.36 | 0.13 | 0.37 | |
+| interpolation: table's E, δE against own | 0.89 | 0.31 | 1.09 | E ±0.5 % |
+| supply | 0.97 | 1.29 | 1.16 | ≤ 0.3 |
+| quantisation | 0.33 | 0.50 | 0.23 | |
 | noise, three sigma (exp. / Arr.) | 0.010 / 0.012 | 0.015 / 0.012 | 0.011 / 0.014 | ≤ 0.1 sigma |
-| own best over all supplies (exp. / Arr.) | 2.76 / 0.83 | 2.53 / 0.86 | 2.75 / 0.88 | |
-| 14, 50 °C simulated against the grid | 0.041 | 0.042 | 0.050 | ≤ 0.1 (stretch) |
-| untrimmed: tt die's codes and constants | 2.76 | 25.3 | 29.9 | printed |
+| own best over all supplies (exp. / Arr.) | 2.77 / 0.83 | 2.51 / 0.83 | 2.76 / 0.84 | |
+| 14, 50 °C simulated against the grid | 0.037 | 0.042 | 0.026 | ≤ 0.1 (stretch) |
+| untrimmed: tt die's codes and constants | 2.77 | 25.3 | 29.9 | printed |
 | resolution at 70 °C, 1.8 V, 1/(B·N) (°C/count) | 0.59 (22) | 0.90 (13) | 0.39 (38) | ≤ 2 at tt (stretch) |
 
-Main job (conversion bench, tt, ext.): the trimmed die (431 counts; B 0.07748 /K, δ +1.666 °C;
-E 7251.5 K, δE −0.092 °C, all entries) at 50 °C, 1.8 V: 78 counts, read as 50.73 °C (+0.73 °C)
-by the exponential read-out and 49.75 °C (−0.25 °C) by the Arrhenius one.
+Main job (conversion bench, tt, ext.): the trimmed die (431 counts; B 0.07750 /K, δ +1.652 °C;
+E 7199.1 K, δE −0.335 °C, all entries) at 50 °C, 1.8 V: 78 counts, read as 50.71 °C (+0.71 °C)
+by the exponential read-out and 49.65 °C (−0.35 °C) by the Arrhenius one.
 
 ## Typical curves
 
-By `doc/plots.py` from the clean-clone CI of 797e4e6.
+By `doc/plots.py` from the clean-clone CI of 920b2ce.
 
 ![Net supply slope of the count at 27 °C against stack code, per corner](supply_slope_vs_scode.png)
 
@@ -283,11 +294,11 @@ lvs, pex, one row); pictures from the GDS by `doc/layout_png.py`.
 |---|---|---|
 | alsis_sense | 1947 | 2048 fingers, 34 rows, halves either side of an n-tap column; MIM above |
 | alsis_comp | 2184 | pair and mirror ABBA, dummies; NB row D M6A M8 M6B D |
-| alsis_ref | 4315 | 186 sink units in 8 columns of 24, bits point-symmetric about the mirror input, ring of dummies; diode in its own p-well |
+| alsis_ref | 5138 | 186 sink units in 8 columns of 24, bits point-symmetric about the centre, ring of dummies; diode in its own p-well; a row of the follower's nfets over the buses; A's capacitor right of the array |
 | alsis_ring | 2785 | stages in slices 0 4 1 3 2, each under its MIM; edge stage beside stage 2 |
 | alsis_ctrl | 4692 (core) | sky130_fd_sc_hd, OpenROAD-flow-scripts, bench `flow` |
 
-Drawn blocks 11231 µm² (computed); the macro's area waits for the core's layout.
+Drawn blocks 12054 µm² (computed); the macro's area waits for the core's layout.
 
 Logic (bench `flow`): SDC clock 300 ns, a quarter of the ring's fastest period (1.208 µs at ff,
 1.98 V, 0 °C, schematic); setup slack 9.42 ns (ss, 1.60 V, −40 and 100 °C), hold slack 0.215 ns
@@ -304,17 +315,18 @@ violation; routed netlist 609 checks, 0 failures.
 
 ## Open items
 
-Pending keys (`signoff/pending`); figures from the clean-clone CI of 797e4e6.
+Pending keys (`signoff/pending`); figures from the clean-clone CI of 920b2ce.
 
-- `alsis:spec:supply_error_cold`, `_hot`: 0.83 / 1.02 / 0.96 °C at 0 °C, 0.71 / 1.57 / 0.80 °C at 70 °C (tt / ss / ff), limit 0.5: the 1.8 V count's bow.
-- `supply-error-fine`, `arr-supply`: the same bow at 27 °C (0.79 to 0.89 °C) and in the Arrhenius supply term (0.94 to 1.30 °C).
+- `alsis:spec:supply_error_cold`, `_hot`: 0.85 / 0.99 / 0.92 °C at 0 °C, 0.73 / 0.95 / 0.84 °C at 70 °C (tt / ss / ff), limit 0.5: the 1.8 V count's bow.
+- `supply-error-fine`, `arr-supply`: the same bow at 27 °C (0.80 to 0.88 °C) and in the Arrhenius supply term (0.97 to 1.29 °C).
 - `alsis:spec:ref_need_match`: within 0.02 V/V at tt, not at ss, ff.
-- `arr-e-error`: E +1.71 / −1.20 % leave-one-out at tt / ss, budget ±0.5 %.
-- `trim-error-3c`: 3.11 to 3.45 °C in the model against the ±3 °C stretch.
-- `ref-settle`: VREF to 5 mV in 221 µs at tt, 471 µs at ss, against 64 µs.
+- `alsis:spec:ref_release_error`: VREF 1.20 / 1.49 mV off its DC value at the reset release at tt / ss (0 °C, 1.62 V), limit 1 mV; 0.98 mV at ff.
+- `arr-e-error`: E +0.53 / −1.15 % leave-one-out at ss / ff, budget ±0.5 %.
+- `trim-error-3c`: 3.09 to 3.46 °C in the model against the ±3 °C stretch.
+- `steps-window`: a width step above 2× leaves 15.1 / 8.8 / 3.4 / 1.6 % of dice with no code in 256..512 at pairs 0-1 / 1-2 / 3-4 / 4-5 (`make steps` at 3142d2b), budget 1 %; the trim keeps the nearer code and flags the die.
 - `layout-core`: the core is not drawn as a whole.
-- `trip-count-match-0C`: model 4923 against conversion 4941 counts at tt, 0 °C (limit 1).
-- `ref-vref-min-ff`: lowest VREF 0.757 V at ff, code 15, 1.98 V, 70 °C, against 0.85 V.
-- `cross-cold-ratio-sf`: cold ratio 17.01 at sf against 14, no overflow.
+- `trip-count-match-0C`: model 4936 against conversion 4953 counts at tt, 0 °C (limit 1).
+- `ref-vref-min-ff`: lowest VREF 0.756 V at ff, code 15, 1.98 V, 70 °C, against 0.85 V.
+- `cross-cold-ratio-sf`: cold ratio 16.95 at sf against 14, no overflow.
 - `supply-count-match`: logic as kit cells 344 counts against 352 over a whole conversion at ngspice's own steps (352 with breakpoints, outside the tests).
-- `ci-time`: 216.5 CPU-minutes against 160 (README, More results, "CI time").
+- `ci-time`: 277.4 CPU-minutes against 160 and 35 min against 30 (README, More results, "CI time").
