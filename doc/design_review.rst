@@ -406,5 +406,6 @@ severity: BR and LR as graded in the design review of the ALSIS plan (serious, m
        flags the die, with a test in both directions.
      - ``make steps`` (200 tt_mm dice, README "Width steps under mismatch"); ``trim_check`` (row
        trim_check_failures: just above 512, just below 256, the window's edges). Not met: 15.1 /
-       8.8 / 3.4 / 1.6 % at pairs 0-1 / 1-2 / 3-4 / 4-5 (pending ``steps-window``; options in
-       ALSIS design failures, "Width steps over 2x under mismatch").
+       8.8 / 3.4 / 1.6 % at pairs 0-1 / 1-2 / 3-4 / 4-5 (pending ``steps-window``; three attempts
+       in ALSIS design failures, "Width steps over 2x under mismatch": capacitors switched with
+       segments 1 to 5 meet 1 % but cost the code range an eleventh segment would restore).

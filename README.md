@@ -436,10 +436,12 @@ dice. Pairs that a trim at tt, ss, ff, sf or fs uses are marked:
 | 8-9 | 1.608 ± 0.030 | 1.985 ± 0.027 | 0 | 0 |  |
 | 9-10 | 1.355 ± 0.073 | 1.963 ± 0.022 | 0 | 0 | sf |
 
-The budget, under 1 % at every used pair, is missed at the four lowest (pending `steps-window`,
-with the options analysed in ALSIS design failures, "Width steps over 2x under mismatch"): one
-unit's current spreads by 0.33 in ln I, and the drains' capacitance brings the count step below
-2 only from code 5 up. A die left with no code in the window keeps the code whose count lies
+The budget, under 1 % at every used pair, is missed at the four lowest (pending `steps-window`):
+one unit's current spreads by 0.33 in ln I, and the drains' capacitance brings the count step
+below 2 only from code 5 up. Three attempts on edited copies of the extracted cell (ALSIS design
+failures, "Width steps over 2x under mismatch"): capacitors switched with segments 1 to 5 meet
+the budget at every used pair (0.53 % worst) but shrink the code range from 455× to 260×, past
+what codes 0..10 leave for sf and fs. A die left with no code in the window keeps the code whose count lies
 nearer it in ln N and is flagged (`in_window` false); bench `trim_check` tests that on made-up
 dice just above 512 and just below 256 (row trim_check_failures).
 

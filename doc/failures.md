@@ -64,7 +64,7 @@ at 3-4, 1.95 ± 0.11 at 4-5; the share of the octave no code covers 15.1 / 8.8 /
 those pairs, 0.03 % or less from 6-7 up (budget 1 % at every pair a corner's trim uses). Cause:
 one unit's current has a sigma of 0.33 in ln I (two fingers W 0.64 L 0.15 in weak inversion), so
 a step of few units spreads by ±0.34 in log2; the gap share is s·φ(m/s) + m·Φ(m/s) for a
-log2 step 1 + m ± s, under 1 % only for s < 0.025 at m = 0. Analysed, none built:
+log2 step 1 + m ± s, under 1 % only for s < 0.025 at m = 0. Analysed first:
 1. Larger units at L 0.15, wider fingers: the kit's spread scales as 1/sqrt(W·L·mult), so only
    the current per µm, which falls from 21.7 pA/µm at W 0.64 to about 4 at W 5 (a nominal
    device sweep, tt), helps: 5.2× the gate area for sigma/2.3, gaps 7.5 / 3.6 / 0.9 / 0.2 %,
@@ -78,9 +78,24 @@ log2 step 1 + m ± s, under 1 % only for s < 0.025 at m = 0. Analysed, none buil
 3. That capacitance switched out again at codes 8-10, whose steps are 1.78 / 1.61 / 1.35 from
    the drains alone: recovers about 0.98 octave, but pair 9-10 (sigma 0.073, from the segment
    switch's drop at u = 0.72 V) needs stronger switches first. Not measured.
-Not fixed: pending `steps-window`. The trim keeps the width code whose count lies nearer the
-window in ln N and flags the die (`in_window` false); row trim_check_failures checks it on
-made-up dice just above 512 and just below 256.
+Attempts, each `make steps` (200 tt_mm dice, tt, 27 °C) on an edited copy of the extracted
+cell at 920b2ce (the copies are not committed; the edits are given here). The range is
+N(code 0)/N(code 10), the product of the ten count ratios: 455 as drawn, where fs trims at code
+0 (468 counts) and sf at code 10 (351); capacitance added at the codes above 0 raises sf's
+count at code 10 by 455/range.
+1. Every segment's units doubled (m × 2): gaps 9.3 / 4.8 / 3.8 / 2.0 / 0.6 % at pairs 0-1 to
+   4-5; range 263 (the drains' capacitance doubles too).
+2. Capacitors on the drains of segments 1 to 5 (475, 410, 320, 230, 180 fF, switched with their
+   segments): 0.53 / 0.20 / 0.52 / 0.41 / 0.16 % at 0-1 to 4-5, 1.25 % at 5-6 (used by no
+   corner), 0.34 % at 6-7: the budget met at every used pair; range 260, so sf would count about
+   614 at code 10, above the window.
+3. Half those capacitors: 2.78 / 1.21 / 1.46 / 0.80 / 0.34 % at 0-1 to 4-5; range 332 (sf about
+   481 at code 10).
+The gap and the code range trade against each other: meeting 1 % by capacitance needs about
+0.8 octave more range than codes 0..10 leave, that is an eleventh segment (wcode 11, which the
+logic now reads as 10) or option 3 above. Not fixed: pending `steps-window`. The trim keeps the
+width code whose count lies nearer the window in ln N and flags the die (`in_window` false); row
+trim_check_failures checks it on made-up dice just above 512 and just below 256.
 
 ## Comparator
 
