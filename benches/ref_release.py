@@ -3,7 +3,8 @@ stack code.
 
 EN rises at T_EN on a reference that has been idle (its operating point with EN low); the
 release comes N_SETTLE ring periods later (the ring's period at the same supply and
-temperature). The DC value is a second reference with EN held high. Points: 0 and 70 C, 1.62
+temperature). Each reference drives and biases its comparator, VC at VSS. The DC value is a
+second pair with EN held high. Points: 0 and 70 C, 1.62
 and 1.98 V. Prints each point's error and the worst, error_mv, and the power-up wait at the
 slowest point (0 C, 1.62 V).
 """
@@ -22,15 +23,17 @@ TEMPS = (0, 70)
 VDDS = (1.62, 1.98)
 CODES = (0, N_SCODE - 1)
 T_EN = 2e-6
-C_LOAD = "5f"     # the comparator's input gate
 
 
 def deck(env: Env, temp: float, vdd: float, t_rel: float) -> str:
     lines = []
     for k in CODES:
         bits = " ".join("vdd" if (k >> b) & 1 else "0" for b in range(SEL_BITS))
-        lines.append(f"Xs{k} vdd 0 en {bits} vs{k} nbs{k} alsis_ref\nCs{k} vs{k} 0 {C_LOAD}")
-        lines.append(f"Xd{k} vdd 0 vdd {bits} vd{k} nbd{k} alsis_ref\nCd{k} vd{k} 0 {C_LOAD}")
+        for x, e in (("s", "en"), ("d", "vdd")):
+            # each reference loaded by its comparator, VC held at VSS as in the settle window
+            lines.append(f"X{x}{k} vdd 0 {e} {bits} v{x}{k} nb{x}{k} alsis_ref\n"
+                         f"Xc{x}{k} vdd 0 {e} 0 v{x}{k} nb{x}{k} cmp{x}{k} alsis_comp\n"
+                         f"Cc{x}{k} cmp{x}{k} 0 5f")
     meas = "".join(f"""meas tran s{k} find v(vs{k}) at={t_rel}
 meas tran d{k} find v(vd{k}) at={t_rel}
 let e = 1000*(s{k} - d{k})
