@@ -371,7 +371,7 @@ severity: BR and LR as graded in the design review of the ALSIS plan (serious, m
      - the reference settles within the present window; VREF within 1 mV of DC at the release.
      - ``ref_release`` (row ref_release_error, tt, ss, ff, 0 and 70 °C, 1.62 and 1.98 V, codes 0
        and 15): the divider always on, a follower on the sink's gates, XCC and XCA (ALSIS design
-       failures, "Settling"). Within 0.22 mV at 70 °C and at 1.98 V; not met at 0 °C, 1.62 V
+       failures, "Settling"). Within 0.23 mV at 70 °C and at 1.98 V; not met at 0 °C, 1.62 V
        (pending ``alsis:spec:ref_release_error``). The window stays 32 periods.
    * - SR-4 idle sites leak through the shared segment bus
      - tt, 70 °C, site 0 at width code 4: every idle site has segments 1..4 on with VC at VSS,

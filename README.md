@@ -59,13 +59,13 @@ the logic bench's gate-level run.
 ## Results
 
 Every figure in this section comes from one run unless it names another: a clean clone's
-`.ci/run` of commit 920b2ce on 2026-12-25 (TERM unset, an empty HOME, CI=true, 8 cores),
+`.ci/run` of commit 380d75a on 2026-12-26 (TERM unset, an empty HOME, CI=true, 8 cores),
 green. Every drawn block, the comparator's configuration, the cross corners and the mismatch
 population signed off (SIGNOFF PASS); the sensor ended SIGNOFF OPEN: its 16 specification rows
 met and its 4 faults caught, and what failed stands in `signoff/pending`: the project's own
 rows supply_error_cold and supply_error_hot (the 1.8 V count's bow, see Supply compensation over
-temperature), ref_need_match at ss and ff, and ref_release_error at tt and ss (0 °C, 1.62 V;
-see More results, Reference settling). It took 2124 s (35 min) of wall time and 277.4
+temperature), ref_need_match at ss and ff, and ref_release_error at tt, ss and ff (0 °C,
+1.62 V; see More results, Reference settling). It took 2156 s (36 min) of wall time and 278.8
 CPU-minutes (the `ci:` lines). Also open: the core's layout; the project's stretch rows
 supply_error_fine, trim_error_3c, btable_e_error at ss and ff, arr_error_supply,
 trip_count_match at 0 °C, ref_vref_min at ff, supply_count_match and cross_cold_ratio at sf;
@@ -131,7 +131,7 @@ conversion at 50 °C, 1.8 V on the trimmed die, read in degrees. Table written b
 | logic_gates_failures | ≤ 0 | checks | 0 |  |  |
 | flow_routed_failures (stretch) | ≤ 0 | checks | 0 |  |  |
 | ref_need_match | ≤ 0.02 | V/V | 0.0107 | 0.0573 | 0.0343 |
-| ref_release_error | ≤ 1 | mV | 1.197 | 1.492 | 0.9797 |
+| ref_release_error | ≤ 1 | mV | 1.357 | 1.361 | 1.098 |
 | trim_check_failures | ≤ 0 | cases | 0 |  |  |
 | typical_count (stretch) | printed | counts | 78 |  |  |
 | typical_reading (stretch) | printed | degC | 50.71 |  |  |
@@ -387,22 +387,23 @@ of step 1), %/V, and the code each trim kept:
 
 **Reference settling** (bench `ref_release`, `benches/ref_release.py`, the extracted block:
 VREF at the reset release, 32 ring periods after EN, less its DC value; codes 0 and 15; limit
-1 mV). The divider now runs while idle and a follower at five times its current drives the
+1 mV; each reference drives and biases its extracted comparator, VC at VSS). The divider now
+runs while idle and a follower at five times its current drives the
 sink's gates, so only the sinks' own kick at EN is left to settle (ALSIS design failures,
-"Settling"). Worst |error| at each point (mV; clean-clone CI of 920b2ce):
+"Settling"). Worst |error| at each point (mV; clean-clone CI of 380d75a):
 
 | corner | 0 °C, 1.62 V | 0 °C, 1.98 V | 70 °C, 1.62 V | 70 °C, 1.98 V |
 |---|---|---|---|---|
-| tt | 1.20 | 0.21 | 0.15 | 0.07 |
-| ss | 1.49 | 0.22 | 0.15 | 0.07 |
-| ff | 0.98 | 0.21 | 0.14 | 0.06 |
+| tt | 1.36 | 0.23 | 0.15 | 0.07 |
+| ss | 1.36 | 0.23 | 0.16 | 0.07 |
+| ff | 1.10 | 0.22 | 0.15 | 0.06 |
 
-Missed at 0 °C, 1.62 V at tt and ss (pending `alsis:spec:ref_release_error`): the kick grows
+Missed at 0 °C, 1.62 V at every corner (pending `alsis:spec:ref_release_error`): the kick grows
 with the units on the sink's source line (36 at code 0, 186 at code 15) and the compensation
 XCC is fixed. After power-up the divider's node A takes 1.83 / 2.53 / 1.27 ms at tt / ss / ff
 (0 °C, 1.62 V) to come within 0.5 mV of its final value: the wait before a first conversion. The 70 °C conversions at the trimmed codes, before (counts: the conversion bench's
 decks of e36118d rerun; supply_error_hot: clean-clone CI of 797e4e6) and after (clean-clone CI
-of 920b2ce):
+of 380d75a):
 
 | corner | counts at 1.62 / 1.8 / 1.98 V, before | after | supply_error_hot, before | after |
 |---|---|---|---|---|
@@ -448,11 +449,12 @@ dice just above 512 and just below 256 (row trim_check_failures).
 ### CI time
 
 The aim: at most 30 minutes of wall time on 8 cores, 160 CPU-minutes in all and 15 minutes
-of one-core stages. This run: 35 min of wall time and 277.4 CPU-minutes (both missed, pending
+of one-core stages. This run: 36 min of wall time and 278.8 CPU-minutes (both missed, pending
 `ci-time`: on 2 cores that is at least 139 minutes, over CI's 120); one-core stages about 4 min
-(met: the flow bench 137 s, the four blocks' drc, lvs and pex 91 s, the logic, layouts and
-extractions before the tests). The clean-clone run of fd5ca50, the same but for the B table's E key, took 33 min and
-255.4 CPU-minutes; that of 797e4e6 27 min and 216.5; cce8780 38 min and 284.0; 52562b9,
+(met: the flow bench 125 s, the four blocks' drc, lvs and pex 82 s, the logic, layouts and
+extractions before the tests). The clean-clone run of 920b2ce, the same but for the reference bench's load, took
+35 min and 277.4 CPU-minutes; that of fd5ca50, the same but for the B table's E key, 33 min
+and 255.4; that of 797e4e6 27 min and 216.5; cce8780 38 min and 284.0; 52562b9,
 before the reference's redesign, 23 min and 182.3. On this machine the typical 27 °C
 conversion deck of fd5ca50 runs in 43.3 s, and 41.8 s and 42.5 s in two runs with the previous
 reference's extracted netlist in its place (35 113 and 35 118 time points): the reference adds
@@ -477,52 +479,52 @@ the wall time). Written by `doc/ci_times.py` from the run's folders (generated):
 
 | configuration | verdict | check seconds |
 |---|---|---|
-| alsis | OPEN | spec 1789, faults 321 |
-| alsis_comp | PASS | drc 14, lvs 3, pex 3, spec 36 |
-| alsis_cross | PASS | spec 1478, faults 182 |
-| alsis_mismatch | PASS | spec 2080 |
-| alsis_ref | PASS | drc 15, lvs 4, pex 4, spec 50, faults 5 |
-| alsis_ring | PASS | drc 13, lvs 2, pex 2, spec 43 |
-| alsis_sense | PASS | drc 16, lvs 8, pex 7, spec 14 |
+| alsis | OPEN | spec 1665, faults 411 |
+| alsis_comp | PASS | drc 12, lvs 4, pex 4, spec 35 |
+| alsis_cross | PASS | spec 1696, faults 212 |
+| alsis_mismatch | PASS | spec 2141 |
+| alsis_ref | PASS | drc 13, lvs 5, pex 4, spec 43, faults 4 |
+| alsis_ring | PASS | drc 12, lvs 2, pex 2, spec 41 |
+| alsis_sense | PASS | drc 15, lvs 7, pex 6, spec 12 |
 
 | configuration | bench or fault | corner: wall span / ngspice seconds | ngspice seconds |
 |---|---|---|---|
-| alsis | comp_cin | ff: 1 / 1; ss: 0 / 0; tt: 1 / 1 | 2 |
+| alsis | comp_cin | ff: 1 / 1; ss: 0 / 0; tt: 0 / 0 | 1 |
 | alsis | comp_current | tt: 1 / 1 | 1 |
-| alsis | comp_delay | ff: 3 / 3; ss: 4 / 4; tt: 3 / 3 | 10 |
-| alsis | comp_noise | ff: 6 / 6; ss: 9 / 9; tt: 6 / 6 | 22 |
-| alsis | comp_wake | ff: 11 / 11; ss: 11 / 11; tt: 9 / 9 | 30 |
-| alsis | conversion | ff: 1122 / 1925; ss: 1350 / 2426; tt: 1776 / 1883 | 6235 |
-| alsis | edges | ss: 877 / 876 | 876 |
-| alsis | flow | tt: 137 / 0 | 0 |
-| alsis | icmr | 13 samples: 18..34 / 18..34 | 327 |
+| alsis | comp_delay | ff: 4 / 4; ss: 4 / 4; tt: 3 / 3 | 11 |
+| alsis | comp_noise | ff: 6 / 6; ss: 10 / 10; tt: 8 / 8 | 24 |
+| alsis | comp_wake | ff: 9 / 9; ss: 11 / 11; tt: 10 / 10 | 29 |
+| alsis | conversion | ff: 1053 / 1869; ss: 1652 / 2420; tt: 1106 / 1899 | 6187 |
+| alsis | edges | ss: 991 / 810 | 810 |
+| alsis | flow | tt: 125 / 0 | 0 |
+| alsis | icmr | 13 samples: 17..43 / 17..43 | 403 |
 | alsis | logic | tt: 3 / 0 | 0 |
-| alsis | model | ff: 1517 / 410; ss: 1522 / 401; tt: 1105 / 269 | 1080 |
-| alsis | need | ff: 31 / 13; ss: 478 / 12; tt: 93 / 12 | 37 |
+| alsis | model | ff: 1476 / 437; ss: 1475 / 470; tt: 1463 / 283 | 1191 |
+| alsis | need | ff: 229 / 11; ss: 267 / 11; tt: 532 / 12 | 34 |
 | alsis | offset | 30 samples: 1..2 / 1..2 | 44 |
-| alsis | ref_release | ff: 173 / 11; ss: 162 / 13; tt: 101 / 9 | 33 |
-| alsis | ref_vstack | ff: 31 / 31; ss: 30 / 30; tt: 29 / 29 | 90 |
-| alsis | ring_f | ff: 14 / 14; ss: 23 / 23; tt: 17 / 17 | 54 |
-| alsis | sense_cvc | ff: 2 / 2; ss: 3 / 3; tt: 3 / 3 | 7 |
-| alsis | sense_ibank | ff: 2 / 2; ss: 3 / 3; tt: 2 / 2 | 7 |
-| alsis | supply | tt: 568 / 1217 | 1217 |
+| alsis | ref_release | ff: 55 / 13; ss: 25 / 13; tt: 207 / 11 | 36 |
+| alsis | ref_vstack | ff: 28 / 28; ss: 24 / 24; tt: 28 / 27 | 79 |
+| alsis | ring_f | ff: 15 / 15; ss: 23 / 23; tt: 17 / 17 | 55 |
+| alsis | sense_cvc | ff: 3 / 3; ss: 3 / 3; tt: 2 / 2 | 8 |
+| alsis | sense_ibank | ff: 3 / 3; ss: 2 / 2; tt: 2 / 2 | 7 |
+| alsis | supply | tt: 578 / 1073 | 1073 |
 | alsis | trim_check | tt: 0 / 0 | 0 |
-| alsis | trip | tt_temp_0: 213 / 26; tt_temp_27: 62 / 34; tt_temp_70: 57 / 54 | 114 |
-| alsis | fault arrhenius_celsius | arrhenius_celsius: 124 / 0 | 0 |
-| alsis | fault btable_typical_b | btable_typical_b: 111 / 0 | 0 |
-| alsis | fault comparator_never_trips | comparator_never_trips: 30 / 0 | 0 |
-| alsis | fault counter_enable_undelayed | counter_enable_undelayed: 4 / 0 | 0 |
-| alsis_comp | icmr | ss: 33 / 33 | 33 |
-| alsis_cross | cross | fs: 676 / 755; sf: 1464 / 1699 | 2454 |
-| alsis_cross | model | fs: 1231 / 237; sf: 1281 / 266 | 503 |
-| alsis_cross | fault sense_mim_narrow | sense_mim_narrow: 182 / 396 | 396 |
-| alsis_mismatch | mismatch | tt_sample_1: 1979 / 356; tt_sample_2: 2036 / 272; tt_sample_3: 1776 / 232; tt_sample_4: 2027 / 271; tt_sample_5: 2068 / 366; tt_sample_6: 1824 / 260; tt_sample_7: 1966 / 244; tt_sample_8: 1818 / 272 | 2272 |
-| alsis_ref | ref_vstack | ss: 46 / 46 | 46 |
+| alsis | trip | tt_temp_0: 39 / 38; tt_temp_27: 44 / 44; tt_temp_70: 92 / 50 | 132 |
+| alsis | fault arrhenius_celsius | arrhenius_celsius: 158 / 0 | 0 |
+| alsis | fault btable_typical_b | btable_typical_b: 170 / 0 | 0 |
+| alsis | fault comparator_never_trips | comparator_never_trips: 44 / 0 | 0 |
+| alsis | fault counter_enable_undelayed | counter_enable_undelayed: 5 / 0 | 0 |
+| alsis_comp | icmr | ss: 31 / 31 | 31 |
+| alsis_cross | cross | fs: 1367 / 686; sf: 1683 / 1691 | 2377 |
+| alsis_cross | model | fs: 1446 / 214; sf: 1507 / 328 | 543 |
+| alsis_cross | fault sense_mim_narrow | sense_mim_narrow: 212 / 438 | 438 |
+| alsis_mismatch | mismatch | tt_sample_1: 2082 / 380; tt_sample_2: 2029 / 277; tt_sample_3: 2023 / 256; tt_sample_4: 2083 / 281; tt_sample_5: 2127 / 387; tt_sample_6: 2036 / 264; tt_sample_7: 2029 / 265; tt_sample_8: 2081 / 288 | 2399 |
+| alsis_ref | ref_vstack | ss: 39 / 39 | 39 |
 | alsis_ref | fault ref_diode_on_source | ref_diode_on_source: 4 / 0 | 0 |
-| alsis_ring | ring_f | ff: 33 / 33; ss: 42 / 42; tt: 37 / 37 | 112 |
-| alsis_sense | sense_cvc | ff: 6 / 6; ss: 7 / 7; tt: 6 / 6 | 20 |
+| alsis_ring | ring_f | ff: 28 / 28; ss: 40 / 40; tt: 30 / 30 | 98 |
+| alsis_sense | sense_cvc | ff: 5 / 5; ss: 5 / 5; tt: 5 / 5 | 16 |
 
-ngspice seconds in all: 16021 (267.0 CPU-minutes).
+ngspice seconds in all: 16064 (267.7 CPU-minutes).
 
 ## Layout of the project
 

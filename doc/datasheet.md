@@ -94,7 +94,7 @@ at 1.62, 1.8, 1.98 V by 0, 27, 70 °C, codes trimmed at 27 °C.
 ## Electrical characteristics
 
 Run, for every figure from here on unless another is named: the clean-clone CI (`.ci/run`,
-`make test`) of 920b2ce, 2026-12-25, green. From: ext. = transistor-level bench on the four
+`make test`) of 380d75a, 2026-12-26, green. From: ext. = transistor-level bench on the four
 blocks extracted (capacitance only); model = the model bench (the trip model on block runs of
 the extracted netlists); computed = printed by no bench. Typical is tt; min and max over tt,
 ss, ff and, where given, 1.62..1.98 V and 0..70 °C.
@@ -124,7 +124,7 @@ ss, ff and, where given, 1.62..1.98 V and 0..70 °C.
 | idle current | after done, tt, 70 °C, 1.8 V: analog core / logic | ext. | | 16.78 / 1.80 | | nA | ≤ 20 (18.59 in all) |
 | of which the reference's divider and follower | idle, 70 °C, 1.8 V (at 1.98 V: 22.8 tt, 31.5 ff); an operating point of the extracted block, a probe deck, not a bench | ext. | | 10.1 | 14.5 (ff) | nA | |
 | reference settling | block bench, to 5 mV, code 15 | ext. | 4.6 (ff) | 14.4 | 36.4 (ss) | µs | ≤ 64 (stretch) |
-| VREF at the reset release, less DC | 32 ring periods after EN; 0, 70 °C; 1.62, 1.98 V; codes 0 and 15 | ext. | 0.98 (ff) | 1.20 | 1.49 (ss) | mV | ≤ 1 (missed at 0 °C, 1.62 V) |
+| VREF at the reset release, less DC | 32 ring periods after EN, comparator as load; 0, 70 °C; 1.62, 1.98 V; codes 0 and 15 | ext. | 1.10 (ff) | 1.36 | 1.36 (ss) | mV | ≤ 1 (missed at 0 °C, 1.62 V) |
 | bank B = ln(I(70 °C)/I(0 °C))/70 | u = 0.8 V | ext. | 0.0631 (ff) | 0.0743 | 0.0829 (ss) | 1/K | ≤ 0.085 |
 | model against transistor trip time | tt, 1.8 V, 0 / 27 / 70 °C | model, ext. | | 0.0953 / 0.0098 / 0.0290 | | % | ≤ 3 |
 | model against conversion count | tt, 1.8 V, trimmed codes, 0 / 27 / 70 °C | model, ext. | | 17 / 0 / 0 | | counts | ≤ 1 (stretch; 0.042 °C at 0 °C) |
@@ -315,12 +315,12 @@ violation; routed netlist 609 checks, 0 failures.
 
 ## Open items
 
-Pending keys (`signoff/pending`); figures from the clean-clone CI of 920b2ce.
+Pending keys (`signoff/pending`); figures from the clean-clone CI of 380d75a.
 
 - `alsis:spec:supply_error_cold`, `_hot`: 0.85 / 0.99 / 0.92 °C at 0 °C, 0.73 / 0.95 / 0.84 °C at 70 °C (tt / ss / ff), limit 0.5: the 1.8 V count's bow.
 - `supply-error-fine`, `arr-supply`: the same bow at 27 °C (0.80 to 0.88 °C) and in the Arrhenius supply term (0.97 to 1.29 °C).
 - `alsis:spec:ref_need_match`: within 0.02 V/V at tt, not at ss, ff.
-- `alsis:spec:ref_release_error`: VREF 1.20 / 1.49 mV off its DC value at the reset release at tt / ss (0 °C, 1.62 V), limit 1 mV; 0.98 mV at ff.
+- `alsis:spec:ref_release_error`: VREF 1.36 / 1.36 / 1.10 mV off its DC value at the reset release at tt / ss / ff (0 °C, 1.62 V), limit 1 mV.
 - `arr-e-error`: E +0.53 / −1.15 % leave-one-out at ss / ff, budget ±0.5 %.
 - `trim-error-3c`: 3.09 to 3.46 °C in the model against the ±3 °C stretch.
 - `steps-window`: a width step above 2× leaves 15.1 / 8.8 / 3.4 / 1.6 % of dice with no code in 256..512 at pairs 0-1 / 1-2 / 3-4 / 4-5 (`make steps` at 3142d2b), budget 1 %; the trim keeps the nearer code and flags the die.
@@ -329,4 +329,4 @@ Pending keys (`signoff/pending`); figures from the clean-clone CI of 920b2ce.
 - `ref-vref-min-ff`: lowest VREF 0.756 V at ff, code 15, 1.98 V, 70 °C, against 0.85 V.
 - `cross-cold-ratio-sf`: cold ratio 16.95 at sf against 14, no overflow.
 - `supply-count-match`: logic as kit cells 344 counts against 352 over a whole conversion at ngspice's own steps (352 with breakpoints, outside the tests).
-- `ci-time`: 277.4 CPU-minutes against 160 and 35 min against 30 (README, More results, "CI time").
+- `ci-time`: 278.8 CPU-minutes against 160 and 36 min against 30 (README, More results, "CI time").

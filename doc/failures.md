@@ -519,11 +519,13 @@ pfet (8 × L 20). Judged by VREF less its DC value at the reset release, 32 ring
    The drawing had put A's and NQ's lines beside EN's and ENB's: their edges moved A by 7 mV,
    which recovers with A's own slow constant.
 3. Buses reordered (A between quiet lines, NQ only between XN1 and XNC), a pfet capacitor from
-   EN to N (XCC, well on EN) giving back the sources' charge, and 0.9 pF on A (XCA): 1.20 /
-   1.49 / 0.98 mV at tt / ss / ff (clean-clone CI of 920b2ce; 0 °C, 1.62 V; every 70 °C point
-   and every 1.98 V point within 0.22 mV). The kick grows with the units on CS, 36 at code 0 and 186 at code
+   EN to N (XCC, well on EN) giving back the sources' charge, and 0.9 pF on A (XCA): 1.36 /
+   1.36 / 1.10 mV at tt / ss / ff with each reference loaded by its extracted comparator
+   (clean-clone CI of 380d75a; 0 °C, 1.62 V; every 70 °C point and every 1.98 V point within
+   0.23 mV). With a 5 fF load in place of the comparator (about 45 fF of input) the bench had
+   read 1.20 / 1.49 / 0.98 mV (clean-clone CI of 920b2ce). The kick grows with the units on CS, 36 at code 0 and 186 at code
    15, while XCC is fixed: XCC W 3.4 gives −1.22 / +1.56 mV at codes 0 / 15 (ss), W 4.0 −2.02 /
-   +0.37; W 3.6 kept. Not met: pending `alsis:spec:ref_release_error`; next, a compensation
+   +0.37 (ref_release with the 5 fF load, run while tuning); W 3.6 kept. Not met: pending `alsis:spec:ref_release_error`; next, a compensation
    per code bit (switched with its SEL line).
 
 ## Comparator headroom
